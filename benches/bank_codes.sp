@@ -1,0 +1,88 @@
+rc bank discharge time at every trim code
+.include ../spice/rc_bank.spice
+
+.csparam supply = {vdd}
+
+* trim drivers
+vt0 drive0 0 dc 0
+vt1 drive1 0 dc 0
+vt2 drive2 0 dc 0
+vt3 drive3 0 dc 0
+vt4 drive4 0 dc 0
+vt5 drive5 0 dc 0
+rt0 drive0 t0 1k
+rt1 drive1 t1 1k
+rt2 drive2 t2 1k
+rt3 drive3 t3 1k
+rt4 drive4 t4 1k
+rt5 drive5 t5 1k
+
+xbank vc 0 t0 t1 t2 t3 t4 t5 rc_bank
+
+* the operating point holds vc at the supply, so every string node starts settled
+.ic v(vc)={vdd}
+.save v(vc) v(xbank.tap11)
+
+.control
+let freq = vector(64)
+let threshold = supply/3
+let code = 0
+while code < 64
+
+  * trim pins from the code
+  let rest = code
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt0 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt1 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt2 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt3 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt4 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*rest
+  alter vt5 dc = $&level
+
+  tran 100n 60u
+
+  * crossing of vdd/3, interpolated between the two samples around it
+  let below = v(vc) lt threshold
+  let index = floor(length(below)*(1 - mean(below)) + 0.5)
+  let before = index - 1
+  let crossing = time[before] + (threshold - v(vc)[before])*(time[index] - time[before])/(v(vc)[index] - v(vc)[before])
+
+  * a start off the settled divider means the operating point failed, and its zero frequency voids the run
+  let trim_top = v(xbank.tap11)[0]
+  let valid = (abs(v(vc)[0] - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)
+  let const.freq[code] = valid/(crossing + 0.7u)
+  destroy
+  let code = code + 1
+end
+
+* figures
+let step = abs(freq[1,63]/freq[0,62] - 1)*100
+let nominal = 0
+let code = 0
+while code < 64
+  if abs(freq[code] - 32768) lt abs(freq[nominal] - 32768)
+    let nominal = code
+  end
+  let code = code + 1
+end
+let f63 = freq[63]/1000
+let f0 = freq[0]/1000
+let step_max = vecmax(step)
+let step_min = vecmin(step)
+echo "bank_f63_khz = $&f63"
+echo "bank_f0_khz = $&f0"
+echo "bank_max_step_pct = $&step_max"
+echo "bank_min_step_pct = $&step_min"
+echo "bank_nominal_code = $&nominal"
+.endc
+.end

@@ -1,0 +1,22 @@
+untrimmed frequency at the nominal code, one mismatch sample a run
+.include ../spice/rcosc.spice
+.param supply = {vdd}
+.param trim_code = {nominal_code}
+
+vdd vdd 0 {vdd}
+
+* en with 2 ns edges
+ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
+
+.include harness.spice
+.save v(vdd) v(ck)
+
+.control
+tran 100n 230u
+let half = v(vdd)[length(v(vdd)) - 1]/2
+meas tran edge_a when v(ck)=$&half rise=3
+meas tran edge_b when v(ck)=$&half rise=6
+let freq_khz = 3/(edge_b - edge_a)/1000
+print freq_khz
+.endc
+.end

@@ -1,0 +1,41 @@
+frequency against supply at the nominal trim code
+.include ../spice/rcosc.spice
+
+.param supply = 1.8
+.param trim_code = {nominal_code}
+
+vdd vdd 0 {supply}
+
+* en with 2 ns edges
+ven en_source 0 pwl(0 0 1u 0 1.002u {supply})
+
+.include harness.spice
+.save v(ck)
+
+.control
+let supplies = vector(5)*0.1 + 1.6
+let freq = vector(5)
+let index = 0
+while index < 5
+  let level = supplies[index]
+  set level_value = $&level
+  alterparam supply = $level_value
+  reset
+  tran 100n 200u
+  let half = level/2
+  meas tran edge_a when v(ck)=$&half rise=3
+  meas tran edge_b when v(ck)=$&half rise=6
+  let freq[index] = 3/(edge_b - edge_a)
+  let index = index + 1
+end
+let deviation_pct = 100*vecmax(abs(freq/freq[2] - 1))
+let index = 0
+while index < 5
+  let volts = supplies[index]*10
+  let khz = freq[index]/1000
+  echo "freq_$&volts = $&khz"
+  let index = index + 1
+end
+print deviation_pct
+.endc
+.end

@@ -1,0 +1,49 @@
+frequency times the rc bank's tau at 0, 27 and 70 C, nominal trim code
+.include ../spice/rcosc.spice
+.param supply = {vdd}
+.param trim_code = {nominal_code}
+
+vdd vdd 0 {vdd}
+
+* en with 2 ns edges
+ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
+
+.include harness.spice
+
+* the rc bank alone at the same code, discharged from vdd
+xbank_alone vc_alone 0 t0 t1 t2 t3 t4 t5 rc_bank
+.ic v(vc_alone)={vdd}
+
+.save v(vdd) v(ck) v(vc_alone)
+
+.control
+let temperatures = vector(3)
+let temperatures[0] = 0
+let temperatures[1] = 27
+let temperatures[2] = 70
+let ftau = vector(3)
+let index = 0
+while index < 3
+  let celsius = temperatures[index]
+  set celsius_value = $&celsius
+  option temp = $celsius_value
+  tran 100n 270u
+  let level = v(vdd)[length(v(vdd)) - 1]
+  let half = level/2
+  let third = level/3
+  meas tran edge_a when v(ck)=$&half rise=3
+  meas tran edge_b when v(ck)=$&half rise=6
+  meas tran bank_fall when v(vc_alone)=$&third fall=1
+  let tau = bank_fall/ln(3)
+  let ftau[index] = tau*3/(edge_b - edge_a)
+  let index = index + 1
+end
+let ratio = ftau/ftau[1] - 1
+let ftau_deviation_pct = 100*vecmax(abs(ratio))
+let ftau_0c = ftau[0]
+let ftau_27c = ftau[1]
+let ftau_70c = ftau[2]
+print ftau_0c ftau_27c ftau_70c
+print ftau_deviation_pct
+.endc
+.end

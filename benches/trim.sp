@@ -1,0 +1,78 @@
+successive approximation of the trim code to 32.768 kHz
+.include ../spice/rcosc.spice
+.param supply = {vdd}
+.param trim_code = 32
+
+vdd vdd 0 {vdd}
+
+* en with 2 ns edges
+ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
+
+.include harness.spice
+.save v(vdd) v(ck)
+
+.control
+let target = 32768
+let code = 0
+let bit = 32
+let best_code = 0
+let best_freq = 0
+let tried = vector(64)*0
+let freqs = vector(64)*0
+
+* frequency rises with the code: keep each bit that leaves f at or below the target
+while bit ge 1
+  let trial = code + bit
+  set trial_value = $&trial
+  alterparam trim_code = $trial_value
+  reset
+  tran 100n 200u
+  let half = v(vdd)[length(v(vdd)) - 1]/2
+  meas tran edge_a when v(ck)=$&half rise=3
+  meas tran edge_b when v(ck)=$&half rise=5
+  let freq = 2/(edge_b - edge_a)
+  let tried[trial] = 1
+  let freqs[trial] = freq
+  if freq le target
+    let code = trial
+  end
+  let bit = bit/2
+end
+
+* the code above the result, unless it was tried already or is past the end
+let above = code + 1
+if above le 63
+  if tried[above] eq 0
+    set above_value = $&above
+    alterparam trim_code = $above_value
+    reset
+    tran 100n 200u
+    meas tran edge_a when v(ck)=$&half rise=3
+    meas tran edge_b when v(ck)=$&half rise=5
+    let freqs[above] = 2/(edge_b - edge_a)
+    let tried[above] = 1
+  end
+end
+if tried[code] eq 0
+  set code_value = $&code
+  alterparam trim_code = $code_value
+  reset
+  tran 100n 200u
+  meas tran edge_a when v(ck)=$&half rise=3
+  meas tran edge_b when v(ck)=$&half rise=5
+  let freqs[code] = 2/(edge_b - edge_a)
+end
+
+let best_code = code
+if above le 63
+  if abs(freqs[above]/target - 1) lt abs(freqs[code]/target - 1)
+    let best_code = above
+  end
+end
+let best_khz = freqs[best_code]/1000
+let error_pct = 100*(freqs[best_code]/target - 1)
+print best_code
+print best_khz
+print error_pct
+.endc
+.end

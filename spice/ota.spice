@@ -1,0 +1,42 @@
+.subckt ota vdd vss ota_en pbias_ota vc vref ota_out
+
+* enable inverter
+* minimum size, it drives only the switch and clamp gates
+xinv_n ota_en_b ota_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* l=0.35 because this width at minimum length leaks 21 nA at ff, 70 C
+xinv_p ota_en_b ota_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* tail source
+* the units keep the width of the bias diode, because the kit's pfet current per um changes with width.
+xsource0 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 units for 400 nA, short to keep gate charge small
+xsource1 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 units for 400 nA, short to keep gate charge small
+xsource2 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 units for 400 nA, short to keep gate charge small
+xsource3 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 units for 400 nA, short to keep gate charge small
+
+* tail switch
+* drops under 25 mV at 400 nA
+xswitch tail ota_en_b tail_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* the wells are on vdd. the body effect raises the tail, which gives ota_out more swing above the trip of s2.
+xref0 mirror vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of 24 um2 per side, 3.4 mV offset sigma
+xref1 mirror vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of 24 um2 per side, 3.4 mV offset sigma
+xvc0 ota_out vc tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of 24 um2 per side, 3.4 mV offset sigma
+xvc1 ota_out vc tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of 24 um2 per side, 3.4 mV offset sigma
+
+* load mirror
+* its gate is kept small, so it turns on before the output side can lift ota_out at enable.
+xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching, 4 um2 for a fast start
+xload_out ota_out mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching, 4 um2 for a fast start
+
+* output clamp
+* minimum size, it only holds the node while the tail is off
+xclamp ota_out ota_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimate
+cw_ota_en_b ota_en_b vss 2f
+cw_tail_top tail_top vss 2f
+cw_tail tail vss 3f
+cw_mirror mirror vss 2f
+
+.ends

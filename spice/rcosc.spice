@@ -1,0 +1,18 @@
+.include core.spice
+.include ../build/ready_counter/ready_counter.spice
+
+* nominal trim code, the code nearest 32.768 kHz at tt, used by every untrimmed bench
+.param nominal_code = 35
+
+.subckt rcosc vdd vss en ibias t0 t1 t2 t3 t4 t5 ck ready
+
+xbank vc vss t0 t1 t2 t3 t4 t5 rc_bank
+xdivider vdd vss en ck vref ref_divider
+xcore vdd vss en ibias vc vref ck core
+xcounter vdd vss ck en ready ready_counter
+
+* wire estimates
+cw_vc vc vss 20f
+cw_vref vref vss 10f
+cw_ck ck vss 10f
+.ends

@@ -1,0 +1,5 @@
+module positional(a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__inv_1 u1 (a, y);
+endmodule
