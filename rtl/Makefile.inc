@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 
 COUNTER_BUILD := build/ready_counter
 COUNTER_NETLIST := $(COUNTER_BUILD)/ready_counter.v
+COUNTER_JSON := $(COUNTER_BUILD)/ready_counter.json
 COUNTER_SPICE := $(COUNTER_BUILD)/ready_counter.spice
 COUNTER_LOGIC := $(COUNTER_BUILD)/logic
 COUNTER_KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -13,16 +14,16 @@ COUNTER_GATE_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 \
 counter: $(COUNTER_SPICE)
 
 # abc writes its scratch files under TMPDIR
-$(COUNTER_NETLIST): rtl/ready_counter.sv scripts/synth_counter.tcl
-	mkdir -p $(@D)
-	COUNTER_RTL=$< COUNTER_NETLIST=$@ PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp \
+$(COUNTER_NETLIST) $(COUNTER_JSON) &: rtl/ready_counter.sv scripts/synth_counter.tcl
+	mkdir -p $(COUNTER_BUILD)
+	COUNTER_RTL=$< COUNTER_NETLIST=$(COUNTER_NETLIST) PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp \
 		yosys -q -l $(COUNTER_BUILD)/synth.log -c scripts/synth_counter.tcl
 
-$(COUNTER_SPICE): $(COUNTER_NETLIST) scripts/verilog_to_spice.py
-	PDK_ROOT=$(PDK_ROOT) python3 scripts/verilog_to_spice.py $< -o $@
+$(COUNTER_SPICE): $(COUNTER_JSON) scripts/netlist_to_spice.py
+	PDK_ROOT=$(PDK_ROOT) python3 scripts/netlist_to_spice.py $< -o $@
 
 counter-test:
-	python3 -m pytest -q tests/test_verilog_to_spice.py
+	python3 -m pytest -q tests/test_netlist_to_spice.py
 
 # both benches run on the RTL and on the synthesised netlist; each prints its count of errors
 counter-logic: $(COUNTER_NETLIST)

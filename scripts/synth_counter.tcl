@@ -25,3 +25,7 @@ opt_clean -purge
 check -assert
 tee -o [file rootname $netlist].stat stat -liberty $liberty
 write_verilog -noattr -noexpr -nohex -nodec $netlist
+
+# the JSON would otherwise carry every liberty cell as a blackbox module
+select ready_counter
+write_json -selected [file rootname $netlist].json

@@ -1,4 +1,4 @@
-* pin orders as in the sky130_fd_sc_hd library, bodies left out
+* port orders as in the sky130_fd_sc_hd library, bodies left out
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 .ends sky130_fd_sc_hd__inv_1
 

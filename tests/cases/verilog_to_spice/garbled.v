@@ -1,4 +1,0 @@
-module garbled(a, y);
-  input a;
-  output y;
-  sky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(

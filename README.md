@@ -43,7 +43,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 | schmitt_ota (S2) | six-transistor trigger squaring the OTA output |
 | charge_ctrl | NAND latch, reset delay, stacked hvt charge switch, vc hold and ck driver |
 | core | wiring of bias, S1, ota_gate, OTA, S2 and charge_ctrl |
-| ready_counter | SystemVerilog in `rtl/`, synthesised onto sky130_fd_sc_hd and written out as a SPICE netlist of kit cells by `scripts/verilog_to_spice.py` |
+| ready_counter | SystemVerilog in `rtl/`, synthesised onto sky130_fd_sc_hd and written out as a SPICE netlist of kit cells by `scripts/netlist_to_spice.py` |
 | rcosc | top level: rc_bank, ref_divider, core and ready_counter, and the nominal trim code |
 
 ## Use
