@@ -132,6 +132,15 @@ def bad_edges(time, ck, en, vdd, final_period, min_low=100e-9, settle_after_disa
     return count
 
 
+def longest_low(time, ck, vdd, rises):
+    """Longest low phase of ck that ends at one of the given rising edges."""
+    falls = crossings(time, ck, vdd / 2, False)
+    lows = [rise - falls[falls < rise][-1] for rise in rises if np.any(falls < rise)]
+    if not lows:
+        raise WaveformError("no low phase of ck ends at the given edges")
+    return max(lows)
+
+
 def ready_edges(time, ck, ready, start, vdd):
     """Rising ck edges after start, up to and including the one that raises ready."""
     up = crossings(time, ready, vdd / 2, True)

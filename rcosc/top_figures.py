@@ -31,6 +31,7 @@ def figures(waves, vdd):
     if len(whole) < 3:
         raise periods.WaveformError("fewer than two whole periods between ready and the disable")
     result["idd_ua"] = -periods.mean_over(time, waves["ivdd"], whole[0], whole[-1]) * 1e6
+    result["ck_low_ns"] = periods.longest_low(time, ck, vdd, whole[1:]) * 1e9
     enabled = (waves["ota_en"] > vdd / 2).astype(float)
     result["ota_share_pct"] = periods.mean_over(time, enabled, whole[0], whole[-1]) * 100
     result["final_period_us"] = final * 1e6

@@ -111,6 +111,23 @@ def test_edge_while_disabled_is_bad_and_the_cut_phase_is_not():
     assert periods.bad_edges(time, ck, en, VDD, 30e-6) == 2
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_low_picks_the_longest_in_either_order(order):
+    lows = [300e-9, 450e-9][::order] + [300e-9] * 3
+    rises = list(np.cumsum([20e-6] + [30e-6] * 4))
+    falls = [rise - low for rise, low in zip(rises[1:], lows)]
+    time = grid(150e-6, 0.5e-9)
+    ck = pulses(time, rises, falls)
+    found = periods.longest_low(time, ck, VDD, periods.crossings(time, ck, VDD / 2, True)[1:])
+    assert found == pytest.approx(450e-9, abs=2e-9)
+
+
+def test_longest_low_needs_a_low_phase():
+    time = grid(10e-6, 20e-9)
+    with pytest.raises(periods.WaveformError):
+        periods.longest_low(time, np.full_like(time, VDD), VDD, [5e-6])
+
+
 def test_ready_edges_counts_to_the_raising_edge():
     rises, falls = clock(20e-6, 30e-6, 300e-9, 12)
     time = grid(400e-6, 20e-9, rises + falls)
@@ -209,6 +226,7 @@ def test_top_figures_of_a_known_run():
     assert found["ready_while_disabled"] == 0
     assert found["idd_ua"] == pytest.approx(0.5, rel=1e-3)
     assert found["ota_share_pct"] == pytest.approx(30, abs=0.5)
+    assert found["ck_low_ns"] == pytest.approx(300, abs=2)
     assert found["final_period_us"] == pytest.approx(30, rel=1e-4)
     # the second enable's first period is 50 us long, so its start-up ends at its second edge
     assert found["settle_us"] == pytest.approx((first_high + 50e-6) * 1e6, rel=1e-3)

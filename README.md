@@ -15,7 +15,29 @@ cavern-tick is a 32.768 kHz RC relaxation oscillator for the always-on domain of
 
 Figures come from the schematic with estimated wire loads (the core is not drawn yet). Each names the bench that made it, run with `signoff sim signoff/rcosc.toml BENCH --corner CORNER`.
 
-RESULTS_TABLE
+The table gives the figures of `signoff run signoff/rcosc.toml` of 2026-12-24 (the last line read SIGNOFF OPEN, with the open items of `signoff/pending`), and the per-corner values come from the same run's logs. Every figure is from the schematic, with estimated wire loads and the counter at transistor level. Nothing is extracted yet, because the core is not drawn. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 35.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| frequency error at the best code | within 0.5 % | +0.17 % (code 35, 32.824 kHz) | | | trim |
+| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.049 % | 0.065 % | 0.023 % | supply |
+| temperature, f times tau over 0 to 70 C | within 1 % | 0.18 % | 0.15 % | 0.21 % | temperature |
+| VDD current | at most 0.8 uA at tt | 0.483 uA | 0.350 uA | 0.744 uA | top |
+| start-up to within 1 % of the final period | at most 300 us | 0.45 us | 0.70 us | 0.33 us | top |
+| power-down current | at most 50 nA | 0.33 nA | 0.26 nA | 1.06 nA | powerdown |
+| ck and vc while disabled | at most 10 mV | 0.009 mV | 0.011 mV | 0.010 mV | powerdown |
+| bad ck edges, two enables | 0 | 0 | 0 | 0 | top |
+| ck edges to ready | 8 | 8 | 8 | 8 | top |
+| ready high while disabled | 0 | 0 | 0 | 0 | top |
+| untrimmed spread, sigma/mean of 30 samples (stretch) | at most 0.667 % | 0.565 % | | | mismatch |
+| cycle-to-cycle jitter, estimate from .noise (stretch) | below 25 ns | 9.8 ns | 12.5 ns | 17.1 ns | jitter |
+| frequency at the nominal code | | 32.82 kHz | 25.68 kHz | 43.09 kHz | top |
+| frequency at code 63 | 39.3 to 39.9 kHz at tt | 39.61 kHz | 30.99 kHz | 51.98 kHz | window |
+| largest trim step of the RC bank | at most 0.8 % | 0.736 % | 0.740 % | 0.729 % | bank_codes |
+| OTA on, share of the period | | 29.4 % | 26.5 % | 28.2 % | top |
+| ck low pulse | 200 to 500 ns | 428 ns | | | top |
+
+The rows of the Python model (supply agreement and trim coverage) and of the counter's OpenROAD flow are open, because neither is built yet. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span; the frequency row is judged at tt, as specified.
 
 ## Ports
 
