@@ -15,29 +15,51 @@ cavern-tick is a 32.768 kHz RC relaxation oscillator for the always-on domain of
 
 Figures come from the schematic with estimated wire loads (the core is not drawn yet). Each names the bench that made it, run with `signoff sim signoff/rcosc.toml BENCH --corner CORNER`.
 
-The table gives the figures of `signoff run signoff/rcosc.toml` of 2026-12-24 (the last line read SIGNOFF OPEN, with the open items of `signoff/pending`), and the per-corner values come from the same run's logs. Every figure is from the schematic, with estimated wire loads and the counter at transistor level. Nothing is extracted yet, because the core is not drawn. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 35.
+The table gives the figures of one `signoff run signoff/rcosc.toml` of 2026-12-24 on the committed design (its last line read SIGNOFF OPEN, with the open items of `signoff/pending`). Per-corner values come from the same run's logs. Every figure is from the schematic, with estimated wire loads and the counter at transistor level. Nothing is extracted yet, because the core is not drawn. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| frequency error at the best code | within 0.5 % | +0.17 % (code 35, 32.824 kHz) | | | trim |
-| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.049 % | 0.065 % | 0.023 % | supply |
+| frequency error at the best code | within 0.5 % at tt | -0.10 % (code 34, 32.737 kHz) | | | trim |
+| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.047 % | 0.068 % | 0.025 % | supply |
 | temperature, f times tau over 0 to 70 C | within 1 % | 0.18 % | 0.15 % | 0.21 % | temperature |
-| VDD current | at most 0.8 uA at tt | 0.483 uA | 0.350 uA | 0.744 uA | top |
-| start-up to within 1 % of the final period | at most 300 us | 0.45 us | 0.70 us | 0.33 us | top |
+| VDD current | at most 0.8 uA at tt | 0.478 uA | 0.345 uA | 0.734 uA | top |
+| start-up to within 1 % of the final period | at most 300 us | 0.35 us | 0.56 us | 0.26 us | top |
 | power-down current | at most 50 nA | 0.33 nA | 0.26 nA | 1.06 nA | powerdown |
 | ck and vc while disabled | at most 10 mV | 0.009 mV | 0.011 mV | 0.010 mV | powerdown |
-| bad ck edges, two enables | 0 | 0 | 0 | 0 | top |
-| ck edges to ready | 8 | 8 | 8 | 8 | top |
+| bad ck edges, two enables | 0 | 0 | 0 | 0 | top, restart |
+| ck edges to ready, each enable | 8 | 8 | 8 | 8 | top, restart |
 | ready high while disabled | 0 | 0 | 0 | 0 | top |
-| untrimmed spread, sigma/mean of 30 samples (stretch) | at most 0.667 % | 0.565 % | | | mismatch |
-| cycle-to-cycle jitter, estimate from .noise (stretch) | below 25 ns | 9.8 ns | 12.5 ns | 17.1 ns | jitter |
-| frequency at the nominal code | | 32.82 kHz | 25.68 kHz | 43.09 kHz | top |
-| frequency at code 63 | 39.3 to 39.9 kHz at tt | 39.61 kHz | 30.99 kHz | 51.98 kHz | window |
+| untrimmed spread, sigma/mean of 30 samples (stretch) | at most 0.667 % | 0.567 % | | | mismatch |
+| cycle-to-cycle jitter, estimate from .noise (stretch) | below 25 ns | 9.8 ns | 12.6 ns | 17.2 ns | jitter |
+| frequency at the nominal code | | 32.74 kHz | 25.61 kHz | 42.99 kHz | top |
+| frequency at code 63 | 39.3 to 39.9 kHz at tt | 39.78 kHz | 31.12 kHz | 52.21 kHz | window |
 | largest trim step of the RC bank | at most 0.8 % | 0.736 % | 0.740 % | 0.729 % | bank_codes |
-| OTA on, share of the period | | 29.4 % | 26.5 % | 28.2 % | top |
-| ck low pulse | 200 to 500 ns | 428 ns | | | top |
+| ck low pulse | 200 to 500 ns | 298 ns | 448 ns | 223 ns | top |
+| OTA on, share of the period | | 29.5 % | 26.6 % | 28.3 % | top |
 
-The rows of the Python model (supply agreement and trim coverage) and of the counter's OpenROAD flow are open, because neither is built yet. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span; the frequency row is judged at tt, as specified.
+The rows of the Python model (supply agreement and trim coverage) and of the counter's OpenROAD flow are open, because neither is built yet. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span, and the frequency row is judged at tt, as specified. The kit's res_xhigh_po model has no temperature coefficient in ngspice, so the temperature row measures the drift of the rest of the oscillator. The OTA offset sigma of 3.42 mV (30 samples, ota_offset bench) is just above its 3.4 mV target, which the configuration prints as a stretch row.
+
+## Verification
+
+`signoff/rcosc.toml` lists the leaf blocks as cells, the benches in `benches/` and rows of its own from the design targets and the design review, and includes the locked limits in `signoff/rcosc.limits.toml`. The top-level decks share `benches/harness.spice`, which drives `ibias` with 200 nA through 100 MOhm and 1 pF, drives `en` and the trim pins through 1 kOhm with 2 ns edges, and loads `ck` and `ready` with a kit inverter and 20 fF each. `rcosc/periods.py` turns the top-level waveforms into periods, start-up time and bad edges, and `tests/` checks it on signals with known answers.
+
+| bench | what it runs | CPU time on one thread |
+|---|---|---|
+| top | VDD ramp with en low, two enables, a 2 us disable in a discharge | 8.5 to 8.9 min a corner |
+| restart | as top, with a 50 ns disable | 8.5 to 8.9 min a corner |
+| powerdown | one period, then en low | 35 to 40 s a corner |
+| supply | nominal code at 1.6 to 2.0 V | 3.2 min a corner |
+| temperature | oscillator and RC bank alone at 0, 27 and 70 C | 3.8 to 4.5 min a corner |
+| trim | successive approximation at tt | 4.0 min |
+| mismatch | untrimmed, one sample a run, 30 runs | 58 s a run |
+| jitter | .noise of the comparator at the crossing, RC node at kT/C | 12 s a corner |
+| window | code 63, comparator window and frequency | 1.2 min a corner |
+| bank_codes | RC bank alone at all 64 codes | 19 s a corner |
+| ota_gated, ota_settle, vc_leak | design review runs of the comparator | 2 to 4 s a corner |
+| ota_offset | OTA offset, 30 mismatch samples | 35 s for 30 |
+| logic | Icarus benches of the counter, RTL and gates | 1 s |
+
+The times come from `signoff sim` runs on this machine. A whole `signoff run` took 21 minutes of wall time and 128 minutes of CPU time on eight cores.
 
 ## Ports
 
