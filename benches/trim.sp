@@ -19,6 +19,9 @@ let best_code = 0
 let best_freq = 0
 let tried = vector(64)*0
 let freqs = vector(64)*0
+* half and above live in the constant plot, so the runs after the loop still see them
+let half = 0
+let above = 0
 
 * frequency rises with the code: keep each bit that leaves f at or below the target
 while bit ge 1

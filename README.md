@@ -37,7 +37,7 @@ The table gives the figures of one `signoff run signoff/rcosc.toml` of 2026-12-2
 | ck low pulse | 200 to 500 ns | 298 ns | 448 ns | 223 ns | top |
 | OTA on, share of the period | | 29.5 % | 26.6 % | 28.3 % | top |
 
-The rows of the Python model (supply agreement and trim coverage) and of the counter's OpenROAD flow are open, because neither is built yet. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span, and the frequency row is judged at tt, as specified. The kit's res_xhigh_po model has no temperature coefficient in ngspice, so the temperature row measures the drift of the rest of the oscillator. The OTA offset sigma of 3.42 mV (30 samples, ota_offset bench) is just above its 3.4 mV target, which the configuration prints as a stretch row.
+The rows of the Python model (supply agreement and trim coverage) and of the counter's OpenROAD flow are open, because neither is built yet. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span, and the frequency row is judged at tt, as specified. Run there with `signoff sim`, the trim bench ends at code 63 with 31.12 kHz (-5.0 %) at ss_cold and at code 0 with 34.32 kHz (+4.7 %) at ff_hot. The kit's res_xhigh_po model has no temperature coefficient in ngspice, so the temperature row measures the drift of the rest of the oscillator. The OTA offset sigma of 3.42 mV (30 samples, ota_offset bench) is just above its 3.4 mV target, which the configuration prints as a stretch row.
 
 ## Verification
 
