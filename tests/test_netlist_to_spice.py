@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -50,18 +49,18 @@ def test_bus_bits(tmp_path):
     assert lines[-3:] == ["cw_mid_4 mid_4 vss 2f", "cw_mid_5 mid_5 vss 2f", ".ends bus"]
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None or not KIT_CELLS.is_file(), reason="yosys or the kit is missing")
 def test_synthesised_counter(tmp_path):
     environment = dict(
         os.environ,
         COUNTER_RTL=str(ROOT / "rtl" / "ready_counter.sv"),
         COUNTER_NETLIST=str(tmp_path / "ready_counter.v"),
         PDK_ROOT=str(KIT),
-        TMPDIR=str(tmp_path),
+        # abc hangs under a long TMPDIR when TERM is unset
+        TMPDIR="/tmp",
     )
     synthesis = subprocess.run(
         ["yosys", "-q", "-c", str(ROOT / "scripts" / "synth_counter.tcl")],
-        cwd=tmp_path, env=environment, capture_output=True, text=True,
+        cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=300,
     )
     assert synthesis.returncode == 0, synthesis.stdout + synthesis.stderr
     output = tmp_path / "ready_counter.spice"
