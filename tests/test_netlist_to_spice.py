@@ -28,7 +28,6 @@ def test_two_cells(tmp_path):
     assert output.read_text() == (CASES / "two_cells.spice").read_text()
 
 
-@pytest.mark.skipif(not KIT_CELLS.is_file(), reason="sky130_fd_sc_hd SPICE library not installed")
 def test_kit_port_order(tmp_path):
     output = tmp_path / "two_cells.spice"
     result = convert("two_cells.json", output, cells=KIT_CELLS)
