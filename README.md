@@ -59,7 +59,7 @@ The rows of the Python model (supply agreement and trim coverage) and of the cou
 | ota_offset | OTA offset, 30 mismatch samples | 35 s for 30 |
 | logic | Icarus benches of the counter, RTL and gates | 1 s |
 
-The times come from `signoff sim` runs on this machine. A whole `signoff run` took 21 minutes of wall time and 128 minutes of CPU time on eight cores.
+The times come from `signoff sim` runs on this machine. A whole `signoff run` took 21 minutes of wall time and 128 minutes of CPU time on eight cores, and `.ci/run` on a clean clone, which builds the counter, runs pytest and then `signoff run`, took 22.5 minutes of wall time and 139 minutes of CPU time.
 
 ## Ports
 
