@@ -19,9 +19,10 @@ let best_code = 0
 let best_freq = 0
 let tried = vector(64)*0
 let freqs = vector(64)*0
-* half and above live in the constant plot, so the runs after the loop still see them
+* half, above and candidate live in the constant plot, so the runs after the loop still see them
 let half = 0
 let above = 0
+let candidate = 0
 
 * frequency rises with the code: keep each bit that leaves f at or below the target
 while bit ge 1
@@ -42,28 +43,23 @@ while bit ge 1
   let bit = bit/2
 end
 
-* the code above the result, unless it was tried already or is past the end
+* the result and the code above it, each run unless it was tried already or is past the end
 let above = code + 1
-if above le 63
-  if tried[above] eq 0
-    set above_value = $&above
-    alterparam trim_code = $above_value
-    reset
-    tran 100n 200u
-    meas tran edge_a when v(ck)=$&half rise=3
-    meas tran edge_b when v(ck)=$&half rise=5
-    let freqs[above] = 2/(edge_b - edge_a)
-    let tried[above] = 1
+let candidate = code
+while candidate le above
+  if candidate le 63
+    if tried[candidate] eq 0
+      set candidate_value = $&candidate
+      alterparam trim_code = $candidate_value
+      reset
+      tran 100n 200u
+      meas tran edge_a when v(ck)=$&half rise=3
+      meas tran edge_b when v(ck)=$&half rise=5
+      let freqs[candidate] = 2/(edge_b - edge_a)
+      let tried[candidate] = 1
+    end
   end
-end
-if tried[code] eq 0
-  set code_value = $&code
-  alterparam trim_code = $code_value
-  reset
-  tran 100n 200u
-  meas tran edge_a when v(ck)=$&half rise=3
-  meas tran edge_b when v(ck)=$&half rise=5
-  let freqs[code] = 2/(edge_b - edge_a)
+  let candidate = candidate + 1
 end
 
 let best_code = code

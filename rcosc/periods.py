@@ -103,14 +103,14 @@ def bad_edges(time, ck, en, vdd, final_period, min_low=100e-9, settle_after_disa
     windows = enable_windows(time, en, vdd)
     count = 0
 
-    def inside(moment):
-        return any(window.start <= moment <= window.stop for window in windows)
+    def enclosing(moment):
+        return next((window for window in windows if window.start <= moment <= window.stop), None)
 
     for rise in rises:
-        if not inside(rise):
+        window = enclosing(rise)
+        if window is None:
             count += 1
             continue
-        window = next(window for window in windows if window.start <= rise <= window.stop)
         before = falls[(falls < rise) & (falls > window.start)]
         after = falls[falls > rise]
         if len(before) and rise - before[-1] < min_low:
@@ -127,7 +127,7 @@ def bad_edges(time, ck, en, vdd, final_period, min_low=100e-9, settle_after_disa
         if high.max() < 0.9 * vdd or low.min() > 0.1 * vdd:
             count += 1
     for fall in falls:
-        if not inside(fall) and not any(abs(fall - window.stop) < settle_after_disable for window in windows if window.closed):
+        if enclosing(fall) is None and not any(abs(fall - window.stop) < settle_after_disable for window in windows if window.closed):
             count += 1
     return count
 

@@ -4,8 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from rcosc import periods
 
 NAMES = ("en", "ck", "ready", "vc", "ivdd", "ota_en")
