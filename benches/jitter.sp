@@ -14,7 +14,7 @@ ven en 0 {vdd}
 ibias 0 ibias 200n
 rbias ibias 0 100meg
 cbias ibias 0 1p
-xbias vdd 0 en ibias nbias pbias_ota pbias_s1 bias
+xbias vdd 0 en ibias pbias_ota pbias_s1 bias
 xota vdd 0 en pbias_ota vc vref ota_out ota
 xs2 vdd 0 ota_out cross schmitt_ota
 xcross_load cross 0 0 vdd vdd cross_load sky130_fd_sc_hd__inv_1

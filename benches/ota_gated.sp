@@ -29,7 +29,7 @@ cvref vref 0 3p
 * vc from vdd down to vref over 100 us, back to 1.15 vref for the enabled window, ground with en low
 vvc vc 0 pwl(0 {vdd} 5u {vdd} 105u {vdd/3} 106u {vdd/3} 108u {1.15*vdd/3} 135u {1.15*vdd/3} 136u 0)
 
-xbias vdd_bias 0 en ibias nbias pbias_ota pbias_s1 bias
+xbias vdd_bias 0 en ibias pbias_ota pbias_s1 bias
 xota vdd_ota 0 ota_en pbias_ota vc vref ota_out ota
 xs2 vdd_s2 0 ota_out cross schmitt_ota
 xload cross 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1

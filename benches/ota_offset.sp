@@ -20,7 +20,7 @@ rota_en ota_en_drive ota_en 1k
 vvref vref 0 {vdd/3}
 vdiff vc vref pwl(0 40m 480u -40m)
 
-xbias vdd 0 en ibias nbias pbias_ota pbias_s1 bias
+xbias vdd 0 en ibias pbias_ota pbias_s1 bias
 xota vdd 0 ota_en pbias_ota vc vref ota_out ota
 xs2 vdd 0 ota_out cross schmitt_ota
 xload cross 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1

@@ -26,7 +26,7 @@ vvref_source vref_source 0 {vdd/3}
 rvref vref_source vref 1g
 cvref vref 0 3p
 
-xbias vdd 0 en ibias nbias pbias_ota pbias_s1 bias
+xbias vdd 0 en ibias pbias_ota pbias_s1 bias
 xota vdd 0 ota_en pbias_ota vc vref ota_out ota
 xs2 vdd 0 ota_out cross schmitt_ota
 xload cross 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1

@@ -70,25 +70,4 @@ xkn2 kn en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.2
 * l=0.35, because at minimum length the off device leaks about 50 nA at ff_hot
 xkop ck ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xkon ck ck_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* wire estimates
-cw_en_b en_b vss 3f
-cw_sp sp vss 0.5f
-cw_sn sn vss 0.5f
-cw_set_b set_b vss 2f
-cw_near_b near_b vss 2f
-cw_delay delay vss 2f
-cw_rdel rdel vss 1f
-cw_delay_b delay_b vss 1f
-cw_rn rn vss 0.5f
-cw_reset_b reset_b vss 2f
-cw_charge charge vss 3f
-cw_charge_b charge_b vss 3f
-cw_l1 l1 vss 0.5f
-cw_l2 l2 vss 0.5f
-cw_switch_b switch_b vss 3f
-cw_gn gn vss 0.5f
-cw_cmid cmid vss 1f
-cw_kn kn vss 0.5f
-cw_ck_b ck_b vss 1f
 .ends

@@ -7,11 +7,27 @@ xinv_n ota_en_b ota_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xinv_p ota_en_b ota_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * tail source
-* the units keep the width of the bias diode, because the kit's pfet current per um changes with width.
-xsource0 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 units for 400 nA, short to keep gate charge small
-xsource1 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 units for 400 nA, short to keep gate charge small
-xsource2 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 units for 400 nA, short to keep gate charge small
-xsource3 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 units for 400 nA, short to keep gate charge small
+* twenty copies of the w=1 l=1 bias diode unit, 400 nA; 20 um2 of gate keeps the switching charge of the old four w=5 l=1
+xsource0 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource1 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource2 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource3 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource4 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource5 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource6 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource7 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource8 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource9 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource10 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource11 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource12 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource13 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource14 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource15 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource16 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource17 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource18 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource19 tail_top pbias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail switch
 * drops under 25 mV at 400 nA
@@ -32,11 +48,4 @@ xload_out ota_out mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29
 * output clamp
 * minimum size, it only holds the node while the tail is off
 xclamp ota_out ota_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimate
-cw_ota_en_b ota_en_b vss 2f
-cw_tail_top tail_top vss 2f
-cw_tail tail vss 3f
-cw_mirror mirror vss 2f
-
 .ends

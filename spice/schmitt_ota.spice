@@ -21,10 +21,4 @@ xp_feedback vss inverted p_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.121
 xout_n cross inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * l=0.35 because this width at minimum length leaks 21 nA at ff, 70 C
 xout_p cross inverted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* wire estimate
-cw_n_mid n_mid vss 1f
-cw_p_mid p_mid vss 1f
-cw_inverted inverted vss 2f
-
 .ends
