@@ -1,6 +1,7 @@
 ota tail current with the ota enabled and vc above vref
 .include ../spice/bias.spice
 .include ../spice/ota.spice
+.include ../spice/schmitt_ota.spice
 
 vdd vdd 0 {vdd}
 * the ota takes its supply through its own meter, so the tail is all that flows there

@@ -1,3 +1,10 @@
+.include bias.spice
+.include schmitt_rc.spice
+.include ota_gate.spice
+.include ota.spice
+.include schmitt_ota.spice
+.include charge_ctrl.spice
+
 .subckt core vdd vss en ibias vc vref ck
 
 xbias vdd vss en ibias pbias_ota pbias_s1 bias
