@@ -2,11 +2,12 @@ Design review
 =============
 
 The faults below were found by reading the plan against the specification
-before any circuit was drawn, and a second reading added case E1. Each was
-worked through by hand, and the run in the last column checks the fix on the
-circuit. The results are from the schematic
-with estimated wire loads, in the ``signoff sim`` and ``signoff run`` runs of
-``signoff/rcosc.toml`` named in each row.
+before any circuit was drawn, and a second reading added case E1. Each failing
+case was computed from the plan's figures, the kit's model files and the
+standard-cell Liberty files, without simulation. The run in the last column
+checks the fix on the circuit. The results of cases R1 to E1 are from the
+first cut's schematic with estimated wire loads, in the ``signoff sim`` and
+``signoff run`` runs of ``signoff/rcosc.toml`` named in each row.
 
 .. list-table::
    :header-rows: 1
