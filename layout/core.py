@@ -163,16 +163,21 @@ def mos(canvas, device, x, y, rail, rail_top):
     canvas.box("diff", x, y, x + length, top)
 
     # gate and its contact above the diffusion
-    canvas.box("poly", x + sd, y - 0.13, x + sd + l, top + 0.5)
-    if l < 0.27:
-        canvas.box("poly", gate - 0.135, top + 0.17, gate + 0.135, top + 0.5)
+    canvas.box("poly", x + sd, y - 0.13, x + sd + l, top + 0.17)
+    canvas.box("poly", gate - 0.135, top + 0.17, gate + 0.135, top + 0.5)
     canvas.rect("licon", gate, top + 0.335, 0.17, 0.17)
     canvas.rect("npc", gate, top + 0.335, 0.37, 0.37)
     canvas.rect("li", gate, top + 0.335, 0.17, 0.33)
     canvas.via("mcon", gate, top + 0.335)
     canvas.rect("met1", gate, top + 0.335, 0.26, 0.34)
-    canvas.via("via1", gate, top + 0.335)
-    terminals = [Terminal(device.nets[1], gate, top + 0.335, "met2")]
+    terminals = []
+    if device.nets[1] == rail == device.nets[0]:
+        # a gate on the rail, as in a dummy, is strapped to its source column in met1
+        canvas.box("met1", x + 0.02, top + 0.165, gate + 0.13, top + 0.505)
+        canvas.box("met1", x + 0.02, rail_top - 0.1, x + 0.28, top + 0.505)
+    else:
+        canvas.via("via1", gate, top + 0.335)
+        terminals.append(Terminal(device.nets[1], gate, top + 0.335, "met2"))
 
     # source and drain columns
     count = max(1, int((w - 0.12 + 0.17) / 0.34 + 1e-6))
@@ -184,12 +189,14 @@ def mos(canvas, device, x, y, rail, rail_top):
     for column, net in ((x + 0.15, device.nets[0]), (x + length - 0.15, device.nets[2])):
         canvas.cuts("licon", 0.17, 0.17, column - 0.085, first, column + 0.085, first + span)
         canvas.box("li", column - 0.085, first - 0.08, column + 0.085, first + span + 0.08)
-        canvas.cuts("mcon", 0.17, 0.19, column - 0.085, mfirst, column + 0.085, mfirst + mspan)
         upper = max(mfirst + mspan + 0.06, mfirst + 0.28)
         if net == rail:
+            canvas.cuts("mcon", 0.17, 0.19, column - 0.085, mfirst, column + 0.085, mfirst + mspan)
             canvas.box("met1", column - 0.13, rail_top - 0.1, column + 0.13, upper)
         else:
-            canvas.box("met1", column - 0.13, mfirst - 0.06, column + 0.13, upper)
+            # signal terminals leave from one contact at the top, to keep their metal short
+            canvas.box("mcon", column - 0.085, mfirst + mspan - 0.17, column + 0.085, mfirst + mspan)
+            canvas.box("met1", column - 0.13, upper - 0.34, column + 0.13, upper)
             canvas.via("via1", column, upper - 0.16)
             terminals.append(Terminal(net, column, upper - 0.16, "met2"))
     return length, top + 0.505, terminals
@@ -343,13 +350,18 @@ def spans(terminals):
     return found
 
 
-def pack(intervals, spacing):
+def pack(intervals, spacing, apart=()):
+    # nets in apart come first and keep the slot above them empty over their length
     ends, slots = [], {}
     for name, low, high in intervals:
-        slot = next((i for i, end in enumerate(ends) if low - end >= spacing), len(ends))
-        if slot == len(ends):
-            ends.append(high)
-        ends[slot] = high
+        if name in apart:
+            slot = len(ends)
+            ends += [high, high]
+        else:
+            slot = next((i for i, end in enumerate(ends) if low - end >= spacing), len(ends))
+            if slot == len(ends):
+                ends.append(high)
+            ends[slot] = high
         slots[name] = slot
     return slots, len(ends)
 
@@ -376,7 +388,7 @@ def place_verticals(rows, supplies):
         def free(x):
             for other, bottom, top, name in placed:
                 if bottom <= last and first <= top:
-                    apart = 3.0 if (net in QUIET and name in NOISY) or (net in NOISY and name in QUIET) else TRACK
+                    apart = 6.0 if (net in QUIET) != (name in QUIET) else 3.0 if net in QUIET else TRACK
                     if abs(x - other) < apart:
                         return False
             return True
@@ -407,8 +419,8 @@ def ring(canvas, left, bottom, right, top, rails):
 def build(path, placement, out):
     ports, devices = flatten(path, out.stem)
     count = [0]
-    groups = [(guarded, [band_devices(segments, devices, count) for segments in bands])
-              for guarded, bands in placement]
+    groups = [(inside, [band_devices(segments, devices, count) for segments in bands])
+              for inside, bands in placement]
     placed = [device.name for _, bands in groups for _, band in bands for row in band for device in row
               if not device.name.startswith("dummy")]
     missing = sorted(set(devices) - set(placed))
@@ -416,11 +428,11 @@ def build(path, placement, out):
     if missing or twice:
         raise SystemExit(f"placement: missing {missing}, placed twice {twice}")
 
-    # a ring wraps the first segment of each of its bands, so the next segments start beyond it
+    # a ring wraps the first segments of each of its bands, so the next segments start beyond it
     starts = []
-    for guarded, bands in groups:
-        widths = [place_band(Dry(), band, rail, 0.0)[2][0][1] for rail, band in bands]
-        starts += [(0.0, max(widths) + SEGMENT_GAP) if guarded else ()] * len(bands)
+    for inside, bands in groups:
+        widths = [place_band(Dry(), band, rail, 0.0)[2][:inside][-1][1] for rail, band in bands if inside]
+        starts += [(0.0,) * inside + (max(widths) + SEGMENT_GAP,) if inside else ()] * len(bands)
 
     # terminals first, then the verticals, then every band at its height
     supplies = ["vdd", "vss"]
@@ -433,8 +445,8 @@ def build(path, placement, out):
     y = 0.0
     index = 0
     labelled = set()
-    for guarded, group in groups:
-        if guarded:
+    for inside, group in groups:
+        if inside:
             y += 1.5
         first = len(rails)
         for rail, band in group:
@@ -453,8 +465,8 @@ def build(path, placement, out):
                     low = -math.inf
                     labelled.add(net)
                 intervals.append((net, low, high))
-            intervals.sort(key=lambda item: (item[1] > -math.inf, item[1], item[0]))
-            slots, used = pack(intervals, 1.0)
+            intervals.sort(key=lambda item: (item[0] not in QUIET, item[1] > -math.inf, item[1], item[0]))
+            slots, used = pack(intervals, 1.0, ["ota_out"])
             channel = top + 0.4
             ys_of = {net: channel + 0.2 + slot * TRACK for net, slot in slots.items()}
             tracks += [(net, ys_of[net], low, high) for net, low, high in intervals]
@@ -468,14 +480,13 @@ def build(path, placement, out):
                     canvas.via("via3", terminal.x, ys, vertical=False)
             end = channel + used * TRACK + 0.2
             if rail == "vdd":
-                wells = [extents[0], extents[1:]] if guarded and len(extents) > 1 else [extents]
-                for well in wells:
-                    well = well if isinstance(well, list) else [well]
-                    canvas.box("nwell", well[0][0] - 0.25, y - 0.2, well[-1][1] + 0.25, end)
-            rails.append((rail, y, extents[-1][1], extents[0][1]))
+                for well in ([extents[:inside], extents[inside:]] if inside else [extents]):
+                    if well:
+                        canvas.box("nwell", well[0][0] - 0.25, y - 0.2, well[-1][1] + 0.25, end)
+            rails.append((rail, y, extents[-1][1], extents[:inside or 1][-1][1]))
             y = end + 0.2
             index += 1
-        if guarded:
+        if inside:
             inner = rails[first:]
             ring(canvas, -1.3, inner[0][1] - 1.0, max(row[3] for row in inner) + 1.3, y + 0.5,
                  [y0 for rail, y0, _, _ in inner if rail == "vss"])
@@ -514,31 +525,32 @@ LOGIC_N = ["xctrl.xein", "xctrl.xsn3", "xctrl.xsn1", "xctrl.xsn2", "xctrl.xdin",
 LOGIC_P = ["xctrl.xeip", "xctrl.xsp1", "xctrl.xsp2", "xctrl.xsp3", "xctrl.xdip", "xctrl.xdup",
            "xctrl.xdbp", "xctrl.xrp1", "xctrl.xrp2", "xctrl.xl1p1", "xctrl.xl1p2", "xctrl.xl2p1",
            "xctrl.xl2p2", "xctrl.xgp1", "xctrl.xgp2", "xctrl.xkp1", "xctrl.xkp2", "xctrl.xkop"]
-S1_N = ["xs1.xn1", "xs1.xn2", "xs1.xhns", "xs1.xhnw", "xs1.xb1n", "xs1.xnan", "xs1.xnbn",
+S1_N = ["xs1.xn1", "xs1.xn2", "xs1.xhnw", "xs1.xb1n", "xs1.xnan", "xs1.xnbn",
         "xbias.xswitch_ota", "xbias.xswitch_s1"]
 S1_P = ["xs1.xp1", "xs1.xp2", "xs1.xhpw", "xs1.xpe", "xs1.xb1p", "xs1.xnap", "xs1.xnbp",
         "xbias.xpullup_ota", "xbias.xpullup_s1", "xbias.xcap_ota"]
 
-# bands from the bottom; each band holds one segment a block, the ring wraps the first segments
+# bands from the bottom, one segment a block; a ring wraps the given number of first segments
 PLACEMENT = [
-    (False, [
+    (0, [
         [["xctrl.xcdel", "xctrl.xrdel"]],
         [LOGIC_N, ["xgate.xn1", "xgate.xn2", "xgate.xon"]],
         [LOGIC_P, ["xgate.xp1", "xgate.xp2", "xgate.xop"]],
-        [["xs2.xn_low", "xs2.xn_high", "xs2.xn_feedback", "xs2.xout_n"], ["xctrl.xhold"]],
-        [["xs2.xp_high", "xs2.xp_low", "xs2.xp_feedback", "xs2.xout_p"], ["xctrl.xcs1", "xctrl.xcs2"]],
     ]),
-    (True, [
-        [["dummy", "xota.xload_diode", "xota.xload_out", "dummy", "xota.xclamp", "xota.xinv_n"], S1_N],
-        [["dummy", "xota.xvc1", "xota.xref1", "dummy"], S1_P],
-        [["dummy", "xota.xref0", "xota.xvc0", "dummy"],
-         ["dummy", "xs1.xps*", "xs1.xhps", "xbias.xdiode_s1", "dummy"]],
+    (1, [
         [["dummy", around("xota.xsource*", "xbias.xdiode_ota"), "dummy", "xota.xswitch", "xota.xinv_p"]],
+        [["dummy", "xota.xvc1", "xota.xref1", "dummy"]],
+        [["dummy", "xota.xref0", "xota.xvc0", "dummy"]],
+        [["dummy", "xota.xload_diode", "xota.xload_out", "dummy", "xota.xinv_n"]],
+        [["xota.xclamp", "xs2.xn_high", "xs2.xn_low", "xs2.xn_feedback", "xs2.xout_n"]],
+        [["xs2.xp_low", "xs2.xp_high", "xs2.xp_feedback", "xs2.xout_p"]],
     ]),
-    (False, [
-        [["dummy", part("xs1.xns*", 0, 2), "dummy"],
-         ["dummy", "xbias.xdiode[0-9]*", "xbias.xmirror_ota", "xbias.xmirror_s1", "dummy"]],
+    (0, [
+        [["xctrl.xhold"], S1_N],
+        [["xctrl.xcs1", "xctrl.xcs2"], S1_P, ["dummy", "xs1.xps*", "xs1.xhps", "xbias.xdiode_s1", "dummy"]],
+        [["dummy", part("xs1.xns*", 0, 2), "dummy"]],
         [["dummy", part("xs1.xns*", 1, 2), "dummy"]],
+        [["dummy", "xbias.xdiode[0-9]*", "xbias.xmirror_ota", "xbias.xmirror_s1", "xs1.xhns", "dummy"]],
     ]),
 ]
 
