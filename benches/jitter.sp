@@ -1,31 +1,42 @@
-cycle-to-cycle jitter, an estimate from .noise of the comparator and the rc node
+cycle-to-cycle jitter, an estimate from .noise of the comparator ota, s2 and the rc node
 .include ../spice/rcosc.spice
 .param trim_code = {nominal_code}
-.param supply = {vdd}
-.param crossing = {vdd/3}
 * timing capacitor of the rc bank
 .param c_timing = 4p
 .csparam c_timing_farad = {c_timing}
+* ota_out is set this far below the s2 trip for the noise, where s2 is still on its low branch
+.param margin = 20m
+.csparam margin_v = {margin}
 
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+ven en_source 0 {vdd}
+ren en_source en 1k
 
-* comparator at the crossing: bias, ota and s2, with vc and vref from sources
+* bias input from its own source
 ibias 0 ibias 200n
 rbias ibias 0 100meg
 cbias ibias 0 1p
-xbias vdd 0 en ibias nbias pbias_ota pbias_s1 bias
-xota vdd 0 en pbias_ota vc vref ota_out ota
-xs2 vdd 0 ota_out cross schmitt_ota
-xcross_load cross 0 0 vdd vdd cross_load sky130_fd_sc_hd__inv_1
-vvc vc 0 dc {crossing} ac 1
+
+* vc and vref come straight from sources, because a source resistance would add noise of its own.
+* the rc node's noise is added at kT/C below. vramp is zero at the operating point and sweeps vc
+* through the crossing in the transient.
+vvc vc_dc 0 dc {vdd/3} ac 1
+vramp vc vc_dc pwl(0 0 1u 30m 61u -30m)
 vvref vref 0 dc {vdd/3}
+
+xcore vdd 0 en ibias vc vref ck core
+xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
+cck ck 0 20f
+
+* the latch holds with near high and cross low, and s2 is bistable just below its trip,
+* so both start in the discharge state
+.nodeset v(xcore.cross)=0 v(xcore.xs2.inverted)={vdd} v(xcore.xctrl.charge)=0
 
 * thermometer: 1 kohm at 27 C that is proportional to absolute temperature, fed with 1 mA
 ithermo 0 thermo 1m
 rthermo thermo 0 1k tc1={1/300.15}
 
-* the rc bank alone at the nominal code, for its noise and its slope at the crossing
+* the rc bank alone at the nominal code, for its slope at the crossing and its own .noise
 .param trim_t5 = {floor(trim_code/32)}
 .param trim_t4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
 .param trim_t3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
@@ -47,47 +58,104 @@ vbank_ground bank_ground 0 0 ac 1
 let level = 0
 let third = 0
 let half = 0
-let tau = 0
-let slope = 0
-let trip = 0
-let low_end = 0
-let high_end = 0
-let comparator_uv = 0
-let rc_node_uv = 0
-let gain = 0
 let kelvin = 0
+let slope = 0
+let s2_trip = 0
+let target = 0
+let vc_op = 0
+let out_op = 0
+let change = 0
+let gain = 0
+let s2_gain = 0
+let comparator_uv = 0
+let s2_uv = 0
+let rc_node_uv = 0
+let rc_bank_noise_uv = 0
+let step = 0
 
-* slope of vc at the crossing, from the bank's own discharge
-tran 20n 60u
+* slope of vc at the crossing from the bank's own discharge, and the level of ota_out at which s2
+* trips as vc ramps through vref at 1 mV/us
+tran 20n 61u
 let level = v(vdd)[0]
 let kelvin = 300.15*v(thermo)[0]
 let third = level/3
-meas tran bank_fall when v(vc_bank)=$&third fall=1
-let tau = bank_fall/ln(3)
-let slope = third/tau
-
-* vc at which the ota output reaches mid-rail
-let low_end = third - 0.03
-let high_end = third + 0.03
-dc vvc $&low_end $&high_end 0.1m
 let half = level/2
-meas dc trip_vc when v(ota_out)=$&half fall=1
-let trip = trip_vc
-alter vvc dc = $&trip
+meas tran bank_fall when v(vc_bank)=$&third fall=1
+let slope = third/(bank_fall/ln(3))
+meas tran t_trip when v(xcore.cross)=$&half rise=1
+meas tran ota_out_trip find v(xcore.ota_out) at=t_trip
+let s2_trip = ota_out_trip
 
-* comparator noise at its output, referred to vc by the low-frequency gain, 1 kHz to 100 MHz
+* newton steps on vc with the 1 kHz gain, at most 1 mV each, from vc at vref
+let target = s2_trip - margin_v
+let vc_op = third
+while step < 8
+  alter vvc dc = $&vc_op
+  op
+  let out_op = v(xcore.ota_out)
+  ac lin 1 1k 1k
+  let gain = mag(v(xcore.ota_out))
+  let change = (target - out_op)/gain
+  if change gt 1e-3
+    let change = 1e-3
+  end
+  if change lt -1e-3
+    let change = -1e-3
+  end
+  let vc_op = vc_op - change
+  let step = step + 1
+end
+
+* operating point at the crossing
+alter vvc dc = $&vc_op
+op
+let out_op = v(xcore.ota_out)
+let cross_op = v(xcore.cross)
+let ck_op = v(ck)
+let vc_offset_mv = (vc_op - third)*1000
+print out_op cross_op ck_op vc_offset_mv
+
+* gains from vc to ota_out and to the s2 node where the trip is decided
+ac dec 20 1k 100meg
+set gain_plot = $curplot
+let gain = mag(v(xcore.ota_out)[0])
+let s2_gain = mag(v(xcore.xs2.n_mid)[0])
+
+* comparator ota: noise at ota_out from 1 kHz to 100 MHz, referred to vc by the 1 kHz gain
 * noise below 1 kHz is common to neighbouring cycles and cancels in the cycle-to-cycle figure
-ac lin 1 1k 1k
-let gain = mag(v(ota_out))
-noise v(ota_out) vvc dec 20 1k 100meg
+noise v(xcore.ota_out) vvc dec 20 1k 100meg
 let comparator_uv = onoise_total/gain*1e6
+setplot previous
+set ota_plot = $curplot
 
-* the kit's xhigh_po gives no thermal noise in .noise, so the rc node is taken at kT/C
+* s2: noise at n_mid less the ota noise that s2 carries there, referred to vc by the 1 kHz gain
+* the output of s2 sits at a rail below the trip, so its own gain and noise there are near zero
+noise v(xcore.xs2.n_mid) vvc dec 20 1k 100meg
+setplot previous
+let carried = mag({$gain_plot}.v(xcore.xs2.n_mid)/{$gain_plot}.v(xcore.ota_out))^2 * {$ota_plot}.onoise_spectrum^2
+let own = onoise_spectrum^2 - carried
+let own = own*(own gt 0)
+let points = length(frequency)
+let last = points - 1
+let below = points - 2
+let bands = frequency[1,last] - frequency[0,below]
+let power = mean(bands*(own[1,last] + own[0,below])/2)*(points - 1)
+let s2_uv = sqrt(power)/s2_gain*1e6
+
+* the kit's xhigh_po body is a behavioural resistor that makes no noise in .noise, which the bank's
+* own figure shows, so the rc node is taken at kT/C
+noise v(vc_bank) vbank_ground dec 20 1k 100meg
+let rc_bank_noise_uv = onoise_total*1e6
 let rc_node_uv = sqrt(1.380649e-23*kelvin/c_timing_farad)*1e6
 
-let edge_ns = sqrt(comparator_uv^2 + rc_node_uv^2)*1e-6/slope*1e9
-let estimate_ns = sqrt(2)*edge_ns
+* contributors and total, each as cycle-to-cycle rms jitter
+let comparator_ns = sqrt(2)*comparator_uv*1e-6/slope*1e9
+let s2_ns = sqrt(2)*s2_uv*1e-6/slope*1e9
+let rc_node_ns = sqrt(2)*rc_node_uv*1e-6/slope*1e9
+let estimate_ns = sqrt(comparator_ns^2 + s2_ns^2 + rc_node_ns^2)
 let slope_mv_us = slope*1e-3
-print comparator_uv rc_node_uv slope_mv_us estimate_ns
+print s2_trip gain s2_gain
+print comparator_uv s2_uv rc_node_uv rc_bank_noise_uv slope_mv_us
+print comparator_ns s2_ns rc_node_ns estimate_ns
 .endc
 .end

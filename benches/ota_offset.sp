@@ -1,4 +1,5 @@
 ota input offset and tail headroom from a slow ramp of vc through vref
+.include ../spice/core.spice
 
 vsup vdd 0 {vdd}
 
@@ -8,32 +9,44 @@ iibias ibias_supply ibias 200n
 ribias ibias_supply ibias 100meg
 cibias ibias_supply ibias 1p
 
-* enables held high
-ven en_drive 0 {vdd}
+* en rises at 1 us
+ven en_drive 0 pwl(0 0 1u 0 1.002u {vdd})
 ren en_drive en 1k
-vota_en ota_en_drive 0 {vdd}
-rota_en ota_en_drive ota_en 1k
 
-* vc = vref + vdiff, falling at 0.17 mV/us
+* vref held on 3 pF
+vvref_source vref_source 0 {vdd/3}
+rvref vref_source vref 1g
+cvref vref 0 3p
+
+* vc = vref + vdiff: high to end the first charge and held while the bias settles, then from
+* 40 mV above vref to 40 mV below it at 0.17 mV/us
 * a ramp is used because a dc sweep stalls in gmin stepping where s2 flips. at this rate the
 * output lags a dc sweep without s2 by under 0.1 mV.
-vvref vref 0 {vdd/3}
-vdiff vc vref pwl(0 40m 480u -40m)
+vdiff vc_source vref_source pwl(0 {-vdd/3} 1u {-vdd/3} 1.2u {2*vdd/3} 60u {2*vdd/3} 61u 40m 541u -40m)
+rvc vc_source vc 1k
+cvc vc 0 4p
 
-xbias vdd 0 en ibias nbias pbias_ota pbias_s1 bias
-xota vdd 0 ota_en pbias_ota vc vref ota_out ota
-xs2 vdd 0 ota_out cross schmitt_ota
-xload cross 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1
-cload cross 0 2f
+xcore vdd 0 en ibias vc vref ck core
+xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
+cck ck 0 20f
 
-.save v(vdd) v(vc) v(vref) v(ota_out) v(xota.tail_top) v(xota.tail)
-.tran 100n 480u
+.save v(vdd) v(vc) v(vref) v(xcore.ota_out) v(xcore.xota.mirror) v(xcore.xota.tail_top) v(xcore.xota.tail)
 
-* trip point, ota_out rises through vdd/2 as vc falls
-.meas tran ota_offset_mv find par('(v(vc)-v(vref))*1000') when v(ota_out)={vdd/2} rise=1
+.control
+tran 100n 541u
 
-* tail source and switch drops with vc at vref
-.meas tran ota_source_vds_mv find par('(v(vdd)-v(xota.tail_top))*1000') at=240u
-.meas tran ota_switch_vds_mv find par('(v(xota.tail_top)-v(xota.tail))*1000') at=240u
+* trip point, ota_out rises through the mirror gate level as vc falls
+* s2 flips above this level and sets the latch, whose charge switch then pulls vc away, so ota_out
+* is taken where the two load devices carry equal currents
+meas tran t_balanced when v(xcore.ota_out)=v(xcore.xota.mirror) rise=1 td=61u
+let offset = (v(vc) - v(vref))*1000
+meas tran ota_offset_mv find offset at=t_balanced
+
+* tail source and switch drops at the same point, vc at vref plus the offset
+let source_vds = (v(vdd) - v(xcore.xota.tail_top))*1000
+let switch_vds = (v(xcore.xota.tail_top) - v(xcore.xota.tail))*1000
+meas tran ota_source_vds_mv find source_vds at=t_balanced
+meas tran ota_switch_vds_mv find switch_vds at=t_balanced
+.endc
 
 .end
