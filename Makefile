@@ -8,10 +8,9 @@ all: typical
 
 include rtl/Makefile.inc
 
-# the oscillator at tt: frequency, current and start-up from the top-level bench
+# the oscillator at tt for a few periods: frequency, current and start-up
 typical: counter
-	$(SIGNOFF) sim signoff/rcosc.toml top --corner tt | tee build/typical.log
-	@grep -E "freq_khz|idd_ua|settle_us" build/typical.log | head -1 | tr ',' '\n' | grep -E "freq_khz|idd_ua|settle_us"
+	$(SIGNOFF) sim signoff/rcosc.toml typical --corner tt | tee build/typical.log
 
 test: pytest signoff
 

@@ -19,15 +19,15 @@ xswitch tail ota_en_b tail_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=
 
 * input pair
 * the wells are on vdd. the body effect raises the tail, which gives ota_out more swing above the trip of s2.
-xref0 mirror vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of 24 um2 per side, 3.4 mV offset sigma
-xref1 mirror vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of 24 um2 per side, 3.4 mV offset sigma
-xvc0 ota_out vc tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of 24 um2 per side, 3.4 mV offset sigma
-xvc1 ota_out vc tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half of 24 um2 per side, 3.4 mV offset sigma
+xref0 mirror vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of 48 um2 per side, 2.1 mV of the offset sigma
+xref1 mirror vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of 48 um2 per side, 2.1 mV of the offset sigma
+xvc0 ota_out vc tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of 48 um2 per side, 2.1 mV of the offset sigma
+xvc1 ota_out vc tail vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of 48 um2 per side, 2.1 mV of the offset sigma
 
 * load mirror
 * its gate is kept small, so it turns on before the output side can lift ota_out at enable.
-xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching, 4 um2 for a fast start
-xload_out ota_out mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching, 4 um2 for a fast start
+xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, 1.5 mV of the offset sigma
+xload_out ota_out mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, 1.5 mV of the offset sigma
 
 * output clamp
 * minimum size, it only holds the node while the tail is off

@@ -1,0 +1,43 @@
+"""Frequency, current and start-up of one enable, from the waveforms of the typical bench."""
+
+import os
+import sys
+from pathlib import Path
+
+from rcosc import periods
+
+NAMES = ("en", "ck", "ivdd")
+
+
+def figures(waves, vdd, averaged=3):
+    time = waves.time
+    windows = periods.enable_windows(time, waves["en"], vdd)
+    if len(windows) != 1:
+        raise periods.WaveformError(f"expected one enable, found {len(windows)}")
+    start = windows[0].start
+    rises = periods.crossings(time, waves["ck"], vdd / 2, True)
+    rises = rises[rises > start]
+    if len(rises) < averaged + 1:
+        raise periods.WaveformError(f"{len(rises)} rising ck edges after en rises, too few for {averaged} whole periods")
+
+    # current over the last whole periods
+    last = rises[-averaged - 1:]
+    return {
+        "freq_khz": 1e-3 / periods.periods(rises)[-1],
+        "idd_ua": -periods.mean_over(time, waves["ivdd"], last[0], last[-1]) * 1e6,
+        "settle_us": periods.settle_time(rises, start) * 1e6,
+    }
+
+
+def main(folder, vdd):
+    waves = periods.read_wrdata(Path(folder) / "typical.dat", NAMES)
+    for name, value in figures(waves, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, periods.WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
