@@ -36,9 +36,10 @@ cck ck 0 20f
 tran 100n 541u
 
 * trip point, ota_out rises through the mirror gate level as vc falls
+* the first 10 us after the ota turns on are left out, because its start can lift ota_out past the mirror level
 * s2 flips above this level and sets the latch, whose charge switch then pulls vc away, so ota_out
 * is taken where the two load devices carry equal currents
-meas tran t_balanced when v(xcore.ota_out)=v(xcore.xota.mirror) rise=1 td=61u
+meas tran t_balanced when v(xcore.ota_out)=v(xcore.xota.mirror) rise=1 td=71u
 let offset = (v(vc) - v(vref))*1000
 meas tran ota_offset_mv find offset at=t_balanced
 
