@@ -1,23 +1,32 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# the python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+CORE_GDS := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff clean
+.PHONY: all typical test pytest signoff layout clean
 
 all: typical
 
 include rtl/Makefile.inc
 
 # the oscillator at tt for a few periods: frequency, current and start-up
-typical: counter
+typical: counter layout
 	$(SIGNOFF) sim signoff/rcosc.toml typical --corner tt | tee build/typical.log
 
 test: pytest signoff
 
+# the comparator core, drawn from its schematic
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py $(wildcard spice/*.spice)
+	$(LAYOUT_PYTHON) layout/core.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: counter
+signoff: counter layout
 	@for config in $(CONFIGS); do \
 		echo "== $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
