@@ -1,7 +1,10 @@
 """Edges, periods, start-up and bad edges of the oscillator from ngspice waveforms."""
 
 import math
+import os
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -179,3 +182,16 @@ def first_time_below(time, value, level, start):
     """First time after start at which value is below level, or nan."""
     mask = (time >= start) & (value < level)
     return float(time[mask][0] - start) if mask.any() else math.nan
+
+
+def post(data_name, names, figures):
+    """Print the figures of one run, read from SIGNOFF_DIR, and exit non-zero on a bad waveform."""
+    try:
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+        waves = read_wrdata(Path(folder) / data_name, names)
+        for name, value in figures(waves, vdd).items():
+            for one in value if isinstance(value, list) else [value]:
+                print(f"{name} = {one:.6g}")
+    except (KeyError, WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

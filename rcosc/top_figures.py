@@ -1,9 +1,5 @@
 """Figures of the top-level bench, from the waveforms that the deck writes into its run folder."""
 
-import os
-import sys
-from pathlib import Path
-
 from rcosc import periods
 
 NAMES = ("en", "ck", "ready", "vc", "ivdd", "ota_en")
@@ -42,16 +38,5 @@ def figures(waves, vdd):
     return result
 
 
-def main(folder, vdd):
-    waves = periods.read_wrdata(Path(folder) / "top.dat", NAMES)
-    for name, value in figures(waves, vdd).items():
-        for one in value if isinstance(value, list) else [value]:
-            print(f"{name} = {one:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
-    except (KeyError, periods.WaveformError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    periods.post("top.dat", NAMES, figures)

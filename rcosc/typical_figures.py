@@ -1,9 +1,5 @@
 """Frequency, current and start-up of one enable, from the waveforms of the typical bench."""
 
-import os
-import sys
-from pathlib import Path
-
 from rcosc import periods
 
 NAMES = ("en", "ck", "ivdd")
@@ -29,15 +25,5 @@ def figures(waves, vdd, averaged=3):
     }
 
 
-def main(folder, vdd):
-    waves = periods.read_wrdata(Path(folder) / "typical.dat", NAMES)
-    for name, value in figures(waves, vdd).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
-    except (KeyError, periods.WaveformError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    periods.post("typical.dat", NAMES, figures)

@@ -40,7 +40,8 @@ def test_figures_of_a_known_run():
 
 def test_current_is_taken_over_the_last_periods_only():
     waves, _ = typical_run([30e-6, 30e-6, 30e-6, 30e-6])
-    early = waves.time < 40e-6
+    # the averaged periods start at the second rise, 32.5 us
+    early = waves.time < 30e-6
     waves.signals["ivdd"] = np.where(early, -5e-6, waves["ivdd"])
     assert typical_figures.figures(waves, VDD)["idd_ua"] == pytest.approx(0.41, rel=2e-3)
 
@@ -58,6 +59,9 @@ def test_figures_need_enough_periods():
         typical_figures.figures(waves, VDD)
 
 
-def test_main_fails_on_a_missing_file(tmp_path):
-    with pytest.raises(periods.WaveformError):
-        typical_figures.main(tmp_path, VDD)
+def test_post_fails_on_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(SystemExit) as exit_info:
+        periods.post("typical.dat", typical_figures.NAMES, typical_figures.figures)
+    assert exit_info.value.code == 1
