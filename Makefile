@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORE_GDS := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff layout clean
+.PHONY: all typical test pytest signoff layout layout-png clean
 
 all: typical
 
@@ -22,6 +22,12 @@ layout: $(CORE_GDS)
 
 $(CORE_GDS): layout/core.py $(wildcard spice/*.spice)
 	$(LAYOUT_PYTHON) layout/core.py
+
+# picture of the drawn core for the documents
+layout-png: doc/layout/core.png
+
+doc/layout/core.png: $(CORE_GDS) layout/png.py
+	$(LAYOUT_PYTHON) layout/png.py $(CORE_GDS) $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -48,6 +48,11 @@ GAP = 0.6         # between devices of one kind
 SEGMENT_GAP = 3.0  # between blocks that share a band
 TRACK = 0.8       # channel and spine pitch
 MIM_CLEAR = 1.34  # capm to unrelated metal3
+FOLD = 40.0       # longest row of a folded resistor
+FOLD_PITCH = 1.0  # row pitch of a folded resistor
+# Magic extracts each turn of a folded resistor as this much shorter than its gap, measured on
+# five rows at this pitch, so the rows are drawn longer to keep the schematic's length
+FOLD_SHORT = 0.1875
 
 Device = namedtuple("Device", "name model nets w l")
 Terminal = namedtuple("Terminal", "net x y layer")
@@ -205,22 +210,37 @@ def mos(canvas, device, x, y, rail, rail_top):
 def resistor(canvas, device, x, y, rail, rail_top):
     # drawn length counts the 0.08 um of marker that reaches each contact
     y += 0.5
-    body = device.l - 0.16
-    length = body + 4.32
-    canvas.box("poly", x, y, x + length, y + 0.35)
-    canvas.box("polyres", x + 2.08, y, x + length - 2.08, y + 0.35)
-    canvas.box("urpm", x - 0.2, y + 0.175 - 0.635, x + length + 0.2, y + 0.175 + 0.635)
-    canvas.box("npc", x - 0.095, y - 0.095, x + length + 0.095, y + 0.445)
-    canvas.box("psdm", x - 0.11, y - 0.11, x + length + 0.11, y + 0.46)
+    rows = max(1, math.ceil(device.l / FOLD) | 1)
+    turn = FOLD_PITCH - 0.35 - FOLD_SHORT
+    run = snap((device.l - 0.16 - (rows - 1) * turn) / rows)
+    length = run + 4.32
+    top = y + (rows - 1) * FOLD_PITCH + 0.35
+
+    # body folded into rows joined at alternate ends
+    for row in range(rows):
+        low = y + row * FOLD_PITCH
+        canvas.box("poly", x + 2.08, low, x + length - 2.08, low + 0.35)
+        canvas.box("polyres", x + 2.08, low, x + length - 2.08, low + 0.35)
+        if row + 1 < rows:
+            edge = x + length - 2.43 if row % 2 == 0 else x + 2.08
+            canvas.box("poly", edge, low + 0.35, edge + 0.35, low + FOLD_PITCH)
+            canvas.box("polyres", edge, low + 0.35, edge + 0.35, low + FOLD_PITCH)
+    canvas.box("urpm", x - 0.2, y - 0.46, x + length + 0.2, top + 0.46)
+    canvas.box("npc", x - 0.095, y - 0.095, x + length + 0.095, top + 0.095)
+    canvas.box("psdm", x - 0.11, y - 0.11, x + length + 0.11, top + 0.11)
+
     terminals = []
-    for head, net in ((x, device.nets[0]), (x + length - 2.16, device.nets[1])):
-        canvas.box("licon", head + 0.08, y + 0.08, head + 2.08, y + 0.27)
-        canvas.box("li", head, y, head + 2.16, y + 0.35)
-        canvas.cuts("mcon", 0.17, 0.19, head + 0.1, y + 0.09, head + 2.06, y + 0.26)
-        canvas.box("met1", head + 0.02, y + 0.045, head + 2.14, y + 0.305)
-        canvas.via("via1", head + 1.08, y + 0.175, vertical=False)
-        terminals.append(Terminal(net, head + 1.08, y + 0.175, "met2"))
-    return length, y + 1.0, terminals
+    last = top - 0.35
+    far = x + length - 2.16 if rows % 2 else x
+    for head, low, net in ((x, y, device.nets[0]), (far, last, device.nets[1])):
+        canvas.box("poly", head, low, head + 2.16, low + 0.35)
+        canvas.box("licon", head + 0.08, low + 0.08, head + 2.08, low + 0.27)
+        canvas.box("li", head, low, head + 2.16, low + 0.35)
+        canvas.cuts("mcon", 0.17, 0.19, head + 0.1, low + 0.09, head + 2.06, low + 0.26)
+        canvas.box("met1", head + 0.02, low + 0.045, head + 2.14, low + 0.305)
+        canvas.via("via1", head + 1.08, low + 0.175, vertical=False)
+        terminals.append(Terminal(net, head + 1.08, low + 0.175, "met2"))
+    return length, top + 0.65, terminals
 
 
 def mim(canvas, device, x, y, rail, rail_top):
@@ -547,10 +567,17 @@ PLACEMENT = [
     ]),
     (0, [
         [["xctrl.xhold"], S1_N],
-        [["xctrl.xcs1", "xctrl.xcs2"], S1_P, ["dummy", "xs1.xps*", "xs1.xhps", "xbias.xdiode_s1", "dummy"]],
-        [["dummy", part("xs1.xns*", 0, 2), "dummy"]],
-        [["dummy", part("xs1.xns*", 1, 2), "dummy"]],
-        [["dummy", "xbias.xdiode[0-9]*", "xbias.xmirror_ota", "xbias.xmirror_s1", "xs1.xhns", "dummy"]],
+        [["xctrl.xcs1", "xctrl.xcs2"], S1_P],
+        [["dummy", "xs1.xps*", "xs1.xhps", "xbias.xdiode_s1", "dummy"]],
+        [["dummy", part("xs1.xns*", 0, 6), "dummy"]],
+        [["dummy", part("xs1.xns*", 1, 6), "dummy"]],
+        [["dummy", part("xs1.xns*", 2, 6), "dummy"]],
+        [["dummy", part("xs1.xns*", 3, 6), "dummy"]],
+        [["dummy", part("xs1.xns*", 4, 6), "dummy"]],
+        [["dummy", part("xs1.xns*", 5, 6), "dummy"]],
+        [["dummy", part("xbias.xdiode[0-9]*", 0, 2), "dummy"]],
+        [["dummy", part("xbias.xdiode[0-9]*", 1, 2), "dummy"]],
+        [["dummy", "xbias.xmirror_ota", "xbias.xmirror_s1", "xs1.xhns", "dummy"]],
     ]),
 ]
 
