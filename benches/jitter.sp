@@ -30,7 +30,12 @@ cck ck 0 20f
 
 * the latch holds with near high and cross low, and s2 is bistable just below its trip,
 * so both start in the discharge state
-.nodeset v(xcore.cross)=0 v(xcore.xs2.inverted)={vdd} v(xcore.xctrl.charge)=0
+* without a shunt the operating point of the extracted core needs gmin stepping, which drops the
+* nodesets below and leaves s2 and the latch in the charge state; 1 Tohm from each node to ground
+* lets newton converge from the nodesets and draws at most 2 pA a node
+.option rshunt=1e12
+* inner nets carry the extracted core's names, each block and net joined by an underscore
+.nodeset v(xcore.cross)=0 v(xcore.xs2_inverted)={vdd} v(xcore.xctrl_charge)=0
 
 * thermometer: 1 kohm at 27 C that is proportional to absolute temperature, fed with 1 mA
 ithermo 0 thermo 1m
@@ -119,7 +124,7 @@ print out_op cross_op ck_op vc_offset_mv
 ac dec 20 1k 100meg
 set gain_plot = $curplot
 let gain = mag(v(xcore.ota_out)[0])
-let s2_gain = mag(v(xcore.xs2.n_mid)[0])
+let s2_gain = mag(v(xcore.xs2_n_mid)[0])
 
 * comparator ota: noise at ota_out from 1 kHz to 100 MHz, referred to vc by the 1 kHz gain
 * noise below 1 kHz is common to neighbouring cycles and cancels in the cycle-to-cycle figure
@@ -130,9 +135,9 @@ set ota_plot = $curplot
 
 * s2: noise at n_mid less the ota noise that s2 carries there, referred to vc by the 1 kHz gain
 * the output of s2 sits at a rail below the trip, so its own gain and noise there are near zero
-noise v(xcore.xs2.n_mid) vvc dec 20 1k 100meg
+noise v(xcore.xs2_n_mid) vvc dec 20 1k 100meg
 setplot previous
-let carried = mag({$gain_plot}.v(xcore.xs2.n_mid)/{$gain_plot}.v(xcore.ota_out))^2 * {$ota_plot}.onoise_spectrum^2
+let carried = mag({$gain_plot}.v(xcore.xs2_n_mid)/{$gain_plot}.v(xcore.ota_out))^2 * {$ota_plot}.onoise_spectrum^2
 let own = onoise_spectrum^2 - carried
 let own = own*(own gt 0)
 let points = length(frequency)

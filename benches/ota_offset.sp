@@ -30,7 +30,8 @@ xcore vdd 0 en ibias vc vref ck core
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
 cck ck 0 20f
 
-.save v(vdd) v(vc) v(vref) v(xcore.ota_out) v(xcore.xota.mirror) v(xcore.xota.tail_top) v(xcore.xota.tail)
+* inner nets carry the extracted core's names, each block and net joined by an underscore
+.save v(vdd) v(vc) v(vref) v(xcore.ota_out) v(xcore.xota_mirror) v(xcore.xota_tail_top) v(xcore.xota_tail)
 
 .control
 tran 100n 541u
@@ -39,13 +40,13 @@ tran 100n 541u
 * the first 10 us after the ota turns on are left out, because its start can lift ota_out past the mirror level
 * s2 flips above this level and sets the latch, whose charge switch then pulls vc away, so ota_out
 * is taken where the two load devices carry equal currents
-meas tran t_balanced when v(xcore.ota_out)=v(xcore.xota.mirror) rise=1 td=71u
+meas tran t_balanced when v(xcore.ota_out)=v(xcore.xota_mirror) rise=1 td=71u
 let offset = (v(vc) - v(vref))*1000
 meas tran ota_offset_mv find offset at=t_balanced
 
 * tail source and switch drops at the same point, vc at vref plus the offset
-let source_vds = (v(vdd) - v(xcore.xota.tail_top))*1000
-let switch_vds = (v(xcore.xota.tail_top) - v(xcore.xota.tail))*1000
+let source_vds = (v(vdd) - v(xcore.xota_tail_top))*1000
+let switch_vds = (v(xcore.xota_tail_top) - v(xcore.xota_tail))*1000
 meas tran ota_source_vds_mv find source_vds at=t_balanced
 meas tran ota_switch_vds_mv find switch_vds at=t_balanced
 .endc

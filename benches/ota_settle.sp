@@ -37,7 +37,8 @@ xcore vdd 0 en ibias vc vref ck core
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
 cck ck 0 20f
 
-.save v(vdd) v(vc) v(vref) v(xcore.ota_en) v(xcore.ota_out) v(xcore.cross) v(xcore.xota.mirror) v(xcore.pbias_ota)
+* inner nets carry the extracted core's names, each block and net joined by an underscore
+.save v(vdd) v(vc) v(vref) v(xcore.ota_en) v(xcore.ota_out) v(xcore.cross) v(xcore.xota_mirror) v(xcore.pbias_ota)
 
 .control
 let stop = t_end_s
@@ -55,11 +56,11 @@ echo "ota_window_us = $&window_us"
 * low levels 1 us before the crossing, with vc still 1.05 vref
 let t_final = t_cross_s - 1u
 meas tran out_low find v(xcore.ota_out) at=t_final
-meas tran mirror_low find v(xcore.xota.mirror) at=t_final
+meas tran mirror_low find v(xcore.xota_mirror) at=t_final
 
 * settled once ota_out stays within 0.1 vdd of its low level and the mirror gate within 10 % of its own
 let window = (time gt t_enabled) and (time lt t_final)
-let mirror_off = abs(v(xcore.xota.mirror) - mirror_low) gt 0.1*mirror_low
+let mirror_off = abs(v(xcore.xota_mirror) - mirror_low) gt 0.1*mirror_low
 let out_off = abs(v(xcore.ota_out) - out_low) gt 0.1*supply
 let t_last = vecmax(time * window * (mirror_off or out_off))
 let settle = (t_last - t_enabled) * 1e6

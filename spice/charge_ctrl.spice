@@ -20,11 +20,11 @@ xdip near_b near vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 
 xdin near_b near vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * fast rise of the delayed copy, so a rising near lifts the reset at once
 xdup delay near_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* slow fall through 1.4 Mohm into 0.13 pF, about 120 ns to the inverter threshold, which keeps the ck
-* low pulse between 200 ns at ff_hot and 500 ns at ss_cold
+* slow fall through 0.94 Mohm into 0.13 pF and the resistor's own wiring, which with the response of s1
+* keeps the ck low pulse between 200 ns at ff_hot and 500 ns at ss_cold on the extracted core
 xddn rdel near_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 190 um of 0.35 um xhigh_po, 1.4 Mohm
-xrdel delay rdel vss sky130_fd_pr__res_xhigh_po_0p35 l=190
+* 127 um of 0.35 um xhigh_po, 0.94 Mohm; 190 um gave a 572 ns pulse at ss_cold once extracted
+xrdel delay rdel vss sky130_fd_pr__res_xhigh_po_0p35 l=127
 * 8 um square mim, 0.13 pF
 xcdel delay vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * l=1 limits the crowbar of the slow ramp

@@ -2,7 +2,7 @@
 .include ../build/ready_counter/ready_counter.spice
 
 * nominal trim code, the code nearest 32.768 kHz at tt, used by every untrimmed bench
-.param nominal_code = 35
+.param nominal_code = 34
 
 .subckt rcosc vdd vss en ibias t0 t1 t2 t3 t4 t5 ck ready
 

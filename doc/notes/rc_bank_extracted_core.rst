@@ -27,3 +27,13 @@ extracted core the window bench now gives 39.60 kHz at code 63. The typical
 bench at codes 34, 35 and 36 gives 32.64, 32.84 and 33.04 kHz
 (``signoff sim signoff/rcosc.toml typical --corner tt --at
 trim_code=34,35,36``), so the nominal code is 35.
+
+Later change
+------------
+
+Shortening the reset delay of the charge control (see the note on the charge
+pulse on the extracted core) shortened every period by about 0.1 us. The
+window bench then gave 39.74 kHz at code 63, still within the fastest_code
+row, and the typical bench (extracted core, tt) gave 32.733 kHz at code 34 and
+32.934 kHz at code 35, so the nominal code moved back to 34 and the bank was
+left as it is.
