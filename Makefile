@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORE_GDS := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff layout layout-png clean
+.PHONY: all typical test pytest signoff layout layout-png crossings clean
 
 all: typical
 
@@ -37,6 +37,18 @@ signoff: counter layout
 		echo "== $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# every block's shortest bench at the crossings of the specification's ranges, outside ci
+# the ota tail bench has no row, so it is run apart and only printed
+CROSSINGS := ss_0c_1v6_rclow,ff_70c_1v6,ff_70c_2v0_rchigh,ss_0c_2v0
+
+crossings: counter layout
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/rcosc_crossings.toml ota_tail --corner $(CROSSINGS) -j 4 \
+		--out build/crossings/ota_tail > build/crossings/ota_tail.log 2>&1
+	$(SIGNOFF) run crossings/rcosc_crossings.toml --only spec -j 4 \
+		--out build/crossings/spec > build/crossings/spec.log 2>&1; \
+		status=$$?; cat build/crossings/ota_tail.log; tail -n 60 build/crossings/spec.log; exit $$status
 
 clean:
 	rm -rf build

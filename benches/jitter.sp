@@ -32,8 +32,9 @@ cck ck 0 20f
 * so both start in the discharge state
 * without a shunt the operating point of the extracted core needs gmin stepping, which drops the
 * nodesets below and leaves s2 and the latch in the charge state; 1 Tohm from each node to ground
-* lets newton converge from the nodesets and draws at most 2 pA a node
-.option rshunt=1e12
+* lets newton converge from the nodesets and draws at most 2 pA a node; at ss, 0 C and 2.0 V newton
+* also needs more than the default 100 iterations
+.option rshunt=1e12 itl1=1000
 * inner nets carry the extracted core's names, each block and net joined by an underscore
 .nodeset v(xcore.cross)=0 v(xcore.xs2_inverted)={vdd} v(xcore.xctrl_charge)=0
 
@@ -69,6 +70,7 @@ let s2_trip = 0
 let target = 0
 let vc_op = 0
 let out_op = 0
+let cross_op = 0
 let change = 0
 let gain = 0
 let s2_gain = 0
@@ -160,7 +162,13 @@ let rc_node_ns = sqrt(2)*rc_node_uv*1e-6/slope*1e9
 let estimate_ns = sqrt(comparator_ns^2 + s2_ns^2 + rc_node_ns^2)
 let slope_mv_us = slope*1e-3
 print s2_trip gain s2_gain
-print comparator_uv s2_uv rc_node_uv rc_bank_noise_uv slope_mv_us
-print comparator_ns s2_ns rc_node_ns estimate_ns
+* the figures stand only with s2 on its low branch at the operating point; otherwise none is printed
+* and the row fails
+if cross_op lt half
+  print comparator_uv s2_uv rc_node_uv rc_bank_noise_uv slope_mv_us
+  print comparator_ns s2_ns rc_node_ns estimate_ns
+else
+  echo "jitter: s2 is not on its low branch at the operating point, so no figure is given"
+end
 .endc
 .end

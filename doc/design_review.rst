@@ -7,7 +7,9 @@ case was computed from the plan's figures, the kit's model files and the
 standard-cell Liberty files, without simulation. The run in the last column
 checks the fix on the circuit. The results of cases R1 to E1 are from the
 first cut's schematic with estimated wire loads, in the ``signoff sim`` and
-``signoff run`` runs of ``signoff/rcosc.toml`` named in each row.
+``signoff run`` runs of ``signoff/rcosc.toml`` named in each row. The repairs
+made after the first cut and the review of the layout step follow the table,
+with figures from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +104,165 @@ first cut's schematic with estimated wire loads, in the ``signoff sim`` and
        both low, and the delayed copy rises at once with near, so a rising
        near removes the reset immediately.
      - ``restart``: as ``top`` with a 50 ns disable. No bad edge and eight edges to ready at the three corners. At tt vc fell from 1.01 V to 0.17 V during the 50 ns, and ck rose 0.43 us after the enable, at the end of the full charge.
+
+Repairs after the first cut
+---------------------------
+
+Each repair below has a figure before and after. "Schematic" means the
+blocks' netlists with their estimated wire loads (the first cut), "extracted"
+means the core drawn by ``layout/core.py`` and extracted by signoff with
+capacitance only, in place of the core's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 26 26
+
+   * - repair
+     - change
+     - before
+     - after
+   * - mirrors of equal units
+     - Every mirror is ratioed by counts of one unit size. The OTA tail is
+       twenty pfet units of w=1 l=1 against one diode unit of the same size
+       (it was four w=5 l=1 units on a w=5 l=3 diode); the bias input is ten
+       nfet units of w=1 l=8 and each 20 nA branch one unit.
+     - ``ota_tail`` (schematic of bias and OTA) on the first cut: 383.7,
+       369.8 and 383.0 nA at tt, ss_cold and ff_hot.
+     - ``ota_tail`` (schematic of bias and OTA, ``signoff sim
+       signoff/rcosc.toml ota_tail --corner C``): 400.8, 386.5 and 414.4 nA.
+       At the four crossings 386.5 to 414.4 nA (crossings document). The
+       bench stays on the blocks' schematics, because it meters the OTA's own
+       supply, which the extracted core does not bring out.
+   * - jitter bench
+     - A Newton search on vc sets ota_out 20 mV below S2's trip, the
+       operating point is taken with nodesets on S2 and the latch and a
+       1 Tohm shunt, and S2's noise is referred to vc through the gain to its
+       deciding node. Comparator, S2 and RC node are printed beside the
+       estimate.
+     - First cut (schematic, operating point through the transient
+       fallback): 9.8, 12.6 and 17.2 ns at tt, ss_cold and ff_hot, with no
+       contributor printed.
+     - ``jitter`` (extracted): at tt comparator 4.64 ns, S2 0.23 ns, RC node
+       1.84 ns, estimate 5.00 ns; at ss_cold and ff_hot estimates of 7.01 and
+       3.56 ns (runs of the inner-net note in ``doc/notes``). The input pair was
+       enlarged between the two runs, so the two sets of figures differ in
+       more than the bench.
+   * - OTA offset
+     - Input pair of four units of w=12 l=2 on each side, load mirror
+       w=1 l=8.
+     - ``ota_offset`` on the first cut (schematic), 30 samples at tt: sigma
+       3.42 mV.
+     - ``ota_offset`` (extracted), 30 samples at tt: sigma 2.20 mV, from
+       -4.93 to +3.72 mV, against the 3.4 mV target of the row
+       ota_offset_sigma.
+   * - the bench bank_tau
+     - Removed: no row used it, and ``bank_codes`` gives the bank's steps
+       and the jitter bench its slope.
+     - One bench with no row.
+     - None.
+   * - ``make``
+     - The first command of the README runs the short ``typical`` bench:
+       start-up and three whole periods at the nominal code, then prints
+       frequency, current and start-up time. The top bench stays in ``make
+       test``.
+     - ``make`` had no short run.
+     - ``typical`` (extracted, tt): 32.733 kHz, 0.527 uA, 0.35 us start-up,
+       in about a minute.
+   * - this review
+     - Each case names the run that covers it and its result.
+     - Cases were described as checked without naming a run.
+     - As above and below.
+
+Review of the layout step
+-------------------------
+
+Before the core was drawn, the layout plan was read against the
+specification, the first cut's netlists and the kit's model files, to find
+what goes wrong between the schematic and the extracted layout. The cases and
+what was run for each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - L1
+     - End dummies of the input pair that share a drain with mirror or
+       ota_out either fail LVS or load ota_out with 20 to 35 fF, and the
+       OTA's delay grows by about 9 ns a femtofarad, toward the 800 ns of
+       core_delay.
+     - serious
+     - Dummies on their own diffusion, tied wholly to their rail; ota_out
+       routed beside vc and vref.
+     - ``signoff extract signoff/core.toml core``: ota_out carries 14.2 fF of
+       drawn wiring, 6.0 fF of it to the rails and the rest to vc, the OTA's
+       inner nets and S2, against 3 fF estimated on the first cut's
+       schematic, so 11.2 fF more, just over the plan's 10 fF. ``signoff run
+       signoff/core.toml``: core_delay 686.3, 734.2 and 619.0 ns at tt,
+       ss_cold and ff_hot, within 800 ns.
+   * - L2
+     - The ibias to nbias strap, folded S1 stacks and a tail and diode of
+       unequal lengths cannot pass LVS as first planned.
+     - serious
+     - Strap removed, each instance drawn as one device at its own size,
+       mirrors rebuilt from equal units in the schematic first.
+     - ``signoff run signoff/core.toml``: LVS matches, 159 devices and 7
+       ports. Tail current before and after the rebuild: see the first row
+       of the repairs.
+   * - L3
+     - The block benches that instantiate bias, ota or schmitt_ota would lose
+       their subcircuits once the core is the drawn leaf.
+     - serious
+     - The core's schematic includes its six blocks with no wire loads, and
+       the benches instantiate the core and probe its inner nets.
+     - ``signoff sim signoff/rcosc.toml B --corner C`` (extracted): gated
+       core current 46.5, 43.9 and 117.6 nA (150 nA), en low 0.27, 0.25 and
+       0.33 nA (20 nA), OTA settling 0.057, 0.127 and 0.045 us (1.2 us) with
+       no false cross, vc leakage below 0.001 nA (0.3 nA), jitter 5.00, 7.01
+       and 3.56 ns, each at tt, ss_cold and ff_hot, and offset sigma 2.20 mV
+       at tt. The first extracted runs exposed probes by schematic names and
+       a jitter operating point in the wrong state (note on inner nets in
+       ``doc/notes``).
+   * - L4
+     - A finger split that changes a device's width bin passes LVS but
+       simulates differently.
+     - moderate
+     - One gate a schematic instance; regrouping goes into the schematic
+       first.
+     - LVS of ``signoff/core.toml`` matches with 159 devices, and every
+       top-level row of ``signoff run signoff/rcosc.toml`` is simulated on
+       the extraction.
+   * - L5
+     - Drawn capacitance on vc, vref and ota_out slows code 63 toward the
+       39.3 kHz floor and moves the nominal code.
+     - moderate
+     - Rescale the bank after the first extraction and choose the nominal
+       code again.
+     - ``window`` at tt, code 63: 38.89 kHz on the first extraction, 39.60 kHz
+       after the rescale, 39.74 kHz after the shorter reset delay. ``typical``
+       at tt: code 34 gives 32.733 kHz, so the nominal code is 34 (notes on
+       code 63 and on the charge pulse in ``doc/notes``).
+   * - L6
+     - The plan's budget of 3 s of CPU a period was wrong; the first cut's
+       top benches take about 21 s a period and extraction adds 10 to 25 % a
+       point.
+     - moderate
+     - Measure the time per point of the extracted top bench before closing
+       the corners.
+     - ``top`` (extracted): 504 s at tt; 565 s for 139,206 time points at
+       ss_cold (4.1 ms a point) and 513 s for 105,676 points at ff_hot
+       (4.9 ms a point), with six to eight runs sharing eight cores. The
+       schematic's top bench took 8.5 to 8.9 min a corner. The CI time is in
+       the README.
+
+The plan also listed cases that were worked through and judged not to fail.
+One of them did fail: the reset-delay ramp, which was judged to need 27 fF
+more to break its margin. Once extracted, the charge pulse reached 572 ns at
+ss_cold against 500 ns, because S1's response and the delay both slowed. The
+delay resistor was shortened from 190 to 127 um; ``top`` (extracted) then gave
+454.4 ns at ss_cold and 221.6 ns at ff_hot (note on the charge pulse in
+``doc/notes``).

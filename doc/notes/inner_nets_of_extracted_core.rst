@@ -34,3 +34,9 @@ jitter bench sets ``rshunt=1e12`` (1 Tohm from every node to ground, at most
 signoff/rcosc.toml jitter --corner tt,ss_cold,ff_hot`` (extracted core) then
 gave estimates of 4.96, 7.01 and 3.56 ns, and ``ota_offset`` at tt gave a sigma
 of 2.20 mV over 30 samples.
+
+The run at the crossings (see the crossings document) found the same fault at
+ss, 0 C and 2.0 V, where Newton needed more than its default 100 iterations.
+The bench now sets ``itl1=1000`` as well, and prints its noise figures only
+when S2 sits on its low branch at the operating point, so that a wrong state
+fails the row rather than giving a number.
