@@ -74,7 +74,7 @@ The times come from `signoff sim` runs on this machine. A whole `signoff run` to
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device, junction areas on every MOS and estimated wire capacitance on every net.
+Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device and junction areas on every MOS. The core's schematic includes its six blocks and carries no wire-load capacitor, because the drawn core is extracted in its place; the top level keeps estimated wire loads on vc, vref and ck, which run between blocks that are not drawn.
 
 | block | contents |
 |---|---|
@@ -86,16 +86,16 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 | schmitt_rc (S1) | current-starved long-channel trigger on vc, held in its vc-low state while en is low |
 | schmitt_ota (S2) | six-transistor trigger squaring the OTA output |
 | charge_ctrl | NAND latch, reset delay, stacked hvt charge switch, vc hold and ck driver |
-| core | wiring of bias, S1, ota_gate, OTA, S2 and charge_ctrl |
+| core | wiring of bias, S1, ota_gate, OTA, S2 and charge_ctrl; the drawn leaf cell, laid out by `layout/core.py` |
 | ready_counter | SystemVerilog in `rtl/`, synthesised onto sky130_fd_sc_hd and written out as a SPICE netlist of kit cells by `scripts/netlist_to_spice.py` |
 | rcosc | top level: rc_bank, ref_divider, core and ready_counter, and the nominal trim code |
 
 ## Use
 
-`make` builds the counter netlist and simulates the oscillator at the typical corner, printing its frequency, current and start-up time. `make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`.
+`make` builds the counter netlist, draws the core and simulates the oscillator at the typical corner for a few periods with the extracted core (the `typical` bench, about a minute), printing its frequency, current and start-up time. `make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`: `signoff/core.toml` for the drawn core (DRC, LVS, extraction and the core_delay row) and `signoff/rcosc.toml` for the oscillator. `make layout` writes `build/layout/core.gds`, `make layout-png` redraws `doc/layout/core.png` from it, and `make crossings` runs the blocks' shortest benches and the window and supply benches at the crossings of the specification's ranges, once and outside CI.
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice, Yosys (with read_slang), Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which every run prints.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which every run prints.
 
 ## Documents
 
-`doc/design_review.rst` holds the faults found in the plan and the runs that cover them, and `doc/notes/` one note for each design failure met on the way, with its cause and fix.
+`doc/design_review.rst` holds the faults found in the plan, the repairs after the first cut and the review of the layout step, each with the runs that cover it. `doc/crossings.rst` records the run at the crossings of the specification's ranges. `doc/notes/` holds one note for each design failure met on the way, with its cause and fix.
