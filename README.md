@@ -13,53 +13,67 @@ cavern-tick is a 32.768 kHz RC relaxation oscillator for the always-on domain of
 
 ## Results
 
-Figures come from the schematic with estimated wire loads (the core is not drawn yet). Each names the bench that made it, run with `signoff sim signoff/rcosc.toml BENCH --corner CORNER`.
+The table gives the figures of one `.ci/run` on a clean clone of commit 174a114 on 2026-12-24, whose `signoff run signoff/rcosc.toml` ended SIGNOFF OPEN with only the open items of `signoff/pending` (the model, the counter's flow and their two faults) and `signoff run signoff/core.toml` ended SIGNOFF PASS. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34.
 
-The table gives the figures of one `signoff run signoff/rcosc.toml` of 2026-12-24 on the committed design (its last line read SIGNOFF OPEN, with the open items of `signoff/pending`). Per-corner values come from the same run's logs. Every figure is from the schematic, with estimated wire loads and the counter at transistor level. Nothing is extracted yet, because the core is not drawn. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34.
+| row | limit | tt | ss_cold | ff_hot | bench | source |
+|---|---|---|---|---|---|---|
+| frequency error at the best code | within 0.5 % at tt | -0.11 % (code 34, 32.733 kHz) | | | trim | extracted core |
+| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.166 % | 0.151 % | 0.358 % | supply | extracted core |
+| temperature, f times tau over 0 to 70 C | within 1 % | 0.135 % | 0.069 % | 0.204 % | temperature | extracted core |
+| VDD current | at most 0.8 uA at tt | 0.524 uA | 0.366 uA | 0.849 uA | top | extracted core |
+| start-up to within 1 % of the final period | at most 300 us | 0.36 us | 0.57 us | 0.26 us | top | extracted core |
+| power-down current | at most 50 nA | 0.36 nA | 0.28 nA | 1.10 nA | powerdown | extracted core |
+| ck and vc while disabled | at most 10 mV | 0.008 mV | 0.011 mV | 0.011 mV | powerdown | extracted core |
+| bad ck edges, two enables | 0 | 0 | 0 | 0 | top, restart | extracted core |
+| ck edges to ready, each enable | 8 | 8 | 8 | 8 | top, restart | extracted core |
+| ready high while disabled | 0 | 0 | 0 | 0 | top | extracted core |
+| untrimmed spread, sigma/mean of 30 samples (stretch) | at most 0.667 % | 0.379 % | | | mismatch | extracted core |
+| cycle-to-cycle jitter, estimate from .noise (stretch) | below 25 ns | 5.0 ns | 7.1 ns | 3.6 ns | jitter | extracted core |
+| OTA offset, sigma of 30 samples | at most 3.4 mV | 2.20 mV | | | ota_offset | extracted core |
+| core delay, vc through vref to ck falling | at most 800 ns | 686 ns | 734 ns | 619 ns | core (signoff/core.toml) | extracted core alone |
+| frequency at the nominal code | | 32.73 kHz | 25.66 kHz | 42.82 kHz | top | extracted core |
+| frequency at code 63 | 39.3 to 39.9 kHz at tt | 39.74 kHz | 31.15 kHz | 51.96 kHz | window | extracted core |
+| comparator window at code 63 | at least 2.3 us | 6.37 us | 6.52 us | 4.65 us | window | extracted core |
+| largest trim step of the RC bank | at most 0.8 % | 0.735 % | 0.740 % | 0.728 % | bank_codes | schematic of the bank |
+| largest trim step, every one of 30 mismatch samples | at most 0.8 % | 0.751 % (worst sample) | | | bank_codes | schematic of the bank |
+| ck low pulse | 200 to 500 ns | 292 ns | 454 ns | 222 ns | top | extracted core |
+| OTA on, share of the period | | 28.6 % | 23.5 % | 27.8 % | top | extracted core |
+| core current, OTA gated | at most 150 nA | 46.5 nA | 43.9 nA | 117.6 nA | ota_gated | extracted core |
+| vc leakage, charge switch off | at most 0.3 nA | 0.0005 nA | 0.0007 nA | -0.0001 nA | vc_leak | extracted core |
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| frequency error at the best code | within 0.5 % at tt | -0.10 % (code 34, 32.737 kHz) | | | trim |
-| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.047 % | 0.068 % | 0.025 % | supply |
-| temperature, f times tau over 0 to 70 C | within 1 % | 0.18 % | 0.15 % | 0.21 % | temperature |
-| VDD current | at most 0.8 uA at tt | 0.478 uA | 0.345 uA | 0.734 uA | top |
-| start-up to within 1 % of the final period | at most 300 us | 0.35 us | 0.56 us | 0.26 us | top |
-| power-down current | at most 50 nA | 0.33 nA | 0.26 nA | 1.06 nA | powerdown |
-| ck and vc while disabled | at most 10 mV | 0.009 mV | 0.011 mV | 0.010 mV | powerdown |
-| bad ck edges, two enables | 0 | 0 | 0 | 0 | top, restart |
-| ck edges to ready, each enable | 8 | 8 | 8 | 8 | top, restart |
-| ready high while disabled | 0 | 0 | 0 | 0 | top |
-| untrimmed spread, sigma/mean of 30 samples (stretch) | at most 0.667 % | 0.567 % | | | mismatch |
-| cycle-to-cycle jitter, estimate from .noise (stretch) | below 25 ns | 9.8 ns | 12.6 ns | 17.2 ns | jitter |
-| frequency at the nominal code | | 32.74 kHz | 25.61 kHz | 42.99 kHz | top |
-| frequency at code 63 | 39.3 to 39.9 kHz at tt | 39.78 kHz | 31.12 kHz | 52.21 kHz | window |
-| largest trim step of the RC bank | at most 0.8 % | 0.736 % | 0.740 % | 0.729 % | bank_codes |
-| ck low pulse | 200 to 500 ns | 298 ns | 448 ns | 223 ns | top |
-| OTA on, share of the period | | 29.5 % | 26.6 % | 28.3 % | top |
+The rows of the Python model (supply agreement and trim coverage) and of the counter's OpenROAD flow are open, because neither is built yet. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.849 uA, against 0.734 uA on the first cut's schematic, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 31.15 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core. The kit's res_xhigh_po model has no temperature coefficient in ngspice, so the temperature row measures the drift of the rest of the oscillator. The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
-The rows of the Python model (supply agreement and trim coverage) and of the counter's OpenROAD flow are open, because neither is built yet. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span, and the frequency row is judged at tt, as specified. Run there with `signoff sim`, the trim bench ends at code 63 with 31.12 kHz (-5.0 %) at ss_cold and at code 0 with 34.32 kHz (+4.7 %) at ff_hot. The kit's res_xhigh_po model has no temperature coefficient in ngspice, so the temperature row measures the drift of the rest of the oscillator. The OTA offset sigma of 3.42 mV (30 samples, ota_offset bench) is just above its 3.4 mV target, which the configuration prints as a stretch row.
+### The drawn core
+
+![Layout of the comparator core](doc/layout/core.png)
+
+`layout/core.py` draws the core's 159 devices from the kit's layers with klayout.db, in rows of equal units: the OTA input pair in common centroid inside a guard ring, dummies on their own diffusion tied to their rail, the long resistors folded. Its area is 13,205 um2 (DRC-clean in KLayout and Magic, LVS matched, 952.5 fF of extracted wiring), from the same CI run. `layout/png.py` writes the picture above (`make layout-png`); the GDS is built in `build/` and never committed.
 
 ## Verification
 
-`signoff/rcosc.toml` lists the leaf blocks as cells, the benches in `benches/` and rows of its own from the design targets and the design review, and includes the locked limits in `signoff/rcosc.limits.toml`. The top-level decks share `benches/harness.spice`, which drives `ibias` with 200 nA through 100 MOhm and 1 pF, drives `en` and the trim pins through 1 kOhm with 2 ns edges, and loads `ck` and `ready` with a kit inverter and 20 fF each. `rcosc/periods.py` turns the top-level waveforms into periods, start-up time and bad edges, and `tests/` checks it on signals with known answers.
+`signoff/rcosc.toml` includes the locked limits in `signoff/rcosc.limits.toml` and the shared bench list `benches/rcosc_benches.toml`, which lists the RC bank, the divider and the drawn core as cells (the core with its layout, so every bench simulates its extraction), the benches in `benches/`, and the blocks' own rows from the design targets and the design review. `signoff/core.toml` includes `signoff/core.limits.toml` and signs off the drawn core alone: DRC, LVS, capacitance extraction and the core_delay row of the `core` bench, and a planted layout fault. The top-level decks share `benches/harness.spice`, which drives `ibias` with 200 nA through 100 MOhm and 1 pF, drives `en` and the trim pins through 1 kOhm with 2 ns edges, and loads `ck` and `ready` with a kit inverter and 20 fF each. `rcosc/periods.py` turns the top-level waveforms into periods, start-up time and bad edges, and `tests/` checks it on signals with known answers.
 
-| bench | what it runs | CPU time on one thread |
+Two planted faults, each a patch in `tests/faults/` that signoff applies to a copy: one unit of the input pair drawn with its gate on vref, which LVS of the core catches, and the charge switch as one ordinary minimum-length pfet, which the vc leakage row catches at ff_hot (17.9 nA against 0.3 nA in a `signoff sim` run of the patched copy). Both were caught in the CI run below.
+
+| bench | what it runs | time a run, one thread |
 |---|---|---|
-| top | VDD ramp with en low, two enables, a 2 us disable in a discharge | 8.5 to 8.9 min a corner |
-| restart | as top, with a 50 ns disable | 8.5 to 8.9 min a corner |
-| powerdown | one period, then en low | 35 to 40 s a corner |
-| supply | nominal code at 1.6 to 2.0 V | 3.2 min a corner |
-| temperature | oscillator and RC bank alone at 0, 27 and 70 C | 3.8 to 4.5 min a corner |
-| trim | successive approximation at tt | 4.0 min |
-| mismatch | untrimmed, one sample a run, 30 runs | 58 s a run |
-| jitter | .noise of the comparator at the crossing, RC node at kT/C | 12 s a corner |
-| window | code 63, comparator window and frequency | 1.2 min a corner |
-| bank_codes | RC bank alone at all 64 codes | 19 s a corner |
-| ota_gated, ota_settle, vc_leak | design review runs of the comparator | 2 to 4 s a corner |
-| ota_offset | OTA offset, 30 mismatch samples | 35 s for 30 |
+| typical | start-up and three periods at tt, for `make` | 42 s |
+| top | VDD ramp with en low, two enables, a 2 us disable in a discharge | 9.7 to 12.3 min a corner |
+| restart | as top, with a 50 ns disable | 7.7 to 8.6 min a corner |
+| powerdown | one period, then en low | 43 to 56 s a corner |
+| supply | nominal code at 1.6 to 2.0 V | 3.8 to 5.1 min a corner |
+| temperature | oscillator and RC bank alone at 0, 27 and 70 C | 4.6 to 6.0 min a corner |
+| trim | successive approximation at tt | 4.8 min |
+| mismatch | untrimmed, one sample a run, 30 runs | 60 to 127 s a run |
+| jitter | .noise of the comparator, S2 and the RC node at the crossing | 8 to 9 s a corner |
+| window | code 63, comparator window and frequency | 1.8 to 2.3 min a corner |
+| bank_codes | RC bank alone at all 64 codes | 19 to 28 s a run (3 corners, 30 mismatch samples) |
+| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 6 to 13 s a corner |
+| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 8 to 12 s a sample |
+| core | core delay on the extracted core alone, three corners | 36 s for the three |
 | logic | Icarus benches of the counter, RTL and gates | 1 s |
 
-The times come from `signoff sim` runs on this machine. A whole `signoff run` took 21 minutes of wall time and 128 minutes of CPU time on eight cores, and `.ci/run` on a clean clone, which builds the counter, runs pytest and then `signoff run`, took 22.5 minutes of wall time and 139 minutes of CPU time.
+The times are the spans of each run's folder (deck written to last output) in the CI run below, where eight runs share eight cores, so a run has a core to itself; `typical` is from `make` on the same clone. `.ci/run` on a clean clone of commit 174a114, with an empty HOME, builds the counter, draws the core, runs pytest and then `signoff run` on both configurations; it took 26.6 minutes of wall time (1,597 s), of which the oscillator's spec group took 1,542 s, and the runs' spans add up to about 162 minutes of one-thread time. The top bench's time a point on the extracted core was measured at 4.1 ms (ss_cold, 139,206 points) and 4.9 ms (ff_hot, 105,676 points) in `signoff sim` runs that shared the cores with other runs.
 
 ## Ports
 
