@@ -28,13 +28,14 @@ xcore vdd 0 en ibias vc vref ck core
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
 cck ck 0 20f
 
-* the latch holds with near high and cross low, and s2 is bistable just below its trip,
-* so both start in the discharge state
 * without a shunt the operating point of the extracted core needs gmin stepping, which drops the
 * nodesets below and leaves s2 and the latch in the charge state; 1 Tohm from each node to ground
 * lets newton converge from the nodesets and draws at most 2 pA a node; at ss, 0 C and 2.0 V newton
 * also needs more than the default 100 iterations
 .option rshunt=1e12 itl1=1000
+
+* the latch holds with near high and cross low, and s2 is bistable just below its trip,
+* so both start in the discharge state
 * inner nets carry the extracted core's names, each block and net joined by an underscore
 .nodeset v(xcore.cross)=0 v(xcore.xs2_inverted)={vdd} v(xcore.xctrl_charge)=0
 

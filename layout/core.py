@@ -210,7 +210,8 @@ def mos(canvas, device, x, y, rail, rail_top):
 def resistor(canvas, device, x, y, rail, rail_top):
     # drawn length counts the 0.08 um of marker that reaches each contact
     y += 0.5
-    rows = max(1, math.ceil(device.l / FOLD) | 1)
+    # an odd count of rows
+    rows = math.ceil(device.l / FOLD) | 1
     turn = FOLD_PITCH - 0.35 - FOLD_SHORT
     run = snap((device.l - 0.16 - (rows - 1) * turn) / rows)
     length = run + 4.32

@@ -33,7 +33,7 @@ Later change
 
 Shortening the reset delay of the charge control (see the note on the charge
 pulse on the extracted core) shortened every period by about 0.1 us. The
-window bench then gave 39.74 kHz at code 63, still within the fastest_code
+window bench (extracted core, tt) then gave 39.74 kHz at code 63, still within the fastest_code
 row, and the typical bench (extracted core, tt) gave 32.733 kHz at code 34 and
 32.934 kHz at code 35, so the nominal code moved back to 34 and the bank was
 left as it is.
