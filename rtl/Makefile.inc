@@ -9,7 +9,7 @@ COUNTER_KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 COUNTER_GATE_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#1 \
 	$(COUNTER_KIT_VERILOG)/primitives.v $(COUNTER_KIT_VERILOG)/sky130_fd_sc_hd.v
 
-.PHONY: counter counter-test counter-logic
+.PHONY: counter counter-test counter-logic flow
 
 counter: $(COUNTER_SPICE)
 
@@ -41,3 +41,7 @@ counter-logic: $(COUNTER_NETLIST)
 		grep -Eq "^(failures|unknowns) = [0-9]+$$" $(COUNTER_LOGIC)/$$run.log || { echo "$$run printed no count" >&2; exit 1; }; \
 		grep -E "^(failures|unknowns) = [0-9]+$$" $(COUNTER_LOGIC)/$$run.log; \
 	done
+
+# the stock OpenROAD flow under $(FLOW_HOME), then timing at the slow and fast corners; logs in build/flow
+flow:
+	PDK_ROOT=$(PDK_ROOT) flow/run.sh

@@ -1,0 +1,31 @@
+current_design ready_counter
+
+# ck: 32.768 kHz, rising at 0 and low for the shortest charge pulse of 200 ns
+set period 30520
+set low_pulse 200
+create_clock -name ck -period $period -waveform [list 0 [expr {$period - $low_pulse}]] [get_ports ck]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# cycle-to-cycle jitter of the oscillator, at its stretch limit
+set_clock_uncertainty -setup 25 [get_clocks ck]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {ck en}]
+set_load 0.025 [get_ports ready]
+
+# en rises only while ck is low, and the first charge after it holds ck low for at least
+# one charge pulse, so the clear is released 200 ns or more before the next ck rise. Removal is
+# checked against a release at the ck rise itself, sooner than en can rise. The fall of en
+# clears the flip-flops at once and is not timed.
+set_input_delay -clock ck -max -rise [expr {$period - $low_pulse}] [get_ports en]
+set_input_delay -clock ck -min -rise 0 [get_ports en]
+
+# half the period is left to the always-on logic that takes ready
+set_output_delay -clock ck -max [expr {$period / 2}] [get_ports ready]
+set_output_delay -clock ck -min 0 [get_ports ready]
+
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay

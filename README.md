@@ -41,7 +41,7 @@ The table gives the figures of one `.ci/run` on a clean clone of commit 174a114 
 | core current, OTA gated | at most 150 nA | 46.5 nA | 43.9 nA | 117.6 nA | ota_gated | extracted core |
 | vc leakage, charge switch off | at most 0.3 nA | 0.0005 nA | 0.0007 nA | -0.0001 nA | vc_leak | extracted core |
 
-The rows of the Python model (supply agreement and trim coverage) and of the counter's OpenROAD flow are open, because neither is built yet. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.849 uA, against 0.734 uA on the first cut's schematic, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 31.15 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core. The kit's res_xhigh_po model has no temperature coefficient in ngspice, so the temperature row measures the drift of the rest of the oscillator. The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
+The rows of the Python model (supply agreement and trim coverage) are open, because the model is not built yet. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.849 uA, against 0.734 uA on the first cut's schematic, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 31.15 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core. The kit's res_xhigh_po model has no temperature coefficient in ngspice, so the temperature row measures the drift of the rest of the oscillator. The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 ### The drawn core
 
@@ -49,11 +49,26 @@ The rows of the Python model (supply agreement and trim coverage) and of the cou
 
 `layout/core.py` draws the core's 159 devices from the kit's layers with klayout.db, in rows of equal units: the OTA input pair in common centroid inside a guard ring, dummies on their own diffusion tied to their rail, the long resistors folded. Its area is 13,205 um2 (DRC-clean in KLayout and Magic, LVS matched, 952.5 fF of extracted wiring), from the same CI run. `layout/png.py` writes the picture above (`make layout-png`); the GDS is built in `build/` and never committed.
 
+### The counter's flow
+
+`flow/run.sh` (`make flow`, and the `flow` bench) runs the stock OpenROAD-flow-scripts under `$FLOW_HOME` on ready_counter for sky130hd, from synthesis of `rtl/ready_counter.sv` to the routed and filled design, on two cores and with all its work in `build/flow/`. The flow repairs timing at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C) of the kit's Liberty with a hold margin of 0.1 ns, and once more after the clock tree is built, against the propagated clock. `flow/counter.sdc` gives ck its period of 30.52 us with the shortest low pulse of 200 ns, 25 ns of setup uncertainty for jitter, a buf_1 driver on ck and en, 25 fF on ready and a 5 % derate, early and late, on cells and nets. en's release is timed against the next ck rise 200 ns later, because en rises only while ck is low and the first charge after it lasts at least one charge pulse. Half the period is left to the logic that takes ready.
+
+After the flow the script times the routed design in OpenSTA, one session a corner, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. The figures below come from one run of `signoff sim signoff/rcosc.toml flow`, which took 56 s of wall time. The flow bench has not yet been part of a whole `signoff run` or of a CI run.
+
+| figure | limit | slow | fast | worst path |
+|---|---|---|---|---|
+| routing DRC violations | 0 | 0 | | |
+| antenna violations | 0 | 0 | | |
+| worst setup slack | at least 0 | 173.17 ns | 174.30 ns | recovery of en at a counter flip-flop |
+| worst hold slack | at least 0 | 0.941 ns | 0.291 ns | count[0] to itself |
+
+The routed counter holds four flip-flops, six logic gates, three clock buffers and four buffers from repair (264 um2, 18 % of a 40 um square core). Two of the repair buffers are delay cells on en, which the removal check asked for because it takes the release at the ck rise itself.
+
 ## Verification
 
 `signoff/rcosc.toml` includes the locked limits in `signoff/rcosc.limits.toml` and the shared bench list `benches/rcosc_benches.toml`, which lists the RC bank, the divider and the drawn core as cells (the core with its layout, so every bench simulates its extraction), the benches in `benches/`, and the blocks' own rows from the design targets and the design review. `signoff/core.toml` includes `signoff/core.limits.toml` and signs off the drawn core alone: DRC, LVS, capacitance extraction and the core_delay row of the `core` bench, and a planted layout fault. The top-level decks share `benches/harness.spice`, which drives `ibias` with 200 nA through 100 MOhm and 1 pF, drives `en` and the trim pins through 1 kOhm with 2 ns edges, and loads `ck` and `ready` with a kit inverter and 20 fF each. `rcosc/periods.py` turns the top-level waveforms into periods, start-up time and bad edges, and `tests/` checks it on signals with known answers.
 
-Two planted faults, each a patch in `tests/faults/` that signoff applies to a copy: one unit of the input pair drawn with its gate on vref, which LVS of the core catches, and the charge switch as one ordinary minimum-length pfet, which the vc leakage row catches at ff_hot (17.9 nA against 0.3 nA in a `signoff sim` run of the patched copy). Both were caught in the CI run below.
+Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy: one unit of the input pair drawn with its gate on vref, which LVS of the core catches, the charge switch as one ordinary minimum-length pfet, which the vc leakage row catches at ff_hot (17.9 nA against 0.3 nA in a `signoff sim` run of the patched copy), and ready decoded from the incremented count, so that it rises on the seventh ck edge. The first two were caught in the CI run below. The third was applied by hand to a copy of the repository, where `make -B counter` and `make -s counter-logic` printed 208 failures on the RTL and 208 on the synthesised netlist (0 on the unpatched tree). signoff's faults check has not been run on it.
 
 | bench | what it runs | time a run, one thread |
 |---|---|---|
@@ -72,6 +87,7 @@ Two planted faults, each a patch in `tests/faults/` that signoff applies to a co
 | ota_offset | OTA offset on the extracted core, 30 mismatch samples | 8 to 12 s a sample |
 | core | core delay on the extracted core alone, three corners | 36 s for the three |
 | logic | Icarus benches of the counter, RTL and gates | 1 s |
+| flow | stock OpenROAD flow of the counter, then timing at two corners | 56 s of wall time on two cores, in one `signoff sim` run outside CI |
 
 The times are the spans of each run's folder (deck written to last output) in the CI run below, where eight runs share eight cores, so a run has a core to itself; `typical` is from `make` on the same clone. `.ci/run` on a clean clone of commit 174a114, with an empty HOME, builds the counter, draws the core, runs pytest and then `signoff run` on both configurations; it took 26.6 minutes of wall time (1,597 s), of which the oscillator's spec group took 1,542 s, and the runs' spans add up to about 162 minutes of one-thread time. The top bench's time a point on the extracted core was measured at 4.1 ms (ss_cold, 139,206 points) and 4.9 ms (ff_hot, 105,676 points) in `signoff sim` runs that shared the cores with other runs.
 
@@ -106,9 +122,9 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## Use
 
-`make` builds the counter netlist, draws the core and simulates the oscillator at the typical corner for a few periods with the extracted core (the `typical` bench, about a minute), printing its frequency, current and start-up time. `make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`: `signoff/core.toml` for the drawn core (DRC, LVS, extraction and the core_delay row) and `signoff/rcosc.toml` for the oscillator. `make layout` writes `build/layout/core.gds`, `make layout-png` redraws `doc/layout/core.png` from it, and `make crossings` runs the blocks' shortest benches and the window and supply benches at the crossings of the specification's ranges, once and outside CI.
+`make` builds the counter netlist, draws the core and simulates the oscillator at the typical corner for a few periods with the extracted core (the `typical` bench, about a minute), printing its frequency, current and start-up time. `make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`: `signoff/core.toml` for the drawn core (DRC, LVS, extraction and the core_delay row) and `signoff/rcosc.toml` for the oscillator. `make flow` places and routes the counter and prints its four flow figures. `make layout` writes `build/layout/core.gds`, `make layout-png` redraws `doc/layout/core.png` from it, and `make crossings` runs the blocks' shortest benches and the window and supply benches at the crossings of the specification's ranges, once and outside CI.
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which every run prints.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which every run prints.
 
 ## Documents
 
