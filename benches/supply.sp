@@ -21,11 +21,11 @@ while index < 5
   set level_value = $&level
   alterparam supply = $level_value
   reset
-  tran 100n 200u
+  tran 100n 135u
   let half = level/2
-  meas tran edge_a when v(ck)=$&half rise=3
-  meas tran edge_b when v(ck)=$&half rise=6
-  let freq[index] = 3/(edge_b - edge_a)
+  meas tran edge_a when v(ck)=$&half rise=2
+  meas tran edge_b when v(ck)=$&half rise=4
+  let freq[index] = 2/(edge_b - edge_a)
   let index = index + 1
 end
 let deviation_pct = 100*vecmax(abs(freq/freq[2] - 1))

@@ -27,15 +27,15 @@ while index < 3
   let celsius = temperatures[index]
   set celsius_value = $&celsius
   option temp = $celsius_value
-  tran 100n 270u
+  tran 100n 140u
   let level = v(vdd)[length(v(vdd)) - 1]
   let half = level/2
   let third = level/3
-  meas tran edge_a when v(ck)=$&half rise=3
-  meas tran edge_b when v(ck)=$&half rise=6
+  meas tran edge_a when v(ck)=$&half rise=2
+  meas tran edge_b when v(ck)=$&half rise=4
   meas tran bank_fall when v(vc_alone)=$&third fall=1
   let tau = bank_fall/ln(3)
-  let ftau[index] = tau*3/(edge_b - edge_a)
+  let ftau[index] = tau*2/(edge_b - edge_a)
   let index = index + 1
 end
 let ratio = ftau/ftau[1] - 1

@@ -30,10 +30,10 @@ while bit ge 1
   set trial_value = $&trial
   alterparam trim_code = $trial_value
   reset
-  tran 100n 200u
+  tran 100n 135u
   let half = v(vdd)[length(v(vdd)) - 1]/2
-  meas tran edge_a when v(ck)=$&half rise=3
-  meas tran edge_b when v(ck)=$&half rise=5
+  meas tran edge_a when v(ck)=$&half rise=2
+  meas tran edge_b when v(ck)=$&half rise=4
   let freq = 2/(edge_b - edge_a)
   let tried[trial] = 1
   let freqs[trial] = freq
@@ -52,9 +52,9 @@ while candidate le above
       set candidate_value = $&candidate
       alterparam trim_code = $candidate_value
       reset
-      tran 100n 200u
-      meas tran edge_a when v(ck)=$&half rise=3
-      meas tran edge_b when v(ck)=$&half rise=5
+      tran 100n 135u
+      meas tran edge_a when v(ck)=$&half rise=2
+      meas tran edge_b when v(ck)=$&half rise=4
       let freqs[candidate] = 2/(edge_b - edge_a)
       let tried[candidate] = 1
     end

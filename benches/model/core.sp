@@ -1,0 +1,51 @@
+extracted core on the rc bank at one code, vref from a source at the divider's level
+.include setup.spice
+
+vdd vdd 0 {supply}
+
+* bias: 200 nA from its own source, 100 Mohm and 1 pF
+ibias 0 ibias 200n
+rbias ibias 0 100meg
+cbias ibias 0 1p
+
+* en through 1 kohm with a 2 ns edge
+ven en_source 0 pwl(0 0 1u 0 1.002u {supply})
+ren en_source en 1k
+
+* vref through 100 kohm onto a 2 pF mim unit of the divider's size
+vvref vref_source 0 {reference}
+rvref vref_source vref 100k
+xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* trim pins through 1 kohm
+vt0 t0_source 0 {supply*trim_t0}
+vt1 t1_source 0 {supply*trim_t1}
+vt2 t2_source 0 {supply*trim_t2}
+vt3 t3_source 0 {supply*trim_t3}
+vt4 t4_source 0 {supply*trim_t4}
+vt5 t5_source 0 {supply*trim_t5}
+rt0 t0_source t0 1k
+rt1 t1_source t1 1k
+rt2 t2_source t2 1k
+rt3 t3_source t3 1k
+rt4 t4_source t4 1k
+rt5 t5_source t5 1k
+
+xbank vc 0 t0 t1 t2 t3 t4 t5 rc_bank
+xcore vdd 0 en ibias vc vref ck core
+
+* top-level wire estimates and the ck load, a kit inverter and 20 fF
+cw_vc vc 0 {wire_vc}
+cw_vref vref 0 {wire_vref}
+cw_ck ck 0 {wire_ck}
+xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
+cck ck 0 20f
+
+.ic v(vc)=0
+.save v(vc) v(vref) v(ck) v(xcore.near)
+
+.control
+tran 50n $&stop_time
+wrdata core.dat v(vc) v(vref) v(ck) v(xcore.near)
+.endc
+.end

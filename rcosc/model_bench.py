@@ -1,0 +1,237 @@
+"""Block runs for the period model, the model, and the oscillator on transistors at five supplies."""
+
+import dataclasses
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rcosc import model
+from rcosc.periods import WaveformError, crossings, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+TOP = ROOT / "spice" / "rcosc.spice"
+HARNESS = ROOT / "benches" / "harness.spice"
+SUPPLIES = (1.6, 1.7, 1.8, 1.9, 2.0)
+LOADED_CODES = (0, 63)
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+RUN_MINUTES = 20
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def top_level():
+    """Nominal code and wire estimates of the top level, and its netlist without the cells' files."""
+    text = TOP.read_text()
+    nominal = re.search(r"^\.param nominal_code = (\d+)$", text, re.M)
+    wires = dict(re.findall(r"^cw_(\w+) \w+ vss (\S+)$", text, re.M))
+    if not nominal or set(wires) != {"vc", "vref", "ck"}:
+        raise BenchError(f"{TOP} lacks the nominal code or the wire estimates of vc, vref and ck")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(".include"):
+            path = (TOP.parent / line.split()[1]).resolve()
+            # the core's schematic is replaced by the cell that signoff supplies
+            if "core" in path.name:
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    return int(nominal.group(1)), wires, "\n".join(lines) + "\n"
+
+
+def parse_figures(text, source):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{source}: {line.strip()!r} holds no number") from None
+    return figures
+
+
+def require(figures, names, source):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise BenchError(f"{source} printed no valid {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+
+    def run(self, deck, name, params, includes=()):
+        """Run one deck of benches/model in a folder of its own and return what it printed."""
+        folder = self.folder / name
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        setup = [f".param {key} = {value if isinstance(value, str) else format(value, '.10g')}"
+                 for key, value in params.items()]
+        setup += [f".csparam {key} = {{{key}}}" for key in params]
+        setup += [f".include {path}" for path in (self.header, self.netlist, *includes)]
+        (folder / "setup.spice").write_text("\n".join(setup) + "\n")
+        shutil.copy(DECKS / f"{deck}.sp", folder / f"{deck}.sp")
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True,
+                                    text=True, timeout=RUN_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran past {RUN_MINUTES} minutes") from None
+        (folder / f"{deck}.log").write_text(result.stdout + result.stderr)
+        errors = [line for line in (result.stdout + result.stderr).splitlines()
+                  if line.lower().startswith("error") or "fatal" in line.lower()]
+        if result.returncode or errors:
+            raise BenchError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
+        return folder, parse_figures(result.stdout, name)
+
+
+def trim_bits(code):
+    return {f"trim_t{bit}": (code >> bit) & 1 for bit in range(6)}
+
+
+def bank_runs(runner, supply, codes):
+    folder, figures = runner.run("bank", f"bank_{supply:.1f}v_{codes[0]}_{codes[-1]}",
+                                 {"supply": supply, "code_first": codes[0], "code_last": codes[-1]})
+    times = {}
+    for code in codes:
+        settled, discharge = require(figures, [f"bank_settled_{code}", f"bank_discharge_ns_{code}"], folder)
+        if settled != 1:
+            raise BenchError(f"{folder}: the bank's operating point at code {code} did not settle")
+        times[code] = discharge * 1e-9
+    return times
+
+
+def divider_run(runner, supply, discharge_estimate, wires):
+    """vref at the crossing, after one refresh, with vc discharged through it as in the oscillator."""
+    refresh_end = 5e-6
+    params = {"supply": supply, "refresh_end": refresh_end, "pulse": 0.3e-6,
+              "tau_estimate": discharge_estimate / math.log(3.1), "stop_time": refresh_end + 1.1 * discharge_estimate,
+              "wire_vc": wires["vc"], "wire_vref": wires["vref"], "wire_ck": wires["ck"]}
+    folder, _ = runner.run("divider", f"divider_{supply:.1f}v", params)
+    waves = read_wrdata(folder / "divider.dat", ["vc", "vref", "near"])
+    cross = crossings(waves.time, waves["vc"] - waves["vref"], 0.0, False)
+    cross = cross[cross > refresh_end]
+    near = crossings(waves.time, waves["near"], supply / 2, True)
+    if not len(cross) or not np.any((near > refresh_end) & (near < cross[0] - 1e-6)):
+        raise BenchError(f"{folder}: vc never crossed vref, or the OTA was not on a microsecond before")
+    return float(np.interp(cross[0], waves.time, waves["vref"]))
+
+
+def core_run(runner, supply, code, v_ref, discharge_estimate, wires):
+    params = {"supply": supply, "reference": v_ref, "stop_time": 2e-6 + 2.4 * (discharge_estimate + 1.2e-6),
+              "wire_vc": wires["vc"], "wire_vref": wires["vref"], "wire_ck": wires["ck"], **trim_bits(code)}
+    folder, _ = runner.run("core", f"core_{supply:.1f}v_code{code}", params)
+    return core_figures(read_wrdata(folder / "core.dat", ["vc", "vref", "ck", "near"]), supply, code, folder)
+
+
+def core_figures(waves, supply, code, source="core run"):
+    """The second whole discharge of a core run: from the rise of ck to the next one."""
+    time, vc = waves.time, waves["vc"]
+    rises = crossings(time, waves["ck"], supply / 2, True)
+    falls = crossings(time, waves["ck"], supply / 2, False)
+    if len(rises) < 3:
+        raise BenchError(f"{source}: {len(rises)} rises of ck, three are needed")
+    start, stop = rises[1], rises[2]
+    fall = falls[(falls > start) & (falls < stop)]
+    cross = crossings(time, vc - waves["vref"], 0.0, False)
+    cross = cross[(cross > start) & (cross < stop)]
+    near = crossings(time, waves["near"], supply / 2, True)
+    near = near[(near > start) & (near < stop)]
+    if len(fall) != 1 or len(cross) < 1 or len(near) != 1:
+        raise BenchError(f"{source}: the second period holds {len(fall)} falls of ck, "
+                         f"{len(cross)} crossings and {len(near)} rises of near")
+    fit = (time > start + 1e-6) & (time < start + 6e-6)
+    slope, intercept = np.polyfit(time[fit] - start, np.log(vc[fit]), 1)
+    return model.CoreRun(code=code, tau=-1 / slope, v_top=math.exp(intercept),
+                         v_ref=float(np.interp(cross[0], time, waves["vref"])),
+                         discharge=cross[0] - start, delay=fall[0] - cross[0], pulse=stop - fall[0],
+                         v_trigger=float(np.interp(near[0], time, vc)))
+
+
+def oscillator_run(runner, supply, code, period_estimate, top):
+    """Frequency of the whole oscillator over its second and third periods."""
+    params = {"supply": supply, "trim_code": code, "stop_time": 3e-6 + 3.3 * period_estimate}
+    folder, figures = runner.run("oscillator", f"oscillator_{supply:.1f}v", params, [top, HARNESS])
+    (freq,) = require(figures, ["freq_hz"], folder)
+    return freq
+
+
+def main():
+    try:
+        env = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd")}
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            raise BenchError("SPICE_USERINIT_DIR is unset, so ngspice would not run on one thread")
+        runner = Runner(env["dir"], env["header"], env["netlist"])
+        nominal, wires, netlist = top_level()
+        top = Path(env["dir"]) / "rcosc_top.spice"
+        top.write_text(netlist)
+        corner_supply = float(env["vdd"])
+
+        # comparator offset from two slopes at the corner's own supply
+        bank = bank_runs(runner, corner_supply, list(range(model.CODES)))
+        v_ref = divider_run(runner, corner_supply, 1.1 * bank[nominal], wires)
+        slope_runs = [core_run(runner, corner_supply, code, v_ref, 1.1 * bank[code], wires) for code in LOADED_CODES]
+        v_offset, _ = model.fit_comparator([(run.tau, run.delay) for run in slope_runs], v_ref)
+        ratio = math.log(v_ref / (v_ref - v_offset))
+
+        # trim at the corner's supply
+        core = core_run(runner, corner_supply, nominal, v_ref, 1.1 * bank[nominal], wires)
+        trim = model.Parameters(corner_supply, bank, core, v_ref, v_offset, core.delay - ratio * core.tau)
+        frequencies = [trim.frequency(code) for code in range(model.CODES)]
+        figures = model.trim_figures(frequencies)
+        figures.update(f0_khz=frequencies[0] / 1e3, f63_khz=frequencies[-1] / 1e3,
+                       v_offset_mv=v_offset * 1e3, window_us=trim.window(model.CODES - 1) * 1e6)
+
+        # model and transistors at each supply, nominal code
+        predicted, measured, record = {}, {}, {"corner_supply": corner_supply, "nominal_code": nominal,
+                                               "trim_hz": frequencies, "supplies": []}
+        for supply in SUPPLIES:
+            if abs(supply - corner_supply) < 1e-9:
+                here = trim
+            else:
+                bank_here = bank_runs(runner, supply, [nominal])
+                v_ref_here = divider_run(runner, supply, 1.1 * bank_here[nominal], wires)
+                core_here = core_run(runner, supply, nominal, v_ref_here, 1.1 * bank_here[nominal], wires)
+                v_offset_here = v_ref_here * -math.expm1(-ratio)
+                here = model.Parameters(supply, bank_here, core_here, v_ref_here, v_offset_here,
+                                        core_here.delay - ratio * core_here.tau)
+            predicted[supply] = here.frequency(nominal)
+            measured[supply] = oscillator_run(runner, supply, nominal, here.period(nominal), top)
+            record["supplies"].append({**dataclasses.asdict(here), "core": dataclasses.asdict(here.core),
+                                       "model_hz": predicted[supply], "transistor_hz": measured[supply]})
+            tag = f"{supply * 10:.0f}"
+            figures[f"model_khz_{tag}"] = predicted[supply] / 1e3
+            figures[f"transistor_khz_{tag}"] = measured[supply] / 1e3
+            figures[f"v_ref_ratio_{tag}"] = here.v_ref / supply
+            figures[f"delay_ns_{tag}"] = here.core.delay * 1e9
+            figures[f"pulse_ns_{tag}"] = here.core.pulse * 1e9
+            figures[f"v_top_ratio_{tag}"] = here.core.v_top / supply
+            figures[f"tau_us_{tag}"] = here.core.tau * 1e6
+            figures[f"trigger_ratio_{tag}"] = here.core.v_trigger / supply
+        figures["supply_error_pct"] = model.supply_error(predicted, measured)
+        # parameters for the records made on the model
+        (Path(env["dir"]) / "model.json").write_text(json.dumps(record, indent=1))
+    except (BenchError, WaveformError, model.ModelError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
