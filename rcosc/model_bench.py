@@ -76,7 +76,7 @@ class Runner:
             if not path.is_file():
                 raise BenchError(f"missing {path}")
 
-    def run(self, deck, name, params, includes=()):
+    def run(self, deck, name, params, includes=(), extra_files=None):
         """Run one deck of benches/model in a folder of its own and return what it printed."""
         folder = self.folder / name
         shutil.rmtree(folder, ignore_errors=True)
@@ -86,6 +86,8 @@ class Runner:
         setup += [f".csparam {key} = {{{key}}}" for key in params]
         setup += [f".include {path}" for path in (self.header, self.netlist, *includes)]
         (folder / "setup.spice").write_text("\n".join(setup) + "\n")
+        for file_name, text in (extra_files or {}).items():
+            (folder / file_name).write_text(text)
         shutil.copy(DECKS / f"{deck}.sp", folder / f"{deck}.sp")
         try:
             result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True,
@@ -116,19 +118,41 @@ def bank_runs(runner, supply, codes):
     return times
 
 
+def discharge_drive(supply, tau, ratio=0.32):
+    """PWL points of vc: held at the supply, then two discharges to below the reference, each ended by a fast charge."""
+    low = 0.9 * ratio * supply
+    fall = tau * math.log(supply / low)
+    cross = tau * math.log(1 / ratio)
+    points = [(0.0, supply), (3e-6, supply)]
+    start = 3e-6
+    for _ in range(2):
+        points += [(start + step, supply * math.exp(-step / tau)) for step in np.linspace(0, fall, 200)[1:]]
+        # the charge follows the core's delay, and the next discharge starts after its pulse
+        rise = start + cross + 1.0e-6
+        points += [(rise, low), (rise + 50e-9, supply)]
+        start = rise + 0.5e-6
+        points.append((start, supply))
+    return points, start - 0.5e-6 - 1.0e-6
+
+
 def divider_run(runner, supply, discharge_estimate, wires):
-    """vref at the crossing, after one refresh, with vc discharged through it as in the oscillator."""
-    refresh_end = 5e-6
-    params = {"supply": supply, "refresh_end": refresh_end, "pulse": 0.3e-6,
-              "tau_estimate": discharge_estimate / math.log(3.1), "stop_time": refresh_end + 1.1 * discharge_estimate,
+    """vref at the crossing of the second discharge, after a refresh that the core's own ck makes."""
+    tau = discharge_estimate / math.log(1 / 0.32)
+    points, second_cross = discharge_drive(supply, tau)
+    params = {"supply": supply, "stop_time": points[-1][0] + 0.2e-6,
               "wire_vc": wires["vc"], "wire_vref": wires["vref"], "wire_ck": wires["ck"]}
-    folder, _ = runner.run("divider", f"divider_{supply:.1f}v", params)
-    waves = read_wrdata(folder / "divider.dat", ["vc", "vref", "near"])
+    pwl = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
+    folder, _ = runner.run("divider", f"divider_{supply:.1f}v", params,
+                           extra_files={"vc_drive.spice": f"vvc vc_source 0 pwl({pwl})\n"})
+    waves = read_wrdata(folder / "divider.dat", ["vc", "vref", "ck", "near"])
+    rises = crossings(waves.time, waves["ck"], supply / 2, True)
     cross = crossings(waves.time, waves["vc"] - waves["vref"], 0.0, False)
-    cross = cross[cross > refresh_end]
+    if len(rises) < 2 or len(cross) < 2:
+        raise BenchError(f"{folder}: {len(rises)} rises of ck and {len(cross)} crossings, two of each are needed")
+    cross = cross[cross > rises[1]]
     near = crossings(waves.time, waves["near"], supply / 2, True)
-    if not len(cross) or not np.any((near > refresh_end) & (near < cross[0] - 1e-6)):
-        raise BenchError(f"{folder}: vc never crossed vref, or the OTA was not on a microsecond before")
+    if not len(cross) or not np.any((near > rises[1]) & (near < cross[0] - 1e-6)):
+        raise BenchError(f"{folder}: the second discharge never crossed vref, or the OTA was not on a microsecond before")
     return float(np.interp(cross[0], waves.time, waves["vref"]))
 
 
