@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORE_GDS := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff layout layout-png crossings clean
+.PHONY: all typical test pytest signoff layout layout-png crossings datasheet clean
 
 all: typical
 
@@ -49,6 +49,22 @@ crossings: counter layout
 	$(SIGNOFF) run crossings/rcosc_crossings.toml --only spec -j 4 \
 		--out build/crossings/spec > build/crossings/spec.log 2>&1; \
 		status=$$?; cat build/crossings/ota_tail.log; tail -n 60 build/crossings/spec.log; exit $$status
+
+# plots and electrical table of the datasheet, from the last sign-off runs, the currents bench and
+# the model's records; the python must have matplotlib
+DATASHEET_MAIN ?= build/signoff/rcosc
+DATASHEET_CORE ?= build/signoff/core
+DATASHEET_RECORDS ?= build/records/records.json
+DATASHEET_CURRENTS := build/datasheet/currents
+
+datasheet: counter layout
+	@mkdir -p build/datasheet
+	$(SIGNOFF) sim signoff/rcosc.toml currents --corner tt,ss_cold,ff_hot -j 3 \
+		--out $(DATASHEET_CURRENTS) > build/datasheet/currents.log 2>&1 \
+		|| { cat build/datasheet/currents.log; exit 1; }
+	@head -n 3 build/datasheet/currents.log
+	$(PYTHON) -m rcosc.datasheet --main $(DATASHEET_MAIN) --core $(DATASHEET_CORE) \
+		--currents $(DATASHEET_CURRENTS) --records $(DATASHEET_RECORDS) --out doc/datasheet
 
 clean:
 	rm -rf build

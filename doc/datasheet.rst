@@ -1,0 +1,303 @@
+cavern-tick 32.768 kHz RC oscillator
+====================================
+
+cavern-tick is a 32.768 kHz relaxation oscillator for the always-on domain
+of a power-management chip on SKY130 (sky130A). It clocks the sleep timer and
+the wake-up sequencer while the main regulators are off. A 4 pF MIM
+capacitor is charged to VDD and discharged through a trimmed res_xhigh_po
+string until it reaches a reference near VDD/3, so the period follows the RC
+product and a capacitor ratio rather than VDD. A Schmitt trigger on the RC
+node powers the comparator only near the end of each discharge, which keeps
+the typical supply current near half a microampere. A six-bit code on pins
+trims the frequency, and a counter raises ``ready`` on the eighth clock edge
+after enable.
+
+Block diagram
+-------------
+
+::
+
+   vdd --[charge switch]--+-- vc --[S1]-- near --+--> ota_gate --> ota_en --> OTA tail switch, output clamp
+          ^ charge        |                      +--> latch reset (near low), set enable (near high)
+          |               +--[rc_bank: R string, 6-bit trim, MIM]-- vss
+    [NAND latch]<- cross -[S2]<- ota_out -[OTA]<-- vc
+          |                                  <-- vref <-- [ref_divider] <-- ck, en
+          +--> ck = en and not charge --> [ready_counter] --> ready
+
+During the discharge ``ck`` is high and ``vc`` falls from VDD through the
+resistor string. When ``vc`` falls below the falling threshold of S1
+(about 0.45 VDD), ``near`` rises and enables the OTA, which compares ``vc``
+with ``vref``. At the crossing S2 squares the OTA output into ``cross``, which
+sets the latch. The latch turns on the charge switch and pulls ``ck`` low,
+``vc`` returns to VDD, ``near`` falls, and after a short reset delay ``ck``
+rises and the next discharge starts. The period is
+
+::
+
+   T = tau * ln(V_top / V_ref) + t_d + t_c
+
+where ``tau`` is the RC product at the selected code, ``V_top`` is ``vc`` at the
+start of the discharge, ``V_ref`` is the divider's output, ``t_d`` is the delay
+from the crossing to the charge switch and ``t_c`` is the charge pulse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - block
+     - contents
+   * - rc_bank
+     - res_xhigh_po string with the two-range trim law and NMOS shorting
+       switches at its grounded end, 4 pF of MIM
+   * - ref_divider
+     - three 2 pF MIM units in series across VDD, grounded while ``en`` is low
+       and refreshed by each ``ck`` low pulse after the first ``ck`` rise
+   * - core
+     - bias, S1, OTA gate, five-transistor OTA with an lvt PMOS input pair,
+       S2, NAND latch, stacked hvt charge switch and ``ck`` driver; the drawn
+       cell
+   * - ready_counter
+     - three-bit counter and ``ready`` flip-flop from the kit's sky130_fd_sc_hd
+       cells, synthesised from SystemVerilog
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - port
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.6 to 2.0 V
+   * - en
+     - input
+     - enable, active high; it must stay low until VDD has reached 1.6 V,
+       because it is the only clear of the counter
+   * - ibias
+     - input
+     - 200 nA sunk into the block from an outside source
+   * - t5 .. t0
+     - input
+     - trim code, static; t5 selects the range, t4 .. t0 the fine step; the
+       frequency rises with the code
+   * - ck
+     - output
+     - 32.768 kHz, one low pulse of 200 to 500 ns a period; low while ``en``
+       is low
+   * - ready
+     - output
+     - rises on the eighth rising ``ck`` edge after ``en`` rises; cleared while
+       ``en`` is low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - condition
+     - range
+   * - supply
+     - 1.6 to 2.0 V
+   * - temperature
+     - 0 to 70 C
+   * - bias current
+     - 200 nA; the testbenches drive it through 100 MOhm and 1 pF
+   * - ``en`` and trim pins
+     - driven through 1 kOhm with 2 ns edges in the testbenches
+   * - load on ``ck`` and on ``ready``
+     - one sky130_fd_sc_hd inverter and 20 fF of wire each
+
+Every figure below is taken at three corners of the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.6 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 2.0 V
+     - 70 C
+     - low
+
+Untrimmed benches run at the nominal code, 34, which is the code nearest
+32.768 kHz at tt and is fixed in the top-level netlist.
+
+Electrical characteristics
+--------------------------
+
+The table below is written by ``make datasheet`` from the runs it names in its
+first line. Minimum and maximum are taken over the three corners and give the
+corner in parentheses; typical is the tt value. A figure of one corner only
+stands in the typical column with its corner. The run column names the run
+that made each figure:
+
+- main: ``signoff run signoff/rcosc.toml``, the oscillator's sign-off run,
+  with the model bench;
+- core: ``signoff run signoff/core.toml``, the drawn core alone;
+- currents: ``signoff sim signoff/rcosc.toml currents --corner
+  tt,ss_cold,ff_hot``, run by ``make datasheet`` on the same design;
+- records: ``make model-records``, long records of the model with the
+  parameters of the model bench at each corner.
+
+The source column says what was simulated. "extracted core" means the
+comparator core extracted from its drawn layout with capacitance only, with
+the RC bank, the divider and the counter (kit cells at transistor level)
+simulated from their netlists and estimated wire loads on ``vc``, ``vref`` and
+``ck``. The generator reads this from the cells that signoff gave each run.
+"schematic" means netlists only, "model" the Python period model with
+parameters from block runs at the same corner, and "routed counter" the
+counter after the OpenROAD flow, timed with the parasitics extracted by the
+flow. Limits are the specification's binding and stretch rows and the
+project's own rows. A limit marked "at tt" is judged at tt only, and the other
+corners are given for information.
+
+.. include:: datasheet/electrical.rst
+
+Curves
+------
+
+.. figure:: datasheet/trim.png
+
+   Frequency against trim code at each corner. The lines are the model's
+   frequency at every code (model bench of the main run). The circles are
+   transistor runs with the extracted core from the main run: the model
+   bench's oscillator run at the nominal code, the window bench at code 63,
+   and at tt every code that the trim bench tried. The dashed line is
+   32.768 kHz.
+
+.. figure:: datasheet/supply.png
+
+   Frequency against VDD at the nominal code, one panel a corner. The line is
+   the model and the squares the model bench's transistor runs (extracted
+   core), the crosses the supply bench (extracted core), all from the main
+   run.
+
+.. figure:: datasheet/temperature.png
+
+   Drift with temperature at the nominal code. The circles are f times tau
+   from the temperature bench of the main run (extracted core, tau from the
+   RC bank alone). The lines are the model's raw frequency drift and its f
+   times tau from the records run. The kit's res_xhigh_po model has no
+   temperature coefficient in ngspice, so neither shows the drift of the
+   resistor itself.
+
+.. figure:: datasheet/startup.png
+
+   Start-up at tt: ``en``, ``ck``, ``vc`` and ``ready`` from 5 us before the
+   first enable to one period after ``ready`` rises, from the top bench's
+   waveforms in the main run (extracted core).
+
+.. figure:: datasheet/currents.png
+
+   Mean VDD current of each block over three whole periods from the second
+   ``ck`` rise after ``en``, from the currents run (extracted core). The
+   diamonds are the VDD current row of the top bench in the main run
+   (extracted core), taken over whole periods after ``ready``. The currents
+   bench caps the time step at 100 ns and is measured while the counter still
+   counts, so its sum can differ from the top bench by a few nanoamperes.
+
+.. figure:: datasheet/jitter.png
+
+   Cycle-to-cycle jitter contributors at each corner, estimates from
+   ``.noise`` of the comparator, S2 and the RC node at the crossing, referred
+   to time by the ``vc`` slope (jitter bench of the main run, extracted
+   core). ngspice has no periodic noise analysis, so these are estimates, not
+   transient measurements.
+
+Trim
+----
+
+The RC bank's trim law has two ranges. t5 shorts a range segment of the
+string, and each fine bit t4 .. t0 shorts binary-weighted segments whose
+length depends on the range, so every one of the 63 steps lies between about
+0.59 % and 0.75 % of the frequency. The frequency rises with the code. At tt
+the codes reach about 20 % below and above 32.768 kHz.
+
+The code is chosen once for each part by successive approximation against a
+reference clock: starting from code 0, each bit from t5 down to t0 is set in
+turn and kept when the frequency stays at or below 32.768 kHz. The result and
+the code above it are then compared, and the one nearer 32.768 kHz is kept.
+The trim bench runs this search on the extracted core at tt, and its tried
+codes are the tt circles of the trim plot. The code is static and must be
+held on the pins while ``en`` is high.
+
+Enable, start-up and power-down
+-------------------------------
+
+While ``en`` is low, the latch is held in its charge state with the charge
+switch disabled, ``near`` is pulled high, the OTA and S1 bias are cut, ``vc``
+is held at ground, the divider plates are grounded and the counter is reset,
+so ``ck`` and ``ready`` are low and only leakage flows.
+
+When ``en`` rises, the divider connects as a series stack across VDD, the
+charge switch charges ``vc`` from ground, S1 ends the charge and the first
+``ck`` rise starts the first full discharge. The first period is therefore
+already a full one, and the period is within 1 % of its final value from the
+first rise on. From the first rise on, each ``ck`` low pulse refreshes the
+divider. ``ready`` rises on the eighth rising ``ck`` edge, about eight periods
+after ``en``.
+
+When ``en`` falls, ``ck`` goes low at once, ``vc`` is discharged within a few
+hundred nanoseconds and ``ready`` clears within a nanosecond. A disable of any
+length, even one taken in the middle of a discharge, is followed by a full
+first charge, so ``ck`` gives no short or runt pulse across it (the top bench
+takes a 2 us disable and the restart bench a 50 ns one). ``en`` must stay low
+while VDD ramps, because it is the only clear of the counter.
+
+The drawn core
+--------------
+
+.. image:: layout/core.png
+
+The comparator core (bias, S1, OTA gate, OTA, S2 and the latch with its
+charge switch and ``ck`` driver) is drawn by a klayout.db script from the
+kit's layers, in rows of equal units. The OTA input pair is placed in common
+centroid inside its own guard ring, dummies sit on their own diffusion tied
+to their rail, and the long resistors are folded. ``vc``, ``vref`` and
+``ota_out`` run on their own tracks away from ``ck`` and the latch. In the CI
+run of commit 174a114, ``signoff run signoff/core.toml`` found the core
+DRC-clean in KLayout and Magic and matched by LVS, with 159 devices on
+13,205 um2 and 952.5 fF of extracted wiring. The RC bank, the divider and the
+counter are not drawn.
+
+Known limits
+------------
+
+- The trim does not reach 32.768 kHz at ss_cold and ff_hot. The kit's passive
+  corners move RC by +28 % and -25 %, more than the trim span, so code 63 stays
+  below 32.768 kHz at ss_cold and code 0 above it at ff_hot. The frequency row
+  is judged at tt, as the specification gives it, and the reach at each corner
+  is in the table (frequency at codes 0 and 63).
+- The VDD current row is judged at tt only. The oscillator draws more at
+  ff_hot, where it is over 0.8 uA, because the gated core, the OTA and the
+  charging current all rise with the fast process, the higher supply and the
+  higher frequency of the low passive corner.
+- The kit's res_xhigh_po model has no temperature coefficient in ngspice, so
+  the temperature row measures the drift of the rest of the oscillator only.
+- Jitter is an estimate from ``.noise``, not a transient measurement.
+- Only the comparator core is drawn. The RC bank, the divider and the counter
+  are simulated from their netlists, with estimated wire loads on ``vc``,
+  ``vref`` and ``ck``.
+- Rows of the specification that are not met yet stand in signoff's pending
+  list, which every sign-off run prints.

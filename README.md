@@ -122,10 +122,10 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## Use
 
-`make` builds the counter netlist, draws the core and simulates the oscillator at the typical corner for a few periods with the extracted core (the `typical` bench, about a minute), printing its frequency, current and start-up time. `make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`: `signoff/core.toml` for the drawn core (DRC, LVS, extraction and the core_delay row) and `signoff/rcosc.toml` for the oscillator. `make flow` places and routes the counter and prints its four flow figures. `make layout` writes `build/layout/core.gds`, `make layout-png` redraws `doc/layout/core.png` from it, and `make crossings` runs the blocks' shortest benches and the window and supply benches at the crossings of the specification's ranges, once and outside CI.
+`make` builds the counter netlist, draws the core and simulates the oscillator at the typical corner for a few periods with the extracted core (the `typical` bench, about a minute), printing its frequency, current and start-up time. `make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`: `signoff/core.toml` for the drawn core (DRC, LVS, extraction and the core_delay row) and `signoff/rcosc.toml` for the oscillator. `make flow` places and routes the counter and prints its four flow figures. `make layout` writes `build/layout/core.gds`, `make layout-png` redraws `doc/layout/core.png` from it, and `make crossings` runs the blocks' shortest benches and the window and supply benches at the crossings of the specification's ranges, once and outside CI. `make datasheet` runs the `currents` bench at the three corners and then writes the datasheet's plots and electrical table into `doc/datasheet/` from the last runs of `signoff run` on both configurations and from the model's records; the Python that it runs must have matplotlib, which CI does not install.
 
 The project needs `signoff`, the sign-off command of this design flow, with ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which every run prints.
 
 ## Documents
 
-`doc/design_review.rst` holds the faults found in the plan, the repairs after the first cut and the review of the layout step, each with the runs that cover it. `doc/crossings.rst` records the run at the crossings of the specification's ranges. `doc/notes/` holds one note for each design failure met on the way, with its cause and fix.
+`doc/design_review.rst` holds the faults found in the plan, the repairs after the first cut and the review of the layout step, each with the runs that cover it. `doc/datasheet.rst` is the datasheet, whose plots and electrical table `make datasheet` generates. `doc/crossings.rst` records the run at the crossings of the specification's ranges. `doc/notes/` holds one note for each design failure met on the way, with its cause and fix.
