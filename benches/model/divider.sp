@@ -30,7 +30,7 @@ cck ck 0 20f
 .save v(vc) v(vref) v(ck) v(xcore.near)
 
 .control
-tran 10n $&stop_time
+tran 50n $&stop_time
 wrdata divider.dat v(vc) v(vref) v(ck) v(xcore.near)
 .endc
 .end
