@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORE_GDS := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff layout layout-png crossings clean
+.PHONY: all typical test pytest signoff layout layout-png crossings model-records model-records-report clean
 
 all: typical
 
@@ -49,6 +49,23 @@ crossings: counter layout
 	$(SIGNOFF) run crossings/rcosc_crossings.toml --only spec -j 4 \
 		--out build/crossings/spec > build/crossings/spec.log 2>&1; \
 		status=$$?; cat build/crossings/ota_tail.log; tail -n 60 build/crossings/spec.log; exit $$status
+
+# records on the period model, too long for ci: model, jitter and temperature runs at three corners,
+# then the trim, drift and jitter records made from them
+RECORD_RUNS := build/records/runs
+
+# signoff sim judges every row at all three corners, the tt-only trim rows too, so its row lines are
+# printed and its status is not the target's; rcosc.records fails on any run that is missing or garbled
+model-records: counter layout
+	@mkdir -p build/records
+	-$(SIGNOFF) sim signoff/rcosc.toml model jitter temperature --corner tt,ss_cold,ff_hot -j 3 \
+		--out $(RECORD_RUNS) > build/records/runs.log 2>&1
+	@grep -E '^(row|error)' build/records/runs.log || true
+	$(MAKE) --no-print-directory model-records-report
+
+# rerun on the runs already in build/records/runs
+model-records-report:
+	$(PYTHON) -m rcosc.records $(RECORD_RUNS)
 
 clean:
 	rm -rf build

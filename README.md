@@ -126,6 +126,14 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 The project needs `signoff`, the sign-off command of this design flow, with ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which every run prints.
 
+## Records made on the model
+
+Trim coverage, the raw temperature drift and long jitter records are too long for CI, so they are made on the period model. `make model-records` runs the model, jitter and temperature benches at tt, ss_cold and ff_hot (`signoff sim signoff/rcosc.toml model jitter temperature --corner tt,ss_cold,ff_hot -j 3 --out build/records/runs`, about 10 minutes) and then `python3 -m rcosc.records build/records/runs`, which writes `doc/model_records.rst` and `build/records/records.json`. `make model-records-report` repeats the second step on the runs already there. The raw drift adds the kit's temperature coefficients of res_xhigh_po, which ngspice drops, to the temperature bench's f times tau, and the jitter records draw a million independent periods from a fixed seed with the rms spread from the jitter bench's .noise estimate. signoff sim judges every row at all three corners, the trim rows that the specification gives at tt too, so the target prints its row lines and does not take its status.
+
+```
+make model-records
+```
+
 ## Documents
 
 `doc/design_review.rst` holds the faults found in the plan, the repairs after the first cut and the review of the layout step, each with the runs that cover it. `doc/crossings.rst` records the run at the crossings of the specification's ranges. `doc/notes/` holds one note for each design failure met on the way, with its cause and fix.
