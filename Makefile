@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORE_GDS := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff layout layout-png crossings datasheet clean
+.PHONY: all typical test pytest signoff layout layout-png crossings model-records model-records-report datasheet clean
 
 all: typical
 
@@ -65,6 +65,23 @@ datasheet: counter layout
 	@head -n 3 build/datasheet/currents.log
 	$(PYTHON) -m rcosc.datasheet --main $(DATASHEET_MAIN) --core $(DATASHEET_CORE) \
 		--currents $(DATASHEET_CURRENTS) --records $(DATASHEET_RECORDS) --out doc/datasheet
+
+# records on the period model, too long for ci: model, jitter and temperature runs at three corners,
+# then the trim, drift and jitter records made from them
+RECORD_RUNS := build/records/runs
+
+# signoff sim judges every row at all three corners, the tt-only trim rows too, so its row lines are
+# printed and its status is not the target's; rcosc.records fails on any run that is missing or garbled
+model-records: counter layout
+	@mkdir -p build/records
+	-$(SIGNOFF) sim signoff/rcosc.toml model jitter temperature --corner tt,ss_cold,ff_hot -j 3 \
+		--out $(RECORD_RUNS) > build/records/runs.log 2>&1
+	@grep -E '^(row|error)' build/records/runs.log || true
+	$(MAKE) --no-print-directory model-records-report
+
+# rerun on the runs already in build/records/runs
+model-records-report:
+	$(PYTHON) -m rcosc.records $(RECORD_RUNS)
 
 clean:
 	rm -rf build
