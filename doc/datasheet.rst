@@ -34,11 +34,16 @@ rises and the next discharge starts. The period is
 
 ::
 
-   T = tau * ln(V_top / V_ref) + t_d + t_c
+   T = tau * ln(V_top / V_ref) + tau * ln(1 + dV_trigger / V_trigger) + t_comparator + t_pulse
+   t_comparator = tau * ln(V_ref / (V_ref - V_offset)) + t_fixed
 
-where ``tau`` is the RC product at the selected code, ``V_top`` is ``vc`` at the
-start of the discharge, ``V_ref`` is the divider's output, ``t_d`` is the delay
-from the crossing to the charge switch and ``t_c`` is the charge pulse.
+where ``tau`` is the time constant of ``vc`` at the selected code with the
+core attached, ``V_top`` is ``vc`` at the start of the discharge, ``V_ref`` is
+the divider's output at the crossing, ``V_trigger`` is the falling threshold
+of S1, at which S1 and the OTA turning on return a charge worth
+``dV_trigger`` on ``vc``, ``V_offset`` and ``t_fixed`` are the comparator's
+offset and delay, and ``t_pulse`` is the charge pulse. This is the period
+model of ``rcosc/model.py`` (see Period model below).
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +230,31 @@ Curves
    core). ngspice has no periodic noise analysis, so these are estimates, not
    transient measurements.
 
+Period model
+------------
+
+The Python model computes the period from the equation above. Its
+parameters come from block runs at the same corner and supply, made by the
+``model`` bench of the main run:
+
+- the RC bank alone, discharged from VDD to VDD/3 at every code, gives the
+  bank's time at each code;
+- the extracted core on the RC bank at one code, with ``vref`` from a source
+  at the divider's level, gives ``tau``, ``V_top``, the delay, the charge
+  pulse and S1's threshold, and core runs at codes 0 and 63 give the
+  comparator's offset from the change of its delay with the slope;
+- the divider, clocked and loaded by the extracted core, with ``vc`` driven
+  through two discharges shaped like the oscillator's, gives ``V_ref`` at the
+  crossing.
+
+``tau`` at another code is scaled from the core run by the bank's own time at
+that code. The same bench runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and
+2.0 V at the nominal code and compares the model with it (the model_supply
+row), and gives the trim figures from the model's frequency at the 64 codes.
+Longer records made on the model, with the trim coverage at each corner, the
+raw temperature drift and long jitter records, are in the records of the
+period model (``make model-records``).
+
 Trim
 ----
 
@@ -295,6 +325,11 @@ Known limits
   higher frequency of the low passive corner.
 - The kit's res_xhigh_po model has no temperature coefficient in ngspice, so
   the temperature row measures the drift of the rest of the oscillator only.
+  Rebuilt on the model from the kit's coefficients, the frequency itself
+  moves by -6.4 % at 0 C and +11.1 % at 70 C against 27 C at tt, mostly from
+  the resistor's body (records of the period model, ``make model-records``
+  run of this release). The specification holds frequency times tau over
+  temperature, and a temperature trim is left to a later step.
 - Jitter is an estimate from ``.noise``, not a transient measurement.
 - Only the comparator core is drawn. The RC bank, the divider and the counter
   are simulated from their netlists, with estimated wire loads on ``vc``,
