@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -195,6 +196,19 @@ def oscillator_run(runner, supply, code, period_estimate, top):
     return freq
 
 
+def supply_runs(runner, supply, nominal, wires, top, trim):
+    """Block runs at one supply, at every code where the trim is fitted, and the oscillator at the nominal code."""
+    bank = bank_runs(runner, supply, list(range(model.CODES)) if trim else [nominal])
+    v_ref = divider_run(runner, supply, 1.1 * bank[nominal], wires)
+    codes = (*LOADED_CODES, nominal) if trim else (nominal,)
+    cores = {code: core_run(runner, supply, code, v_ref, 1.1 * bank[code], wires) for code in codes}
+    core = cores[nominal]
+    measured = None
+    if supply in SUPPLIES:
+        measured = oscillator_run(runner, supply, nominal, core.discharge + core.delay + core.pulse, top)
+    return bank, v_ref, cores, measured
+
+
 def main():
     try:
         env = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd")}
@@ -204,18 +218,27 @@ def main():
         nominal, wires, netlist = top_level()
         top = Path(env["dir"]) / "rcosc_top.spice"
         top.write_text(netlist)
-        corner_supply = float(env["vdd"])
+        corner_supply = round(float(env["vdd"]), 3)
+
+        # each supply's runs in a worker of its own, one ngspice thread and one folder each
+        supplies = sorted(set(SUPPLIES) | {corner_supply})
+        with ThreadPoolExecutor(max_workers=len(supplies)) as pool:
+            jobs = {supply: pool.submit(supply_runs, runner, supply, nominal, wires, top, supply == corner_supply)
+                    for supply in supplies}
+            runs = {supply: job.result() for supply, job in jobs.items()}
 
         # comparator offset from two slopes at the corner's own supply
-        bank = bank_runs(runner, corner_supply, list(range(model.CODES)))
-        v_ref = divider_run(runner, corner_supply, 1.1 * bank[nominal], wires)
-        slope_runs = [core_run(runner, corner_supply, code, v_ref, 1.1 * bank[code], wires) for code in LOADED_CODES]
-        v_offset, _ = model.fit_comparator([(run.tau, run.delay) for run in slope_runs], v_ref)
+        bank, v_ref, cores, _ = runs[corner_supply]
+        v_offset, _ = model.fit_comparator([(cores[code].tau, cores[code].delay) for code in LOADED_CODES], v_ref)
         ratio = math.log(v_ref / (v_ref - v_offset))
 
+        def parameters(supply):
+            bank, v_ref, cores, _ = runs[supply]
+            core = cores[nominal]
+            return model.Parameters(supply, bank, core, v_ref, v_ref * -math.expm1(-ratio), core.delay - ratio * core.tau)
+
         # trim at the corner's supply
-        core = core_run(runner, corner_supply, nominal, v_ref, 1.1 * bank[nominal], wires)
-        trim = model.Parameters(corner_supply, bank, core, v_ref, v_offset, core.delay - ratio * core.tau)
+        trim = parameters(corner_supply)
         frequencies = [trim.frequency(code) for code in range(model.CODES)]
         figures = model.trim_figures(frequencies)
         figures.update(f0_khz=frequencies[0] / 1e3, f63_khz=frequencies[-1] / 1e3,
@@ -225,17 +248,9 @@ def main():
         predicted, measured, record = {}, {}, {"corner_supply": corner_supply, "nominal_code": nominal,
                                                "trim_hz": frequencies, "supplies": []}
         for supply in SUPPLIES:
-            if abs(supply - corner_supply) < 1e-9:
-                here = trim
-            else:
-                bank_here = bank_runs(runner, supply, [nominal])
-                v_ref_here = divider_run(runner, supply, 1.1 * bank_here[nominal], wires)
-                core_here = core_run(runner, supply, nominal, v_ref_here, 1.1 * bank_here[nominal], wires)
-                v_offset_here = v_ref_here * -math.expm1(-ratio)
-                here = model.Parameters(supply, bank_here, core_here, v_ref_here, v_offset_here,
-                                        core_here.delay - ratio * core_here.tau)
+            here = parameters(supply)
             predicted[supply] = here.frequency(nominal)
-            measured[supply] = oscillator_run(runner, supply, nominal, here.period(nominal), top)
+            measured[supply] = runs[supply][3]
             record["supplies"].append({**dataclasses.asdict(here), "core": dataclasses.asdict(here.core),
                                        "model_hz": predicted[supply], "transistor_hz": measured[supply]})
             tag = f"{supply * 10:.0f}"
