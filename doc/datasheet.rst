@@ -158,8 +158,10 @@ stands in the typical column with its corner. The run column names the run
 that made each figure:
 
 - main: ``signoff run signoff/rcosc.toml``, the oscillator's sign-off run,
-  with the model bench;
-- core: ``signoff run signoff/core.toml``, the drawn core alone;
+  with the model bench, in the CI run of commit 278f795 on a clean clone,
+  which ended SIGNOFF PASS;
+- core: ``signoff run signoff/core.toml``, the drawn core alone, in the same
+  CI run, which ended SIGNOFF PASS;
 - currents: ``signoff sim signoff/rcosc.toml currents --corner
   tt,ss_cold,ff_hot``, run by ``make datasheet`` on the same design;
 - records: ``make model-records``, long records of the model with the
@@ -306,7 +308,7 @@ kit's layers, in rows of equal units. The OTA input pair is placed in common
 centroid inside its own guard ring, dummies sit on their own diffusion tied
 to their rail, and the long resistors are folded. ``vc``, ``vref`` and
 ``ota_out`` run on their own tracks away from ``ck`` and the latch. In the CI
-run of commit 174a114, ``signoff run signoff/core.toml`` found the core
+run of commit 278f795, ``signoff run signoff/core.toml`` found the core
 DRC-clean in KLayout and Magic and matched by LVS, with 159 devices on
 13,205 um2 and 952.5 fF of extracted wiring. The RC bank, the divider and the
 counter are not drawn.
@@ -334,5 +336,5 @@ Known limits
 - Only the comparator core is drawn. The RC bank, the divider and the counter
   are simulated from their netlists, with estimated wire loads on ``vc``,
   ``vref`` and ``ck``.
-- Rows of the specification that are not met yet stand in signoff's pending
-  list, which every sign-off run prints.
+- signoff's pending list is empty: every row of the specification is met in
+  the CI run named above.

@@ -80,7 +80,9 @@ with figures from the extracted core.
        vc sags after ck rises and the period moves with t_c.
      - moderate
      - t_c of 200 to 500 ns and a sag term in the model.
-     - The model is not built yet, so the model_supply row is open.
+     - The model takes the sag from the start of the exponential fitted to the
+       core run on the RC bank (V_top), and meets the model_supply row at
+       0.035, 0.037 and 0.066 % (``model`` bench, CI run of commit 278f795).
        ``top`` gives t_c. The pulse is 298, 448 and 223 ns at tt, ss_cold and ff_hot, within 200 to 500 ns but under three string time constants at tt and ss_cold (see the charge pulse note in doc/notes).
    * - R10
      - vc and ready need time to reach their disabled levels after en falls,

@@ -11,9 +11,18 @@ cavern-tick is a 32.768 kHz RC relaxation oscillator for the always-on domain of
         +--> ck = en and not charge --> [ready_counter] --> ready
 ```
 
+## Quick start
+
+```
+make
+make test
+```
+
+`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (about 23 minutes on eight cores).
+
 ## Results
 
-The table gives the figures of one `.ci/run` on a clean clone of commit 174a114 on 2026-12-24, whose `signoff run signoff/rcosc.toml` ended SIGNOFF OPEN with only the open items of `signoff/pending` (the model, the counter's flow and their two faults) and `signoff run signoff/core.toml` ended SIGNOFF PASS. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34.
+The table gives the figures of one `.ci/run` on a clean clone of commit 278f795 on 2026-12-24, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS with an empty `signoff/pending`. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
@@ -40,8 +49,15 @@ The table gives the figures of one `.ci/run` on a clean clone of commit 174a114 
 | OTA on, share of the period | | 28.6 % | 23.5 % | 27.8 % | top | extracted core |
 | core current, OTA gated | at most 150 nA | 46.5 nA | 43.9 nA | 117.6 nA | ota_gated | extracted core |
 | vc leakage, charge switch off | at most 0.3 nA | 0.0005 nA | 0.0007 nA | -0.0001 nA | vc_leak | extracted core |
+| model against transistors, 1.6 to 2.0 V | at most 0.3 % | 0.035 % | 0.037 % | 0.066 % | model | model and extracted core |
+| trim reach above 32.768 kHz (code 63) | at least 20 % at tt | 21.30 % (39.75 kHz) | -4.93 % | 58.55 % | model | model |
+| trim reach below 32.768 kHz (code 0) | at least 20 % at tt | 20.21 % (26.15 kHz) | 37.45 % | -4.39 % | model | model |
+| largest trim step | at most 0.8 % | 0.737 % | 0.737 % | 0.735 % | model | model |
+| counter bench mismatches and unknowns | 0 | 0 and 0 | | | logic | RTL and gate netlist |
+| counter routing DRC and antenna violations | 0 | 0 and 0 | | | flow | routed counter |
+| counter worst setup and hold slack | at least 0 | 173.17 ns and 0.291 ns (slow and fast Liberty) | | | flow | routed counter |
 
-The rows of the Python model (supply agreement and trim coverage) are open, because the model is not built yet. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.849 uA, against 0.734 uA on the first cut's schematic, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 31.15 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core. The kit's res_xhigh_po model has no temperature coefficient in ngspice, so the temperature row measures the drift of the rest of the oscillator. The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
+The model rows come from the `model` bench, which fits the period model to block runs at each corner and supply and runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and 2.0 V; the trim reach rows are judged at tt, as specified, and the other corners are given for information. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.849 uA, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 31.15 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core. The kit's res_xhigh_po model has no temperature coefficient in ngspice, so the temperature row measures the drift of the rest of the oscillator; rebuilt on the model from the kit's coefficients, the frequency itself moves by -6.4 % at 0 C and +11.1 % at 70 C at tt (`doc/model_records.rst`). The crossings of the specification's ranges are recorded in `doc/crossings.rst`, and the datasheet, `doc/datasheet.rst`, gives every figure with its minimum and maximum over the corners.
 
 ### The drawn core
 
@@ -53,7 +69,7 @@ The rows of the Python model (supply agreement and trim coverage) are open, beca
 
 `flow/run.sh` (`make flow`, and the `flow` bench) runs the stock OpenROAD-flow-scripts under `$FLOW_HOME` on ready_counter for sky130hd, from synthesis of `rtl/ready_counter.sv` to the routed and filled design, on two cores and with all its work in `build/flow/`. The flow repairs timing at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C) of the kit's Liberty with a hold margin of 0.1 ns, and once more after the clock tree is built, against the propagated clock. `flow/counter.sdc` gives ck its period of 30.52 us with the shortest low pulse of 200 ns, 25 ns of setup uncertainty for jitter, a buf_1 driver on ck and en, 25 fF on ready and a 5 % derate, early and late, on cells and nets. en's release is timed against the next ck rise 200 ns later, because en rises only while ck is low and the first charge after it lasts at least one charge pulse. Half the period is left to the logic that takes ready.
 
-After the flow the script times the routed design in OpenSTA, one session a corner, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. The figures below come from one run of `signoff sim signoff/rcosc.toml flow`, which took 56 s of wall time. The flow bench has not yet been part of a whole `signoff run` or of a CI run.
+After the flow the script times the routed design in OpenSTA, one session a corner, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. The figures below come from the `flow` bench of the CI run above, which took 130 s of wall time beside the other runs.
 
 | figure | limit | slow | fast | worst path |
 |---|---|---|---|---|
@@ -68,28 +84,37 @@ The routed counter holds four flip-flops, six logic gates, three clock buffers a
 
 `signoff/rcosc.toml` includes the locked limits in `signoff/rcosc.limits.toml` and the shared bench list `benches/rcosc_benches.toml`, which lists the RC bank, the divider and the drawn core as cells (the core with its layout, so every bench simulates its extraction), the benches in `benches/`, and the blocks' own rows from the design targets and the design review. `signoff/core.toml` includes `signoff/core.limits.toml` and signs off the drawn core alone: DRC, LVS, capacitance extraction and the core_delay row of the `core` bench, and a planted layout fault. The top-level decks share `benches/harness.spice`, which drives `ibias` with 200 nA through 100 MOhm and 1 pF, drives `en` and the trim pins through 1 kOhm with 2 ns edges, and loads `ck` and `ready` with a kit inverter and 20 fF each. `rcosc/periods.py` turns the top-level waveforms into periods, start-up time and bad edges, and `tests/` checks it on signals with known answers.
 
-Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy: one unit of the input pair drawn with its gate on vref, which LVS of the core catches, the charge switch as one ordinary minimum-length pfet, which the vc leakage row catches at ff_hot (17.9 nA against 0.3 nA in a `signoff sim` run of the patched copy), and ready decoded from the incremented count, so that it rises on the seventh ck edge. The first two were caught in the CI run below. The third was applied by hand to a copy of the repository, where `make -B counter` and `make -s counter-logic` printed 208 failures on the RTL and 208 on the synthesised netlist (0 on the unpatched tree). signoff's faults check has not been run on it.
+Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were all caught in the CI run above:
 
-| bench | what it runs | time a run, one thread |
+| fault | slip | caught by |
+|---|---|---|
+| layout_pair_gate | one unit of the OTA input pair drawn with its gate on vref | LVS of the core |
+| charge_switch_single | the stacked hvt charge switch as one ordinary minimum-length pfet | vc_leakage at ff_hot |
+| bank_range_length | the first half of the RC bank's range segment 94.234 um long in place of 194.234 um | the model's trim_down at tt (16.87 % in a `signoff sim` run of the patched copy) |
+| ready_one_edge_early | ready decoded from the incremented count, so that it rises on the seventh ck edge | the counter's Icarus bench |
+
+| bench | what it runs | time a run |
 |---|---|---|
 | typical | start-up and three periods at tt, for `make` | 42 s |
-| top | VDD ramp with en low, two enables, a 2 us disable in a discharge | 9.7 to 12.3 min a corner |
-| restart | as top, with a 50 ns disable | 7.7 to 8.6 min a corner |
-| powerdown | one period, then en low | 43 to 56 s a corner |
-| supply | nominal code at 1.6 to 2.0 V | 3.8 to 5.1 min a corner |
-| temperature | oscillator and RC bank alone at 0, 27 and 70 C | 4.6 to 6.0 min a corner |
-| trim | successive approximation at tt | 4.8 min |
-| mismatch | untrimmed, one sample a run, 30 runs | 60 to 127 s a run |
-| jitter | .noise of the comparator, S2 and the RC node at the crossing | 8 to 9 s a corner |
-| window | code 63, comparator window and frequency | 1.8 to 2.3 min a corner |
-| bank_codes | RC bank alone at all 64 codes | 19 to 28 s a run (3 corners, 30 mismatch samples) |
-| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 6 to 13 s a corner |
-| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 8 to 12 s a sample |
-| core | core delay on the extracted core alone, three corners | 36 s for the three |
+| top | VDD ramp with en low, two enables, a 2 us disable in a discharge | 10.7 to 11.7 min a corner |
+| restart | as top, with a 50 ns disable | 9.8 to 11.5 min a corner |
+| powerdown | one period, then en low | 54 to 65 s a corner |
+| supply | nominal code at 1.6 to 2.0 V, two periods each | 2.5 to 3.3 min a corner |
+| temperature | oscillator and RC bank alone at 0, 27 and 70 C, two periods each | 2.0 to 3.0 min a corner |
+| trim | successive approximation at tt, two periods a code | 3.7 min |
+| mismatch | untrimmed, two periods, one sample a run, 30 runs | 26 to 47 s a run |
+| model | block runs, the period model, and the oscillator at five supplies, one worker a supply | 200 to 205 s a corner |
+| jitter | .noise of the comparator, S2 and the RC node at the crossing | 7 to 12 s a corner |
+| window | code 63, comparator window and frequency | 88 to 98 s a corner |
+| bank_codes | RC bank alone at all 64 codes | 20 to 25 s a run (3 corners, 30 mismatch samples) |
+| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 6 to 11 s a corner |
+| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 7 to 10 s a sample |
+| core | core delay on the extracted core alone, three corners | 42 s for the three |
 | logic | Icarus benches of the counter, RTL and gates | 1 s |
-| flow | stock OpenROAD flow of the counter, then timing at two corners | 56 s of wall time on two cores, in one `signoff sim` run outside CI |
+| flow | stock OpenROAD flow of the counter on two cores, then timing at two corners | 130 s |
+| currents | supply current of each block, for `make datasheet` only | about 1 min a corner |
 
-The times are the spans of each run's folder (deck written to last output) in the CI run below, where eight runs share eight cores, so a run has a core to itself; `typical` is from `make` on the same clone. `.ci/run` on a clean clone of commit 174a114, with an empty HOME, builds the counter, draws the core, runs pytest and then `signoff run` on both configurations; it took 26.6 minutes of wall time (1,597 s), of which the oscillator's spec group took 1,542 s, and the runs' spans add up to about 162 minutes of one-thread time. The top bench's time a point on the extracted core was measured at 4.1 ms (ss_cold, 139,206 points) and 4.9 ms (ff_hot, 105,676 points) in `signoff sim` runs that shared the cores with other runs.
+The times are the spans of each run's folder (deck written to last output) in the CI run above, where the runs share eight cores; the model bench runs up to five one-thread ngspice runs at once, and `typical` is from `make`. `.ci/run` on a clean clone of commit 278f795, with an empty HOME, builds the counter, draws the core, runs pytest and then `signoff run` on both configurations; it took 22.7 minutes of wall time (1,359 s), of which the oscillator's spec group took 1,195 s and its faults check 112 s, and the runs' spans add up to about 139 minutes. signoff starts runs in the order of their rows, so `benches/rcosc_long_rows.toml`, which holds the own rows of the top and restart benches, is included ahead of the locked limits.
 
 ## Ports
 
