@@ -24,14 +24,16 @@ SUPPLIES = (1.6, 1.7, 1.8, 1.9, 2.0)
 LOADED_CODES = (0, 63)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 RUN_MINUTES = 20
+# a third of the supply, less the divider's parasitics; only the divider run's timing rests on it
+REFERENCE_RATIO = 0.32
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def top_level():
-    """Nominal code and wire estimates of the top level, and its netlist without the cells' files."""
+def top_level(cells):
+    """Nominal code and wire estimates of the top level, and its netlist without the files of the given cells."""
     text = TOP.read_text()
     nominal = re.search(r"^\.param nominal_code = (\d+)$", text, re.M)
     wires = dict(re.findall(r"^cw_(\w+) \w+ vss (\S+)$", text, re.M))
@@ -41,12 +43,17 @@ def top_level():
     for line in text.splitlines():
         if line.startswith(".include"):
             path = (TOP.parent / line.split()[1]).resolve()
-            # the core's schematic is replaced by the cell that signoff supplies
-            if "core" in path.name:
+            # signoff supplies these cells, the core as its extraction
+            if set(subckts(path.read_text())) & cells:
                 continue
             line = f".include {path}"
         lines.append(line)
-    return int(nominal.group(1)), wires, "\n".join(lines) + "\n"
+    wire_params = {f"wire_{net}": value for net, value in wires.items()}
+    return int(nominal.group(1)), wire_params, "\n".join(lines) + "\n"
+
+
+def subckts(text):
+    return re.findall(r"^\.subckt (\S+)", text, re.M | re.I)
 
 
 def parse_figures(text, source):
@@ -119,7 +126,7 @@ def bank_runs(runner, supply, codes):
     return times
 
 
-def discharge_drive(supply, tau, ratio=0.32):
+def discharge_drive(supply, tau, ratio=REFERENCE_RATIO):
     """PWL points of vc: held at the supply, then two discharges to below the reference, each ended by a fast charge."""
     low = 0.9 * ratio * supply
     fall = tau * math.log(supply / low)
@@ -133,15 +140,14 @@ def discharge_drive(supply, tau, ratio=0.32):
         points += [(rise, low), (rise + 50e-9, supply)]
         start = rise + 0.5e-6
         points.append((start, supply))
-    return points, start - 0.5e-6 - 1.0e-6
+    return points
 
 
 def divider_run(runner, supply, discharge_estimate, wires):
     """vref at the crossing of the second discharge, after a refresh that the core's own ck makes."""
-    tau = discharge_estimate / math.log(1 / 0.32)
-    points, second_cross = discharge_drive(supply, tau)
-    params = {"supply": supply, "stop_time": points[-1][0] + 0.2e-6,
-              "wire_vc": wires["vc"], "wire_vref": wires["vref"], "wire_ck": wires["ck"]}
+    tau = discharge_estimate / math.log(1 / REFERENCE_RATIO)
+    points = discharge_drive(supply, tau)
+    params = {"supply": supply, "stop_time": points[-1][0] + 0.2e-6, **wires}
     pwl = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
     folder, _ = runner.run("divider", f"divider_{supply:.1f}v", params,
                            extra_files={"vc_drive.spice": f"vvc vc_source 0 pwl({pwl})\n"})
@@ -159,7 +165,7 @@ def divider_run(runner, supply, discharge_estimate, wires):
 
 def core_run(runner, supply, code, v_ref, discharge_estimate, wires):
     params = {"supply": supply, "reference": v_ref, "stop_time": 2e-6 + 2.4 * (discharge_estimate + 1.2e-6),
-              "wire_vc": wires["vc"], "wire_vref": wires["vref"], "wire_ck": wires["ck"], **trim_bits(code)}
+              **wires, **trim_bits(code)}
     folder, _ = runner.run("core", f"core_{supply:.1f}v_code{code}", params)
     return core_figures(read_wrdata(folder / "core.dat", ["vc", "vref", "ck", "near"]), supply, code, folder)
 
@@ -215,7 +221,7 @@ def main():
         if not os.environ.get("SPICE_USERINIT_DIR"):
             raise BenchError("SPICE_USERINIT_DIR is unset, so ngspice would not run on one thread")
         runner = Runner(env["dir"], env["header"], env["netlist"])
-        nominal, wires, netlist = top_level()
+        nominal, wires, netlist = top_level(set(subckts(runner.netlist.read_text())))
         top = Path(env["dir"]) / "rcosc_top.spice"
         top.write_text(netlist)
         corner_supply = round(float(env["vdd"]), 3)
