@@ -5,7 +5,8 @@ Symptom
 -------
 
 The first model bench gave the frequency 0.13 % above the transistors at tt
-and 0.62 % above them at ff_hot, 1.6 V, against 0.3 % allowed. The core run
+and 0.62 % above them at ff_hot, 1.6 V, against 0.3 % allowed (``signoff sim``
+runs of the model bench, model against transistors with the extracted core). The core run
 reproduced the oscillator's delay, charge pulse and time constant within 2 ns
 and 0.01 %, but its discharge ended at a higher vref: 0.5139 V in the divider
 run against 0.5103 V in the oscillator at ff_hot, 1.6 V.
@@ -26,5 +27,6 @@ Fix
 The divider run now drives ``vc`` through two discharges shaped like the
 oscillator's, and the core's own ``ck`` clocks the divider, so the refresh and
 the raise of the second period follow a whole cycle of the OTA. vref is read
-where the second discharge crosses it. The model bench then gave 0.035 % at tt
-and 0.066 % at ff_hot over 1.6 to 2.0 V.
+where the second discharge crosses it. The model bench then gave 0.035 % at tt,
+0.037 % at ss_cold and 0.066 % at ff_hot over 1.6 to 2.0 V, model against
+transistors with the extracted core, in the CI run of commit 278f795.
