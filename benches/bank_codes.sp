@@ -1,7 +1,10 @@
 rc bank discharge time at every trim code
-.include ../spice/rc_bank.spice
+.include ../spice/rcosc.spice
 
+.param supply = {vdd}
 .csparam supply = {vdd}
+.csparam release = 5.01u
+vdd vdd 0 {vdd}
 
 * trim drivers
 vt0 drive0 0 dc 0
@@ -17,11 +20,24 @@ rt3 drive3 t3 1k
 rt4 drive4 t4 1k
 rt5 drive5 t5 1k
 
-xbank vc 0 t0 t1 t2 t3 t4 t5 rc_bank
+.include tc_pins.spice
 
-* the operating point holds vc at the supply, so every string node starts settled
-.ic v(vc)={vdd}
-.save v(vc) v(xbank.tap11)
+* newton overshoots the tc switch drivers from a zero guess and can then settle on a false solution
+* of the xhigh_po bodies at kilovolts, so the drivers' outputs start at their levels
+.nodeset v(xbank.tc0_b)={(1 - trim_tc0)*supply} v(xbank.tc1_b)={(1 - trim_tc1)*supply}
++ v(xbank.tc2_b)={(1 - trim_tc2)*supply} v(xbank.tc3_b)={(1 - trim_tc3)*supply}
+
+xbank vdd vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
+
+* vc follows a 1 us ramp to the supply through a bench switch until the release, so the string
+* starts settled; an operating point or a step with vc at the supply can land on a false solution
+* of the xhigh_po bodies
+vprecharge precharge 0 pwl(0 0 1u {vdd})
+vrelease release_drive 0 pwl(0 1 5u 1 5.01u 0)
+sprecharge precharge vc release_drive 0 bench_switch
+.model bench_switch sw vt=0.5 ron=100 roff=1e16
+.ic v(vc)=0
+.save v(vc) v(xbank.bit4_top)
 
 .control
 let freq = vector(64)
@@ -49,17 +65,18 @@ while code < 64
   let level = supply*rest
   alter vt5 dc = $&level
 
-  tran 100n 60u
+  tran 100n 65u uic
 
-  * crossing of vdd/3, interpolated between the two samples around it
-  let below = v(vc) lt threshold
+  * crossing of vdd/3 after the release, interpolated between the two samples around it
+  let below = (v(vc) lt threshold)*(time gt release)
   let index = floor(length(below)*(1 - mean(below)) + 0.5)
   let before = index - 1
-  let crossing = time[before] + (threshold - v(vc)[before])*(time[index] - time[before])/(v(vc)[index] - v(vc)[before])
+  let crossing = time[before] + (threshold - v(vc)[before])*(time[index] - time[before])/(v(vc)[index] - v(vc)[before]) - release
 
-  * a start off the settled divider means the operating point failed, and its zero frequency voids the run
-  let trim_top = v(xbank.tap11)[0]
-  let valid = (abs(v(vc)[0] - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)
+  * a string that is not charged at the release, or sits outside the rails, voids the run
+  meas tran vc_release find v(vc) at=$&release
+  meas tran trim_top find v(xbank.bit4_top) at=$&release
+  let valid = (abs(vc_release - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)
   let const.freq[code] = valid/(crossing + 0.7u)
   destroy
   let code = code + 1

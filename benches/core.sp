@@ -1,6 +1,6 @@
 core delay from vc falling through vref to ck falling
-.include ../spice/rc_bank.spice
-.include ../spice/core.spice
+* the top level for its cells and the nominal tc code; only the bank and the core are placed
+.include ../spice/rcosc.spice
 
 vdd vdd 0 {vdd}
 .csparam supply = {vdd}
@@ -27,7 +27,9 @@ rt2 0 t2 1k
 rt3 0 t3 1k
 rt4 0 t4 1k
 rt5 high t5 1k
-xbank vc 0 t0 t1 t2 t3 t4 t5 rc_bank
+.param supply = {vdd}
+.include tc_pins.spice
+xbank high vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
 
 xcore vdd 0 en ibias vc vref ck core
 

@@ -14,8 +14,9 @@ vmeter_core vdd vdd_core 0
 vmeter_divider vdd vdd_divider 0
 vmeter_counter vdd vdd_counter 0
 vmeter_loads vdd vdd_loads 0
+vmeter_bank vdd vdd_bank 0
 
-xbank vc 0 t0 t1 t2 t3 t4 t5 rc_bank
+xbank vdd_bank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
 xdivider vdd_divider 0 en ck vref ref_divider
 xcore vdd_core 0 en ibias vc vref ck core
 xcounter vdd_counter 0 ck en ready ready_counter
@@ -49,6 +50,7 @@ rt2 t2_source t2 1k
 rt3 t3_source t3 1k
 rt4 t4_source t4 1k
 rt5 t5_source t5 1k
+.include tc_pins.spice
 
 * output loads on their own meter
 xck_load ck 0 0 vdd_loads vdd_loads ck_load sky130_fd_sc_hd__inv_1
@@ -57,7 +59,7 @@ xready_load ready 0 0 vdd_loads vdd_loads ready_load sky130_fd_sc_hd__inv_1
 cready ready 0 20f
 
 .ic v(vc)=0
-.save v(vdd) v(ck) i(vdd) i(vmeter_core) i(vmeter_divider) i(vmeter_counter) i(vmeter_loads)
+.save v(vdd) v(ck) i(vdd) i(vmeter_core) i(vmeter_divider) i(vmeter_counter) i(vmeter_loads) i(vmeter_bank)
 
 .control
 * a 100 ns step cap as in the typical bench; a flip-flop that flips in a long step adds
@@ -70,14 +72,16 @@ meas tran core_mean avg i(vmeter_core) from=$&edge_a to=$&edge_b
 meas tran divider_mean avg i(vmeter_divider) from=$&edge_a to=$&edge_b
 meas tran counter_mean avg i(vmeter_counter) from=$&edge_a to=$&edge_b
 meas tran loads_mean avg i(vmeter_loads) from=$&edge_a to=$&edge_b
+meas tran bank_mean avg i(vmeter_bank) from=$&edge_a to=$&edge_b
 meas tran supply_mean avg i(vdd) from=$&edge_a to=$&edge_b
 let core_na = core_mean*1e9
 let divider_na = divider_mean*1e9
 let counter_na = counter_mean*1e9
-let blocks_na = core_na + divider_na + counter_na
+let bank_na = bank_mean*1e9
+let blocks_na = core_na + divider_na + counter_na + bank_na
 let loads_na = loads_mean*1e9
 let total_na = -supply_mean*1e9
 let freq_khz = 3/(edge_b - edge_a)/1000
-print core_na divider_na counter_na blocks_na loads_na total_na freq_khz
+print core_na divider_na counter_na bank_na blocks_na loads_na total_na freq_khz
 .endc
 .end

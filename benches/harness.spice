@@ -29,7 +29,9 @@ rt3 t3_source t3 1k
 rt4 t4_source t4 1k
 rt5 t5_source t5 1k
 
-xdut vdd 0 en ibias t0 t1 t2 t3 t4 t5 ck ready rcosc
+.include tc_pins.spice
+
+xdut vdd 0 en ibias t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 ck ready rcosc
 
 * output loads, a kit inverter and 20 fF of wire each
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1

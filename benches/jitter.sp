@@ -1,6 +1,7 @@
 cycle-to-cycle jitter, an estimate from .noise of the comparator ota, s2 and the rc node
 .include ../spice/rcosc.spice
 .param trim_code = {nominal_code}
+.param supply = {vdd}
 * timing capacitor of the rc bank
 .param c_timing = 4p
 .csparam c_timing_farad = {c_timing}
@@ -56,9 +57,20 @@ vt2 t2 0 {trim_t2*vdd}
 vt3 t3 0 {trim_t3*vdd}
 vt4 t4 0 {trim_t4*vdd}
 vt5 t5 0 {trim_t5*vdd}
-xbank vc_bank bank_ground t0 t1 t2 t3 t4 t5 rc_bank
+.include tc_pins.spice
+xbank vdd vc_bank bank_ground t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
 vbank_ground bank_ground 0 0 ac 1
-.ic v(vc_bank)={vdd}
+
+* vc_bank charged by a 1 us ramp through a bench switch and released at 5 us, because an operating
+* point with it at the supply can land on a false solution of the xhigh_po bodies; the switch is
+* closed at the operating point of the .noise runs, where vc_bank rests at 0 V
+vprecharge precharge 0 pwl(0 0 1u {vdd})
+vrelease release_drive 0 pwl(0 1 5u 1 5.01u 0)
+sprecharge precharge vc_bank release_drive 0 bench_switch
+.model bench_switch sw vt=0.5 ron=100 roff=1e16
+.ic v(vc_bank)=0
+.nodeset v(xbank.tc0_b)={(1 - trim_tc0)*supply} v(xbank.tc1_b)={(1 - trim_tc1)*supply}
++ v(xbank.tc2_b)={(1 - trim_tc2)*supply} v(xbank.tc3_b)={(1 - trim_tc3)*supply}
 
 .control
 * results live in the constant plot, so that they outlast each analysis
@@ -83,13 +95,13 @@ let step = 0
 
 * slope of vc at the crossing from the bank's own discharge, and the level of ota_out at which s2
 * trips as vc ramps through vref at 1 mV/us
-tran 20n 61u
+tran 20n 66u
 let level = v(vdd)[0]
 let kelvin = 300.15*v(thermo)[0]
 let third = level/3
 let half = level/2
-meas tran bank_fall when v(vc_bank)=$&third fall=1
-let slope = third/(bank_fall/ln(3))
+meas tran bank_fall when v(vc_bank)=$&third fall=1 from=5.01u
+let slope = third/((bank_fall - 5.01u)/ln(3))
 meas tran t_trip when v(xcore.cross)=$&half rise=1
 meas tran ota_out_trip find v(xcore.ota_out) at=t_trip
 let s2_trip = ota_out_trip
@@ -150,11 +162,13 @@ let bands = frequency[1,last] - frequency[0,below]
 let power = mean(bands*(own[1,last] + own[0,below])/2)*(points - 1)
 let s2_uv = sqrt(power)/s2_gain*1e6
 
-* the kit's xhigh_po body is a behavioural resistor that makes no noise in .noise, which the bank's
-* own figure shows, so the rc node is taken at kT/C
+* the high_po bodies make thermal noise in .noise, but the kit's xhigh_po body is a behavioural
+* resistor that makes none, so the rc node is taken at kT/C: the bank's simulated noise, and a
+* stand-in for the silent xhigh_po share that makes up the rest
 noise v(vc_bank) vbank_ground dec 20 1k 100meg
 let rc_bank_noise_uv = onoise_total*1e6
 let rc_node_uv = sqrt(1.380649e-23*kelvin/c_timing_farad)*1e6
+let rc_standin_uv = sqrt(rc_node_uv^2 - rc_bank_noise_uv^2)
 
 * contributors and total, each as cycle-to-cycle rms jitter
 let comparator_ns = sqrt(2)*comparator_uv*1e-6/slope*1e9
@@ -166,7 +180,7 @@ print s2_trip gain s2_gain
 * the figures stand only with s2 on its low branch at the operating point; otherwise none is printed
 * and the row fails
 if cross_op lt half
-  print comparator_uv s2_uv rc_node_uv rc_bank_noise_uv slope_mv_us
+  print comparator_uv s2_uv rc_node_uv rc_bank_noise_uv rc_standin_uv slope_mv_us
   print comparator_ns s2_ns rc_node_ns estimate_ns
 else
   echo "jitter: s2 is not on its low branch at the operating point, so no figure is given"

@@ -14,11 +14,23 @@ rt3 drive3 t3 1k
 rt4 drive4 t4 1k
 rt5 drive5 t5 1k
 
-xbank vc 0 t0 t1 t2 t3 t4 t5 rc_bank
+vdd vdd 0 {supply}
+vtc0 tc0 0 {supply*trim_tc0}
+vtc1 tc1 0 {supply*trim_tc1}
+vtc2 tc2 0 {supply*trim_tc2}
+vtc3 tc3 0 {supply*trim_tc3}
 
-* the operating point holds vc at the supply, so every string node starts settled
-.ic v(vc)={supply}
-.save v(vc) v(xbank.tap11)
+xbank vdd vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
+
+* vc follows a 1 us ramp to the supply through a bench switch until the release at 5 us, from a
+* start at zero without an operating point, so the string starts settled; an operating point or a
+* step with vc at the supply can land on a false solution of the xhigh_po bodies
+.csparam release = 5.01u
+vprecharge precharge 0 pwl(0 0 1u {supply})
+vrelease release_drive 0 pwl(0 1 5u 1 5.01u 0)
+sprecharge precharge vc release_drive 0 bench_switch
+.model bench_switch sw vt=0.5 ron=100 roff=1e16
+.save v(vc) v(xbank.bit4_top)
 
 .control
 let threshold = supply/3
@@ -44,17 +56,18 @@ while code le code_last
   let level = supply*rest
   alter vt5 dc = $&level
 
-  tran 100n 60u
+  tran 100n 65u uic
 
-  * crossing interpolated between the two samples around it
-  let below = v(vc) lt threshold
+  * crossing after the release, interpolated between the two samples around it
+  let below = (v(vc) lt threshold)*(time gt release)
   let index = floor(length(below)*(1 - mean(below)) + 0.5)
   let before = index - 1
-  let crossing = time[before] + (threshold - v(vc)[before])*(time[index] - time[before])/(v(vc)[index] - v(vc)[before])
+  let crossing = time[before] + (threshold - v(vc)[before])*(time[index] - time[before])/(v(vc)[index] - v(vc)[before]) - release
 
-  * a start off the settled string means the operating point failed
-  let trim_top = v(xbank.tap11)[0]
-  let settled = (abs(v(vc)[0] - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)
+  * a string that is not charged at the release, or sits outside the rails, voids the code
+  meas tran vc_release find v(vc) at=$&release
+  meas tran trim_top find v(xbank.bit4_top) at=$&release
+  let settled = (abs(vc_release - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)
   let discharge_ns = crossing*1e9
   echo "bank_settled_$&code = $&settled"
   echo "bank_discharge_ns_$&code = $&discharge_ns"

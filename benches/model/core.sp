@@ -31,7 +31,17 @@ rt3 t3_source t3 1k
 rt4 t4_source t4 1k
 rt5 t5_source t5 1k
 
-xbank vc 0 t0 t1 t2 t3 t4 t5 rc_bank
+* tc pins through 1 kohm
+vtc0 tc0_source 0 {supply*trim_tc0}
+vtc1 tc1_source 0 {supply*trim_tc1}
+vtc2 tc2_source 0 {supply*trim_tc2}
+vtc3 tc3_source 0 {supply*trim_tc3}
+rtc0 tc0_source tc0 1k
+rtc1 tc1_source tc1 1k
+rtc2 tc2_source tc2 1k
+rtc3 tc3_source tc3 1k
+
+xbank vdd vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
 xcore vdd 0 en ibias vc vref ck core
 
 * top-level wire estimates and the ck load, a kit inverter and 20 fF
@@ -45,6 +55,11 @@ cck ck 0 20f
 .save v(vc) v(vref) v(ck) v(xcore.near)
 
 .control
+* the core runs at the corner's temperature unless the bench names another
+if celsius > -274
+  set celsius_value = $&celsius
+  option temp = $celsius_value
+end
 tran 50n $&stop_time
 wrdata core.dat v(vc) v(vref) v(ck) v(xcore.near)
 .endc
