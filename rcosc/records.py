@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from rcosc import model
+from rcosc.kit import DEFAULT_TNOM, Coefficients
 
 ROOT = Path(__file__).resolve().parents[1]
 BANK = ROOT / "spice" / "rc_bank.spice"
@@ -36,8 +37,6 @@ CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 BODY = "resbody"
 HEAD = "reshead"
-# ngspice's default tnom, for an element whose model names none
-DEFAULT_TNOM = 27.0
 # the jitter bench takes its slope from the bank alone at vdd/3, the model from vc with the core at vref
 SLOPE_TOLERANCE = 0.2
 FIGURE = re.compile(r"^(?:\w+\.)?([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
@@ -247,17 +246,6 @@ def evaluate(expression, names):
         return float(eval(compile(tree, "kit", "eval"), {"__builtins__": {}, **FUNCTIONS}, names))
     except NameError as error:
         raise RecordError(f"{expression!r}: {error}") from None
-
-
-@dataclass(frozen=True)
-class Coefficients:
-    tc1: float
-    tc2: float
-    tnom: float
-
-    def factor(self, celsius):
-        delta = np.asarray(celsius, dtype=float) - self.tnom
-        return 1 + self.tc1 * delta + self.tc2 * delta ** 2
 
 
 def coefficients(values, names, source):
