@@ -4,18 +4,16 @@ import argparse
 import csv
 import json
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from rcosc import periods, top_figures
+from rcosc import logs, periods, top_figures
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TARGET_HZ = 32768.0
 CODES = 64
 LOGS = ("run.log", "post.log", "command.log")
-FIGURE = re.compile(r"^\s*(?:[a-z]\w*\.)?([a-z][a-z0-9_]*)\s*=\s*(\S+)")
 EXTRACTED = "* core, extracted by Magic"
 PNG_LIMIT = 100_000
 
@@ -55,25 +53,20 @@ class Run:
         return values[0]
 
 
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(match.group(2))
-    return figures
-
-
 def read_run(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise DatasheetError(f"missing run folder {folder}")
-    logs = [folder / name for name in LOGS if (folder / name).is_file()]
-    if not logs:
+    paths = [folder / name for name in LOGS if (folder / name).is_file()]
+    if not paths:
         raise DatasheetError(f"{folder} holds none of {', '.join(LOGS)}")
     figures = {}
-    for log in logs:
-        for name, values in read_figures(log.read_text(errors="replace")).items():
+    for path in paths:
+        try:
+            printed = logs.figures(path.read_text(errors="replace"))
+        except logs.LogError as error:
+            raise DatasheetError(f"{path} {error.name}: {error.text!r} is not a number") from None
+        for name, values in printed.items():
             figures.setdefault(name, []).extend(values)
     return Run(folder, figures)
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rcosc import model
+from rcosc import logs, model
 from rcosc.periods import WaveformError, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,7 +22,6 @@ TOP = ROOT / "spice" / "rcosc.spice"
 HARNESS = ROOT / "benches" / "harness.spice"
 SUPPLIES = (1.6, 1.7, 1.8, 1.9, 2.0)
 LOADED_CODES = (0, 63)
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 RUN_MINUTES = 20
 # a third of the supply, less the divider's parasitics; only the divider run's timing rests on it
 REFERENCE_RATIO = 0.32
@@ -57,15 +56,10 @@ def subckts(text):
 
 
 def parse_figures(text, source):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{source}: {line.strip()!r} holds no number") from None
-    return figures
+    try:
+        return {name: values[-1] for name, values in logs.figures(text).items()}
+    except logs.LogError as error:
+        raise BenchError(f"{source}: {error.line!r} holds no number") from None
 
 
 def require(figures, names, source):

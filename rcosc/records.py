@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rcosc import model
+from rcosc import logs, model
 from rcosc.kit import DEFAULT_TNOM, Coefficients
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,7 +39,6 @@ BODY = "resbody"
 HEAD = "reshead"
 # the jitter bench takes its slope from the bank alone at vdd/3, the model from vc with the core at vref
 SLOPE_TOLERANCE = 0.2
-FIGURE = re.compile(r"^(?:\w+\.)?([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 JITTER_FIGURES = ("comparator_uv", "s2_uv", "rc_node_uv", "slope_mv_us", "estimate_ns")
 TEMPERATURE_FIGURES = ("ftau_0c", "ftau_27c", "ftau_70c", "ftau_deviation_pct")
 
@@ -58,19 +57,14 @@ def run_folder(runs, bench, corner):
 
 
 def read_figures(log, names):
-    """Figures printed as "name = value" in an ngspice log, the last of each name."""
+    """The last value of each name that an ngspice log printed."""
     try:
-        text = Path(log).read_text(errors="replace")
+        printed = logs.figures(Path(log).read_text(errors="replace"))
     except OSError as error:
         raise RecordError(f"cannot read {log}: {error}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RecordError(f"{log}: {line.strip()!r} holds no number") from None
+    except logs.LogError as error:
+        raise RecordError(f"{log}: {error.line!r} holds no number") from None
+    figures = {name: printed[name][-1] for name in names if name in printed}
     missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
     if missing:
         raise RecordError(f"{log} printed no valid {', '.join(missing)}")

@@ -8,15 +8,6 @@ from rcosc.datasheet import DatasheetError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-edge_a              =  6.252160e-05
-core_gated_na       =  4.651430e+01 at=  3.999000e-05
-const.out_op = 7.3371331523e-01
-No. of Data Rows : 121704
-freq_16 = 32.679
-"""
-
-
 def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -62,12 +53,6 @@ def inputs(tmp_path):
 
 # printed figures
 
-def test_figures_of_a_log():
-    figures = datasheet.read_figures(LOG)
-    assert figures == {"edge_a": ["6.252160e-05"], "core_gated_na": ["4.651430e+01"], "out_op": ["7.3371331523e-01"],
-                       "freq_16": ["32.679"]}
-
-
 def test_run_reads_every_log(tmp_path):
     folder = bench(tmp_path, "top", "tt", "rise_a = 1e-6\n")
     write(folder / "post.log", "idd_ua = 0.52\nready_edges = 8\nready_edges = 7\n")
@@ -86,9 +71,9 @@ def test_missing_figure_fails(tmp_path):
 
 @pytest.mark.parametrize("text", ["failed", "nan", "0.5.2"])
 def test_garbled_figure_fails(tmp_path, text):
-    run = datasheet.read_run(bench(tmp_path, "top", "tt", f"idd_ua = {text}\n"))
-    with pytest.raises(DatasheetError):
-        run.value("idd_ua")
+    # a value that is no number stops the log's reading, nan only the figure
+    with pytest.raises(DatasheetError, match="idd_ua"):
+        datasheet.read_run(bench(tmp_path, "top", "tt", f"idd_ua = {text}\n")).value("idd_ua")
 
 
 def test_missing_run_fails(tmp_path):
