@@ -1,28 +1,21 @@
-"""Trim coverage, raw temperature drift and long jitter records, made on the period model.
+"""Trim coverage, temperature drift and long jitter records, made on the period model.
 
-The model, jitter and temperature benches are run by signoff at each corner, and this script reads
-their run folders (SPEC/BENCH/CORNER) and the kit's model files.
+The model and jitter benches are run by signoff at each corner, and this script reads their run
+folders (SPEC/BENCH/CORNER).
 
-    f(T) / f(27 C) = [f tau](T) / [f tau](27 C) * tau(27 C) / tau(T)
-    tau(T) / tau(T0) = r(T) * c(T) / (r(T0) * c(T0)),  r(T) = sum_i s_i (1 + tc1_i dT + tc2_i dT^2)
     period_k = T + e_k,  e_k ~ N(0, sigma),  sigma = v_noise / slope
 """
 
-import ast
 import json
 import math
-import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from rcosc import logs, model
-from rcosc.kit import DEFAULT_TNOM, Coefficients
+from rcosc import kit, logs, model
 
 ROOT = Path(__file__).resolve().parents[1]
-BANK = ROOT / "spice" / "rc_bank.spice"
 DOCUMENT = ROOT / "doc" / "model_records.rst"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SEED = 32768
@@ -31,16 +24,10 @@ ACCUMULATED = (1, 10, 100, 1000, 10000)
 CELSIUS = np.arange(0, 71, 5)
 REFERENCE_CELSIUS = 27.0
 BENCH_CELSIUS = (0.0, 27.0, 70.0)
-# the kit's combined model gives the mim capacitor no coefficient; its ngspice model of the same device states them
-CAPACITOR_FILE = "libs.tech/ngspice/capacitors/sky130_fd_pr__model__cap_mim.model.spice"
-CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
-RESISTOR = "sky130_fd_pr__res_xhigh_po"
-BODY = "resbody"
-HEAD = "reshead"
+TC_CODES = 16
 # the jitter bench takes its slope from the bank alone at vdd/3, the model from vc with the core at vref
 SLOPE_TOLERANCE = 0.2
 JITTER_FIGURES = ("comparator_uv", "s2_uv", "rc_node_uv", "slope_mv_us", "estimate_ns")
-TEMPERATURE_FIGURES = ("ftau_0c", "ftau_27c", "ftau_70c", "ftau_deviation_pct")
 
 
 class RecordError(ValueError):
@@ -116,354 +103,60 @@ def trim_coverage(frequencies, target=model.NOMINAL_HZ):
     }
 
 
-# kit model files
-
-def spice_statements(path):
-    """Statements of a SPICE file, with continuation lines joined and comments dropped."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error}") from None
-    statements = []
-    for line in text.splitlines():
-        line = re.split(r";|\s\$\s|\s\$$", line)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if statements:
-                statements[-1] += " " + line[1:].strip()
-            continue
-        statements.append(line)
-    return statements
-
-
-def included(path, statement):
-    return (Path(path).parent / statement.split(None, 1)[1].strip().strip("\"'")).resolve()
-
-
-def assignments(text):
-    """name = value pairs of a .param or .model statement; a value may hold spaces."""
-    pairs = {}
-    for part in re.split(r"\s+(?=[A-Za-z_]\w*\s*=(?!=))", text.strip()):
-        name, equals, value = part.partition("=")
-        if equals and name.strip():
-            pairs[name.strip().lower()] = value.strip()
-    return pairs
-
-
-def kit_parameters(path, found=None, seen=None):
-    """Top-level .param definitions of a file and of every file it includes."""
-    found = {} if found is None else found
-    seen = set() if seen is None else seen
-    path = Path(path).resolve()
-    if path in seen:
-        return found
-    seen.add(path)
-    depth = 0
-    for statement in spice_statements(path):
-        keyword = statement.split(None, 1)[0].lower()
-        if keyword == ".subckt":
-            depth += 1
-        elif keyword == ".ends":
-            depth -= 1
-        elif keyword == ".include":
-            kit_parameters(included(path, statement), found, seen)
-        elif keyword == ".param" and depth == 0:
-            found.update(assignments(statement[len(".param"):]))
-    return found
-
-
-def find_subckt(path, name, seen=None):
-    """The file that defines a subcircuit, found from path through its includes, and its statements."""
-    seen = set() if seen is None else seen
-    path = Path(path).resolve()
-    if path in seen:
-        return None
-    seen.add(path)
-    statements = spice_statements(path)
-    body = None
-    for statement in statements:
-        words = statement.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            body = [statement]
-        elif body is not None:
-            body.append(statement)
-            if words[0].lower() == ".ends":
-                return path, body
-    for statement in statements:
-        if statement.split(None, 1)[0].lower() == ".include":
-            result = find_subckt(included(path, statement), name, seen)
-            if result:
-                return result
-    return None
-
-
-def subckt(path, name):
-    result = find_subckt(path, name)
-    if result is None:
-        raise RecordError(f"{name} is not defined in {path} or the files it includes")
-    return result
-
-
-FUNCTIONS = {"max": max, "min": min, "sqrt": math.sqrt, "log": math.log, "exp": math.exp, "abs": abs,
-             # draws of the kit's statistics are zero at a corner, whose switches are checked to be off
-             "gauss": lambda *_: 0.0, "agauss": lambda *_: 0.0}
-NODES = (ast.Expression, ast.BinOp, ast.UnaryOp, ast.Call, ast.Name, ast.Load, ast.Constant,
-         ast.Add, ast.Sub, ast.Mult, ast.Div, ast.Pow, ast.USub, ast.UAdd)
-
-
-class Names(dict):
-    """Kit parameters, each evaluated when first needed."""
-
-    def __init__(self, definitions, values=None):
-        super().__init__(values or {})
-        self.definitions = definitions
-
-    def __missing__(self, name):
-        if name not in self.definitions:
-            raise KeyError(name)
-        value = evaluate(self.definitions[name], self)
-        self[name] = value
-        return value
-
-
-def evaluate(expression, names):
-    text = expression.replace("{", "(").replace("}", ")").replace("'", "").replace('"', "").lower()
-    try:
-        tree = ast.parse(text, mode="eval")
-    except SyntaxError:
-        raise RecordError(f"cannot read the expression {expression!r}") from None
-    for node in ast.walk(tree):
-        if not isinstance(node, NODES):
-            raise RecordError(f"the expression {expression!r} holds {type(node).__name__}")
-    try:
-        return float(eval(compile(tree, "kit", "eval"), {"__builtins__": {}, **FUNCTIONS}, names))
-    except NameError as error:
-        raise RecordError(f"{expression!r}: {error}") from None
-
-
-def coefficients(values, names, source):
-    """tc1, tc2 and tnom of an element line or a .model, evaluated with the kit's parameters."""
-    missing = [key for key in ("tc1", "tc2") if key not in values]
-    if missing:
-        raise RecordError(f"{source} gives no {' or '.join(missing)}")
-    tnom = values.get("tnom", values.get("tref"))
-    return Coefficients(evaluate(values["tc1"], names), evaluate(values["tc2"], names),
-                        DEFAULT_TNOM if tnom is None else evaluate(tnom, names))
-
-
-@dataclass(frozen=True)
-class Kit:
-    root: Path                 # the folder that holds the kit's variants, PDK_ROOT
-    resistor_file: Path
-    capacitor_file: Path
-    names: Names               # the corner's kit parameters
-    widths: dict               # subckt of each width to its w
-
-    def cite(self, path):
-        return f"$PDK_ROOT/{Path(path).relative_to(self.root)}"
-
-
-def read_header(path):
-    """Corner parameters and included files of the header that signoff wrote for a run."""
-    parameters, files = {}, []
-    for statement in spice_statements(path):
-        keyword = statement.split(None, 1)[0].lower()
-        if keyword == ".param":
-            parameters.update(assignments(statement[len(".param"):]))
-        elif keyword == ".include":
-            files.append(included(path, statement))
-    if not files:
-        raise RecordError(f"{path} includes no model files")
-    return parameters, files
-
-
-def read_kit(header, widths):
-    """The kit as the header of a run includes it: its parameters and the files that define the devices."""
-    parameters, files = read_header(header)
-    for switch in ("mc_pr_switch", "mc_mm_switch"):
-        if switch not in parameters or float(parameters[switch]) != 0:
-            raise RecordError(f"{header}: the records need a corner without process or mismatch draws ({switch})")
-    definitions = {}
-    for path in files:
-        definitions.update(kit_parameters(path))
-    definitions.update(parameters)
-    resistor_file = next((path for path in files if find_subckt(path, RESISTOR)), None)
-    if resistor_file is None:
-        raise RecordError(f"no file that {header} includes defines {RESISTOR}")
-    resistor_file = find_subckt(resistor_file, RESISTOR)[0]
-    variant = next((Path(*path.parts[:path.parts.index("libs.tech")]) for path in files if "libs.tech" in path.parts),
-                   None)
-    if variant is None:
-        raise RecordError(f"{header} includes no file of a kit's libs.tech")
-    width_of = {}
-    for name in widths:
-        found = next((result for result in (find_subckt(path, name) for path in files) if result), None)
-        if found is None:
-            raise RecordError(f"no file that {header} includes defines {name}")
-        instance = next((statement for statement in found[1][1:] if statement.split()[0].lower().startswith("x")), "")
-        values = assignments(" ".join(word for word in instance.split() if "=" in word))
-        if RESISTOR.lower() not in instance.lower() or "w" not in values:
-            raise RecordError(f"{found[0]}: {name} is not a {RESISTOR} of a given width")
-        width_of[name] = float(values["w"])
-    return Kit(variant.parent, resistor_file, variant / CAPACITOR_FILE, Names(definitions), width_of)
-
-
-def resistor_parts(kit, width, length):
-    """Body and head resistances of one kit resistor at zero bias, and the coefficients of their models."""
-    path, body = subckt(kit.resistor_file, RESISTOR)
-    names = Names({**kit.names.definitions, **assignments(" ".join(body[0].split()[4:]))},
-                  {"w": width, "l": length, "mult": 1.0})
-    models, elements = {}, []
-    for statement in body[1:]:
-        words = statement.split()
-        keyword = words[0].lower()
-        if keyword == ".param":
-            names.definitions.update(assignments(statement[len(".param"):]))
-        elif keyword == ".model":
-            models[words[1].lower()] = assignments(" ".join(words[3:]))
-        elif keyword.startswith("r") and len(words) > 3:
-            elements.append((words[0], words[3].lower(), assignments(" ".join(words[4:]))))
-    parts = []
-    for element, model_name, values in elements:
-        if model_name not in models:
-            raise RecordError(f"{path}: {element} of {RESISTOR} names the model {model_name}, which it lacks")
-        tcs = coefficients(models[model_name], names, f"{kit.cite(path)}, model {model_name} of {RESISTOR}")
-        # the body's resistance carries its voltage coefficients, which are one at zero bias
-        resistance = names["rbody"] if model_name == BODY else evaluate(values["r"], names)
-        parts.append((model_name, resistance, tcs))
-    if not any(model_name == BODY for model_name, _, _ in parts):
-        raise RecordError(f"{path}: {RESISTOR} has no body of model {BODY}")
-    return parts
-
-
-def capacitor_coefficients(kit):
-    path, body = subckt(kit.capacitor_file, CAPACITOR)
-    capacitors = [statement for statement in body[1:] if statement.split()[0].lower().startswith("c")]
-    if len(capacitors) != 1:
-        raise RecordError(f"{path}: {CAPACITOR} holds {len(capacitors)} capacitors, one is expected")
-    values = assignments(" ".join(capacitors[0].split()[3:]))
-    return path, coefficients(values, Names({}), f"{kit.cite(path)}, {CAPACITOR}")
-
-
-# the rc bank
-
-@dataclass(frozen=True)
-class Resistor:
-    name: str
-    ends: tuple
-    model: str
-    length: float
-
-
-@dataclass(frozen=True)
-class Switch:
-    name: str
-    ends: tuple
-    gate: str
-
-
-def read_bank(path=BANK):
-    resistors, switches, inside = [], [], False
-    for statement in spice_statements(path):
-        words = statement.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and words[1] == "rc_bank":
-            inside = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and "res_xhigh_po" in statement:
-            values = assignments(" ".join(word for word in words if "=" in word))
-            resistors.append(Resistor(words[0], (words[1], words[2]), words[4], float(values["l"])))
-        elif inside and keyword.startswith("x") and "nfet" in statement:
-            switches.append(Switch(words[0], (words[1], words[3]), words[2]))
-    if not resistors:
-        raise RecordError(f"{path} holds no res_xhigh_po in rc_bank")
-    return resistors, switches
-
-
-def conduction_shares(resistances, resistors, switches, code, top="vc", bottom="vss"):
-    """Each resistor's share of the power in the bank with a voltage across it, at one trim code.
-
-    Closed switches are shorts. For a series string the share is the resistor's part of the total
-    resistance, and a resistor that a switch bypasses carries nothing.
-    """
-    merged = {}
-
-    def root(node):
-        while merged.get(node, node) != node:
-            node = merged[node]
-        return node
-
-    for switch in switches:
-        bit = re.fullmatch(r"t(\d)", switch.gate)
-        if bit is None:
-            raise RecordError(f"{switch.name} has the gate {switch.gate}, not a trim pin")
-        if (code >> int(bit.group(1))) & 1:
-            merged[root(switch.ends[0])] = root(switch.ends[1])
-    nodes = sorted({root(node) for resistor in resistors for node in resistor.ends} | {root(top), root(bottom)})
-    index = {node: number for number, node in enumerate(nodes)}
-    conductance = np.zeros((len(nodes), len(nodes)))
-    for resistor, resistance in zip(resistors, resistances):
-        a, b = index[root(resistor.ends[0])], index[root(resistor.ends[1])]
-        if a != b:
-            conductance[a, a] += 1 / resistance
-            conductance[b, b] += 1 / resistance
-            conductance[a, b] -= 1 / resistance
-            conductance[b, a] -= 1 / resistance
-    # a node that only bypassed resistors touch has an empty row, which lstsq leaves at zero
-    fixed = [index[root(top)], index[root(bottom)]]
-    free = [number for number in range(len(nodes)) if number not in fixed]
-    voltage = np.zeros(len(nodes))
-    voltage[fixed[0]] = 1.0
-    if free:
-        right = -conductance[np.ix_(free, fixed)] @ voltage[fixed]
-        voltage[free] = np.linalg.lstsq(conductance[np.ix_(free, free)], right, rcond=None)[0]
-    power = np.array([(voltage[index[root(r.ends[0])]] - voltage[index[root(r.ends[1])]]) ** 2 / resistance
-                      for r, resistance in zip(resistors, resistances)])
-    if power.sum() <= 0:
-        raise RecordError(f"the bank conducts nothing from {top} to {bottom} at code {code}")
-    return power / power.sum()
-
-
-@dataclass(frozen=True)
-class BankCoefficients:
-    parts: list            # (share, model name, Coefficients) of every body and head
-    width_shares: dict     # width in um to its share of the resistance
-
-    def factor(self, celsius):
-        return sum(share * tcs.factor(celsius) for share, _, tcs in self.parts)
-
-    def share(self, model_name):
-        return sum(share for share, name, _ in self.parts if name == model_name)
-
-    def coefficients(self, model_name):
-        """Coefficients of one model, which must be the same in every resistor that conducts."""
-        found = {tcs for share, name, tcs in self.parts if name == model_name and share > 0}
-        if len(found) != 1:
-            raise RecordError(f"the bank's resistors give {len(found)} sets of coefficients for {model_name}")
-        return found.pop()
-
-
-def bank_coefficients(kit, code, bank=BANK):
-    """Resistance of the bank over temperature, as a sum of its parts weighted by their share at code."""
-    resistors, switches = read_bank(bank)
-    pieces = []
-    for resistor in resistors:
-        if resistor.model not in kit.widths:
-            raise RecordError(f"{resistor.name} is a {resistor.model}, whose width was not read from the kit")
-        pieces.append(resistor_parts(kit, kit.widths[resistor.model], resistor.length))
-    totals = [sum(resistance for _, resistance, _ in parts) for parts in pieces]
-    shares = conduction_shares(totals, resistors, switches, code)
-    weighted, widths = [], {}
-    for resistor, parts, total, share in zip(resistors, pieces, totals, shares):
-        weighted += [(share * resistance / total, name, tcs) for name, resistance, tcs in parts]
-        width = kit.widths[resistor.model]
-        widths[width] = widths.get(width, 0.0) + share
-    return BankCoefficients(weighted, widths)
-
-
 # temperature
+
+def integer(value, source, limit=None):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise RecordError(f"{source}: {value!r} is not an integer")
+    if limit is not None and not 0 <= value < limit:
+        raise RecordError(f"{source}: {value} is not a code from 0 to {limit - 1}")
+    return value
+
+
+def numbers(values, shape, source, positive=True):
+    """A nested list of finite numbers of one shape, as an array."""
+    array = np.asarray(values, dtype=object) if isinstance(values, list) else np.empty(0, dtype=object)
+    if array.shape != shape or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                       for value in array.flat):
+        raise RecordError(f"{source} is not {' by '.join(map(str, shape))} numbers")
+    array = array.astype(float)
+    if not np.all(np.isfinite(array)) or (positive and np.any(array <= 0)):
+        raise RecordError(f"{source} holds a value that is not a finite{' positive' if positive else ''} number")
+    return array
+
+
+def by_set(value, source):
+    if not isinstance(value, dict) or set(value) != set(kit.SETS):
+        raise RecordError(f"{source} does not give exactly the sets {' and '.join(kit.SETS)}")
+    return value
+
+
+def temperature_block(record, source):
+    """The model bench's frequencies over temperature, checked."""
+    block = record.get("temperature")
+    if not isinstance(block, dict):
+        raise RecordError(f"{source} holds no temperature block")
+    try:
+        celsius = numbers(block["celsius"], (len(BENCH_CELSIUS),), f"{source} temperature celsius", positive=False)
+        if tuple(celsius) != BENCH_CELSIUS:
+            raise RecordError(f"{source}: the temperatures are {celsius.tolist()}, not {list(BENCH_CELSIUS)}")
+        if block["sets"] != list(kit.SETS):
+            raise RecordError(f"{source}: the model sets are {block['sets']!r}, not {list(kit.SETS)}")
+        codes = integer(block["tc_codes"], f"{source} tc_codes")
+        if codes != TC_CODES:
+            raise RecordError(f"{source}: {codes} TC codes, {TC_CODES} are expected")
+        best = by_set(block["best_tc"], f"{source} best_tc")
+        frequencies = by_set(block["frequency_hz"], f"{source} frequency_hz")
+        return {
+            "nominal_tc": integer(block["nominal_tc"], f"{source} nominal_tc", TC_CODES),
+            "best_tc": {name: integer(best[name], f"{source} best_tc {name}", TC_CODES) for name in kit.SETS},
+            "frequency_hz": {name: numbers(frequencies[name], (TC_CODES, len(BENCH_CELSIUS)),
+                                           f"{source} frequency_hz {name}") for name in kit.SETS},
+            "ftau_hz_s": numbers(block["ftau_hz_s"], (len(BENCH_CELSIUS),), f"{source} ftau_hz_s"),
+        }
+    except KeyError as error:
+        raise RecordError(f"{source}: the temperature block lacks {error}") from None
+
 
 def quadratic_through(points, values, at):
     """The parabola through three points, evaluated at other points."""
@@ -472,18 +165,10 @@ def quadratic_through(points, values, at):
     return np.polyval(np.polyfit(points, values, 2), at)
 
 
-def raw_drift(ftau, resistance, capacitance, celsius=CELSIUS, reference=REFERENCE_CELSIUS):
-    """f(T)/f(ref) - 1 in %, from f*tau at the bench's temperatures and the kit's factors of R and C.
-
-    resistance and capacitance are callables of temperature in C.
-    """
-    ftau = np.asarray(ftau, dtype=float)
-    if ftau.shape != (3,) or np.any(ftau <= 0) or not np.all(np.isfinite(ftau)):
-        raise RecordError("f times tau is needed at 0, 27 and 70 C")
-    celsius = np.asarray(celsius, dtype=float)
-    ftau_ratio = quadratic_through(BENCH_CELSIUS, ftau, celsius) / quadratic_through(BENCH_CELSIUS, ftau, reference)
-    tau_ratio = resistance(celsius) * capacitance(celsius) / (resistance(reference) * capacitance(reference))
-    return 100 * (ftau_ratio / tau_ratio - 1), 100 * (ftau_ratio - 1)
+def drift_curve(values, celsius=CELSIUS, reference=REFERENCE_CELSIUS):
+    """x(T)/x(ref) - 1 in %, from x at the bench's three temperatures."""
+    return 100 * (quadratic_through(BENCH_CELSIUS, values, celsius) / quadratic_through(BENCH_CELSIUS, values, reference)
+                  - 1)
 
 
 def largest_drift(celsius, drift):
@@ -493,15 +178,24 @@ def largest_drift(celsius, drift):
     return float(drift[worst]), float(np.asarray(celsius)[worst])
 
 
-def temperature_record(figures, bank, capacitor):
-    ftau = [figures["ftau_0c"], figures["ftau_27c"], figures["ftau_70c"]]
-    # the bench's own deviation shows that the three figures are read from one run
-    deviation = 100 * max(abs(ftau[0] / ftau[1] - 1), abs(ftau[2] / ftau[1] - 1))
-    if not math.isclose(deviation, figures["ftau_deviation_pct"], rel_tol=1e-4, abs_tol=1e-6):
-        raise RecordError(f"ftau_deviation_pct {figures['ftau_deviation_pct']:g} does not follow from "
-                          f"the three f*tau figures ({deviation:g})")
-    raw, ftau_drift = raw_drift(ftau, bank.factor, capacitor.factor)
-    return {"celsius": CELSIUS.tolist(), "raw_drift_pct": raw.tolist(), "ftau_drift_pct": ftau_drift.tolist()}
+def drift_record(frequencies, code):
+    curve = drift_curve(frequencies[code])
+    worst, where = largest_drift(CELSIUS, curve)
+    return {"tc_code": code, "drift_pct": curve.tolist(), "largest_pct": worst, "largest_celsius": where}
+
+
+def temperature_record(block):
+    record = {"celsius": CELSIUS.tolist(), "ftau_drift_pct": drift_curve(block["ftau_hz_s"]).tolist(), "sets": {}}
+    reference = BENCH_CELSIUS.index(REFERENCE_CELSIUS)
+    for name in kit.SETS:
+        frequencies = block["frequency_hz"][name]
+        record["sets"][name] = {
+            "best": drift_record(frequencies, block["best_tc"][name]),
+            "nominal": drift_record(frequencies, block["nominal_tc"]),
+            "drift_0c_pct": (100 * (frequencies[:, 0] / frequencies[:, reference] - 1)).tolist(),
+            "drift_70c_pct": (100 * (frequencies[:, -1] / frequencies[:, reference] - 1)).tolist(),
+        }
+    return record
 
 
 # jitter
@@ -560,18 +254,11 @@ def jitter_record(sigma, period, seed, cycles=CYCLES, counts=ACCUMULATED):
 def corner_records(runs, corner, seed):
     model_folder = run_folder(runs, "model", corner)
     jitter_folder = run_folder(runs, "jitter", corner)
-    temperature_folder = run_folder(runs, "temperature", corner)
     record = read_model(model_folder / "model.json")
     nominal = int(record["nominal_code"])
     parameters = corner_parameters(record, model_folder / "model.json")
     trim_hz = np.asarray(record["trim_hz"], dtype=float)
-
-    resistors, _ = read_bank()
-    kit = read_kit(model_folder / "header.spice", sorted({resistor.model for resistor in resistors}))
-    bank = bank_coefficients(kit, nominal)
-    capacitor_path, capacitor = capacitor_coefficients(kit)
-    temperature = temperature_record(read_figures(temperature_folder / "run.log", TEMPERATURE_FIGURES),
-                                     bank, capacitor)
+    temperature = temperature_record(temperature_block(record, model_folder / "model.json"))
 
     jitter_figures = read_figures(jitter_folder / "run.log", JITTER_FIGURES)
     slope = parameters.slope(nominal)
@@ -587,11 +274,7 @@ def corner_records(runs, corner, seed):
         "trim_khz": (trim_hz / 1e3).tolist(),
         "temperature": temperature,
         "jitter": jitter,
-        "kit": {"resistor_file": kit.cite(kit.resistor_file), "capacitor_file": kit.cite(capacitor_path),
-                "body": bank.coefficients(BODY), "head": bank.coefficients(HEAD), "head_share": 1 - bank.share(BODY),
-                "width_shares": bank.width_shares, "capacitor": capacitor,
-                "rs": kit.names["sw_sky130_fd_pr__res_xhigh_po_rs"]},
-        "folders": {"model": model_folder, "jitter": jitter_folder, "temperature": temperature_folder},
+        "folders": {"model": model_folder, "jitter": jitter_folder},
     }
 
 
@@ -612,7 +295,6 @@ def records_json(results):
         "trim": {corner: {"codes": list(range(model.CODES)), "khz": result["trim_khz"], **result["trim"]}
                  for corner, result in results.items()},
         "runs": {corner: relative(result["folders"]["model"]) for corner, result in results.items()},
-        "temperature_runs": {corner: relative(result["folders"]["temperature"]) for corner, result in results.items()},
         "jitter_runs": {corner: relative(result["folders"]["jitter"]) for corner, result in results.items()},
     }
 
@@ -661,63 +343,50 @@ def trim_section(results):
 
 
 def temperature_section(results):
-    kit = next(iter(results.values()))["kit"]
     lines = [
         "Temperature drift",
         "-----------------",
         "",
         "ngspice drops the temperature coefficient of the body of res_xhigh_po, which the kit gives as a "
-        "resistor with a voltage-dependent expression, so the temperature bench holds f times the bank's "
-        "simulated tau rather than the frequency. The raw drift of the frequency is rebuilt from the kit's "
-        "coefficients as",
+        "resistor with a voltage-dependent expression, so a simulation holds only the drift of the rest of "
+        "the oscillator. The drift below comes from the model, which the model bench rebuilds from block runs "
+        "under the combined models at 0, 27 and 70 C with the dropped coefficient added to the bank's "
+        "resistance. The kit's two ngspice model sets give the body different coefficients, so it is added "
+        "once for each set:",
         "",
-        ".. math::",
+    ]
+    lines += table(["set", "kit model", "tc1 (1/K)", "tc2 (1/K2)", "tnom (C)"], [
+        ["combined", "SkyWater SKY130 PDK, combined ngspice models, models_resistors: 2K Ohm/sq Poly Resistors, "
+         "model resbody", f"{kit.XHIGH_BODY_TC1:g} - {-kit.XHIGH_BODY_TC1_PER_SHEET:g} rs",
+         f"{kit.XHIGH_BODY_TC2:g}", f"{kit.XHIGH_BODY_TNOM:g}"],
+        ["other", "SkyWater SKY130 PDK, sky130_fd_pr ngspice models, res_xhigh_po base model: element rbody",
+         f"{kit.OTHER_XHIGH_BODY.tc1:g}", f"{kit.OTHER_XHIGH_BODY.tc2:g}", f"{kit.OTHER_XHIGH_BODY.tnom:g}"],
+    ])
+    sheets = kit.XHIGH_SHEET
+    lines += [
+        f"rs is the corner's sheet resistance of res_xhigh_po, {sheets['nom']:g} ohm/sq nominal, "
+        f"{sheets['high']:g} at res high and {sheets['low']:g} at res low. The other set names no tnom "
+        f"for the body, so ngspice takes {kit.DEFAULT_TNOM:g} C. The combined models give the MIM capacitor no "
+        f"coefficient, and the other set gives it tc1 = {kit.MIM.tc1:g} and tc2 = {kit.MIM.tc2:g} (SkyWater "
+        f"SKY130 PDK, sky130_fd_pr ngspice models, cap_mim_m3_1).",
         "",
-        "   \\frac{f(T)}{f(27\\,C)} = \\frac{[f\\tau](T)}{[f\\tau](27\\,C)} \\cdot \\frac{\\tau(27\\,C)}{\\tau(T)}, "
-        "\\qquad \\tau(T) \\propto \\sum_i s_i (1 + tc_{1i} \\Delta T + tc_{2i} \\Delta T^2) "
-        "\\cdot (1 + tc_{1C} \\Delta T + tc_{2C} \\Delta T^2)",
-        "",
-        "where f times tau comes from the temperature bench on transistors at 0, 27 and 70 C and is "
-        "interpolated quadratically through those three points, and the sum runs over the bodies and heads "
-        f"of the bank's resistors. The kit gives each model's coefficients about its own tnom ({kit['body'].tnom:g} C "
-        f"for the body and {kit['head'].tnom:g} C for the heads), so each dT is taken from that tnom and the ratio "
-        f"is formed to 27 C.",
-        "",
-        f"Every width of the bank (0p35, 0p69 and 1p41) is the kit's {RESISTOR} with another w, as "
-        f"``$PDK_ROOT/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice`` defines them. "
-        f"Its body model resbody in ``{kit['resistor_file']}`` has a tc1 that follows the corner's sheet "
-        f"resistance and the same tc2, at every width, and its two heads (model reshead) have their own "
-        f"coefficients. Each body and head is weighted by its share of the power in the bank with a voltage "
-        f"across it at the nominal code, which for the series string is its share of the resistance, so a "
-        f"segment that a closed switch bypasses carries no weight. The switches' own resistance is left out. "
-        f"The combined model that the benches simulate gives the MIM capacitor no coefficient. "
-        f"``{kit['capacitor_file']}``, which the kit's ngspice model of the device "
-        f"(``$PDK_ROOT/sky130A/{CAPACITOR_FILE}``) includes, states tc1 = {kit['capacitor'].tc1:g} and "
-        f"tc2 = {kit['capacitor'].tc2:g} for {CAPACITOR}.",
+        "The drift is f(T) / f(27 C) - 1 at the nominal frequency code, interpolated quadratically through "
+        "the three temperatures on a grid of 5 C. The table gives it at 0 and 70 C for each set, at the TC "
+        "code that the model bench finds best for that set and at the nominal TC code that the top level "
+        "fixes. records.json holds the curves with their largest drift, the drift of every TC code at 0 and "
+        "70 C, and the model's f times tau over the same grid.",
         "",
     ]
     rows = []
     for corner, result in results.items():
-        kit = result["kit"]
-        shares = ", ".join(f"{width:g} um {100 * share:.1f} %" for width, share in sorted(kit["width_shares"].items()))
-        rows.append([corner, f"{kit['rs']:g}", f"{kit['body'].tc1:.4g}", f"{kit['body'].tc2:.3g}",
-                     f"{100 * kit['head_share']:.4f}", shares])
-    lines += table(["corner", "sheet resistance (ohm/sq)", "body tc1 (1/K)", "body tc2 (1/K2)",
-                    "heads' share (%)", "widths' shares"], rows)
-
-    lines += ["The raw drift is the model's frequency at 0 and 70 C against 27 C at the nominal code. The f times "
-              "tau columns are the temperature bench's own figures, simulated on transistors. The largest drift "
-              "is taken over the curve in steps of 5 C, and records.json holds the curves.", ""]
-    rows = []
-    for corner, result in results.items():
-        temperature = result["temperature"]
-        raw, ftau = temperature["raw_drift_pct"], temperature["ftau_drift_pct"]
-        worst, where = largest_drift(temperature["celsius"], raw)
-        rows.append([corner, f"{ftau[index_at(0)]:+.3f}", f"{ftau[index_at(70)]:+.3f}",
-                     f"{raw[index_at(0)]:+.3f}", f"{raw[index_at(70)]:+.3f}", f"{worst:+.3f} at {where:g} C",
-                     source(result, "temperature", "f tau")])
-    return lines + table(["corner", "f tau, 0 C (%)", "f tau, 70 C (%)", "raw drift, 0 C (%)",
-                          "raw drift, 70 C (%)", "largest raw drift (%)", "source"], rows)
+        for name, entry in result["temperature"]["sets"].items():
+            best, nominal = entry["best"], entry["nominal"]
+            rows.append([corner, name, str(best["tc_code"]), f"{best['drift_pct'][index_at(0)]:+.3f}",
+                         f"{best['drift_pct'][index_at(70)]:+.3f}", str(nominal["tc_code"]),
+                         f"{nominal['drift_pct'][index_at(0)]:+.3f}", f"{nominal['drift_pct'][index_at(70)]:+.3f}",
+                         source(result)])
+    return lines + table(["corner", "set", "best TC code", "best, 0 C (%)", "best, 70 C (%)", "nominal TC code",
+                          "nominal, 0 C (%)", "nominal, 70 C (%)", "source"], rows)
 
 
 def jitter_section(results):
@@ -779,9 +448,9 @@ def document(results, runs):
         f"This file is generated by rcosc/records.py with ``make model-records``, from the runs in "
         f"``{relative(runs)}`` that ``signoff sim signoff/rcosc.toml model jitter temperature --corner "
         f"{','.join(results)} -j 3`` made. Every record comes from the period model, whose parameters the "
-        f"model bench fitted in the run folder named in each row. The f times tau figures and the noise come "
-        f"from the temperature and jitter benches in the folders named beside them. All three benches "
-        f"simulate the extracted comparator core with the other blocks' schematics.",
+        f"model bench fitted in the run folder named in each row. The noise comes from the jitter bench in "
+        f"the folders named beside it. Both benches simulate the extracted comparator core with the other "
+        f"blocks' schematics.",
         "",
     ]
     lines += trim_section(results) + temperature_section(results) + jitter_section(results)

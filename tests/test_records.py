@@ -1,18 +1,15 @@
 import json
 import math
-import os
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rcosc import model, records
-from rcosc.records import Coefficients, RecordError
+from rcosc.records import RecordError
 
 PERIOD = 30.5e-6
 SIGMA = 10e-9
 CYCLES = 1_000_000
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def tolerance(count, cycles=CYCLES):
@@ -101,49 +98,67 @@ def test_slope_far_from_the_bench_fails(slope):
 
 # temperature
 
-def flat(celsius):
-    return np.ones_like(np.asarray(celsius, dtype=float))
+def law(celsius, first=-2.4e-3, second=3e-6, at_27=32768.0):
+    delta = np.asarray(celsius, dtype=float) - 27
+    return at_27 * (1 + first * delta + second * delta ** 2)
 
 
-def test_no_coefficients_give_the_transistor_drift_back():
-    ftau = [1.002, 1.0, 0.997]
-    zero = Coefficients(0.0, 0.0, 25.0)
-    raw, ftau_drift = records.raw_drift(ftau, zero.factor, zero.factor)
-    np.testing.assert_allclose(raw, ftau_drift, rtol=0, atol=1e-12)
-    assert ftau_drift[records.index_at(0)] == pytest.approx(0.2, rel=1e-9)
-    assert ftau_drift[records.index_at(70)] == pytest.approx(-0.3, rel=1e-9)
+def block(best=(3, 11), nominal=8, slopes=None, second=3e-6):
+    """A temperature block whose codes follow known quadratics, the first-order term rising with the code."""
+    slopes = slopes or {name: [-2.4e-3 + 3e-4 * code for code in range(16)] for name in ("combined", "other")}
+    return {
+        "celsius": [0.0, 27.0, 70.0],
+        "sets": ["combined", "other"],
+        "tc_codes": 16,
+        "nominal_tc": nominal,
+        "best_tc": dict(zip(("combined", "other"), best)),
+        "frequency_hz": {name: [law([0, 27, 70], first, second).tolist() for first in values]
+                         for name, values in slopes.items()},
+        "ftau_hz_s": [1.001, 1.0, 0.998],
+    }
 
 
-@pytest.mark.parametrize("tc1", [-2e-3, 1.5e-3])
-def test_first_order_coefficient_gives_its_drift(tc1):
-    resistance = Coefficients(tc1, 0.0, 27.0)
-    raw, _ = records.raw_drift([1.0, 1.0, 1.0], resistance.factor, flat)
-    assert raw[records.index_at(70)] == pytest.approx(100 * (1 / (1 + 43 * tc1) - 1), rel=1e-9)
-    assert raw[records.index_at(0)] == pytest.approx(100 * (1 / (1 - 27 * tc1) - 1), rel=1e-9)
-    # a resistance that falls with temperature makes the oscillator faster when hot
-    assert np.sign(raw[records.index_at(70)]) == -np.sign(tc1)
-
-
-def test_capacitor_and_resistor_factors_multiply():
-    resistance = Coefficients(-2e-3, 3e-6, 25.0)
-    capacitance = Coefficients(1e-4, 0.0, 27.0)
-    raw, _ = records.raw_drift([1.0, 1.0, 1.0], resistance.factor, capacitance.factor)
-    tau_70 = (1 - 2e-3 * 45 + 3e-6 * 45 ** 2) / (1 - 2e-3 * 2 + 3e-6 * 4) * (1 + 1e-4 * 43)
-    assert raw[records.index_at(70)] == pytest.approx(100 * (1 / tau_70 - 1), rel=1e-9)
+def test_drift_of_a_quadratic_is_known():
+    curve = records.drift_curve(law([0, 27, 70]))
+    delta = records.CELSIUS - 27
+    np.testing.assert_allclose(curve, 100 * (-2.4e-3 * delta + 3e-6 * delta ** 2), rtol=0, atol=1e-10)
 
 
 def test_ftau_is_interpolated_quadratically_through_its_three_points():
-    def law(celsius):
+    def ftau(celsius):
         return 1 + 2e-5 * (celsius - 27) - 3e-7 * (celsius - 27) ** 2
 
-    zero = Coefficients(0.0, 0.0, 27.0)
-    _, ftau_drift = records.raw_drift([law(0), law(27), law(70)], zero.factor, zero.factor)
-    np.testing.assert_allclose(ftau_drift, 100 * (law(records.CELSIUS) - 1), rtol=0, atol=1e-10)
+    record = records.temperature_record(records.temperature_block(
+        {"temperature": {**block(), "ftau_hz_s": [ftau(0), ftau(27), ftau(70)]}}, "model.json"))
+    np.testing.assert_allclose(record["ftau_drift_pct"], 100 * (ftau(records.CELSIUS) - 1), rtol=0, atol=1e-10)
 
 
-def test_ftau_at_other_than_three_temperatures_fails():
-    with pytest.raises(RecordError):
-        records.raw_drift([1.0, 1.0], flat, flat)
+def test_record_gives_the_drift_at_the_best_and_the_nominal_code():
+    record = records.temperature_record(records.temperature_block({"temperature": block()}, "model.json"))
+    assert record["celsius"] == list(range(0, 71, 5))
+    for name, best in (("combined", 3), ("other", 11)):
+        entry = record["sets"][name]
+        for which, code in (("best", best), ("nominal", 8)):
+            first = -2.4e-3 + 3e-4 * code
+            assert entry[which]["tc_code"] == code
+            assert entry[which]["drift_pct"][0] == pytest.approx(100 * (-27 * first + 3e-6 * 27 ** 2), rel=1e-9)
+            assert entry[which]["drift_pct"][-1] == pytest.approx(100 * (43 * first + 3e-6 * 43 ** 2), rel=1e-9)
+        assert entry["drift_0c_pct"][5] == pytest.approx(100 * (law(0, -2.4e-3 + 1.5e-3) / 32768 - 1), rel=1e-12)
+        assert entry["drift_70c_pct"][12] == pytest.approx(100 * (law(70, -2.4e-3 + 3.6e-3) / 32768 - 1), rel=1e-12)
+        assert len(entry["drift_0c_pct"]) == len(entry["drift_70c_pct"]) == 16
+
+
+@pytest.mark.parametrize("first, second, largest, where", [
+    (-2e-3, 0.0, -8.6, 70.0), (2e-3, 0.0, 8.6, 70.0), (1e-3, -4e-5, -5.616, 0.0), (-1e-3, 4e-5, 5.616, 0.0)])
+def test_largest_drift_keeps_its_sign_and_place(first, second, largest, where):
+    slopes = {name: [first] * 16 for name in ("combined", "other")}
+    record = records.temperature_record(records.temperature_block(
+        {"temperature": block(slopes=slopes, second=second)}, "model.json"))
+    for name in ("combined", "other"):
+        for which in ("best", "nominal"):
+            entry = record["sets"][name][which]
+            assert entry["largest_pct"] == pytest.approx(largest, rel=1e-9)
+            assert entry["largest_celsius"] == where
 
 
 @pytest.mark.parametrize("drift, expected", [([-3.0, 1.0, 2.5], (-3.0, 0.0)), ([2.0, -1.0, -4.0], (-4.0, 70.0))])
@@ -151,145 +166,45 @@ def test_largest_drift_is_found_at_either_end(drift, expected):
     assert records.largest_drift([0, 27, 70], drift) == expected
 
 
-def test_temperature_deviation_that_does_not_follow_fails():
-    figures = {"ftau_0c": 1.01, "ftau_27c": 1.0, "ftau_70c": 0.995, "ftau_deviation_pct": 0.5}
-    zero = Coefficients(0.0, 0.0, 27.0)
-    with pytest.raises(RecordError, match="ftau_deviation_pct"):
-        records.temperature_record(figures, zero, zero)
-    figures["ftau_deviation_pct"] = 1.0
-    assert records.temperature_record(figures, zero, zero)["ftau_drift_pct"][0] == pytest.approx(1.0, rel=1e-9)
+def test_ftau_at_other_than_three_temperatures_fails():
+    with pytest.raises(RecordError):
+        records.quadratic_through((0.0, 27.0), [1.0, 1.0], records.CELSIUS)
 
 
-# the bank's weights
-
-BANK = """\
-.subckt rc_bank vc vss t0 t1 t2 t3 t4 t5
-xa vc mid vss sky130_fd_pr__res_xhigh_po_0p35 l={a}
-xb mid vss vss sky130_fd_pr__res_xhigh_po_1p41 l={b}
-xswitch mid t0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
-.ends rc_bank
-"""
+def garble(change):
+    data = block()
+    change(data)
+    return data
 
 
-@pytest.mark.parametrize("first, second", [(1.0, 3.0), (3.0, 1.0)])
-def test_shares_follow_the_resistances_and_the_switches(tmp_path, first, second):
-    path = tmp_path / "bank.spice"
-    path.write_text(BANK.format(a=first, b=second))
-    resistors, switches = records.read_bank(path)
-    shares = records.conduction_shares([first, second], resistors, switches, code=0)
-    np.testing.assert_allclose(shares, [first / 4, second / 4], rtol=1e-12)
-    bypassed = records.conduction_shares([first, second], resistors, switches, code=1)
-    np.testing.assert_allclose(bypassed, [1.0, 0.0], rtol=0, atol=1e-12)
-
-
-@pytest.mark.parametrize("shares", [(0.25, 0.75), (0.75, 0.25)])
-def test_bank_factor_is_the_share_weighted_mean(shares):
-    low, high = Coefficients(-1e-3, 0.0, 25.0), Coefficients(-3e-3, 1e-6, 25.0)
-    bank = records.BankCoefficients([(shares[0], "resbody", low), (shares[1], "reshead", high)], {})
-    expected = shares[0] * low.factor(70) + shares[1] * high.factor(70)
-    assert bank.factor(70) == pytest.approx(expected, rel=1e-12)
-    assert bank.share("reshead") == shares[1]
-
-
-def test_project_bank_conducts_only_its_base_at_the_top_code():
-    resistors, switches = records.read_bank()
-    top = records.conduction_shares([1.0] * len(resistors), resistors, switches, code=63)
-    bottom = records.conduction_shares([1.0] * len(resistors), resistors, switches, code=0)
-    assert {r.name for r, share in zip(resistors, top) if share > 1e-9} == {"xbase1", "xbase2"}
-    assert all(share > 1e-9 for share in bottom)
-    assert sum(top) == pytest.approx(1.0) and sum(bottom) == pytest.approx(1.0)
-
-
-# kit files
-
-RESISTOR = """\
-.subckt sky130_fd_pr__res_xhigh_po r0 r1 sub mult=1
-+ w=1 l=1
-.param leff = {l-0.0592} weff = {w-0.056}
-+ rhead = {100/weff}
-+ rbody = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/weff}
-rend1 r0 t1 reshead r = {rhead}
-rend2 t2 r1 reshead r = {rhead}
-rbody t1 t2 resbody r = {rbody*(1+0*v(t1,t2))}
-.model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25
-.model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25
-.ends sky130_fd_pr__res_xhigh_po
-"""
-
-WIDTHS = "".join(f"""\
-.subckt sky130_fd_pr__res_xhigh_po_{name} r0 r1 sub mult=1 l=1
-x0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w={width} mult=mult
-.ends sky130_fd_pr__res_xhigh_po_{name}
-""" for name, width in (("0p35", 0.35), ("0p69", 0.69), ("1p41", 1.41)))
-
-CAPACITOR = """\
-.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1 mf=1
-c1 c0 c1 'w*l*2e-15' tc1 = 1e-5 tc2 = 0.0
-.ends sky130_fd_pr__cap_mim_m3_1
-"""
-
-
-def write_kit(folder, resistor=RESISTOR, capacitor=CAPACITOR, switch=0):
-    tech = folder / "sky130A" / "libs.tech"
-    (tech / "combined").mkdir(parents=True)
-    (tech / "combined" / "parameters.spice").write_text(".param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*300.0}"
-                                                        " + MC_PR_SWITCH*GAUSS(0,0.04,1)\n")
-    (tech / "combined" / "resistors.spice").write_text(resistor)
-    (tech / "combined" / "widths.spice").write_text(WIDTHS)
-    capacitor_file = tech.parent / records.CAPACITOR_FILE
-    capacitor_file.parent.mkdir(parents=True)
-    capacitor_file.write_text(capacitor)
-    header = folder / "header.spice"
-    header.write_text(f".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH={switch}\n.param corner_factor=1\n"
-                      + "".join(f".include {tech / 'combined' / name}\n"
-                                for name in ("parameters.spice", "resistors.spice", "widths.spice")))
-    return header
-
-
-def test_kit_coefficients_are_read_at_the_corner(tmp_path):
-    kit = records.read_kit(write_kit(tmp_path), ["sky130_fd_pr__res_xhigh_po_0p35"])
-    assert kit.widths == {"sky130_fd_pr__res_xhigh_po_0p35": 0.35}
-    parts = {name: (resistance, tcs) for name, resistance, tcs in records.resistor_parts(kit, 0.35, 100.0)}
-    body_resistance, body = parts["resbody"]
-    assert body == Coefficients(-1.47e-3 - 5e-7 * 2300, 2.7e-6, 25.0)
-    assert body_resistance == pytest.approx(2300 * (100 - 0.0592) / (0.35 - 0.056), rel=1e-12)
-    assert parts["reshead"][1].tc1 == -4.3e-4
-    assert records.capacitor_coefficients(kit)[1] == Coefficients(1e-5, 0.0, records.DEFAULT_TNOM)
-    assert kit.cite(kit.resistor_file) == "$PDK_ROOT/sky130A/libs.tech/combined/resistors.spice"
-
-
-def test_kit_file_without_the_coefficient_fails(tmp_path):
-    header = write_kit(tmp_path, resistor=RESISTOR.replace(" tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}", ""))
-    kit = records.read_kit(header, ["sky130_fd_pr__res_xhigh_po_0p35"])
-    with pytest.raises(RecordError, match="resbody.*gives no tc1"):
-        records.resistor_parts(kit, 0.35, 100.0)
-
-
-def test_capacitor_without_the_coefficient_fails(tmp_path):
-    kit = records.read_kit(write_kit(tmp_path, capacitor=CAPACITOR.replace(" tc2 = 0.0", "")),
-                           ["sky130_fd_pr__res_xhigh_po_0p35"])
-    with pytest.raises(RecordError, match="gives no tc2"):
-        records.capacitor_coefficients(kit)
-
-
-def test_kit_with_statistics_switched_on_fails(tmp_path):
-    with pytest.raises(RecordError, match="mc_pr_switch"):
-        records.read_kit(write_kit(tmp_path, switch=1), ["sky130_fd_pr__res_xhigh_po_0p35"])
-
-
-def test_installed_kit_gives_the_xhigh_po_body_coefficients(tmp_path):
-    tech = PDK / "sky130A" / "libs.tech" / "combined"
-    header = tmp_path / "header.spice"
-    header.write_text(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
-                      ".param process_mc_factor=1\n.param mismatch_factor=1\n"
-                      + "".join(f".include {tech / name}\n" for name in (
-                          "continuous/parameters_fet_tt.spice", "continuous/parameters_res_high.spice",
-                          "continuous/models_global.spice", "continuous/models_resistors.spice",
-                          "rescap/res_typical__cap_typical.spice")))
-    kit = records.read_kit(header, ["sky130_fd_pr__res_xhigh_po_1p41"])
-    parts = {name: tcs for name, _, tcs in records.resistor_parts(kit, 1.41, 100.0)}
-    assert parts["resbody"] == Coefficients(-1.47e-3 - 5e-7 * 2300, 2.7e-6, 25.0)
-    assert records.capacitor_coefficients(kit)[1] == Coefficients(0.0, 0.0, records.DEFAULT_TNOM)
+@pytest.mark.parametrize("data, message", [
+    (None, "no temperature block"),
+    ([], "no temperature block"),
+    (garble(lambda data: data.pop("ftau_hz_s")), "lacks 'ftau_hz_s'"),
+    (garble(lambda data: data.pop("best_tc")), "lacks 'best_tc'"),
+    (garble(lambda data: data.update(celsius=[0.0, 25.0, 70.0])), "temperatures"),
+    (garble(lambda data: data.update(celsius=[0.0, 27.0])), "celsius"),
+    (garble(lambda data: data.update(sets=["combined"])), "model sets"),
+    (garble(lambda data: data.update(tc_codes=8)), "TC codes"),
+    (garble(lambda data: data.update(tc_codes=16.0)), "tc_codes"),
+    (garble(lambda data: data.update(nominal_tc=16)), "nominal_tc"),
+    (garble(lambda data: data.update(nominal_tc=True)), "nominal_tc"),
+    (garble(lambda data: data["best_tc"].update(other=-1)), "best_tc other"),
+    (garble(lambda data: data["best_tc"].pop("other")), "best_tc"),
+    (garble(lambda data: data["frequency_hz"].update(extra=[])), "frequency_hz"),
+    (garble(lambda data: data["frequency_hz"]["combined"].pop()), "frequency_hz combined"),
+    (garble(lambda data: data["frequency_hz"]["other"][4].pop()), "frequency_hz other"),
+    (garble(lambda data: data["frequency_hz"]["other"][4].__setitem__(1, "32768")), "frequency_hz other"),
+    (garble(lambda data: data["frequency_hz"]["other"][4].__setitem__(1, -32768.0)), "frequency_hz other"),
+    (garble(lambda data: data["frequency_hz"]["combined"][0].__setitem__(2, float("nan"))), "frequency_hz combined"),
+    (garble(lambda data: data.update(ftau_hz_s=[1.0, 0.0, 1.0])), "ftau_hz_s"),
+    (garble(lambda data: data.update(ftau_hz_s={"0": 1.0})), "ftau_hz_s"),
+])
+def test_missing_or_garbled_block_fails(tmp_path, data, message):
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps({"temperature": data} if data is not None else {}))
+    with pytest.raises(RecordError, match=message):
+        records.temperature_block(json.loads(path.read_text()), path)
 
 
 # trim coverage
@@ -362,7 +277,7 @@ def test_missing_run_folder_fails(tmp_path):
         records.run_folder(tmp_path, "jitter", "tt")
 
 
-def write_runs(folder, header):
+def write_runs(folder, temperature=None):
     tau = 26e-6
     core = model.CoreRun(code=34, tau=tau, v_top=1.801, v_ref=0.58, discharge=tau * math.log(1.801 / 0.58) + 0.1e-6,
                          delay=700e-9, pulse=290e-9, v_trigger=0.78)
@@ -372,26 +287,25 @@ def write_runs(folder, header):
     entry = {"supply": 1.8, "bank": {str(code): time for code, time in bank.items()}, "core": vars(core),
              "v_ref": 0.58, "v_offset": 2e-3, "t_fixed": 600e-9, "model_hz": trim[34], "transistor_hz": trim[34]}
     spec = folder / "spec"
-    for bench in ("model", "jitter", "temperature"):
+    for bench in ("model", "jitter"):
         (spec / bench / "tt").mkdir(parents=True)
     (spec / "model" / "tt" / "model.json").write_text(json.dumps(
-        {"corner_supply": 1.8, "nominal_code": 34, "trim_hz": trim, "supplies": [entry]}))
-    (spec / "model" / "tt" / "header.spice").write_text(header.read_text())
+        {"corner_supply": 1.8, "nominal_code": 34, "trim_hz": trim, "supplies": [entry],
+         "temperature": block() if temperature is None else temperature}))
     slope = parameters.slope(34) * 1e-3
     figures = jitter_figures(comparator=100.0, s2=4.0, rc_node=32.0, slope=slope)
     (spec / "jitter" / "tt" / "run.log").write_text("".join(f"const.{name} = {value!r}\n" for name, value in figures.items()))
-    (spec / "temperature" / "tt" / "run.log").write_text(
-        "ftau_0c = 1.001\nftau_27c = 1.0\nftau_70c = 0.998\nftau_deviation_pct = 0.2\n")
     return parameters
 
 
 def test_records_of_a_corner_keep_the_datasheet_keys(tmp_path):
-    header = write_kit(tmp_path / "kit")
-    parameters = write_runs(tmp_path / "runs", header)
+    parameters = write_runs(tmp_path / "runs")
     result = records.corner_records(tmp_path / "runs", "tt", seed=1)
     output = records.records_json({"tt": result})
     assert set(output) >= {"temperature", "jitter", "trim", "runs"}
-    assert set(output["temperature"]["tt"]) >= {"celsius", "raw_drift_pct", "ftau_drift_pct"}
+    assert set(output["temperature"]["tt"]) >= {"celsius", "ftau_drift_pct", "sets"}
+    assert set(output["temperature"]["tt"]["sets"]) == {"combined", "other"}
+    assert set(output["temperature"]["tt"]["sets"]["other"]["nominal"]) >= {"tc_code", "drift_pct", "largest_pct"}
     assert set(output["jitter"]["tt"]) >= {"sigma_ns", "cycle_to_cycle_ns", "accumulated_ns"}
     assert list(output["jitter"]["tt"]["accumulated_ns"]) == ["1", "10", "100", "1000", "10000"]
     assert output["trim"]["tt"]["codes"] == list(range(64))
@@ -401,3 +315,22 @@ def test_records_of_a_corner_keep_the_datasheet_keys(tmp_path):
     assert output["runs"]["tt"].endswith("spec/model/tt")
     json.dumps(output)
     assert "Records made on the period model" in records.document({"tt": result}, tmp_path / "runs")
+
+
+def test_document_tables_each_set_at_its_best_and_the_nominal_code(tmp_path):
+    write_runs(tmp_path / "runs")
+    result = records.corner_records(tmp_path / "runs", "tt", seed=1)
+    rows = {line.split()[1]: line.split() for line in records.document({"tt": result}, tmp_path / "runs").splitlines()
+            if line.split()[:2] in (["tt", "combined"], ["tt", "other"])}
+    assert set(rows) == {"combined", "other"}
+    for name, best in (("combined", 3), ("other", 11)):
+        first = -2.4e-3 + 3e-4 * best
+        assert rows[name][2:4] == [str(best), f"{100 * (-27 * first + 3e-6 * 27 ** 2):+.3f}"]
+        assert rows[name][5] == "8"
+    assert set(records.records_json({"tt": result})["runs"]) == {"tt"}
+
+
+def test_corner_without_a_temperature_block_fails(tmp_path):
+    write_runs(tmp_path / "runs", temperature={})
+    with pytest.raises(RecordError, match="lacks"):
+        records.corner_records(tmp_path / "runs", "tt", seed=1)

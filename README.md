@@ -153,7 +153,7 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 
 ## Records made on the model
 
-Trim coverage, the raw temperature drift and long jitter records are too long for CI, so they are made on the period model. `make model-records` runs the model, jitter and temperature benches at tt, ss_cold and ff_hot (`signoff sim signoff/rcosc.toml model jitter temperature --corner tt,ss_cold,ff_hot -j 3 --out build/records/runs`, about 10 minutes) and then `python3 -m rcosc.records build/records/runs`, which writes `doc/model_records.rst` and `build/records/records.json`. `make model-records-report` repeats the second step on the runs already there. The raw drift adds the kit's temperature coefficients of res_xhigh_po, which ngspice drops, to the temperature bench's f times tau, and the jitter records draw a million independent periods from a fixed seed with the rms spread from the jitter bench's .noise estimate. signoff sim judges every row at all three corners, the trim rows that the specification gives at tt too, so the target prints its row lines and does not take its status.
+Trim coverage, the temperature drift and long jitter records are too long for CI, so they are made on the period model. `make model-records` runs the model, jitter and temperature benches at tt, ss_cold and ff_hot (`signoff sim signoff/rcosc.toml model jitter temperature --corner tt,ss_cold,ff_hot -j 3 --out build/records/runs`, about 10 minutes) and then `python3 -m rcosc.records build/records/runs`, which writes `doc/model_records.rst` and `build/records/records.json`. `make model-records-report` repeats the second step on the runs already there. The drift is read from the model bench's `model.json`, in which the model's frequency at every TC code is rebuilt at 0, 27 and 70 C with the body coefficient of res_xhigh_po that ngspice drops added back, once for each of the kit's two ngspice model sets. The records give each set's drift at its best TC code and at the nominal one. The jitter records draw a million independent periods from a fixed seed with the rms spread from the jitter bench's .noise estimate. signoff sim judges every row at all three corners, the trim rows that the specification gives at tt too, so the target prints its row lines and does not take its status.
 
 ```
 make model-records
