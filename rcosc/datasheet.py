@@ -172,9 +172,10 @@ def read_records(path, corners=CORNERS):
             source = f"{path} temperature {corner}"
             entry = data["temperature"][corner]
             celsius = finite_list(entry["celsius"], None, source)
+            # the plot's frequency drift is the combined models', which signoff loads, at the nominal TC code
             records["temperature"][corner] = {
                 "celsius": celsius,
-                "raw_drift_pct": finite_list(entry["raw_drift_pct"], len(celsius), source),
+                "raw_drift_pct": finite_list(entry["sets"]["combined"]["nominal"]["drift_pct"], len(celsius), source),
                 "ftau_drift_pct": finite_list(entry["ftau_drift_pct"], len(celsius), source),
             }
             entry = data["jitter"][corner]

@@ -28,8 +28,13 @@ def model_record(corner_supply=1.8, trim=None):
                          for supply in (1.6, 1.8, 2.0)]}
 
 
+def drift_sets():
+    return {"combined": {"nominal": {"drift_pct": [0.1, -0.1]}, "best": {"drift_pct": [0.2, -0.2]}},
+            "other": {"nominal": {"drift_pct": [0.3, -0.3]}, "best": {"drift_pct": [0.4, -0.4]}}}
+
+
 def records():
-    return {"temperature": {corner: {"celsius": [0, 70], "raw_drift_pct": [0.1, -0.1], "ftau_drift_pct": [0, 0]}
+    return {"temperature": {corner: {"celsius": [0, 70], "ftau_drift_pct": [0, 0], "sets": drift_sets()}
                             for corner in CORNERS},
             "jitter": {corner: {"sigma_ns": 1.0, "cycle_to_cycle_ns": 1.5, "accumulated_ns": {"1": 1.0}}
                        for corner in CORNERS},
@@ -147,7 +152,9 @@ def test_records_of_a_file(tmp_path):
     (datasheet.read_model, model_record, lambda record: record["supplies"][1].pop("model_hz")),
     (datasheet.read_model, model_record, lambda record: record["supplies"][0].update(transistor_hz="fast")),
     (datasheet.read_records, records, lambda data: data["jitter"].pop("ff_hot")),
-    (datasheet.read_records, records, lambda data: data["temperature"]["tt"].update(raw_drift_pct=[0.1])),
+    (datasheet.read_records, records, lambda data: data["temperature"]["tt"]["sets"]["combined"]["nominal"].update(
+        drift_pct=[0.1])),
+    (datasheet.read_records, records, lambda data: data["temperature"]["ss_cold"].pop("sets")),
     (datasheet.read_records, records, lambda data: data["trim"]["ss_cold"].update(khz=[26.0, None])),
     (datasheet.read_records, records, lambda data: data["runs"].update(tt="")),
 ])

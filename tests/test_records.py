@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from rcosc import model, records
+from rcosc import datasheet, model, records
 from rcosc.records import RecordError
 
 PERIOD = 30.5e-6
@@ -313,7 +313,11 @@ def test_records_of_a_corner_keep_the_datasheet_keys(tmp_path):
     noise = math.sqrt(100.0 ** 2 + 4.0 ** 2 + 32.0 ** 2) * 1e-6
     assert output["jitter"]["tt"]["sigma_ns"] == pytest.approx(noise / parameters.slope(34) * 1e9, rel=1e-9)
     assert output["runs"]["tt"].endswith("spec/model/tt")
-    json.dumps(output)
+    path = tmp_path / "records.json"
+    path.write_text(json.dumps(output))
+    read = datasheet.read_records(path, corners=("tt",))
+    assert read["temperature"]["tt"]["raw_drift_pct"] == output["temperature"]["tt"]["sets"]["combined"]["nominal"][
+        "drift_pct"]
     assert "Records made on the period model" in records.document({"tt": result}, tmp_path / "runs")
 
 
