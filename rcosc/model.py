@@ -87,15 +87,19 @@ class Parameters:
                 raise ModelError(f"no bank run at code {needed}")
         return self.core.tau * self.bank[code] / self.bank[self.core.code]
 
-    def period(self, code):
-        tau = self.tau(code)
+    def period(self, code, tau_scale=1.0):
+        tau = self.tau(code) * tau_scale
         return (discharge_time(tau, self.core.v_top, self.v_ref)
                 + trigger_delay(tau, self.core.v_trigger, self.core.trigger_step())
                 + comparator_delay(tau, self.v_ref, self.v_offset, self.t_fixed)
                 + self.core.pulse)
 
-    def frequency(self, code):
-        return 1.0 / self.period(code)
+    def frequency(self, code, tau_scale=1.0):
+        return 1.0 / self.period(code, tau_scale)
+
+    def sag_pct(self, code):
+        """Share of the period that the sag of vc below the supply after the charge pulse takes, in %."""
+        return 100 * discharge_time(self.tau(code), self.supply, self.core.v_top) / self.period(code)
 
     def slope(self, code):
         """Slope of vc where it crosses vref, in V/s."""
@@ -132,3 +136,31 @@ def supply_error(model, transistors):
     if not transistors or set(model) != set(transistors):
         raise ModelError("the model and the transistor runs cover different supplies")
     return 100 * max(abs(model[supply] / transistors[supply] - 1) for supply in transistors)
+
+
+def true_resistance(simulated, xhigh_body, celsius, coefficients):
+    """Bank resistance with the coefficient of the xhigh_po bodies, which the simulator drops, put back.
+
+    simulated holds the bank's resistance at each temperature, in which those bodies keep the value
+    they have at their model's tnom; xhigh_body is their conducting resistance.
+    """
+    return np.asarray(simulated, dtype=float) + xhigh_body * (coefficients.factor(celsius) - 1)
+
+
+def chord_coefficient(resistance, celsius):
+    """First-order coefficient of a resistance over the whole temperature range, in 1/K."""
+    resistance = np.asarray(resistance, dtype=float)
+    celsius = np.asarray(celsius, dtype=float)
+    reference = int(np.argmin(np.abs(celsius - 27.0)))
+    return (resistance[-1] - resistance[0]) / ((celsius[-1] - celsius[0]) * resistance[reference])
+
+
+def best_code(drifts):
+    """TC code whose largest |drift| over temperature is smallest, with that drift of largest magnitude."""
+    drifts = np.asarray(drifts, dtype=float)
+    if drifts.ndim != 2 or not len(drifts) or not np.all(np.isfinite(drifts)):
+        raise ModelError("the best tc code needs finite drifts at every code and temperature")
+    worst = np.max(np.abs(drifts), axis=1)
+    code = int(np.argmin(worst))
+    row = drifts[code]
+    return code, float(row[np.argmax(np.abs(row))])

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rcosc import logs, model
+from rcosc import kit, logs, model
 from rcosc.periods import WaveformError, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +22,11 @@ TOP = ROOT / "spice" / "rcosc.spice"
 HARNESS = ROOT / "benches" / "harness.spice"
 SUPPLIES = (1.6, 1.7, 1.8, 1.9, 2.0)
 LOADED_CODES = (0, 63)
+TC_CODES = 16
+CELSIUS = (0.0, 27.0, 70.0)
+BANK_OHM = re.compile(r"^bank_ohm (\d+) (\d+) = (\S+)$", re.M)
+BANK_XHIGH = re.compile(r"^bank_xhigh_ohm (\d+) = (\S+)$", re.M)
+SHEET = re.compile(r"parameters_res_(nom|high|low)\.spice")
 RUN_MINUTES = 20
 # a third of the supply, less the divider's parasitics; only the divider run's timing rests on it
 REFERENCE_RATIO = 0.32
@@ -32,12 +37,13 @@ class BenchError(RuntimeError):
 
 
 def top_level(cells):
-    """Nominal code and wire estimates of the top level, and its netlist without the files of the given cells."""
+    """Nominal codes and wire estimates of the top level, and its netlist without the files of the given cells."""
     text = TOP.read_text()
     nominal = re.search(r"^\.param nominal_code = (\d+)$", text, re.M)
+    nominal_tc = re.search(r"^\.param nominal_tc_code = (\d+)$", text, re.M)
     wires = dict(re.findall(r"^cw_(\w+) \w+ vss (\S+)$", text, re.M))
-    if not nominal or set(wires) != {"vc", "vref", "ck"}:
-        raise BenchError(f"{TOP} lacks the nominal code or the wire estimates of vc, vref and ck")
+    if not nominal or not nominal_tc or set(wires) != {"vc", "vref", "ck"}:
+        raise BenchError(f"{TOP} lacks a nominal code or the wire estimates of vc, vref and ck")
     lines = []
     for line in text.splitlines():
         if line.startswith(".include"):
@@ -48,7 +54,7 @@ def top_level(cells):
             line = f".include {path}"
         lines.append(line)
     wire_params = {f"wire_{net}": value for net, value in wires.items()}
-    return int(nominal.group(1)), wire_params, "\n".join(lines) + "\n"
+    return int(nominal.group(1)), int(nominal_tc.group(1)), wire_params, "\n".join(lines) + "\n"
 
 
 def subckts(text):
@@ -104,13 +110,15 @@ class Runner:
         return folder, parse_figures(result.stdout, name)
 
 
-def trim_bits(code):
-    return {f"trim_t{bit}": (code >> bit) & 1 for bit in range(6)}
+def trim_bits(code, tc_code):
+    return {**{f"trim_t{bit}": (code >> bit) & 1 for bit in range(6)},
+            **{f"trim_tc{bit}": (tc_code >> bit) & 1 for bit in range(4)}}
 
 
-def bank_runs(runner, supply, codes):
+def bank_runs(runner, supply, codes, tc_code):
     folder, figures = runner.run("bank", f"bank_{supply:.1f}v_{codes[0]}_{codes[-1]}",
-                                 {"supply": supply, "code_first": codes[0], "code_last": codes[-1]})
+                                 {"supply": supply, "code_first": codes[0], "code_last": codes[-1],
+                                  **{key: value for key, value in trim_bits(0, tc_code).items() if "tc" in key}})
     times = {}
     for code in codes:
         settled, discharge = require(figures, [f"bank_settled_{code}", f"bank_discharge_ns_{code}"], folder)
@@ -157,10 +165,10 @@ def divider_run(runner, supply, discharge_estimate, wires):
     return float(np.interp(cross[0], waves.time, waves["vref"]))
 
 
-def core_run(runner, supply, code, v_ref, discharge_estimate, wires):
+def core_run(runner, supply, code, tc_code, celsius, v_ref, discharge_estimate, wires):
     params = {"supply": supply, "reference": v_ref, "stop_time": 2e-6 + 2.4 * (discharge_estimate + 1.2e-6),
-              **wires, **trim_bits(code)}
-    folder, _ = runner.run("core", f"core_{supply:.1f}v_code{code}", params)
+              "celsius": celsius, **wires, **trim_bits(code, tc_code)}
+    folder, _ = runner.run("core", f"core_{supply:.1f}v_code{code}_{celsius:.0f}c", params)
     return core_figures(read_wrdata(folder / "core.dat", ["vc", "vref", "ck", "near"]), supply, code, folder)
 
 
@@ -196,12 +204,29 @@ def oscillator_run(runner, supply, code, period_estimate, top):
     return freq
 
 
-def supply_runs(runner, supply, nominal, wires, top, trim):
+def bank_tc_run(runner, supply, code):
+    """Resistance of the bank alone at every tc code and temperature, and its conducting xhigh_po at 27 C."""
+    folder, _ = runner.run("bank_tc", f"bank_tc_{supply:.1f}v_code{code}", {"supply": supply, **trim_bits(code, 0)})
+    text = (folder / "bank_tc.log").read_text()
+    ohm = {(float(celsius), int(tc)): float(value) for celsius, tc, value in BANK_OHM.findall(text)}
+    xhigh = {int(tc): float(value) for tc, value in BANK_XHIGH.findall(text)}
+    resistance = np.array([[ohm.get((celsius, tc), math.nan) for celsius in CELSIUS] for tc in range(TC_CODES)])
+    body = np.array([xhigh.get(tc, math.nan) for tc in range(TC_CODES)])
+    # a false operating point of the xhigh_po bodies shows as a resistance far from the rest
+    median = np.median(resistance) if np.all(np.isfinite(resistance)) else math.nan
+    if not (np.all(np.isfinite(resistance)) and np.all(np.isfinite(body)) and np.all(body > 0)
+            and np.all(np.abs(resistance / median - 1) < 0.2) and np.all(body < resistance[:, 1])):
+        raise BenchError(f"{folder}: the bank's resistances at code {code} are missing or off their solution")
+    return resistance, body
+
+
+def supply_runs(runner, supply, nominal, nominal_tc, celsius, wires, top, trim):
     """Block runs at one supply, at every code where the trim is fitted, and the oscillator at the nominal code."""
-    bank = bank_runs(runner, supply, list(range(model.CODES)) if trim else [nominal])
+    bank = bank_runs(runner, supply, list(range(model.CODES)) if trim else [nominal], nominal_tc)
     v_ref = divider_run(runner, supply, 1.1 * bank[nominal], wires)
     codes = (*LOADED_CODES, nominal) if trim else (nominal,)
-    cores = {code: core_run(runner, supply, code, v_ref, 1.1 * bank[code], wires) for code in codes}
+    cores = {code: core_run(runner, supply, code, nominal_tc, celsius, v_ref, 1.1 * bank[code], wires)
+             for code in codes}
     core = cores[nominal]
     measured = None
     if supply in SUPPLIES:
@@ -209,32 +234,100 @@ def supply_runs(runner, supply, nominal, wires, top, trim):
     return bank, v_ref, cores, measured
 
 
+def sheet_corner(header):
+    """Sheet resistance corner of xhigh_po that the run's header loads."""
+    found = set(SHEET.findall(Path(header).read_text()))
+    if len(found) != 1:
+        raise BenchError(f"{header} loads {len(found)} resistor corners, one is expected")
+    return found.pop()
+
+
+def temperature_figures(parameters, nominal, nominal_tc, banks, sheet):
+    """Frequency drift at each tc code with each model set's xhigh_po coefficient, and the tc trim's own figures.
+
+    parameters holds the model at each temperature on the core runs there; banks holds, for each
+    frequency code, the bank's simulated resistance at each tc code and temperature and its xhigh_po body.
+    """
+    figures, frequency, best = {}, {}, {}
+    resistance, body = banks[nominal]
+    for model_set in kit.SETS:
+        coefficients = kit.xhigh_body(model_set, kit.XHIGH_SHEET[sheet])
+        hertz = []
+        for tc in range(TC_CODES):
+            true = model.true_resistance(resistance[tc], body[tc], CELSIUS, coefficients)
+            scale = true / resistance[nominal_tc]
+            hertz.append([parameters[celsius].frequency(nominal, scale[index])
+                          for index, celsius in enumerate(CELSIUS)])
+        hertz = np.array(hertz)
+        drift = 100 * (hertz / hertz[:, [1]] - 1)
+        best[model_set], worst = model.best_code(drift[:, [0, 2]])
+        frequency[model_set] = hertz.tolist()
+        figures[f"raw_drift_{model_set}_pct"] = abs(worst)
+        figures[f"raw_drift_{model_set}_signed_pct"] = worst
+        figures[f"best_tc_{model_set}"] = best[model_set]
+        figures[f"nominal_tc_drift_0c_{model_set}_pct"] = drift[nominal_tc, 0]
+        figures[f"nominal_tc_drift_70c_{model_set}_pct"] = drift[nominal_tc, 2]
+    figures["best_tc_margin"] = min(min(code, TC_CODES - 1 - code) for code in best.values())
+
+    # the lsb with the larger combined coefficient, at the nominal code and both ends of the trim
+    combined = kit.xhigh_body("combined", kit.XHIGH_SHEET[sheet])
+    steps, spread = [], []
+    for code, (resistance_here, body_here) in banks.items():
+        chords = [model.chord_coefficient(model.true_resistance(resistance_here[tc], body_here[tc], CELSIUS, combined),
+                                          CELSIUS) for tc in range(TC_CODES)]
+        steps.append(np.max(np.abs(np.diff(chords))))
+        spread.append(chords[nominal_tc])
+        figures[f"tc1_code{code}_ppm"] = chords[nominal_tc] * 1e6
+    figures["tc_lsb_ppm"] = max(steps) * 1e6
+    figures["tc1_code_spread_ppm"] = (max(spread) - min(spread)) * 1e6
+    at_27 = resistance[:, 1]
+    figures["tc_resistance_change_pct"] = 100 * (at_27.max() / at_27.min() - 1)
+
+    ftau = [parameters[celsius].frequency(nominal) * parameters[celsius].tau(nominal) for celsius in CELSIUS]
+    block = {"celsius": list(CELSIUS), "sets": list(kit.SETS), "tc_codes": TC_CODES, "nominal_tc": nominal_tc,
+             "best_tc": best, "frequency_hz": frequency, "ftau_hz_s": ftau}
+    return figures, block
+
+
 def main():
     try:
-        env = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd")}
+        env = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "temp")}
         if not os.environ.get("SPICE_USERINIT_DIR"):
             raise BenchError("SPICE_USERINIT_DIR is unset, so ngspice would not run on one thread")
         runner = Runner(env["dir"], env["header"], env["netlist"])
-        nominal, wires, netlist = top_level(set(subckts(runner.netlist.read_text())))
+        nominal, nominal_tc, wires, netlist = top_level(set(subckts(runner.netlist.read_text())))
         top = Path(env["dir"]) / "rcosc_top.spice"
         top.write_text(netlist)
         corner_supply = round(float(env["vdd"]), 3)
+        corner_celsius = float(env["temp"])
+        sheet = sheet_corner(env["header"])
 
-        # each supply's runs in a worker of its own, one ngspice thread and one folder each
+        # each supply's runs in a worker of its own, one ngspice thread and one folder each, beside the
+        # bank's tc runs
         supplies = sorted(set(SUPPLIES) | {corner_supply})
-        with ThreadPoolExecutor(max_workers=len(supplies)) as pool:
-            jobs = {supply: pool.submit(supply_runs, runner, supply, nominal, wires, top, supply == corner_supply)
+        with ThreadPoolExecutor(max_workers=len(supplies) + 2) as pool:
+            jobs = {supply: pool.submit(supply_runs, runner, supply, nominal, nominal_tc, corner_celsius, wires, top,
+                                        supply == corner_supply)
                     for supply in supplies}
+            bank_jobs = {code: pool.submit(bank_tc_run, runner, corner_supply, code)
+                         for code in (nominal, *LOADED_CODES)}
             runs = {supply: job.result() for supply, job in jobs.items()}
 
+            # the core at both ends of the temperature range, on the reference of the corner's supply
+            bank, v_ref, cores, _ = runs[corner_supply]
+            hot_cold = {celsius: pool.submit(core_run, runner, corner_supply, nominal, nominal_tc, celsius, v_ref,
+                                             1.1 * bank[nominal], wires)
+                        for celsius in CELSIUS if celsius != corner_celsius}
+            banks = {code: job.result() for code, job in bank_jobs.items()}
+            cores_at = {celsius: job.result() for celsius, job in hot_cold.items()}
+
         # comparator offset from two slopes at the corner's own supply
-        bank, v_ref, cores, _ = runs[corner_supply]
         v_offset, _ = model.fit_comparator([(cores[code].tau, cores[code].delay) for code in LOADED_CODES], v_ref)
         ratio = math.log(v_ref / (v_ref - v_offset))
 
-        def parameters(supply):
+        def parameters(supply, core=None):
             bank, v_ref, cores, _ = runs[supply]
-            core = cores[nominal]
+            core = core or cores[nominal]
             return model.Parameters(supply, bank, core, v_ref, v_ref * -math.expm1(-ratio), core.delay - ratio * core.tau)
 
         # trim at the corner's supply
@@ -263,9 +356,24 @@ def main():
             figures[f"tau_us_{tag}"] = here.core.tau * 1e6
             figures[f"trigger_ratio_{tag}"] = here.core.v_trigger / supply
         figures["supply_error_pct"] = model.supply_error(predicted, measured)
+
+        # sag of vc after the charge pulse, over supply and temperature
+        at_celsius = {corner_celsius: trim, **{celsius: parameters(corner_supply, core) for celsius, core in cores_at.items()}}
+        if set(at_celsius) != set(CELSIUS):
+            raise BenchError(f"the corner's {corner_celsius:g} C is not one of the model's temperatures")
+        sag = {f"{supply * 10:.0f}": parameters(supply).sag_pct(nominal) for supply in (1.6, 2.0)}
+        figures.update({f"sag_pct_{tag}": value for tag, value in sag.items()})
+        figures["sag_supply_pct"] = abs(sag["20"] - sag["16"])
+        for celsius in (0.0, 70.0):
+            figures[f"sag_pct_{celsius:.0f}c"] = at_celsius[celsius].sag_pct(nominal)
+        figures["sag_temperature_pct"] = abs(figures["sag_pct_70c"] - figures["sag_pct_0c"])
+
+        # drift with the xhigh_po coefficient put back, and the tc trim
+        tc_figures, record["temperature"] = temperature_figures(at_celsius, nominal, nominal_tc, banks, sheet)
+        figures.update(tc_figures)
         # parameters for the records made on the model
         (Path(env["dir"]) / "model.json").write_text(json.dumps(record, indent=1))
-    except (BenchError, WaveformError, model.ModelError, KeyError, OSError) as error:
+    except (BenchError, WaveformError, model.ModelError, kit.KitError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
     for name, value in figures.items():

@@ -55,11 +55,8 @@ cck ck 0 20f
 .save v(vc) v(vref) v(ck) v(xcore.near)
 
 .control
-* the core runs at the corner's temperature unless the bench names another
-if celsius > -274
-  set celsius_value = $&celsius
-  option temp = $celsius_value
-end
+set celsius_value = $&celsius
+option temp = $celsius_value
 tran 50n $&stop_time
 wrdata core.dat v(vc) v(vref) v(ck) v(xcore.near)
 .endc
