@@ -1,4 +1,5 @@
 core delay from vc falling through vref to ck falling
+.include ../spice/rc_bank.spice
 * the top level for its cells and the nominal tc code; only the bank and the core are placed
 .include ../spice/rcosc.spice
 

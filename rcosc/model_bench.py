@@ -366,6 +366,8 @@ def main():
         figures["sag_supply_pct"] = abs(sag["20"] - sag["16"])
         for celsius in (0.0, 70.0):
             figures[f"sag_pct_{celsius:.0f}c"] = at_celsius[celsius].sag_pct(nominal)
+        for celsius, here in sorted(at_celsius.items()):
+            figures[f"delay_pulse_ns_{celsius:.0f}c"] = (here.core.delay + here.core.pulse) * 1e9
         figures["sag_temperature_pct"] = abs(figures["sag_pct_70c"] - figures["sag_pct_0c"])
 
         # drift with the xhigh_po coefficient put back, and the tc trim
