@@ -4,7 +4,6 @@ rc bank discharge time at every trim code
 .param supply = {vdd}
 .csparam supply = {vdd}
 .csparam release = 5.01u
-vdd vdd 0 {vdd}
 
 * trim drivers
 vt0 drive0 0 dc 0
@@ -22,12 +21,8 @@ rt5 drive5 t5 1k
 
 .include tc_pins.spice
 
-* newton overshoots the tc switch drivers from a zero guess and can then settle on a false solution
-* of the xhigh_po bodies at kilovolts, so the drivers' outputs start at their levels
-.nodeset v(xbank.tc0_b)={(1 - trim_tc0)*supply} v(xbank.tc1_b)={(1 - trim_tc1)*supply}
-+ v(xbank.tc2_b)={(1 - trim_tc2)*supply} v(xbank.tc3_b)={(1 - trim_tc3)*supply}
 
-xbank vdd vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
 
 * vc follows a 1 us ramp to the supply through a bench switch until the release, so the string
 * starts settled; an operating point or a step with vc at the supply can land on a false solution

@@ -3,7 +3,6 @@ closed share and open leakage of every switch of the rc bank, with vc at the sup
 
 .param supply = {vdd}
 .csparam supply = {vdd}
-vdd vdd 0 {vdd}
 
 * a 1 us ramp on vc settles the string from zero, because an operating point with vc at the supply can
 * land on a false solution of the xhigh_po bodies
@@ -19,8 +18,12 @@ vtc0 tc0 0 0
 vtc1 tc1 0 0
 vtc2 tc2 0 0
 vtc3 tc3 0 0
+vtcb0 tcb0 0 0
+vtcb1 tcb1 0 0
+vtcb2 tcb2 0 0
+vtcb3 tcb3 0 0
 
-xbank vdd vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
 
 * segment ends and switch currents
 .save i(vvc) v(vc) v(xbank.bit0_top) v(xbank.bit1_top) v(xbank.bit2_top)
@@ -140,9 +143,13 @@ alter vt3 dc = 0
 alter vt4 dc = 0
 alter vt5 dc = 0
 alter vtc0 dc = 0
+alter vtcb0 dc = $&supply
 alter vtc1 dc = 0
+alter vtcb1 dc = $&supply
 alter vtc2 dc = 0
+alter vtcb2 dc = $&supply
 alter vtc3 dc = 0
+alter vtcb3 dc = $&supply
 tran 20n 8u uic
 let last = length(time) - 1
 let string_current = abs(i(vvc)[last])
@@ -296,9 +303,13 @@ alter vt3 dc = 0
 alter vt4 dc = 0
 alter vt5 dc = 0
 alter vtc0 dc = $&supply
+alter vtcb0 dc = 0
 alter vtc1 dc = $&supply
+alter vtcb1 dc = 0
 alter vtc2 dc = $&supply
+alter vtcb2 dc = 0
 alter vtc3 dc = $&supply
+alter vtcb3 dc = 0
 tran 20n 8u uic
 let last = length(time) - 1
 let string_current = abs(i(vvc)[last])
@@ -340,9 +351,13 @@ alter vt3 dc = 0
 alter vt4 dc = 0
 alter vt5 dc = 0
 alter vtc0 dc = 0
+alter vtcb0 dc = $&supply
 alter vtc1 dc = $&supply
+alter vtcb1 dc = 0
 alter vtc2 dc = 0
+alter vtcb2 dc = $&supply
 alter vtc3 dc = $&supply
+alter vtcb3 dc = 0
 tran 20n 8u uic
 let last = length(time) - 1
 let string_current = abs(i(vvc)[last])
@@ -368,9 +383,13 @@ alter vt3 dc = 0
 alter vt4 dc = 0
 alter vt5 dc = 0
 alter vtc0 dc = 0
+alter vtcb0 dc = $&supply
 alter vtc1 dc = $&supply
+alter vtcb1 dc = 0
 alter vtc2 dc = 0
+alter vtcb2 dc = $&supply
 alter vtc3 dc = $&supply
+alter vtcb3 dc = 0
 tran 20n 8u uic
 let last = length(time) - 1
 let string_current = abs(i(vvc)[last])
@@ -396,9 +415,13 @@ alter vt3 dc = 0
 alter vt4 dc = 0
 alter vt5 dc = 0
 alter vtc0 dc = 0
+alter vtcb0 dc = $&supply
 alter vtc1 dc = $&supply
+alter vtcb1 dc = 0
 alter vtc2 dc = 0
+alter vtcb2 dc = $&supply
 alter vtc3 dc = $&supply
+alter vtcb3 dc = 0
 tran 20n 8u uic
 let last = length(time) - 1
 let string_current = abs(i(vvc)[last])
@@ -424,9 +447,13 @@ alter vt3 dc = $&supply
 alter vt4 dc = 0
 alter vt5 dc = 0
 alter vtc0 dc = 0
+alter vtcb0 dc = $&supply
 alter vtc1 dc = $&supply
+alter vtcb1 dc = 0
 alter vtc2 dc = 0
+alter vtcb2 dc = $&supply
 alter vtc3 dc = $&supply
+alter vtcb3 dc = 0
 tran 20n 8u uic
 let last = length(time) - 1
 let string_current = abs(i(vvc)[last])
@@ -452,9 +479,13 @@ alter vt3 dc = 0
 alter vt4 dc = $&supply
 alter vt5 dc = 0
 alter vtc0 dc = 0
+alter vtcb0 dc = $&supply
 alter vtc1 dc = $&supply
+alter vtcb1 dc = 0
 alter vtc2 dc = 0
+alter vtcb2 dc = $&supply
 alter vtc3 dc = $&supply
+alter vtcb3 dc = 0
 tran 20n 8u uic
 let last = length(time) - 1
 let string_current = abs(i(vvc)[last])
@@ -480,9 +511,13 @@ alter vt3 dc = 0
 alter vt4 dc = 0
 alter vt5 dc = $&supply
 alter vtc0 dc = 0
+alter vtcb0 dc = $&supply
 alter vtc1 dc = $&supply
+alter vtcb1 dc = 0
 alter vtc2 dc = 0
+alter vtcb2 dc = $&supply
 alter vtc3 dc = $&supply
+alter vtcb3 dc = 0
 tran 20n 8u uic
 let last = length(time) - 1
 let string_current = abs(i(vvc)[last])
@@ -532,9 +567,13 @@ alter vt3 dc = $&supply
 alter vt4 dc = $&supply
 alter vt5 dc = $&supply
 alter vtc0 dc = 0
+alter vtcb0 dc = $&supply
 alter vtc1 dc = 0
+alter vtcb1 dc = $&supply
 alter vtc2 dc = 0
+alter vtcb2 dc = $&supply
 alter vtc3 dc = 0
+alter vtcb3 dc = $&supply
 tran 20n 8u uic
 let last = length(time) - 1
 let string_current = abs(i(vvc)[last])
@@ -572,9 +611,13 @@ alter vt3 dc = $&supply
 alter vt4 dc = $&supply
 alter vt5 dc = $&supply
 alter vtc0 dc = $&supply
+alter vtcb0 dc = 0
 alter vtc1 dc = $&supply
+alter vtcb1 dc = 0
 alter vtc2 dc = $&supply
+alter vtcb2 dc = 0
 alter vtc3 dc = $&supply
+alter vtcb3 dc = 0
 tran 20n 8u uic
 let last = length(time) - 1
 let string_current = abs(i(vvc)[last])

@@ -5,6 +5,9 @@ supply current of each block over whole periods at the nominal code
 
 vdd vdd 0 {vdd}
 
+* the operating point goes straight to source stepping, as in benches/harness.spice
+.options noopiter gminsteps=0
+
 * en with 2 ns edges
 ven en_source 0 pwl(0 0 2u 0 2.002u {vdd})
 
@@ -16,7 +19,11 @@ vmeter_counter vdd vdd_counter 0
 vmeter_loads vdd vdd_loads 0
 vmeter_bank vdd vdd_bank 0
 
-xbank vdd_bank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
+xtc_invert0 tc0 0 0 vdd_bank vdd_bank tcb0 sky130_fd_sc_hd__inv_1
+xtc_invert1 tc1 0 0 vdd_bank vdd_bank tcb1 sky130_fd_sc_hd__inv_1
+xtc_invert2 tc2 0 0 vdd_bank vdd_bank tcb2 sky130_fd_sc_hd__inv_1
+xtc_invert3 tc3 0 0 vdd_bank vdd_bank tcb3 sky130_fd_sc_hd__inv_1
 xdivider vdd_divider 0 en ck vref ref_divider
 xcore vdd_core 0 en ibias vc vref ck core
 xcounter vdd_counter 0 ck en ready ready_counter

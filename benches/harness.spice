@@ -1,6 +1,10 @@
 * shared bench harness: bias source, trim drivers, the oscillator and its output loads
 * a deck sets supply (the level of vdd and of the trim pins), trim_code and drives en_source
 
+* newton from a zero guess, and gmin stepping after it, can settle the rc bank on a false solution
+* of its xhigh_po bodies at kilovolts, so the operating point goes straight to source stepping
+.options noopiter gminsteps=0
+
 * bias: 200 nA from its own source, 100 Mohm and 1 pF
 ibias 0 ibias 200n
 rbias ibias 0 100meg

@@ -58,7 +58,7 @@ vt3 t3 0 {trim_t3*vdd}
 vt4 t4 0 {trim_t4*vdd}
 vt5 t5 0 {trim_t5*vdd}
 .include tc_pins.spice
-xbank vdd vc_bank bank_ground t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
+xbank vc_bank bank_ground t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
 vbank_ground bank_ground 0 0 ac 1
 
 * vc_bank charged by a 1 us ramp through a bench switch and released at 5 us, because an operating
@@ -69,8 +69,6 @@ vrelease release_drive 0 pwl(0 1 5u 1 5.01u 0)
 sprecharge precharge vc_bank release_drive 0 bench_switch
 .model bench_switch sw vt=0.5 ron=100 roff=1e16
 .ic v(vc_bank)=0
-.nodeset v(xbank.tc0_b)={(1 - trim_tc0)*supply} v(xbank.tc1_b)={(1 - trim_tc1)*supply}
-+ v(xbank.tc2_b)={(1 - trim_tc2)*supply} v(xbank.tc3_b)={(1 - trim_tc3)*supply}
 
 .control
 * results live in the constant plot, so that they outlast each analysis

@@ -12,3 +12,9 @@ rtc0 tc0_source tc0 1k
 rtc1 tc1_source tc1 1k
 rtc2 tc2_source tc2 1k
 rtc3 tc3_source tc3 1k
+
+* complements for a bank that stands alone, straight from sources
+vtcb0 tcb0 0 {(1 - trim_tc0)*supply}
+vtcb1 tcb1 0 {(1 - trim_tc1)*supply}
+vtcb2 tcb2 0 {(1 - trim_tc2)*supply}
+vtcb3 tcb3 0 {(1 - trim_tc3)*supply}

@@ -1,10 +1,12 @@
-.subckt rc_bank vdd vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3
+.subckt rc_bank vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3
 
 * timing capacitor
 xcap1 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit, four give 3.93 pf in 1936 um2
 xcap2 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
 xcap3 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
 xcap4 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+
+* tcb3 .. tcb0 are the complements of the tc pins, made in the top level
 
 * switch sizes hold each closed switch under 1 % of its segment at ss, 1.6 v, 0 c with vc at vdd;
 * lvt devices because the upper switches see up to 0.7 v on their sources
@@ -85,35 +87,25 @@ xstep0_range step0_top t5 tc3_top vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad
 xpair_msb_x tc3_top tc3_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=98.815 $ 8 p0 of xhigh_po
 xpair_msb_x_switch tc3_top tc3 tc3_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the xhigh_po half when tc3 is high
 xpair_msb_h tc3_mid tc2_top vss sky130_fd_pr__res_high_po_0p35 l=730.256 $ 8 p0 of high_po, equal to its pair at tt
-xpair_msb_h_switch tc3_mid tc3_b tc2_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the high_po half when tc3 is low
+xpair_msb_h_switch tc3_mid tcb3 tc2_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the high_po half when tc3 is low
 
 * tc bit 2
 xpair_third_x tc2_top tc2_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=49.422 $ 4 p0
 xpair_third_x_switch tc2_top tc2 tc2_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpair_third_h tc2_mid tc1_top vss sky130_fd_pr__res_high_po_0p35 l=364.644 $ 4 p0
-xpair_third_h_switch tc2_mid tc2_b tc1_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair_third_h_switch tc2_mid tcb2 tc1_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tc bit 1
 xpair_second_x tc1_top tc1_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=24.725 $ 2 p0
 xpair_second_x_switch tc1_top tc1 tc1_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpair_second_h tc1_mid tc0_top vss sky130_fd_pr__res_high_po_0p35 l=181.839 $ 2 p0
-xpair_second_h_switch tc1_mid tc1_b tc0_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair_second_h_switch tc1_mid tcb1 tc0_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tc bit 0
 xpair_lsb_x tc0_top tc0_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=12.377 $ p0 of xhigh_po, 1.8 % of the string at code 63
 xpair_lsb_x_switch tc0_top tc0 tc0_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 % of its 91 kohm at the grounded end
 xpair_lsb_h tc0_mid vss vss sky130_fd_pr__res_high_po_0p35 l=90.436 $ p0 of high_po
-xpair_lsb_h_switch tc0_mid tc0_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its pair
-
-* tc switch drivers, static and at minimum size
-xtc0_inv_n tc0_b tc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtc0_inv_p tc0_b tc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtc1_inv_n tc1_b tc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtc1_inv_p tc1_b tc1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtc2_inv_n tc2_b tc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtc2_inv_p tc2_b tc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtc3_inv_n tc3_b tc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtc3_inv_p tc3_b tc3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpair_lsb_h_switch tc0_mid tcb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its pair
 
 * wire estimate
 cw_base_x1 base_x1 vss 1f

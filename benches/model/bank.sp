@@ -14,13 +14,16 @@ rt3 drive3 t3 1k
 rt4 drive4 t4 1k
 rt5 drive5 t5 1k
 
-vdd vdd 0 {supply}
 vtc0 tc0 0 {supply*trim_tc0}
 vtc1 tc1 0 {supply*trim_tc1}
 vtc2 tc2 0 {supply*trim_tc2}
 vtc3 tc3 0 {supply*trim_tc3}
+vtcb0 tcb0 0 {supply*(1 - trim_tc0)}
+vtcb1 tcb1 0 {supply*(1 - trim_tc1)}
+vtcb2 tcb2 0 {supply*(1 - trim_tc2)}
+vtcb3 tcb3 0 {supply*(1 - trim_tc3)}
 
-xbank vdd vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
 
 * vc follows a 1 us ramp to the supply through a bench switch until the release at 5 us, from a
 * start at zero without an operating point, so the string starts settled; an operating point or a

@@ -1,8 +1,6 @@
 rc bank alone, resistance at 0, 27 and 70 C at every tc code, and its xhigh_po share at 27 C
 .include setup.spice
 
-vdd vdd 0 {supply}
-
 * a 1 us ramp on vc settles the string from zero, because an operating point with vc at the supply can
 * land on a false solution of the xhigh_po bodies
 vvc vc 0 pwl(0 0 1u {supply})
@@ -17,8 +15,12 @@ vtc0 tc0 0 0
 vtc1 tc1 0 0
 vtc2 tc2 0 0
 vtc3 tc3 0 0
+vtcb0 tcb0 0 0
+vtcb1 tcb1 0 0
+vtcb2 tcb2 0 0
+vtcb3 tcb3 0 0
 
-xbank vdd vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
 
 .control
 foreach celsius 0 27 70
@@ -29,15 +31,23 @@ foreach celsius 0 27 70
     let rest = tc
     let level = supply*(rest - 2*floor(rest/2))
     alter vtc0 dc = $&level
+let level = supply - level
+alter vtcb0 dc = $&level
     let rest = floor(rest/2)
     let level = supply*(rest - 2*floor(rest/2))
     alter vtc1 dc = $&level
+let level = supply - level
+alter vtcb1 dc = $&level
     let rest = floor(rest/2)
     let level = supply*(rest - 2*floor(rest/2))
     alter vtc2 dc = $&level
+let level = supply - level
+alter vtcb2 dc = $&level
     let rest = floor(rest/2)
     let level = supply*rest
     alter vtc3 dc = $&level
+let level = supply - level
+alter vtcb3 dc = $&level
 
     tran 20n 8u uic
     let last = length(time) - 1

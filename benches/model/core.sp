@@ -40,8 +40,12 @@ rtc0 tc0_source tc0 1k
 rtc1 tc1_source tc1 1k
 rtc2 tc2_source tc2 1k
 rtc3 tc3_source tc3 1k
+vtcb0 tcb0 0 {supply*(1 - trim_tc0)}
+vtcb1 tcb1 0 {supply*(1 - trim_tc1)}
+vtcb2 tcb2 0 {supply*(1 - trim_tc2)}
+vtcb3 tcb3 0 {supply*(1 - trim_tc3)}
 
-xbank vdd vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 rc_bank
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
 xcore vdd 0 en ibias vc vref ck core
 
 * top-level wire estimates and the ck load, a kit inverter and 20 fF
