@@ -6,6 +6,9 @@ core delay from vc falling through vref to ck falling
 vdd vdd 0 {vdd}
 .csparam supply = {vdd}
 
+* the operating point goes straight to source stepping, as in benches/harness.spice
+.options noopiter gminsteps=0
+
 * bias: 200 nA from its own source, 100 Mohm and 1 pF
 ibias 0 ibias 200n
 rbias ibias 0 100meg

@@ -391,6 +391,27 @@ def electrical_tables(inputs):
         inputs.statistic("Untrimmed spread, sigma over mean (stretch)", "at most 0.667", "%",
                          "mismatch", "tt, sigma/mean of 30 samples", "mismatch", scale=100),
     ]
+    tc_trim = [
+        row("Drift over 0 to 70 C at the best tc code, combined coefficient", "at most 0.5", "%", "model",
+            "raw_drift_combined_pct", source="model"),
+        row("Best tc code, combined coefficient", "", "", "model", "best_tc_combined", source="model"),
+        row("Drift over 0 to 70 C at the best tc code, other set's coefficient", "at most 0.5", "%", "model",
+            "raw_drift_other_pct", source="model"),
+        row("Best tc code, other set's coefficient", "", "", "model", "best_tc_other", source="model"),
+        row("Codes between the best tc code and the nearer end", "at least 1", "", "model", "best_tc_margin",
+            source="model"),
+        row("tc step, largest", "at most 60", "ppm/K", "model", "tc_lsb_ppm", source="model"),
+        row("Bank coefficient change over codes 0 to 63", "", "ppm/K", "model", "tc1_code_spread_ppm",
+            source="model"),
+        row("Bank resistance change over the 16 tc codes", "at most 0.3 at tt", "%", "model",
+            "tc_resistance_change_pct", source="schematic of the bank"),
+        row("Sag term change over 1.6 to 2.0 V", "at most 0.2", "%", "model", "sag_supply_pct", source="model"),
+        row("Sag term change over 0 to 70 C", "at most 0.2", "%", "model", "sag_temperature_pct", source="model"),
+        row("Closed bank switch, share of its segment", "at most 1 at ss_cold", "%", "bank_switches",
+            "switch_on_pct"),
+        row("Open bank switch leakage, share of its segment's current", "at most 0.1 at ff_hot", "%",
+            "bank_switches", "switch_leak_pct"),
+    ]
     timing = [
         row("Start-up to within 1 % of the final period, worst of two enables", "at most 300", "us",
             "top", "settle_us"),
@@ -408,6 +429,7 @@ def electrical_tables(inputs):
         row("Core current", "", "nA", "currents", "core_na", run="currents"),
         row("Divider current", "", "nA", "currents", "divider_na", run="currents"),
         row("Counter current", "", "nA", "currents", "counter_na", run="currents"),
+        row("tc inverter current", "", "nA", "currents", "bank_na", run="currents"),
         row("Core current, OTA gated", "at most 150", "nA", "ota_gated", "core_gated_na"),
         row("Power-down current", "at most 50", "nA", "powerdown", "idd_na"),
         row("Core current with en low", "at most 20", "nA", "ota_gated", "core_en_low_na"),
@@ -433,7 +455,7 @@ def electrical_tables(inputs):
         row("Worst setup slack", "at least 0", "ns", "flow", "worst_setup_ns", **flow),
         row("Worst hold slack", "at least 0", "ns", "flow", "worst_hold_ns", **flow),
     ]
-    return [("Frequency and trim", frequency), ("Timing and jitter", timing), ("Current", current),
+    return [("Frequency and trim", frequency), ("Temperature-coefficient trim", tc_trim), ("Timing and jitter", timing), ("Current", current),
             ("Function", function), ("Counter", counter)]
 
 

@@ -3,6 +3,9 @@ extracted core on the rc bank at one code, vref from a source at the divider's l
 
 vdd vdd 0 {supply}
 
+* the operating point goes straight to source stepping, as in benches/harness.spice
+.options noopiter gminsteps=0
+
 * bias: 200 nA from its own source, 100 Mohm and 1 pF
 ibias 0 ibias 200n
 rbias ibias 0 100meg
