@@ -4,9 +4,11 @@ cavern-tick 32.768 kHz RC oscillator
 cavern-tick is a 32.768 kHz relaxation oscillator for the always-on domain
 of a power-management chip on SKY130 (sky130A). It clocks the sleep timer and
 the wake-up sequencer while the main regulators are off. A 4 pF MIM
-capacitor is charged to VDD and discharged through a trimmed res_xhigh_po
-string until it reaches a reference near VDD/3, so the period follows the RC
-product and a capacitor ratio rather than VDD. A Schmitt trigger on the RC
+capacitor is charged to VDD and discharged through a trimmed string of
+res_xhigh_po and res_high_po until it reaches a reference near VDD/3, so the
+period follows the RC product and a capacitor ratio rather than VDD. The two
+poly materials drift with temperature in opposite directions, and a four-bit
+code sets their shares so that the frequency holds over 0 to 70 C. A Schmitt trigger on the RC
 node powers the comparator only near the end of each discharge, which keeps
 the typical supply current near half a microampere. A six-bit code on pins
 trims the frequency, and a counter raises ``ready`` on the eighth clock edge
@@ -52,8 +54,9 @@ model of ``rcosc/model.py`` (see Period model below).
    * - block
      - contents
    * - rc_bank
-     - res_xhigh_po string with the two-range trim law and NMOS shorting
-       switches at its grounded end, 4 pF of MIM
+     - string of res_xhigh_po and res_high_po with the two-range trim law,
+       four tc pairs at its grounded end and lvt NMOS shorting switches, 4 pF
+       of MIM
    * - ref_divider
      - three 2 pF MIM units in series across VDD, grounded while ``en`` is low
        and refreshed by each ``ck`` low pulse after the first ``ck`` rise
@@ -89,6 +92,10 @@ Ports
      - input
      - trim code, static; t5 selects the range, t4 .. t0 the fine step; the
        frequency rises with the code
+   * - tc3 .. tc0
+     - input
+     - temperature-coefficient code, static; set before the trim code, and the
+       bank's coefficient rises with it
    * - ck
      - output
      - 32.768 kHz, one low pulse of 200 to 500 ns a period; low while ``en``
@@ -146,7 +153,8 @@ Every figure below is taken at three corners of the kit.
      - low
 
 Untrimmed benches run at the nominal code, 34, which is the code nearest
-32.768 kHz at tt and is fixed in the top-level netlist.
+32.768 kHz at tt, and at the nominal tc code, 10, the best tc code at tt for
+the combined models' coefficient. Both are fixed in the top-level netlist.
 
 Electrical characteristics
 --------------------------
@@ -202,12 +210,11 @@ Curves
 
 .. figure:: datasheet/temperature.png
 
-   Drift with temperature at the nominal code. The circles are f times tau
-   from the temperature bench of the main run (extracted core, tau from the
-   RC bank alone). The lines are the model's raw frequency drift and its f
-   times tau from the records run. The kit's res_xhigh_po model has no
-   temperature coefficient in ngspice, so neither shows the drift of the
-   resistor itself.
+   Drift with temperature at the nominal code and the nominal tc code. The
+   circles are f times tau from the temperature bench of the main run
+   (extracted core, tau from the RC bank alone). The lines are the model's
+   frequency drift with the combined models' res_xhigh_po coefficient put
+   back, and its f times tau, from the records run.
 
 .. figure:: datasheet/startup.png
 
@@ -274,6 +281,48 @@ The trim bench runs this search on the extracted core at tt, and its tried
 codes are the tt circles of the trim plot. The code is static and must be
 held on the pins while ``en`` is high.
 
+Temperature-coefficient trim
+----------------------------
+
+The body of res_xhigh_po loses resistance as it warms (tc1 of
+-(1.47e-3 + 5e-7 rs) per kelvin in the kit's combined models, -2.47e-3 at the
+nominal 2000 ohm/sq, and -1.47e-3 in the kit's other ngspice model set), while
+res_high_po gains it (+0.514e-3). The string is therefore about four fifths
+res_high_po and one fifth res_xhigh_po, and each frequency segment that the
+trim shorts keeps nearly the string's own mix, so the trim code moves the
+bank's coefficient by little (the coefficient change over codes 0 to 63 in the
+table). At the grounded end of the string, below the frequency segments, four
+pairs of equal resistance, one half of each material, are selected by
+tc3 .. tc0. A set bit shorts the pair's res_xhigh_po half and a clear bit its
+res_high_po half, so the string keeps its length while its coefficient moves
+by the pair's share of 2.98e-3 per kelvin. The smallest pair is 1.8 % of the
+string at code 63, which keeps every step under 60 ppm/K. The complements of
+the tc pins come from four kit inverters in the top level.
+
+ngspice drops the coefficient of the res_xhigh_po body, because the combined
+models write it as a behavioural resistor, and keeps every other coefficient.
+The drift in the table is therefore rebuilt on the period model. Block runs of
+the bank alone give its resistance at 0, 27 and 70 C at every tc code and the
+resistance of its res_xhigh_po bodies, the dropped coefficient is added to
+those bodies, and the model's period is taken at each temperature with core
+runs at that temperature. The drift is given for both model sets'
+coefficients, and the best tc code of each lies at least one code from the
+ends of the range at every corner.
+
+The tc code is set before the frequency code, because the two materials follow
+different process corners. The halves of a pair are equal at tt, where the
+bank's resistance changes by under 0.3 % over the 16 tc codes, but part by
+about 4 % at ss_cold and ff_hot, where a full sweep moves it by about 1 %. A
+part is trimmed in two steps:
+
+#. With the frequency code at the nominal 34, measure the frequency at 27 C
+   and at 70 C at the nominal tc code, and take the tc code that cancels the
+   measured slope, one code for each 55 ppm/K of slope.
+#. At 27 C, search the frequency code as in Trim above.
+
+The records of the period model (``make model-records``) carry this procedure
+over the three corners and 30 mismatch samples.
+
 Enable, start-up and power-down
 -------------------------------
 
@@ -326,12 +375,13 @@ Known limits
   charging current all rise with the fast process, the higher supply and the
   higher frequency of the low passive corner.
 - The kit's res_xhigh_po model has no temperature coefficient in ngspice, so
-  the temperature row measures the drift of the rest of the oscillator only.
-  Rebuilt on the model from the kit's coefficients, the frequency itself
-  moves by -6.4 % at 0 C and +11.1 % at 70 C against 27 C at tt, mostly from
-  the resistor's body (records of the period model, ``make model-records``
-  run of this release). The specification holds frequency times tau over
-  temperature, and a temperature trim is left to a later step.
+  the temperature row (f times tau) measures the drift of the rest of the
+  oscillator, and the frequency drift at the best tc code is rebuilt on the
+  period model from block runs (see Temperature-coefficient trim). Without the
+  tc trim the frequency moved by -6.4 % at 0 C and +11.1 % at 70 C at tt.
+- The halves of a tc pair follow different process corners, so the tc code
+  must be set before the frequency code. A full tc sweep moves the frequency
+  by about 1 % at ss_cold and ff_hot.
 - Jitter is an estimate from ``.noise``, not a transient measurement.
 - Only the comparator core is drawn. The RC bank, the divider and the counter
   are simulated from their netlists, with estimated wire loads on ``vc``,
