@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORE_GDS := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff layout layout-png crossings model-records model-records-report datasheet clean
+.PHONY: all typical test pytest signoff layout layout-png crossings model-records model-records-report datasheet rc-bank clean
 
 all: typical
 
@@ -16,6 +16,10 @@ typical: counter layout
 	$(SIGNOFF) sim signoff/rcosc.toml typical --corner tt | tee build/typical.log
 
 test: pytest signoff
+
+# the rc bank's netlist, typed out from its trim law and fitted scale factors
+rc-bank:
+	$(PYTHON) scripts/rc_bank.py -o spice/rc_bank.spice
 
 # the comparator core, drawn from its schematic
 layout: $(CORE_GDS)

@@ -1,3 +1,4 @@
+* typed out by scripts/rc_bank.py (make rc-bank); change the script, not this file
 .subckt rc_bank vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3
 
 * timing capacitor

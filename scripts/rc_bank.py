@@ -1,0 +1,248 @@
+"""Types out spice/rc_bank.spice from the trim law, the kit's sheet formulas and the fitted scale factors."""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# law, in units of the string at code 63
+STRING_OHM = 5.06e6
+FINE_STEP = 0.0076
+BOUNDARY_STEP = 0.006
+TC_LSB_SHARE = 0.018
+BASE_XHIGH_SHARE = 0.09
+HIGH_PER_XHIGH = 3.83
+BASE_HIGH_PIECES = 8
+
+# scale factors from least-squares fits of the 64 discharge times of the bank alone at tt, which
+# take in the switches and the string's own capacitance; a refit is needed after any change of size
+FIT = {
+    "base": 0.979370805837523, "range": 1.0021821045237571,
+    "bit4": 0.9927550780028835, "bit3": 0.9892871713295479, "bit2": 0.9882890210482848,
+    "bit1": 0.999146422686, "bit0": 1.0499476889601487,
+    "step4": 0.9535892679597223, "step3": 0.953542844217419, "step2": 0.9534566000097756,
+    "step1": 0.9433250121681518, "step0": 0.9012228655953679,
+}
+
+BIT_SWITCH_W = {4: 1, 3: 1, 2: 2, 1: 4, 0: 7}
+STEP_SWITCH_W = {4: 2, 3: 4, 2: 7, 1: 14, 0: 28}
+PAIR_SWITCH_W = {3: 1, 2: 1, 1: 1, 0: 2}
+PAIR_NAMES = {3: "msb", 2: "third", 1: "second", 0: "lsb"}
+WIDTH_NAMES = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41"}
+
+# SkyWater SKY130 PDK, combined ngspice models, models_resistors: 2K Ohm/sq and 300 Ohm/sq poly
+# resistors at tt
+XHIGH_SHEET = 2000.0
+XHIGH_HEAD = 188.2
+HIGH_SHEET = 325.0
+HIGH_HEAD = 345.8312
+
+
+def xhigh_length(ohm, width):
+    narrow = width - 0.056 - 0.0672 * max(0.69 - width, 0)
+    return (ohm - 2 * XHIGH_HEAD / (narrow + 1.41)) * narrow / XHIGH_SHEET + 0.0592
+
+
+def high_length(ohm, width):
+    narrow = width - 0.001 - 0.0672 * max(0.69 - width, 0)
+    return (ohm - HIGH_HEAD / (narrow + 0.1558)) * narrow / HIGH_SHEET - 0.247
+
+
+class Netlist:
+    def __init__(self, notes):
+        self.lines = []
+        self.nodes = []
+        self.notes = notes
+
+    def add(self, line, name, nodes):
+        note = self.notes.get(name)
+        self.lines.append(f"{line} $ {note}" if note else line)
+        self.nodes += [node for node in nodes if node not in self.nodes]
+
+    def resistor(self, name, top, bottom, material, width, ohm):
+        if material == "x":
+            device, length = "xhigh_po", xhigh_length(ohm, width)
+        else:
+            device, length = "high_po", high_length(ohm, width)
+        self.add(f"x{name} {top} {bottom} vss sky130_fd_pr__res_{device}_{WIDTH_NAMES[width]} l={length:.3f}",
+                 name, (top, bottom))
+
+    def switch(self, name, drain, gate, source, width):
+        area, perimeter = width * 0.29, 2 * width + 0.58
+        self.add(f"x{name} {drain} {gate} {source} vss sky130_fd_pr__nfet_01v8_lvt w={width:g} l=0.15 "
+                 f"ad={area:.3g} as={area:.3g} pd={perimeter:.3g} ps={perimeter:.3g}", name, (drain, source))
+
+    def composed(self, name, top, bottom, ohm, xhigh_width, pieces=1):
+        """A segment of both materials in the frequency segments' ratio, xhigh_po first."""
+        xhigh = ohm / (1 + HIGH_PER_XHIGH)
+        self.resistor(f"{name}_x", top, f"{name}_x", "x", xhigh_width, xhigh)
+        above = f"{name}_x"
+        for piece in range(pieces):
+            below = bottom if piece == pieces - 1 else f"{name}_h{piece + 1}"
+            self.resistor(f"{name}_h{piece + 1}" if pieces > 1 else f"{name}_h", above, below, "h", 0.35,
+                          (ohm - xhigh) / pieces)
+            above = below
+
+
+NOTES = {
+    "base_x1": "xhigh_po share of the fixed string, at vc where the nodes swing most",
+    "base_h1": "eighth of the base high_po, narrow poly keeps its substrate capacitance low",
+    "range_x": "range segment, xhigh_po and high_po in the frequency segments' ratio",
+    "range_h1": "half of the range segment's high_po",
+    "range_switch": "under 3 kohm at ss with 0.7 v on its source, 1 % of the segment is 12 kohm",
+    "bit4_1_x": "4 d1 unit, a fifth xhigh_po in wide poly for matching",
+    "bit4_1_h": "4 d1 unit, four fifths high_po",
+    "bit4_switch": "1 % of its 600 kohm needs under 6 kohm",
+    "step4_x": "16 (d2 - d1), composed like the units",
+    "step4_switch": "1 % of its 150 kohm needs under 1.5 kohm",
+    "step4_range": "same as the bit switch",
+    "bit3_switch": "1 % of its 300 kohm",
+    "step3_x": "8 (d2 - d1)",
+    "step3_switch": "1 % of its 75 kohm",
+    "step3_range": "same as the bit switch",
+    "bit2_x": "one 4 d1 unit",
+    "bit2_switch": "1 % of its 150 kohm",
+    "step2": "4 (d2 - d1), high_po alone, too short to compose",
+    "step2_switch": "1 % of its 37 kohm",
+    "step2_range": "same as the bit switch",
+    "bit1": "2 d1, high_po alone",
+    "bit1_switch": "1 % of its 75 kohm",
+    "step1": "2 (d2 - d1)",
+    "step1_switch": "1 % of its 18 kohm, about 125 ohm at ss with 0.45 v on its source",
+    "step1_range": "same as the bit switch",
+    "bit0": "d1",
+    "bit0_switch": "1 % of its 38 kohm",
+    "step0": "d2 - d1",
+    "step0_switch": "1 % of its 9 kohm needs under 90 ohm",
+    "step0_range": "same as the bit switch",
+    "pair_msb_x": "8 p0 of xhigh_po",
+    "pair_msb_x_switch": "shorts the xhigh_po half when tc3 is high",
+    "pair_msb_h": "8 p0 of high_po, equal to its pair at tt",
+    "pair_msb_h_switch": "shorts the high_po half when tc3 is low",
+    "pair_third_x": "4 p0", "pair_third_h": "4 p0",
+    "pair_second_x": "2 p0", "pair_second_h": "2 p0",
+    "pair_lsb_x": "p0 of xhigh_po, 1.8 % of the string at code 63",
+    "pair_lsb_x_switch": "1 % of its 91 kohm at the grounded end",
+    "pair_lsb_h": "p0 of high_po",
+    "pair_lsb_h_switch": "same as its pair",
+}
+
+HEADER = """* typed out by scripts/rc_bank.py (make rc-bank); change the script, not this file
+.subckt rc_bank vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3
+
+* timing capacitor
+xcap1 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit, four give 3.93 pf in 1936 um2
+xcap2 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+xcap3 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+xcap4 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+
+* tcb3 .. tcb0 are the complements of the tc pins, made in the top level
+
+* switch sizes hold each closed switch under 1 % of its segment at ss, 1.6 v, 0 c with vc at vdd;
+* lvt devices because the upper switches see up to 0.7 v on their sources
+"""
+
+SECTIONS = {
+    "base": "* base, a fixed share of xhigh_po above high_po; the shares place the best tc code near 10 for the\n"
+            "* combined models and near 4 for the kit's other model set, whose xhigh_po coefficient is 1e-3 smaller",
+    "range": "* range segment",
+    4: "* segment lengths are fitted to simulated discharge times and absorb the switches and the string\n"
+       "* capacitance, so they are not plain multiples of d1 and must not be rounded to them\n\n* bit 4",
+    3: "* bit 3",
+    2: "* bit 2",
+    1: "* bit 1, high_po alone, because its share moves the composite coefficient by under 0.02e-3",
+    0: "* bit 0",
+    "pairs": "* tc pairs below the frequency segments: each bit of the tc code swaps equal resistances of the two\n"
+             "* materials, so the string keeps its length while its coefficient moves by the pair's share\n\n* tc bit 3",
+}
+
+
+def netlist():
+    fine = FINE_STEP * STRING_OHM
+    range_ohm = (STRING_OHM + 31 * fine) * (1 + BOUNDARY_STEP) - STRING_OHM
+    coarse = FINE_STEP * (STRING_OHM + range_ohm)
+    pair_ohm = TC_LSB_SHARE * STRING_OHM
+    base_ohm = (STRING_OHM - 15 * pair_ohm) * FIT["base"]
+    base_xhigh = BASE_XHIGH_SHARE * STRING_OHM * FIT["base"]
+
+    body = Netlist(NOTES)
+    sections = []
+
+    def section(key):
+        sections.append((len(body.lines), SECTIONS[key]))
+
+    section("base")
+    body.resistor("base_x1", "vc", "base_x1", "x", 0.35, base_xhigh)
+    above = "base_x1"
+    for piece in range(BASE_HIGH_PIECES):
+        below = "range_top" if piece == BASE_HIGH_PIECES - 1 else f"base_h{piece + 1}"
+        body.resistor(f"base_h{piece + 1}", above, below, "h", 0.35, (base_ohm - base_xhigh) / BASE_HIGH_PIECES)
+        above = below
+
+    section("range")
+    body.composed("range", "range_top", "bit4_top", range_ohm * FIT["range"], 0.69, pieces=2)
+    body.switch("range_switch", "range_top", "t5", "bit4_top", 1)
+
+    units = {4: (4, 4), 3: (2, 4), 2: (1, 4), 1: (1, 2), 0: (1, 1)}
+    for bit in (4, 3, 2, 1, 0):
+        section(bit)
+        top = f"bit{bit}_top"
+        count, size = units[bit]
+        above = top
+        for unit in range(count):
+            below = f"step{bit}_top" if unit == count - 1 else f"bit{bit}_{unit + 1}"
+            name = f"bit{bit}_{unit + 1}" if count > 1 else f"bit{bit}"
+            ohm = size * fine * FIT[f"bit{bit}"]
+            if bit >= 2:
+                body.composed(name, above, below, ohm, 1.41)
+            else:
+                body.resistor(name, above, below, "h", 0.35, ohm)
+            above = below
+        body.switch(f"bit{bit}_switch", top, f"t{bit}", f"step{bit}_top", BIT_SWITCH_W[bit])
+        bottom = f"bit{bit - 1}_top" if bit else "tc3_top"
+        ohm = 2 ** bit * (coarse - fine) * FIT[f"step{bit}"]
+        if bit >= 3:
+            body.composed(f"step{bit}", f"step{bit}_top", bottom, ohm, 1.41)
+        else:
+            body.resistor(f"step{bit}", f"step{bit}_top", bottom, "h", 0.35, ohm)
+        body.switch(f"step{bit}_switch", f"step{bit}_top", f"t{bit}", bottom, STEP_SWITCH_W[bit])
+        body.switch(f"step{bit}_range", f"step{bit}_top", "t5", bottom, STEP_SWITCH_W[bit])
+
+    for bit in (3, 2, 1, 0):
+        sections.append((len(body.lines), SECTIONS["pairs"] if bit == 3 else f"* tc bit {bit}"))
+        name = f"pair_{PAIR_NAMES[bit]}"
+        top, middle = f"tc{bit}_top", f"tc{bit}_mid"
+        bottom = f"tc{bit - 1}_top" if bit else "vss"
+        body.resistor(f"{name}_x", top, middle, "x", 0.35, 2 ** bit * pair_ohm)
+        body.switch(f"{name}_x_switch", top, f"tc{bit}", middle, PAIR_SWITCH_W[bit])
+        body.resistor(f"{name}_h", middle, bottom, "h", 0.35, 2 ** bit * pair_ohm)
+        body.switch(f"{name}_h_switch", middle, f"tcb{bit}", bottom, PAIR_SWITCH_W[bit])
+
+    lines = []
+    marks = dict(sections)
+    for index, line in enumerate(body.lines):
+        if index in marks:
+            lines += ["", marks[index]]
+        lines.append(line)
+    lines += ["", "* wire estimate"]
+    for node in body.nodes:
+        if node in ("vc", "vss"):
+            continue
+        lines.append(f"cw_{node} {node} vss {'2f' if node.endswith('_top') else '1f'}")
+    return HEADER + "\n".join(lines) + "\n\n.ends rc_bank\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-o", "--output", type=Path, help="file to write; standard output without it")
+    args = parser.parse_args(argv)
+    text = netlist()
+    if args.output:
+        args.output.write_text(text)
+    else:
+        sys.stdout.write(text)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,11 +1,11 @@
 # cavern-tick
 
-cavern-tick is a 32.768 kHz RC relaxation oscillator for the always-on domain of a power-management chip on SKY130 (sky130A). It clocks the sleep timer and wake-up sequencer while the main regulators are off, from 1.6 to 2.0 V and 0 to 70 C, and draws at most 0.8 uA. A 4 pF MIM capacitor is charged to VDD and discharged through a trimmed res_xhigh_po string until it reaches VDD/3, so the period follows the RC product and a capacitor ratio rather than VDD. A Schmitt trigger on the RC node powers the comparator only near the end of each discharge.
+cavern-tick is a 32.768 kHz RC relaxation oscillator for the always-on domain of a power-management chip on SKY130 (sky130A). It clocks the sleep timer and wake-up sequencer while the main regulators are off, from 1.6 to 2.0 V and 0 to 70 C, and draws at most 0.8 uA. A 4 pF MIM capacitor is charged to VDD and discharged through a trimmed string of res_xhigh_po and res_high_po until it reaches VDD/3, so the period follows the RC product and a capacitor ratio rather than VDD. The two poly materials drift with temperature in opposite directions, and a four-bit code sets their shares so that the frequency holds over 0 to 70 C. A Schmitt trigger on the RC node powers the comparator only near the end of each discharge.
 
 ```
  vdd --[charge switch]--+-- vc --[S1]-- near --+--> ota_gate --> ota_en --> OTA tail switch, output clamp
         ^ charge        |                      +--> latch reset (near low), set enable (near high)
-        |               +--[rc_bank: R string, 6-bit trim, MIM]-- vss
+        |               +--[rc_bank: R string, 6-bit trim, 4-bit tc trim, MIM]-- vss
   [NAND latch]<- cross -[S2]<- ota_out -[OTA]<-- vc
         |                                  <-- vref <-- [ref_divider] <-- ck, en
         +--> ck = en and not charge --> [ready_counter] --> ready
@@ -124,16 +124,17 @@ The times are the spans of each run's folder (deck written to last output) in th
 | en | input | enable, active high; must stay low until VDD has reached 1.6 V, because it is the only clear of the counter |
 | ibias | input | 200 nA sunk into the block from an outside source |
 | t5 .. t0 | input | trim code, static; t5 selects the range, t4 .. t0 the fine step; frequency rises with the code |
+| tc3 .. tc0 | input | temperature-coefficient code, static, set before the trim code; the bank's coefficient rises with the code |
 | ck | output | 32.768 kHz, one low pulse of 200 to 500 ns a period; low while en is low |
 | ready | output | rises on the eighth rising ck edge after en rises; cleared while en is low |
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device and junction areas on every MOS. The core's schematic includes its six blocks and carries no wire-load capacitor, because the drawn core is extracted in its place; the top level keeps estimated wire loads on vc, vref and ck, which run between blocks that are not drawn.
+Each block is one SPICE subcircuit in `spice/`, with the reason for each size beside the device and junction areas on every MOS. Every block is hand-written except `spice/rc_bank.spice`, which `scripts/rc_bank.py` (`make rc-bank`) types out from the trim law, the kit's sheet formulas and the scale factors fitted to the bank's simulated discharge times. The core's schematic includes its six blocks and carries no wire-load capacitor, because the drawn core is extracted in its place; the top level keeps estimated wire loads on vc, vref and ck, which run between blocks that are not drawn.
 
 | block | contents |
 |---|---|
-| rc_bank | res_xhigh_po string with the two-range trim law and NMOS shorting switches at its grounded end, 4 pF of MIM |
+| rc_bank | string of res_xhigh_po and res_high_po with the two-range trim law, four tc pairs of one half of each material at its grounded end, lvt NMOS shorting switches sized to their segments, 4 pF of MIM; the tc complements come in on tcb3 .. tcb0 |
 | ref_divider | three 2 pF MIM units in series across VDD, grounded while en is low and by each ck low pulse after the first ck rise |
 | bias | NMOS diode at ibias, en-gated PMOS diode branches for the OTA and for S1 |
 | ota | five-transistor OTA with an lvt PMOS input pair, tail source with a series switch, NMOS output clamp |
@@ -143,7 +144,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 | charge_ctrl | NAND latch, reset delay, stacked hvt charge switch, vc hold and ck driver |
 | core | wiring of bias, S1, ota_gate, OTA, S2 and charge_ctrl; the drawn leaf cell, laid out by `layout/core.py` |
 | ready_counter | SystemVerilog in `rtl/`, synthesised onto sky130_fd_sc_hd and written out as a SPICE netlist of kit cells by `scripts/netlist_to_spice.py` |
-| rcosc | top level: rc_bank, ref_divider, core and ready_counter, and the nominal trim code |
+| rcosc | top level: rc_bank, ref_divider, core, ready_counter, four kit inverters for the tc complements, and the nominal trim and tc codes |
 
 ## Use
 
