@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORE_GDS := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff layout layout-png crossings model-records model-records-report datasheet clean
+.PHONY: all typical test pytest signoff layout layout-png crossings model-records model-records-report tc-records datasheet clean
 
 all: typical
 
@@ -78,10 +78,17 @@ model-records: counter layout
 		--out $(RECORD_RUNS) > build/records/runs.log 2>&1
 	@grep -E '^(row|error)' build/records/runs.log || true
 	$(MAKE) --no-print-directory model-records-report
+	$(MAKE) --no-print-directory tc-records
 
 # rerun on the runs already in build/records/runs
 model-records-report:
 	$(PYTHON) -m rcosc.records $(RECORD_RUNS)
+
+# records of the tc trim on the bank alone, too long for ci, with at most two runs at once
+TC_RECORDS := build/records/tc
+
+tc-records: counter
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m rcosc.tc_records $(TC_RECORDS)
 
 clean:
 	rm -rf build
