@@ -204,6 +204,16 @@ def rebuild(ohm, xhigh, coefficients):
     return np.asarray(ohm) + np.asarray(xhigh)[:, None] * (coefficients.factor(CELSIUS) - 1)
 
 
+def share_rebuild_pct(ohm, xhigh, share, coefficients):
+    """ratio_pct of the rebuild with another xhigh_po share, the rest of the bank drifting as simulated."""
+    ohm = np.asarray(ohm, dtype=float)
+    reference = ohm[:, [REFERENCE]]
+    rest = (ohm - reference) / (reference - np.asarray(xhigh)[:, None])
+    share = np.asarray(share)[:, None]
+    rebuilt = (1 - share) * rest + share * (coefficients.factor(CELSIUS) - 1)
+    return 100 * rebuilt[:, [0, -1]]
+
+
 def ratio_pct(values):
     """x(0 C) / x(27 C) - 1 and x(70 C) / x(27 C) - 1 in %, by tc code."""
     values = np.asarray(values, dtype=float)
@@ -220,7 +230,7 @@ def residual(frequency):
 
 
 def balanced_slope(curvature, offsets):
-    """The linear term a that makes the largest |a x + curvature x^2| over the offsets x least."""
+    """The linear term a that makes the largest |a x + curvature x^2| over the offsets x least, and that largest."""
     offsets = np.asarray(offsets, dtype=float)
     bends = curvature * offsets ** 2
     candidates = [0.0]
@@ -231,7 +241,8 @@ def balanced_slope(curvature, offsets):
                 if span != 0:
                     candidates.append(-(bends[first] + sign * bends[second]) / span)
     worst = [np.max(np.abs(candidate * offsets + bends)) for candidate in candidates]
-    return candidates[int(np.argmin(worst))]
+    best = int(np.argmin(worst))
+    return candidates[best], worst[best]
 
 
 @dataclass(frozen=True)
@@ -239,6 +250,7 @@ class Design:
     nominal_tc: int
     lsb_pct: float      # change of the 27 to 70 C slope for one tc code
     target_pct: float   # slope at which the drift over 0 to 70 C is least
+    floor_pct: float    # that least drift, which no tc code goes below
 
 
 def design_values(frequency, nominal_tc):
@@ -249,8 +261,8 @@ def design_values(frequency, nominal_tc):
     curvature = np.polyfit(offsets, frequency[nominal_tc] / frequency[nominal_tc, REFERENCE] - 1, 2)[0]
     grid = records.CELSIUS - records.REFERENCE_CELSIUS
     hot = CELSIUS[-1] - records.REFERENCE_CELSIUS
-    balanced = balanced_slope(curvature, grid)
-    return Design(nominal_tc, float(lsb), float(100 * (balanced * hot + curvature * hot ** 2)))
+    balanced, floor = balanced_slope(curvature, grid)
+    return Design(nominal_tc, float(lsb), float(100 * (balanced * hot + curvature * hot ** 2)), float(100 * floor))
 
 
 def trim_part(frequency, design):
@@ -292,6 +304,7 @@ def corner_summary(parts):
         summary.update(worst_pct=value, worst_sample=trimmed[place]["sample"], mean_abs_pct=float(magnitudes.mean()),
                        sigma_abs_pct=float(magnitudes.std(ddof=1)) if len(trimmed) > 1 else 0.0,
                        code_low=min(codes), code_high=max(codes), slope_mean_pct=float(np.mean(slopes)),
+                       missed=sum(part["code"] != part["best_code"] for part in trimmed),
                        slope_sigma_pct=float(np.std(slopes, ddof=1)) if len(slopes) > 1 else 0.0,
                        best_worst_pct=worst([part["best_residual_pct"] for part in trimmed])[0])
     return summary
@@ -318,12 +331,15 @@ def other_set_record(runs, corner_list):
         if failures:
             record[section] = {"supply": corner_list[name].supply, "failure": "; ".join(failures)}
             continue
+        coefficients = kit.xhigh_body("other", math.nan)
+        own_share = own.xhigh_ohm / own.ohm[:, REFERENCE]
         own_pct = ratio_pct(own.ohm)
-        rebuilt_pct = ratio_pct(rebuild(combined.ohm, combined.xhigh_ohm, kit.xhigh_body("other", math.nan)))
+        rebuilt_pct = ratio_pct(rebuild(combined.ohm, combined.xhigh_ohm, coefficients))
+        shared_pct = share_rebuild_pct(combined.ohm, combined.xhigh_ohm, own_share, coefficients)
         record[section] = {
             "supply": corner_list[name].supply, "own_pct": own_pct.tolist(), "rebuilt_pct": rebuilt_pct.tolist(),
-            "difference_pct": (own_pct - rebuilt_pct).tolist(),
-            "own_share": (own.xhigh_ohm / own.ohm[:, REFERENCE]).tolist(),
+            "difference_pct": (own_pct - rebuilt_pct).tolist(), "shared_difference_pct": (own_pct - shared_pct).tolist(),
+            "own_share": own_share.tolist(),
             "combined_share": (combined.xhigh_ohm / combined.ohm[:, REFERENCE]).tolist(),
             "own_ohm_27c": own.ohm[:, REFERENCE].tolist(), "combined_ohm_27c": combined.ohm[:, REFERENCE].tolist(),
         }
@@ -426,8 +442,8 @@ def other_section(record, context):
         f"R_x at 27 C times tc1 (T - tnom) + tc2 (T - tnom)^2 with the other set's tc1 = "
         f"{kit.OTHER_XHIGH_BODY.tc1:g}, tc2 = {kit.OTHER_XHIGH_BODY.tc2:g} and tnom = "
         f"{kit.OTHER_XHIGH_BODY.tnom:g} C. R_x is the drop across every xhigh_po instance over the bank's "
-        "current, so it holds the instances' heads, about 0.05 % of it. The two sets give the bank different "
-        "resistances, so only the ratios are compared.",
+        "current, so it also holds the instances' heads, which make about 0.1 % of it by the kit's formulas. "
+        "The two sets give the bank different resistances, so only the ratios are compared.",
         "",
     ]
     if "failure" in tt:
@@ -453,22 +469,30 @@ def other_section(record, context):
         f"``{context['folders']['other']}/tt`` and ``{context['folders']['combined']}/tt``. The other set's ss and "
         "ff sections load the typical resistors and capacitor and move only the MOS models, so they change "
         f"the switches alone. They are run at {record['ss']['supply']:.1f} and {record['ff']['supply']:.1f} V, beside "
-        "combined runs at the same process with nominal passives, and give the largest differences below.",
+        "combined runs at the same process with nominal passives.",
+        "",
+        "The table below gives the largest difference over the TC codes for each section. The last two columns "
+        "repeat the rebuild with the other set's own xhigh_po share at each code in place of the combined "
+        "set's, the rest of the bank drifting as in the combined run, and show how much of the difference the "
+        "two shares account for.",
         "",
     ]
     rows = []
-    for section, corner in OTHER_SECTIONS.items():
+    for section in OTHER_SECTIONS:
         entry = record[section]
         if "failure" in entry:
-            rows.append([section, "failed", "", entry["failure"]])
+            rows.append([section, "failed", "", "", "", entry["failure"]])
             continue
-        difference = np.asarray(entry["difference_pct"])
-        cold, cold_code = worst(difference[:, 0])
-        hot, hot_code = worst(difference[:, 1])
-        rows.append([section, f"{percent(cold)} (TC code {cold_code})", f"{percent(hot)} (TC code {hot_code})",
-                     f"``{context['folders']['other']}/{section}``, ``{context['folders']['combined']}/{section}``"])
-    return lines + records.table(["section", "largest difference, 0 C (%)", "largest difference, 70 C (%)", "runs"],
-                                 rows)
+        row = [section]
+        for key in ("difference_pct", "shared_difference_pct"):
+            difference = np.asarray(entry[key])
+            for column in (0, 1):
+                value, code = worst(difference[:, column])
+                row.append(f"{percent(value)} (TC code {code})")
+        rows.append(row + [f"``{context['folders']['other']}/{section}``, "
+                           f"``{context['folders']['combined']}/{section}``"])
+    return lines + records.table(["section", "0 C (%)", "70 C (%)", "0 C, other share (%)", "70 C, other share (%)",
+                                  "runs"], rows)
 
 
 def trim_section(record, context):
@@ -480,8 +504,8 @@ def trim_section(record, context):
         "A part is trimmed at two insertions. The hot insertion at 70 C measures the frequency at the nominal "
         f"TC code ({design['nominal_tc']}) and the nominal frequency code. The room insertion at 27 C measures it "
         "again, computes the TC code from the slope between the two and the design LSB, writes it, and then "
-        "trims the frequency code at 27 C. One frequency a part is measured at each insertion, and no second "
-        "measurement at the chosen code is made.",
+        "trims the frequency code at 27 C. Each insertion measures one frequency for the TC code, and the "
+        "chosen code is not measured again.",
         "",
         "Each part is the bank alone at the corner's process, supply and passives, at 0, 27 and 70 C and every "
         f"TC code, at the nominal frequency code. The combined set's body coefficient at the corner's sheet "
@@ -496,7 +520,9 @@ def trim_section(record, context):
         f"the 27 to 70 C slope over the 16 TC codes, {design['lsb_pct']:+.4f} % a code, and the target is the "
         f"27 to 70 C slope at which a parabola with that part's curvature drifts least over 0 to 70 C, "
         f"{design['target_pct']:+.4f} %. The TC code is the nominal one plus the measured slope's distance from "
-        f"the target in LSBs, rounded. A code outside 0 to {TC_CODES - 1} is a failed part.",
+        f"the target in LSBs, rounded. A code outside 0 to {TC_CODES - 1} is a failed part. Both materials have a "
+        "positive second-order coefficient, so no TC code cancels the curvature, and that parabola at its best "
+        f"slope still drifts by {design['floor_pct']:.3f} %.",
         "",
         f"The frequency code is not simulated. Its step is taken as {100 * FREQUENCY_STEP:g} %, because the "
         "frequency code barely moves the coefficient, and the drift is given at the nominal frequency code. "
@@ -511,16 +537,16 @@ def trim_section(record, context):
         summary = entry["summary"]
         if "worst_pct" not in summary:
             rows.append([name, f"{entry['sheet']:g}", str(summary["parts"]), str(summary["failures"]), "", "", "", "",
-                         ""])
+                         "", ""])
             continue
         rows.append([name, f"{entry['sheet']:g}", str(summary["parts"]), str(summary["failures"]),
                      f"{summary['slope_mean_pct']:+.3f} ({summary['slope_sigma_pct']:.3f})",
-                     f"{summary['code_low']} to {summary['code_high']}",
+                     f"{summary['code_low']} to {summary['code_high']}", str(summary["missed"]),
                      f"{percent(summary['worst_pct'])} (seed {summary['worst_sample']})",
                      f"{summary['mean_abs_pct']:.3f} ({summary['sigma_abs_pct']:.3f})",
                      percent(summary["best_worst_pct"])])
     lines += records.table(["corner", "rs (ohm/sq)", "samples", "failed", "slope at nominal TC, mean (sigma) (%)",
-                            "TC codes chosen", "worst residual (%)", "residual, mean (sigma) of |.| (%)",
+                            "TC codes chosen", "not the best code", "worst residual (%)", "residual, mean (sigma) of |.| (%)",
                             "worst at best codes (%)"], rows)
     lines += [
         f"The figures come from the schematic of the bank alone, in ``{context['folders']['trim']}/CORNER/SAMPLE``. "
@@ -564,8 +590,8 @@ def step_section(record, context):
         lines += records.table(["samples read", "failed", "worst (%)", "mean (%)", "sigma (%)",
                                 f"above {record['limit_pct']:g} %", f"worst of seeds 1 to {len(SEEDS)} (%)"], [[
             str(len(record["samples"])), str(len(record["failures"])),
-            f"{record['worst_pct']:.3f} (seed {record['worst_sample']})", f"{record['mean_pct']:.3f}",
-            f"{record['sigma_pct']:.4f}", str(record["above"]), f"{record['first_worst_pct']:.3f}"]])
+            f"{record['worst_pct']:.4f} (seed {record['worst_sample']})", f"{record['mean_pct']:.4f}",
+            f"{record['sigma_pct']:.4f}", str(record["above"]), f"{record['first_worst_pct']:.4f}"]])
     for failure in record["failures"]:
         lines.append(f"Sample {failure['sample']} failed: {failure['failure']}.")
     return lines + ([""] if record["failures"] else [])
