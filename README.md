@@ -159,6 +159,8 @@ Trim coverage, the temperature drift and long jitter records are too long for CI
 make model-records
 ```
 
+The records of the TC trim are made on the RC bank alone, also outside CI. `make tc-records`, which `make model-records` runs at its end, runs `python3 -m rcosc.tc_records build/records/tc` with at most two ngspice runs at once: the bank on the kit's other ngspice model set beside the model's rebuild for that set, the trim procedure at tt, ss_cold and ff_hot on 30 mismatch samples each, and the bank_codes bench on 200 mismatch samples at tt, 35 minutes in all in the run that the document names. It writes the document Records of the TC trim on the bank alone, which names its run, and `build/records/tc/tc_records.json`. A run that fails is written into the records, and the target then fails.
+
 ## Documents
 
 `doc/design_review.rst` holds the faults found in the plan, the repairs after the first cut and the review of the layout step, each with the runs that cover it. `doc/datasheet.rst` is the datasheet, whose plots and electrical table `make datasheet` generates. `doc/crossings.rst` records the run at the crossings of the specification's ranges. `doc/notes/` holds one note for each design failure met on the way, with its cause and fix.
