@@ -63,9 +63,9 @@ vbank_ground bank_ground 0 0 ac 1
 
 * vc_bank charged by a 1 us ramp through a bench switch and released at 5 us, because an operating
 * point with it at the supply can land on a false solution of the xhigh_po bodies; the switch is
-* closed at the operating point of the .noise runs, where vc_bank rests at 0 V
+* open at the operating point of the .noise runs, so that only the bank makes noise on vc_bank
 vprecharge precharge 0 pwl(0 0 1u {vdd})
-vrelease release_drive 0 pwl(0 1 5u 1 5.01u 0)
+vrelease release_drive 0 pwl(0 0 10n 1 5u 1 5.01u 0)
 sprecharge precharge vc_bank release_drive 0 bench_switch
 .model bench_switch sw vt=0.5 ron=100 roff=1e16
 .ic v(vc_bank)=0
@@ -160,13 +160,15 @@ let bands = frequency[1,last] - frequency[0,below]
 let power = mean(bands*(own[1,last] + own[0,below])/2)*(points - 1)
 let s2_uv = sqrt(power)/s2_gain*1e6
 
-* the high_po bodies make thermal noise in .noise, but the kit's xhigh_po body is a behavioural
-* resistor that makes none, so the rc node is taken at kT/C: the bank's simulated noise, and a
-* stand-in for the silent xhigh_po share that makes up the rest
+* the high_po bodies and the switches make noise in .noise, but the kit's xhigh_po body is a
+* behavioural resistor that makes none; the rc node takes the bank's simulated noise and a stand-in
+* for the silent share that brings it up to kT/C, and the simulated noise alone where it is larger
 noise v(vc_bank) vbank_ground dec 20 1k 100meg
 let rc_bank_noise_uv = onoise_total*1e6
-let rc_node_uv = sqrt(1.380649e-23*kelvin/c_timing_farad)*1e6
-let rc_standin_uv = sqrt(rc_node_uv^2 - rc_bank_noise_uv^2)
+let rc_equilibrium_uv = sqrt(1.380649e-23*kelvin/c_timing_farad)*1e6
+let deficit = rc_equilibrium_uv^2 - rc_bank_noise_uv^2
+let rc_standin_uv = sqrt(deficit*(deficit gt 0)) + 0
+let rc_node_uv = sqrt(rc_bank_noise_uv^2 + rc_standin_uv^2)
 
 * contributors and total, each as cycle-to-cycle rms jitter
 let comparator_ns = sqrt(2)*comparator_uv*1e-6/slope*1e9
