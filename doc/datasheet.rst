@@ -162,18 +162,19 @@ Electrical characteristics
 The table below is written by ``make datasheet`` from the runs it names in its
 first line. Minimum and maximum are taken over the three corners and give the
 corner in parentheses; typical is the tt value. A figure of one corner only
-stands in the typical column with its corner. The run column names the run
+stands in the typical column with its corner, and the bank's switch rows are
+run at ss_cold and ff_hot only, where their rules are judged. The run column names the run
 that made each figure:
 
 - main: ``signoff run signoff/rcosc.toml``, the oscillator's sign-off run,
-  with the model bench, in the CI run of commit 278f795 on a clean clone,
+  with the model bench, in the CI run of commit 48b58f3 on a clean clone,
   which ended SIGNOFF PASS;
 - core: ``signoff run signoff/core.toml``, the drawn core alone, in the same
   CI run, which ended SIGNOFF PASS;
 - currents: ``signoff sim signoff/rcosc.toml currents --corner
   tt,ss_cold,ff_hot``, run by ``make datasheet`` on the same design;
-- records: ``make model-records``, long records of the model with the
-  parameters of the model bench at each corner.
+- records: ``make model-records`` at commit 48b58f3, long records of the
+  model with the parameters of the model bench at each corner.
 
 The source column says what was simulated. "extracted core" means the
 comparator core extracted from its drawn layout with capacitance only, with
@@ -307,7 +308,11 @@ resistance of its res_xhigh_po bodies, the dropped coefficient is added to
 those bodies, and the model's period is taken at each temperature with core
 runs at that temperature. The drift is given for both model sets'
 coefficients, and the best tc code of each lies at least one code from the
-ends of the range at every corner.
+ends of the range at every corner. The second set's row changes the
+coefficient alone. A run of the bank under that set's own model, whose
+resistances give res_xhigh_po a smaller share, finds its best code at 0,
+the end of the range, with 0.26 % of drift at tt (records of the tc trim,
+``make tc-records``).
 
 The tc code is set before the frequency code, because the two materials follow
 different process corners. The halves of a pair are equal at tt, where the
@@ -357,7 +362,7 @@ kit's layers, in rows of equal units. The OTA input pair is placed in common
 centroid inside its own guard ring, dummies sit on their own diffusion tied
 to their rail, and the long resistors are folded. ``vc``, ``vref`` and
 ``ota_out`` run on their own tracks away from ``ck`` and the latch. In the CI
-run of commit 278f795, ``signoff run signoff/core.toml`` found the core
+run of commit 48b58f3, ``signoff run signoff/core.toml`` found the core
 DRC-clean in KLayout and Magic and matched by LVS, with 159 devices on
 13,205 um2 and 952.5 fF of extracted wiring. The RC bank, the divider and the
 counter are not drawn.
@@ -382,6 +387,10 @@ Known limits
 - The halves of a tc pair follow different process corners, so the tc code
   must be set before the frequency code. A full tc sweep moves the frequency
   by about 1 % at ss_cold and ff_hot.
+- Under the kit's other ngspice model set the bank's best tc code is 0, the
+  end of the range, because that set gives res_xhigh_po a smaller share of the
+  string. Its drift there is 0.26 % over 0 to 70 C at tt in the records of
+  the tc trim.
 - Jitter is an estimate from ``.noise``, not a transient measurement.
 - Only the comparator core is drawn. The RC bank, the divider and the counter
   are simulated from their netlists, with estimated wire loads on ``vc``,

@@ -6,10 +6,12 @@ before any circuit was drawn, and a second reading added case E1. Each failing
 case was computed from the plan's figures, the kit's model files and the
 standard-cell Liberty files, without simulation. The run in the last column
 checks the fix on the circuit. The results of cases R1 to E1 are from the
-first cut's schematic with estimated wire loads, in the ``signoff sim`` and
-``signoff run`` runs of ``signoff/rcosc.toml`` named in each row. The repairs
-made after the first cut and the review of the layout step follow the table,
-with figures from the extracted core.
+benches named in each row in the CI run of commit 48b58f3 (``signoff run
+signoff/rcosc.toml``), with the core extracted from its layout and the RC
+bank, the divider and the counter simulated from their netlists, at tt,
+ss_cold and ff_hot in that order. The repairs made after the first cut, the
+review of the layout step and the review of the temperature-coefficient trim
+follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +29,9 @@ with figures from the extracted core.
      - serious
      - vc drives the output-side input device, and an NMOS clamp holds the
        output low while gated, so no path from VDD is left.
-     - ``ota_gated``: vc swept from VDD to vref with the OTA gated.
-       0.61 to 0.68 nA from VDD over the sweep at the three corners, and 0.06 to 0.08 nA for bias, OTA and S2 with en low. The powerdown row reads 0.26 to 1.06 nA.
+     - ``ota_gated``: vc swept from VDD to 0.8 VDD with the OTA gated. The
+       whole core draws 46.5, 43.9 and 117.6 nA, and 0.27 to 0.33 nA with en
+       low. The powerdown row reads 2.2, 1.9 and 3.2 nA.
    * - R2
      - A 3 um hvt charge PMOS leaks about 3 nA into vc at ff, 70 C, which
        lengthens the period by 1.4 % at 70 C and breaks the temperature row.
@@ -36,26 +39,34 @@ with figures from the extracted core.
      - Charge switch of two stacked pfet_01v8_hvt, 4 um wide and 0.5 um long,
        with a 200 to 500 ns charge pulse.
      - ``vc_leak``: current into vc from the core with the switch off and vc
-       just above vref. 0.0002 to 0.0012 nA at the three corners, against 0.3 nA. The temperature row reads at most 0.21 %.
+       just above vref. 0.0005, 0.0007 and -0.0001 nA, against 0.3 nA. The
+       temperature row reads at most 0.16 %.
    * - R3
      - Switching the tail gate dumped charge on a shared bias node, so at
        ff_hot and code 63 the OTA could not settle in the 2.3 us window.
      - serious
      - The tail source keeps its gate on its own bias and a series switch sits
        at its drain. S1 and the OTA have separate bias branches.
-     - ``window`` at code 63 and ``ota_settle``. The window is 4.9 us at ff_hot and 6.8 us at tt, against 2.3 us. The OTA settles in 0.04 to 0.05 us, and no false cross occurs at turn-on with vc 11.5 % above vref. The tail source keeps 401 mV at ss_cold with vc at vref, and the switch, in triode, drops 16 mV of it.
+     - ``window`` at code 63 and ``ota_settle``. The window is 6.40, 6.21
+       and 4.92 us, against 2.3 us. The OTA settles in 0.057, 0.127 and
+       0.045 us, and no false cross occurs at turn-on.
    * - R4
      - With 1 kOhm switches the step from code 31 to 32 becomes 0.82 %.
      - serious
      - Two-range law with s = 0.76 % and s_b = 0.6 %, switch resistance counted
        in the segments, switches under 500 Ohm at ss, 1.6 V, 0 C.
-     - ``bank_codes``: all 64 codes with their switches. Largest step 0.736 %, 0.740 % and 0.729 % at tt, ss_cold and ff_hot, smallest 0.59 %. The trim_step row of the model stays open until the model is built.
+     - ``bank_codes``: all 64 codes with their switches. Largest step 0.744,
+       0.759 and 0.746 %, smallest 0.551 to 0.576 %, and 0.763 % in the
+       worst of 30 mismatch samples at tt. The model's trim_step row reads
+       0.745, 0.755 and 0.752 %.
    * - R5
      - Input devices of 4 um2 give 7.7 mV of offset sigma and a 3.4 %
        untrimmed spread at 3 sigma.
      - serious
      - Input devices of 24 um2 each, long-channel mirror, 3 pF on vref.
-     - ``ota_offset`` with 30 mismatch samples at tt. Sigma 3.42 mV, just above the 3.4 mV target (a stretch row of the configuration). The untrimmed spread is 0.567 % sigma/mean, 1.7 % at 3 sigma, within the 2 % stretch row.
+     - ``ota_offset`` with 30 mismatch samples at tt. Sigma 2.20 mV against
+       3.4 mV. The untrimmed spread (``mismatch``) is 0.395 % sigma/mean,
+       1.19 % at 3 sigma, within the 2 % stretch row.
    * - R6
      - With near undriven while en is low, a 2 us disable in a discharge let
        ck rise within gate delays of the enable, with vc at 0 V.
@@ -63,18 +74,24 @@ with figures from the extracted core.
      - near is pulled high while en is low, and S1 is held in its vc-low
        state, so the first charge always completes before ck rises.
      - ``top``: VDD ramp, two enables, 2 us disable in a discharge.
-       No bad edge, eight edges to ready after each enable, and start-up within 0.26 to 0.56 us at the three corners.
+       No bad edge, eight edges to ready after each enable, and start-up
+       within 0.36, 0.57 and 0.26 us.
    * - R7
      - At an S1 threshold of 0.5 VDD the OTA is on for 38 % of the period.
      - moderate
      - S1 falling threshold near 0.45 VDD, the OTA budgeted at 35 %.
-     - ``top`` prints the share of the period with ota_en high. 26.6 to 29.5 % of the period, and 0.478 uA at tt. S1 trips on the falling side at 0.43 to 0.45 VDD in its own trip run.
+     - ``top`` prints the share of the period with ota_en high: 28.8, 23.6
+       and 27.9 %, and 0.529 uA at tt. ``ota_gated`` finds the falling
+       threshold of S1 at 0.444, 0.420 and 0.445 VDD.
    * - R8
      - At ff_hot the delay and charge pulse may move by 2.2 % of the period.
      - moderate
      - Limits in time: t_d + t_c moves less than 0.2 us over supply and
        0.1 us over temperature at each corner.
-     - ``supply`` and ``temperature`` rows. Frequency moves at most 0.068 % over supply and f times tau at most 0.21 % over temperature. The delay is not printed by a run of its own yet.
+     - ``supply`` and ``temperature`` rows: 0.209, 0.219 and 0.378 % over
+       supply, 0.087, 0.023 and 0.156 % over temperature. The ``model``
+       bench prints t_d + t_c from its core runs. Over 1.6 to 2.0 V it moves
+       by 93, 129 and 71 ns, and over 0 to 70 C by 37, 13 and 37 ns.
    * - R9
      - The string's own capacitance is not fully charged by a short pulse, so
        vc sags after ck rises and the period moves with t_c.
@@ -82,15 +99,19 @@ with figures from the extracted core.
      - t_c of 200 to 500 ns and a sag term in the model.
      - The model takes the sag from the start of the exponential fitted to the
        core run on the RC bank (V_top), and meets the model_supply row at
-       0.035, 0.037 and 0.066 % (``model`` bench, CI run of commit 278f795).
-       ``top`` gives t_c. The pulse is 298, 448 and 223 ns at tt, ss_cold and ff_hot, within 200 to 500 ns but under three string time constants at tt and ss_cold (see the charge pulse note in doc/notes).
+       0.038, 0.041 and 0.062 %. Its sag term, the share of the period that
+       the sag takes, is 0.42 to 0.46 % and moves by at most 0.012 % over
+       supply and 0.032 % over temperature (sag rows, case T8 below).
+       ``top`` gives t_c: 292, 455 and 222 ns.
    * - R10
      - vc and ready need time to reach their disabled levels after en falls,
        so windows taken from the edge read failures.
      - moderate
      - The en-low windows begin 1 us after en falls, and the benches print the
        vc discharge time and the ready clear delay.
-     - ``top`` and ``powerdown``. vc reaches 10 mV 0.10 to 0.15 us after en falls, and ready clears within 0.5 to 1.0 ns. Held levels are at most 0.011 mV.
+     - ``top`` and ``powerdown``. vc reaches 10 mV 0.10 to 0.15 us after en
+       falls, and ready clears within 0.48 to 1.03 ns. Held levels are at most
+       0.13 mV.
    * - R11
      - If VDD ramps with en high, the counter starts in an arbitrary state.
      - moderate
@@ -105,7 +126,10 @@ with figures from the extracted core.
      - The latch reset is asserted only while near and its delayed copy are
        both low, and the delayed copy rises at once with near, so a rising
        near removes the reset immediately.
-     - ``restart``: as ``top`` with a 50 ns disable. No bad edge and eight edges to ready at the three corners. At tt vc fell from 1.01 V to 0.17 V during the 50 ns, and ck rose 0.43 us after the enable, at the end of the full charge.
+     - ``restart``: as ``top`` with a 50 ns disable. No bad edge and eight
+       edges to ready at the three corners. In the first cut at tt, vc fell
+       from 1.01 V to 0.17 V during the 50 ns and ck rose 0.43 us after the
+       enable, at the end of the full charge.
 
 Repairs after the first cut
 ---------------------------
@@ -268,3 +292,111 @@ ss_cold against 500 ns, because S1's response and the delay both slowed. The
 delay resistor was shortened from 190 to 127 um; ``top`` (extracted) then gave
 454.4 ns at ss_cold and 221.6 ns at ff_hot (note on the charge pulse in
 ``doc/notes``).
+
+Review of the temperature-coefficient trim
+------------------------------------------
+
+The plan's sections on the temperature-coefficient trim, the fast range and
+the drawn bank and divider were reviewed by reading, against the
+specification, the built netlists and the kit's combined models. Single
+device operating points settled the numbers of cases T4 and T7, and the rest
+is arithmetic. Cases T4, T5, T7 and T8 bear on the trim and are covered by the
+runs below, from the same CI run as the table above. Cases T1, T2, T3 and T6
+bear on the fast range, which is not built yet, so no run covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - T1
+     - In the fast range the divider's grounding switches leave a residue
+       after a 20 ns pulse that builds up, so vref settles near 0.20 VDD.
+     - serious
+     - The divider refreshes once every 32 fast periods and settles vref to
+       0.1 % before the next crossing.
+     - Not built yet (fast range).
+   * - T2
+     - The fast-range budget left out the divider's refresh and took the OTA
+       at 0.6 uA, so it reached 3.3 to 3.9 uA against its 3 uA limit.
+     - serious
+     - Refresh every 32 periods, OTA budgeted at 1 uA, 0.5 pF timing
+       capacitor.
+     - Not built yet (fast range).
+   * - T3
+     - One 20 nA branch pulls the tail's gate down only 9 to 22 us after en
+       rises, against the 10 us fast start-up row.
+     - serious
+     - A bias branch of its own for the fast tail units and a boost of the
+       OTA and S1 branches after en rises.
+     - Not built yet (fast range).
+   * - T4
+     - The two materials follow different corners, so a tc pair that is equal
+       at tt parts by about 4 % at ss_cold and ff_hot, and a tc sweep moves
+       the bank by about 1 % there.
+     - moderate
+     - The resistance row is judged at tt only, the corners are recorded, and
+       the tc code is set before the frequency code.
+     - ``model``, tc_resistance_change: 0.028 % at tt against 0.3 %, and
+       1.02 % at ss_cold and 0.80 % at ff_hot for information. The records
+       of the trim procedure run it at three corners and 30 mismatch samples.
+   * - T5
+     - Pairs sized at the nominal code give 61 ppm/K at code 63 and 65.5 ppm/K
+       at ss_cold, over the 60 ppm/K row.
+     - moderate
+     - Pairs sized for the shortest string and the largest coefficient, the
+       smallest 1.8 % of the string at code 63.
+     - ``model``, tc_lsb: 54.4, 58.5 and 50.6 ppm/K. The best tc code is 10,
+       11 and 9 for the combined coefficient and 4, 4 and 3 for the other
+       set's, at least three codes from either end.
+   * - T6
+     - The bad-edge rule compares a fast high phase with a slow final period,
+       so every fast edge reads as bad.
+     - moderate
+     - Each enable is judged against its own final period and range.
+     - Not built yet (fast range).
+   * - T7
+     - Transmission gates do not rescue the upper switches at ss, 1.6 V,
+       0 C, where a 1 % rule on a small segment needs a very wide device.
+     - moderate
+     - The tc pairs sit at the grounded end below the frequency segments,
+       the largest frequency segment highest, and each switch is sized at its
+       own segment and node voltage.
+     - ``bank_switches``: the worst closed switch is 0.575 % of its segment
+       at ss_cold against 1 %, and the worst open switch leaks 0.0078 % of its
+       segment's current at ff_hot against 0.1 %. The widths run from 1 um to
+       28 um of nfet_01v8_lvt (note on the switch sizes in ``doc/notes``).
+   * - T8
+     - The high_po string settles with a time constant near 0.3 us, so three
+       time constants no longer fit in the charge pulse.
+     - minor
+     - A bound on the sag instead: its share of the period changes by at most
+       0.2 % over supply and over temperature.
+     - ``model``, sag_supply: 0.006, 0.006 and 0.012 %; sag_temperature:
+       0.025, 0.029 and 0.032 %. The supply row reads at most 0.378 % and the
+       temperature row at most 0.156 %.
+
+Three faults were found while the trim was built, each with a note in
+``doc/notes``. The plan gave the bank the ports ``vc vss t0 .. t5 tc0 .. tc3``,
+but a pair whose halves are selected by one code bit needs the bit and its
+complement at the switch gates, and the bank has no supply for an inverter.
+Inverters inside the bank, once given a supply, made ngspice's operating
+point land on a false solution of the xhigh_po bodies at kilovolts. The bank
+therefore takes the complements on ``tcb3 .. tcb0`` from four kit inverters
+in the top level, and the top level's operating point goes straight to
+source stepping. The small step segments of the two-range law also asked for
+switches of up to 28 um under the 1 % rule, and the high_po string's
+capacitance bent the trim steps until the segments were fitted again.
+
+The records of the kit's other model set (``doc/tc_records.rst``) show a
+limit of the model's second drift row. That row puts the other set's
+coefficient on the combined models' resistances. The other set also gives
+29 % less xhigh_po resistance and 11 % more high_po, which lowers the share
+of xhigh_po in the bank, so in the bank's own run under that set at tt the
+drift over 0 to 70 C is smallest at tc code 0 (0.26 %) rather than near 4.
+For parts that follow the other set, the tc range therefore ends at its best
+code, and the margin of one code that the model's row holds is not there.

@@ -371,6 +371,8 @@ class Inputs:
 def electrical_tables(inputs):
     row = inputs.row
     tt = ("tt",)
+    # the switch rows are judged at the corner where each rule bites, so only those two are run
+    extremes = ("ss_cold", "ff_hot")
     frequency = [
         row("Frequency at the nominal code", "", "kHz", "top", "freq_khz"),
         row("Error from 32.768 kHz at the best code", "-0.5 to 0.5 at tt", "%", "trim", "error_pct", corners=tt),
@@ -408,9 +410,9 @@ def electrical_tables(inputs):
         row("Sag term change over 1.6 to 2.0 V", "at most 0.2", "%", "model", "sag_supply_pct", source="model"),
         row("Sag term change over 0 to 70 C", "at most 0.2", "%", "model", "sag_temperature_pct", source="model"),
         row("Closed bank switch, share of its segment", "at most 1 at ss_cold", "%", "bank_switches",
-            "switch_on_pct"),
+            "switch_on_pct", corners=extremes),
         row("Open bank switch leakage, share of its segment's current", "at most 0.1 at ff_hot", "%",
-            "bank_switches", "switch_leak_pct"),
+            "bank_switches", "switch_leak_pct", corners=extremes),
     ]
     timing = [
         row("Start-up to within 1 % of the final period, worst of two enables", "at most 300", "us",

@@ -397,7 +397,8 @@ def jitter_section(results):
         "",
         "The noise comes from .noise estimates at an operating point at the crossing, because ngspice has no "
         "periodic noise analysis and its devices are silent in a transient. The jitter bench gives the noise "
-        "of the comparator OTA, of S2 (less the OTA noise it carries) and of the RC node (kT/C), each referred "
+        "of the comparator OTA, of S2 (less the OTA noise it carries) and of the RC node (its simulated noise, "
+        "brought up to kT/C by a stand-in for the silent res_xhigh_po bodies), each referred "
         "to vc over 1 kHz to 100 MHz. They are summed in power as the bench does, and divided by the model's "
         "slope of vc at vref at the nominal code (model.trip_jitter) to give the rms period jitter sigma.",
         "",

@@ -512,8 +512,8 @@ def trim_section(record, context):
         f"resistance rs is added back to the xhigh_po share (tc1 = {kit.XHIGH_BODY_TC1:g} - "
         f"{-kit.XHIGH_BODY_TC1_PER_SHEET:g} rs, tc2 = {kit.XHIGH_BODY_TC2:g}, tnom = {kit.XHIGH_BODY_TNOM:g} C), "
         "and the frequency is taken as 1 / R_true. This record leaves out the drift of the rest of the "
-        "oscillator, which the temperature bench holds within about 0.2 % (0.204 % at ff_hot in the "
-        "extracted-core run of commit 278f795 given in cavern-tick, Results). Mismatch is drawn with "
+        "oscillator, which the temperature bench holds within about 0.2 % (0.156 % at ff_hot in the "
+        "extracted-core CI run of commit 48b58f3 given in the README, Results). Mismatch is drawn with "
         f"MC_MM_SWITCH = 1 and ``.option seed`` = 1 to {SEEDS[-1]}, at each corner.",
         "",
         f"The design values come from the part without mismatch at tt: the LSB is the slope of a line fitted to "

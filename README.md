@@ -18,46 +18,58 @@ make
 make test
 ```
 
-`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (about 23 minutes on eight cores).
+`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (about 24 minutes on eight cores).
 
 ## Results
 
-The table gives the figures of one `.ci/run` on a clean clone of commit 278f795 on 2026-12-24, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS with an empty `signoff/pending`. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34.
+The table gives the figures of one `.ci/run` on a clean clone of commit 48b58f3 on 2026-12-25, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34 and the nominal tc code 10.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
-| frequency error at the best code | within 0.5 % at tt | -0.11 % (code 34, 32.733 kHz) | | | trim | extracted core |
-| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.166 % | 0.151 % | 0.358 % | supply | extracted core |
-| temperature, f times tau over 0 to 70 C | within 1 % | 0.135 % | 0.069 % | 0.204 % | temperature | extracted core |
-| VDD current | at most 0.8 uA at tt | 0.524 uA | 0.366 uA | 0.849 uA | top | extracted core |
+| frequency error at the best code | within 0.5 % at tt | -0.19 % (code 34) | | | trim | extracted core |
+| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.209 % | 0.219 % | 0.378 % | supply | extracted core |
+| temperature, f times tau over 0 to 70 C | within 1 % | 0.087 % | 0.023 % | 0.156 % | temperature | extracted core |
+| VDD current | at most 0.8 uA at tt | 0.529 uA | 0.378 uA | 0.831 uA | top | extracted core |
 | start-up to within 1 % of the final period | at most 300 us | 0.36 us | 0.57 us | 0.26 us | top | extracted core |
-| power-down current | at most 50 nA | 0.36 nA | 0.28 nA | 1.10 nA | powerdown | extracted core |
-| ck and vc while disabled | at most 10 mV | 0.008 mV | 0.011 mV | 0.011 mV | powerdown | extracted core |
+| power-down current | at most 50 nA | 2.19 nA | 1.92 nA | 3.21 nA | powerdown | extracted core |
+| ck and vc while disabled | at most 10 mV | 0.067 mV | 0.132 mV | 0.087 mV | powerdown | extracted core |
 | bad ck edges, two enables | 0 | 0 | 0 | 0 | top, restart | extracted core |
 | ck edges to ready, each enable | 8 | 8 | 8 | 8 | top, restart | extracted core |
 | ready high while disabled | 0 | 0 | 0 | 0 | top | extracted core |
-| untrimmed spread, sigma/mean of 30 samples (stretch) | at most 0.667 % | 0.379 % | | | mismatch | extracted core |
-| cycle-to-cycle jitter, estimate from .noise (stretch) | below 25 ns | 5.0 ns | 7.1 ns | 3.6 ns | jitter | extracted core |
+| untrimmed spread, sigma/mean of 30 samples (stretch) | at most 0.667 % | 0.395 % | | | mismatch | extracted core |
+| cycle-to-cycle jitter, estimate from .noise (stretch) | below 25 ns | 5.0 ns | 6.8 ns | 3.8 ns | jitter | extracted core |
 | OTA offset, sigma of 30 samples | at most 3.4 mV | 2.20 mV | | | ota_offset | extracted core |
-| core delay, vc through vref to ck falling | at most 800 ns | 686 ns | 734 ns | 619 ns | core (signoff/core.toml) | extracted core alone |
-| frequency at the nominal code | | 32.73 kHz | 25.66 kHz | 42.82 kHz | top | extracted core |
-| frequency at code 63 | 39.3 to 39.9 kHz at tt | 39.74 kHz | 31.15 kHz | 51.96 kHz | window | extracted core |
-| comparator window at code 63 | at least 2.3 us | 6.37 us | 6.52 us | 4.65 us | window | extracted core |
-| largest trim step of the RC bank | at most 0.8 % | 0.735 % | 0.740 % | 0.728 % | bank_codes | schematic of the bank |
-| largest trim step, every one of 30 mismatch samples | at most 0.8 % | 0.751 % (worst sample) | | | bank_codes | schematic of the bank |
-| ck low pulse | 200 to 500 ns | 292 ns | 454 ns | 222 ns | top | extracted core |
-| OTA on, share of the period | | 28.6 % | 23.5 % | 27.8 % | top | extracted core |
+| core delay, vc through vref to ck falling | at most 800 ns | 688 ns | 724 ns | 633 ns | core (signoff/core.toml) | extracted core alone |
+| frequency at the nominal code | | 32.71 kHz | 26.77 kHz | 40.79 kHz | top | extracted core |
+| frequency at code 63 | 39.3 to 39.9 kHz at tt | 39.81 kHz | 32.58 kHz | 49.62 kHz | window | extracted core |
+| comparator window at code 63 | at least 2.3 us | 6.40 us | 6.21 us | 4.92 us | window | extracted core |
+| largest trim step of the RC bank | at most 0.8 % | 0.744 % | 0.759 % | 0.746 % | bank_codes | schematic of the bank |
+| largest trim step, every one of 30 mismatch samples | at most 0.8 % | 0.763 % (worst sample) | | | bank_codes | schematic of the bank |
+| closed bank switch, share of its segment | at most 1 % at ss_cold | | 0.575 % | 0.478 % | bank_switches | schematic of the bank |
+| open bank switch, leakage share of its segment's current | at most 0.1 % at ff_hot | | 0.000006 % | 0.0078 % | bank_switches | schematic of the bank |
+| ck low pulse | 200 to 500 ns | 292 ns | 455 ns | 222 ns | top | extracted core |
+| OTA on, share of the period | | 28.8 % | 23.6 % | 27.9 % | top | extracted core |
 | core current, OTA gated | at most 150 nA | 46.5 nA | 43.9 nA | 117.6 nA | ota_gated | extracted core |
 | vc leakage, charge switch off | at most 0.3 nA | 0.0005 nA | 0.0007 nA | -0.0001 nA | vc_leak | extracted core |
-| model against transistors, 1.6 to 2.0 V | at most 0.3 % | 0.035 % | 0.037 % | 0.066 % | model | model and extracted core |
-| trim reach above 32.768 kHz (code 63) | at least 20 % at tt | 21.30 % (39.75 kHz) | -4.93 % | 58.55 % | model | model |
-| trim reach below 32.768 kHz (code 0) | at least 20 % at tt | 20.21 % (26.15 kHz) | 37.45 % | -4.39 % | model | model |
-| largest trim step | at most 0.8 % | 0.737 % | 0.737 % | 0.735 % | model | model |
+| model against transistors, 1.6 to 2.0 V | at most 0.3 % | 0.038 % | 0.041 % | 0.062 % | model | model and extracted core |
+| trim reach above 32.768 kHz (code 63) | at least 20 % at tt | 21.50 % (39.81 kHz) | -0.54 % | 51.36 % | model | model |
+| trim reach below 32.768 kHz (code 0) | at least 20 % at tt | 20.39 % (26.09 kHz) | 34.84 % | 0.68 % | model | model |
+| largest trim step | at most 0.8 % | 0.745 % | 0.755 % | 0.752 % | model | model |
+| drift over 0 to 70 C at the best tc code, combined coefficient | within 0.5 % | 0.182 % (code 10) | 0.194 % (code 11) | 0.214 % (code 9) | model | model |
+| drift over 0 to 70 C at the best tc code, other set's coefficient | within 0.5 % | 0.229 % (code 4) | 0.234 % (code 4) | 0.189 % (code 3) | model | model |
+| codes between the best tc code and the nearer end | at least 1 | 4 | 4 | 3 | model | model |
+| largest tc step | at most 60 ppm/K | 54.4 ppm/K | 58.5 ppm/K | 50.6 ppm/K | model | model on bank runs |
+| bank coefficient spread over codes 0, 34 and 63 | at most 100 ppm/K | 16.5 ppm/K | 18.0 ppm/K | 15.0 ppm/K | model | model on bank runs |
+| bank resistance change over the 16 tc codes | at most 0.3 % at tt | 0.028 % | 1.02 % | 0.80 % | model | schematic of the bank |
+| sag term change over 1.6 to 2.0 V | at most 0.2 % | 0.006 % | 0.006 % | 0.012 % | model | model |
+| sag term change over 0 to 70 C | at most 0.2 % | 0.025 % | 0.029 % | 0.032 % | model | model |
 | counter bench mismatches and unknowns | 0 | 0 and 0 | | | logic | RTL and gate netlist |
 | counter routing DRC and antenna violations | 0 | 0 and 0 | | | flow | routed counter |
 | counter worst setup and hold slack | at least 0 | 173.17 ns and 0.291 ns (slow and fast Liberty) | | | flow | routed counter |
 
-The model rows come from the `model` bench, which fits the period model to block runs at each corner and supply and runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and 2.0 V; the trim reach rows are judged at tt, as specified, and the other corners are given for information. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.849 uA, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 31.15 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core. The kit's res_xhigh_po model has no temperature coefficient in ngspice, so the temperature row measures the drift of the rest of the oscillator; rebuilt on the model from the kit's coefficients, the frequency itself moves by -6.4 % at 0 C and +11.1 % at 70 C at tt (`doc/model_records.rst`). The crossings of the specification's ranges are recorded in `doc/crossings.rst`, and the datasheet, `doc/datasheet.rst`, gives every figure with its minimum and maximum over the corners.
+The model rows come from the `model` bench, which fits the period model to block runs at each corner and supply and runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and 2.0 V; the trim reach rows are judged at tt, as specified, and the other corners are given for information. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.831 uA, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 32.58 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core.
+
+The kit's res_xhigh_po body has no temperature coefficient in ngspice, so the temperature row (f times tau) measures the drift of the rest of the oscillator and the simulated coefficient of res_high_po. The frequency drift at the best tc code is rebuilt on the model: the bench runs the bank alone at 0, 27 and 70 C at every tc code, adds the dropped coefficient to its res_xhigh_po bodies, and takes the model's period with core runs at each temperature. The tc rows hold every corner, both for the combined models' coefficient and for the other ngspice model set's (tc1 = -1.47e-3). Before the tc trim the frequency moved by -6.4 % at 0 C and +11.1 % at 70 C at tt. The bank's resistance row over the tc codes is judged at tt, because the two materials follow different corners; ss_cold and ff_hot are given for information, and the tc code is set before the frequency code. The crossings of the specification's ranges are recorded in `doc/crossings.rst` (run before the tc trim), and the datasheet, `doc/datasheet.rst`, gives every figure with its minimum and maximum over the corners.
 
 ### The drawn core
 
@@ -69,7 +81,7 @@ The model rows come from the `model` bench, which fits the period model to block
 
 `flow/run.sh` (`make flow`, and the `flow` bench) runs the stock OpenROAD-flow-scripts under `$FLOW_HOME` on ready_counter for sky130hd, from synthesis of `rtl/ready_counter.sv` to the routed and filled design, on two cores and with all its work in `build/flow/`. The flow repairs timing at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C) of the kit's Liberty with a hold margin of 0.1 ns, and once more after the clock tree is built, against the propagated clock. `flow/counter.sdc` gives ck its period of 30.52 us with the shortest low pulse of 200 ns, 25 ns of setup uncertainty for jitter, a buf_1 driver on ck and en, 25 fF on ready and a 5 % derate, early and late, on cells and nets. en's release is timed against the next ck rise 200 ns later, because en rises only while ck is low and the first charge after it lasts at least one charge pulse. Half the period is left to the logic that takes ready.
 
-After the flow the script times the routed design in OpenSTA, one session a corner, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. The figures below come from the `flow` bench of the CI run above, which took 130 s of wall time beside the other runs.
+After the flow the script times the routed design in OpenSTA, one session a corner, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. The figures below come from the `flow` bench of the CI run above, which took 129 s of wall time beside the other runs.
 
 | figure | limit | slow | fast | worst path |
 |---|---|---|---|---|
@@ -82,39 +94,41 @@ The routed counter holds four flip-flops, six logic gates, three clock buffers a
 
 ## Verification
 
-`signoff/rcosc.toml` includes the locked limits in `signoff/rcosc.limits.toml` and the shared bench list `benches/rcosc_benches.toml`, which lists the RC bank, the divider and the drawn core as cells (the core with its layout, so every bench simulates its extraction), the benches in `benches/`, and the blocks' own rows from the design targets and the design review. `signoff/core.toml` includes `signoff/core.limits.toml` and signs off the drawn core alone: DRC, LVS, capacitance extraction and the core_delay row of the `core` bench, and a planted layout fault. The top-level decks share `benches/harness.spice`, which drives `ibias` with 200 nA through 100 MOhm and 1 pF, drives `en` and the trim pins through 1 kOhm with 2 ns edges, and loads `ck` and `ready` with a kit inverter and 20 fF each. `rcosc/periods.py` turns the top-level waveforms into periods, start-up time and bad edges, and `tests/` checks it on signals with known answers.
+`signoff/rcosc.toml` includes the locked limits in `signoff/rcosc.limits.toml` and the shared bench list `benches/rcosc_benches.toml`, which lists the RC bank, the divider and the drawn core as cells (the core with its layout, so every bench simulates its extraction), the benches in `benches/`, and the blocks' own rows from the design targets and the design review. `signoff/core.toml` includes `signoff/core.limits.toml` and signs off the drawn core alone: DRC, LVS, capacitance extraction and the core_delay row of the `core` bench, and a planted layout fault. The top-level decks share `benches/harness.spice`, which drives `ibias` with 200 nA through 100 MOhm and 1 pF, drives `en`, the trim pins and the tc pins through 1 kOhm with 2 ns edges, and loads `ck` and `ready` with a kit inverter and 20 fF each. Its operating point goes straight to source stepping, because Newton's method from a zero guess can settle the RC bank on a false solution of its res_xhigh_po bodies at kilovolts (`doc/notes/rc_bank_false_operating_point.rst`); benches of the bank alone start without an operating point and ramp vc to the supply. `rcosc/periods.py` turns the top-level waveforms into periods, start-up time and bad edges, and `tests/` checks it on signals with known answers.
 
-Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were all caught in the CI run above:
+Five planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were all caught in the CI run above:
 
 | fault | slip | caught by |
 |---|---|---|
 | layout_pair_gate | one unit of the OTA input pair drawn with its gate on vref | LVS of the core |
 | charge_switch_single | the stacked hvt charge switch as one ordinary minimum-length pfet | vc_leakage at ff_hot |
-| bank_range_length | the first half of the RC bank's range segment 94.234 um long in place of 194.234 um | the model's trim_down at tt (16.87 % in a `signoff sim` run of the patched copy) |
+| bank_range_length | the first high_po part of the RC bank's range segment 89.360 um long in place of 489.360 um | the model's trim_down at tt (16.07 % in a `signoff sim` run of the patched copy) |
+| tc_pair_length | the high_po half of the largest tc pair at half its length, 365.128 um in place of 730.256 um | the model's tc_resistance_change at tt (6.38 % in a `signoff sim` run of the patched copy) |
 | ready_one_edge_early | ready decoded from the incremented count, so that it rises on the seventh ck edge | the counter's Icarus bench |
 
 | bench | what it runs | time a run |
 |---|---|---|
 | typical | start-up and three periods at tt, for `make` | 42 s |
-| top | VDD ramp with en low, two enables, a 2 us disable in a discharge | 10.7 to 11.7 min a corner |
-| restart | as top, with a 50 ns disable | 9.8 to 11.5 min a corner |
-| powerdown | one period, then en low | 54 to 65 s a corner |
-| supply | nominal code at 1.6 to 2.0 V, two periods each | 2.5 to 3.3 min a corner |
-| temperature | oscillator and RC bank alone at 0, 27 and 70 C, two periods each | 2.0 to 3.0 min a corner |
-| trim | successive approximation at tt, two periods a code | 3.7 min |
-| mismatch | untrimmed, two periods, one sample a run, 30 runs | 26 to 47 s a run |
-| model | block runs, the period model, and the oscillator at five supplies, one worker a supply | 200 to 205 s a corner |
-| jitter | .noise of the comparator, S2 and the RC node at the crossing | 7 to 12 s a corner |
-| window | code 63, comparator window and frequency | 88 to 98 s a corner |
-| bank_codes | RC bank alone at all 64 codes | 20 to 25 s a run (3 corners, 30 mismatch samples) |
-| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 6 to 11 s a corner |
-| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 7 to 10 s a sample |
+| top | VDD ramp with en low, two enables, a 2 us disable in a discharge | 10.7 to 15.7 min a corner |
+| restart | as top, with a 50 ns disable | 6.9 to 9.9 min a corner |
+| powerdown | one period, then en low | 46 to 66 s a corner |
+| supply | nominal code at 1.6 to 2.0 V, two periods each | 6.6 to 7.5 min a corner |
+| temperature | oscillator and RC bank alone at 0, 27 and 70 C, two periods each | 6.8 to 7.9 min a corner |
+| trim | successive approximation at tt, two periods a code | 7.7 min |
+| mismatch | untrimmed, two periods, one sample a run, 30 runs | 23 to 44 s a run |
+| model | block runs, the period model, and the oscillator at five supplies, one worker a supply; the bank alone at 0, 27 and 70 C at every tc code and the core at both ends of the temperature range | 198 to 208 s a corner |
+| jitter | .noise of the comparator, S2 and the RC node at the crossing | 8 to 15 s a corner |
+| window | code 63, comparator window and frequency | 77 to 89 s a corner |
+| bank_codes | RC bank alone at all 64 codes | 16 to 26 s a run (3 corners, 30 mismatch samples) |
+| bank_switches | RC bank alone, each switch closed and open with vc at VDD | 2 s a corner (ss_cold and ff_hot, where its rows are judged) |
+| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 4 to 15 s a corner |
+| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 5 to 12 s a sample |
 | core | core delay on the extracted core alone, three corners | 42 s for the three |
 | logic | Icarus benches of the counter, RTL and gates | 1 s |
-| flow | stock OpenROAD flow of the counter on two cores, then timing at two corners | 130 s |
+| flow | stock OpenROAD flow of the counter on two cores, then timing at two corners | 129 s |
 | currents | supply current of each block, for `make datasheet` only | about 1 min a corner |
 
-The times are the spans of each run's folder (deck written to last output) in the CI run above, where the runs share eight cores; the model bench runs up to five one-thread ngspice runs at once, and `typical` is from `make`. `.ci/run` on a clean clone of commit 278f795, with an empty HOME, builds the counter, draws the core, runs pytest and then `signoff run` on both configurations; it took 22.7 minutes of wall time (1,359 s), of which the oscillator's spec group took 1,195 s and its faults check 112 s, and the runs' spans add up to about 139 minutes. signoff starts runs in the order of their rows, so `benches/rcosc_long_rows.toml`, which holds the own rows of the top and restart benches, is included ahead of the locked limits.
+The times are the spans of each run's folder (deck written to last output) in the CI run above, where the runs share eight cores; the model bench runs up to eight one-thread ngspice runs at once, and `typical` is from `make`. `.ci/run` on a clean clone of commit 48b58f3, with an empty HOME and a copy of the shared documents beside it, builds the counter, draws the core, runs pytest and then `signoff run` on both configurations; its `make test` took 1,425 s (23.8 minutes), while a records run of the tc trim took two of the eight cores beside it. The top-level benches take longer than before the tc trim because their operating points go through source stepping and the bank's string has more nodes. signoff starts runs in the order of their rows, so `benches/rcosc_long_rows.toml`, which holds the own rows of the top and restart benches, is included ahead of the locked limits.
 
 ## Ports
 
@@ -164,4 +178,4 @@ The records of the TC trim are made on the RC bank alone, also outside CI. `make
 
 ## Documents
 
-`doc/design_review.rst` holds the faults found in the plan, the repairs after the first cut and the review of the layout step, each with the runs that cover it. `doc/datasheet.rst` is the datasheet, whose plots and electrical table `make datasheet` generates. `doc/crossings.rst` records the run at the crossings of the specification's ranges. `doc/notes/` holds one note for each design failure met on the way, with its cause and fix.
+`doc/design_review.rst` holds the faults found in the plan, the repairs after the first cut, the review of the layout step and the review of the temperature-coefficient trim, each with the runs that cover it. `doc/model_records.rst` and `doc/tc_records.rst` are the generated records made outside CI. `doc/datasheet.rst` is the datasheet, whose plots and electrical table `make datasheet` generates. `doc/crossings.rst` records the run at the crossings of the specification's ranges. `doc/notes/` holds one note for each design failure met on the way, with its cause and fix.
