@@ -207,7 +207,10 @@ def oscillator_run(runner, supply, code, period_estimate, top):
 def bank_tc_run(runner, supply, code):
     """Resistance of the bank alone at every tc code and temperature, and its conducting xhigh_po at 27 C."""
     folder, _ = runner.run("bank_tc", f"bank_tc_{supply:.1f}v_code{code}", {"supply": supply, **trim_bits(code, 0)})
-    text = (folder / "bank_tc.log").read_text()
+    return read_bank_tc((folder / "bank_tc.log").read_text(), f"{folder} at code {code}")
+
+
+def read_bank_tc(text, source):
     ohm = {(float(celsius), int(tc)): float(value) for celsius, tc, value in BANK_OHM.findall(text)}
     xhigh = {int(tc): float(value) for tc, value in BANK_XHIGH.findall(text)}
     resistance = np.array([[ohm.get((celsius, tc), math.nan) for celsius in CELSIUS] for tc in range(TC_CODES)])
@@ -216,7 +219,7 @@ def bank_tc_run(runner, supply, code):
     median = np.median(resistance) if np.all(np.isfinite(resistance)) else math.nan
     if not (np.all(np.isfinite(resistance)) and np.all(np.isfinite(body)) and np.all(body > 0)
             and np.all(np.abs(resistance / median - 1) < 0.2) and np.all(body < resistance[:, 1])):
-        raise BenchError(f"{folder}: the bank's resistances at code {code} are missing or off their solution")
+        raise BenchError(f"{source}: the bank's resistances are missing or off their solution")
     return resistance, body
 
 

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -164,3 +165,100 @@ def test_trip_jitter_is_noise_over_slope():
     assert model.trip_jitter(200e-6, slope) == pytest.approx(2 * model.trip_jitter(100e-6, slope), rel=1e-12)
     with pytest.raises(model.ModelError):
         model.trip_jitter(100e-6, -slope)
+
+
+# tc trim
+
+def test_sag_share_is_the_log_of_the_supply_over_the_top():
+    core = dataclasses.replace(core_run(), v_top=1.79)
+    params = model.Parameters(VDD, {34: 24e-6}, core, 0.58, 2e-3, 600e-9)
+    expected = 100 * TAU * math.log(VDD / 1.79) / params.period(34)
+    assert params.sag_pct(34) == pytest.approx(expected, rel=1e-12)
+
+
+def test_sag_above_the_supply_fails():
+    with pytest.raises(model.ModelError):
+        parameters({34: 24e-6}).sag_pct(34)
+
+
+def test_tau_scale_lengthens_only_the_terms_in_tau():
+    params = parameters({34: 24e-6})
+    fixed = params.t_fixed + params.core.pulse
+    assert params.period(34, 1.1) - fixed == pytest.approx(1.1 * (params.period(34) - fixed), rel=1e-12)
+
+
+def test_true_resistance_adds_the_body_coefficient_about_its_tnom():
+    coefficients = model_coefficients(-2e-3, 1e-6, 25.0)
+    simulated = np.array([1000.0, 1000.0, 1000.0])
+    true = model.true_resistance(simulated, 200.0, np.array([0.0, 25.0, 70.0]), coefficients)
+    assert true == pytest.approx([1000 + 200 * (-2e-3 * -25 + 1e-6 * 625), 1000.0,
+                                  1000 + 200 * (-2e-3 * 45 + 1e-6 * 2025)], rel=1e-12)
+
+
+def model_coefficients(tc1, tc2, tnom):
+    from rcosc.kit import Coefficients
+    return Coefficients(tc1, tc2, tnom)
+
+
+def test_chord_coefficient_of_a_linear_resistance():
+    celsius = np.array([0.0, 27.0, 70.0])
+    resistance = 1000 * (1 + 1e-3 * (celsius - 27))
+    assert model.chord_coefficient(resistance, celsius) == pytest.approx(1e-3, rel=1e-12)
+    assert model.chord_coefficient(resistance[::-1] * 0 + 1000, celsius) == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_code_takes_the_smallest_worst_drift_in_either_order(order):
+    drifts = np.array([[-0.6, 0.2], [0.1, -0.3], [0.4, 0.45]])[::order]
+    code, worst = model.best_code(drifts)
+    assert worst == pytest.approx(-0.3)
+    assert drifts[code].tolist() == [0.1, -0.3]
+
+
+def test_best_code_fails_on_a_missing_drift():
+    with pytest.raises(model.ModelError):
+        model.best_code(np.array([[0.1, math.nan]]))
+    with pytest.raises(model.ModelError):
+        model.best_code(np.array([0.1, 0.2]))
+
+
+def bank_tc_log(ohm=6e6, body=1.2e6, skip=None, outlier=None):
+    lines = []
+    for celsius in (0, 27, 70):
+        for tc in range(16):
+            if (celsius, tc) == skip:
+                continue
+            value = ohm * 10 if (celsius, tc) == outlier else ohm * (1 + 1e-4 * tc)
+            lines.append(f"bank_ohm {celsius} {tc} = {value:g}")
+    lines += [f"bank_xhigh_ohm {tc} = {body * (1 - tc / 32):g}" for tc in range(16)]
+    return "\n".join(lines)
+
+
+def test_bank_tc_log_reads_every_code_and_temperature():
+    from rcosc.model_bench import read_bank_tc
+    resistance, body = read_bank_tc(bank_tc_log(), "known")
+    assert resistance.shape == (16, 3)
+    assert resistance[15, 2] == pytest.approx(6e6 * 1.0015, rel=1e-5)
+    assert body[0] == pytest.approx(1.2e6) and body[15] == pytest.approx(1.2e6 * 17 / 32, rel=1e-5)
+
+
+@pytest.mark.parametrize("broken", [dict(skip=(70, 3)), dict(outlier=(27, 9)), dict(body=7e6)])
+def test_bank_tc_log_missing_or_off_its_solution_fails(broken):
+    from rcosc.model_bench import read_bank_tc
+    with pytest.raises(BenchError):
+        read_bank_tc(bank_tc_log(**broken), "broken")
+
+
+def test_temperature_figures_pick_the_code_with_the_least_xhigh_po():
+    from rcosc.model_bench import CELSIUS, read_bank_tc, temperature_figures
+    params = parameters({34: 24e-6, 0: 30e-6, 63: 20e-6})
+    banks = {code: read_bank_tc(bank_tc_log(ohm=6e6, body=1.2e6), "known") for code in (34, 0, 63)}
+    for resistance, _ in banks.values():
+        resistance[:] = 6e6
+    figures, block = temperature_figures({celsius: params for celsius in CELSIUS}, 34, 10, banks, "nom")
+    assert figures["best_tc_combined"] == 15 and figures["best_tc_other"] == 15
+    assert figures["best_tc_margin"] == 0
+    assert figures["tc_resistance_change_pct"] == 0
+    # the bodies fall with temperature, so the frequency rises from 0 to 70 C
+    assert figures["nominal_tc_drift_0c_combined_pct"] < 0 < figures["nominal_tc_drift_70c_combined_pct"]
+    assert block["nominal_tc"] == 10 and len(block["frequency_hz"]["combined"]) == 16
