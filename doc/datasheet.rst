@@ -238,7 +238,10 @@ Curves
    ``.noise`` of the comparator, S2 and the RC node at the crossing, referred
    to time by the ``vc`` slope (jitter bench of the main run, extracted
    core). ngspice has no periodic noise analysis, so these are estimates, not
-   transient measurements.
+   transient measurements. The RC node is the bank's simulated noise (its
+   res_high_po bodies and switches), brought up to kT/C by a stand-in for the
+   res_xhigh_po bodies, which make no noise in ngspice. At ff_hot the
+   simulated noise alone exceeds kT/C and is taken as it is.
 
 Period model
 ------------
@@ -395,5 +398,6 @@ Known limits
 - Only the comparator core is drawn. The RC bank, the divider and the counter
   are simulated from their netlists, with estimated wire loads on ``vc``,
   ``vref`` and ``ck``.
-- signoff's pending list is empty: every row of the specification is met in
-  the CI run named above.
+- signoff's pending list holds only the 1.024 MHz range, which is not built
+  yet. Every row of the specification and of the tc trim is met in the CI run
+  named above.

@@ -22,7 +22,7 @@ make test
 
 ## Results
 
-The table gives the figures of one `.ci/run` on a clean clone of commit 48b58f3 on 2026-12-25, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34 and the nominal tc code 10.
+The table gives the figures of one `.ci/run` on a clean clone of commit 48b58f3 on 2026-12-25, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. `signoff/pending` lists only the 1.024 MHz range, which is not built yet. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34 and the nominal tc code 10.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
