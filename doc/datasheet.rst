@@ -323,13 +323,21 @@ bank's resistance changes by under 0.3 % over the 16 tc codes, but part by
 about 4 % at ss_cold and ff_hot, where a full sweep moves it by about 1 %. A
 part is trimmed in two steps:
 
-#. With the frequency code at the nominal 34, measure the frequency at 27 C
-   and at 70 C at the nominal tc code, and take the tc code that cancels the
-   measured slope, one code for each 55 ppm/K of slope.
+#. With the frequency code at the nominal 34, measure the frequency at 70 C
+   and at 27 C at the nominal tc code 10. Each tc code moves the change from
+   27 to 70 C by about 0.19 % (at tt), and the drift over 0 to 70 C is least
+   when that change is about -0.17 %, because both materials curve the same
+   way. Add to the nominal code the measured change less -0.17 %, in steps of
+   0.19 %, rounded.
 #. At 27 C, search the frequency code as in Trim above.
 
-The records of the period model (``make model-records``) carry this procedure
-over the three corners and 30 mismatch samples.
+The records of the tc trim (``make tc-records``, run at commit e23e901) carry
+this procedure on the bank alone over the three corners and 30 mismatch
+samples each. Every part found a code inside the range, and the worst
+residual drift over 0 to 70 C was -0.229 %, -0.305 % and -0.219 % at tt,
+ss_cold and ff_hot, against a floor of 0.17 % that the curvature leaves. That
+record leaves out the rest of the oscillator's drift, which the temperature
+row holds within 0.16 %.
 
 Enable, start-up and power-down
 -------------------------------

@@ -174,7 +174,7 @@ Trim coverage, the temperature drift and long jitter records are too long for CI
 make model-records
 ```
 
-The records of the TC trim are made on the RC bank alone, also outside CI. `make tc-records`, which `make model-records` runs at its end, runs `python3 -m rcosc.tc_records build/records/tc` with at most two ngspice runs at once: the bank on the kit's other ngspice model set beside the model's rebuild for that set, the trim procedure at tt, ss_cold and ff_hot on 30 mismatch samples each, and the bank_codes bench on 200 mismatch samples at tt, 35 minutes in all in the run that the document names. It writes the document Records of the TC trim on the bank alone, which names its run, and `build/records/tc/tc_records.json`. A run that fails is written into the records, and the target then fails.
+The records of the TC trim are made on the RC bank alone, also outside CI. `make tc-records`, which `make model-records` runs at its end, runs `python3 -m rcosc.tc_records build/records/tc` with at most two ngspice runs at once: the bank on the kit's other ngspice model set beside the model's rebuild for that set, the trim procedure at tt, ss_cold and ff_hot on 30 mismatch samples each, and the bank_codes bench on 200 mismatch samples at tt, 35 minutes in all in the run that the document names. It writes the document Records of the TC trim on the bank alone, which names its run, and `build/records/tc/tc_records.json`. A run that fails is written into the records, and the target then fails. In its run at commit e23e901 (`doc/tc_records.rst`, schematic of the bank alone) every part of the trim procedure found a tc code inside the range, with a worst residual drift of -0.229 %, -0.305 % and -0.219 % at tt, ss_cold and ff_hot, and the largest trim step over 200 mismatch samples was 0.763 % at worst, none above 0.8 %.
 
 ## Documents
 
