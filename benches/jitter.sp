@@ -69,6 +69,17 @@ vrelease release_drive 0 pwl(0 0 10n 1 5u 1 5.01u 0)
 sprecharge precharge vc_bank release_drive 0 bench_switch
 .model bench_switch sw vt=0.5 ron=100 roff=1e16
 .ic v(vc_bank)=0
+* the bank alone rests at 0 V at the noise operating point, where newton from the core's nodesets
+* can otherwise reach a false solution of its xhigh_po bodies at some crossings
+.nodeset v(vc_bank)=0 v(xbank.base_x1)=0 v(xbank.base_h1)=0 v(xbank.base_h2)=0 v(xbank.base_h3)=0
++ v(xbank.base_h4)=0 v(xbank.base_h5)=0 v(xbank.base_h6)=0 v(xbank.base_h7)=0 v(xbank.range_top)=0
++ v(xbank.range_x)=0 v(xbank.range_h1)=0 v(xbank.bit4_top)=0 v(xbank.bit4_1_x)=0 v(xbank.bit4_1)=0
++ v(xbank.bit4_2_x)=0 v(xbank.bit4_2)=0 v(xbank.bit4_3_x)=0 v(xbank.bit4_3)=0 v(xbank.bit4_4_x)=0
++ v(xbank.step4_top)=0 v(xbank.step4_x)=0 v(xbank.bit3_top)=0 v(xbank.bit3_1_x)=0 v(xbank.bit3_1)=0
++ v(xbank.bit3_2_x)=0 v(xbank.step3_top)=0 v(xbank.step3_x)=0 v(xbank.bit2_top)=0 v(xbank.bit2_x)=0
++ v(xbank.step2_top)=0 v(xbank.bit1_top)=0 v(xbank.step1_top)=0 v(xbank.bit0_top)=0
++ v(xbank.step0_top)=0 v(xbank.tc3_top)=0 v(xbank.tc3_mid)=0 v(xbank.tc2_top)=0 v(xbank.tc2_mid)=0
++ v(xbank.tc1_top)=0 v(xbank.tc1_mid)=0 v(xbank.tc0_top)=0 v(xbank.tc0_mid)=0
 
 .control
 * results live in the constant plot, so that they outlast each analysis

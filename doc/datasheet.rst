@@ -240,8 +240,8 @@ Curves
    core). ngspice has no periodic noise analysis, so these are estimates, not
    transient measurements. The RC node is the bank's simulated noise (its
    res_high_po bodies and switches), brought up to kT/C by a stand-in for the
-   res_xhigh_po bodies, which make no noise in ngspice. At ff_hot the
-   simulated noise alone exceeds kT/C and is taken as it is.
+   res_xhigh_po bodies, which make no noise in ngspice. Where the simulated
+   noise alone exceeds kT/C, it is taken as it is.
 
 Period model
 ------------

@@ -32,10 +32,14 @@ Fix
 ---
 
 * The operating point of every top-level bench goes straight to source
-  stepping (``.options noopiter gminsteps=0`` in ``benches/harness.spice`` and
-  the currents bench), which follows the physical solution up from zero
-  sources. The jitter bench keeps direct Newton, because its nodesets place S2
-  and the latch, and it has no driver on the bank.
+  stepping (``.options noopiter gminsteps=0`` in ``benches/harness.spice``,
+  the currents bench and the core's delay bench), which follows the physical
+  solution up from zero sources. The jitter bench keeps direct Newton, because
+  its nodesets place S2 and the latch. Its bank alone still reached a false
+  solution at the noise operating point at ff, 70 C, 2.0 V with the passives
+  high (a crossing, 952 uV of noise on the RC node and 66.6 ns of jitter), and
+  less visibly at ff_hot (38.1 uV against 32.2 uV), so every node of that bank
+  now has a nodeset at 0 V, where it rests.
 * The bank has no inverter of its own. Its ports take the complements
   ``tcb3 .. tcb0``, which the top level makes with four kit inverters, and
   benches of the bank alone drive them from sources.
