@@ -105,3 +105,45 @@ What the crossings show
   32.768 kHz at those passive corners. The specification judges the trimmed
   frequency at the typical corner, and the same limit of the trim range is
   recorded for ss_cold and ff_hot in the README.
+
+Run with the tc trim
+--------------------
+
+``make crossings`` ran again on 2026-12-25 at commit b6de655, on the bank of
+res_xhigh_po and res_high_po with its tc trim, the nominal code 34 and the
+nominal tc code 10. The bench list now also holds the model bench's own rows
+of the tc trim, so the model bench ran at every crossing. The spec group took
+705 s on eight cores, beside a CI run, and met every row except the jitter
+stretch row at ff_70c_2v0_rchigh, which printed 66.6 ns. There the bank
+alone in the jitter bench had reached a false solution at the noise operating
+point, with 952 uV of noise on its RC node. Every node of that bank now has a
+nodeset at 0 V (note on false operating points in ``doc/notes``), and
+``signoff sim crossings/rcosc_crossings.toml jitter`` at commit 4c83976 gave
+the jitter figures below. All other figures come from the crossing run, with
+the extracted core.
+
+==========================================  ===========  ===============  ==========  =================  ==========
+Row or figure (bench)                       limit        ss_0c_1v6_rclow  ff_70c_1v6  ff_70c_2v0_rchigh  ss_0c_2v0
+==========================================  ===========  ===============  ==========  =================  ==========
+core current, OTA gated (ota_gated)         <= 150 nA    43.9 nA          76.5 nA     117.6 nA           46.6 nA
+core current, en low (ota_gated)            <= 20 nA     0.255 nA         0.298 nA    0.328 nA           0.287 nA
+OTA settling (ota_settle)                   <= 1.2 us    0.126 us         0.106 us    0.045 us           0.051 us
+false cross at OTA turn-on (ota_settle)     0            0                0           0                  0
+vc leakage (vc_leak)                        <= 0.3 nA    0.00067 nA       -0.00019 nA -0.00008 nA        0.00063 nA
+largest bank step (bank_codes)              <= 0.8 %     0.752 %          0.754 %     0.763 %            0.757 %
+comparator window at code 63 (window)       >= 2.3 us    3.42 us          8.00 us     8.29 us            5.35 us
+frequency at code 63 (window)                            53.63 kHz        37.81 kHz   30.08 kHz          41.34 kHz
+supply, 1.6 to 2.0 V (supply)               <= 2 %       0.343 %          0.286 %     0.218 %            0.271 %
+OTA tail source VDS, balanced (ota_offset)  >= 100 mV    414.8 mV         607.6 mV    884.5 mV           646.7 mV
+model against transistors (model)           <= 0.3 %     0.043 %          0.027 %     0.025 %            0.042 %
+largest trim step (model)                   <= 0.8 %     0.754 %          0.754 %     0.763 %            0.759 %
+drift at the best tc code, combined (model) <= 0.5 %     0.219 %          0.231 %     0.207 %            0.198 %
+drift at the best tc code, other (model)    <= 0.5 %     0.204 %          0.206 %     0.213 %            0.188 %
+codes to the nearer end (model)             >= 1         4                3           3                  4
+largest tc step (model)                     <= 60 ppm/K  52.5 ppm/K       53.3 ppm/K  56.3 ppm/K         55.4 ppm/K
+coefficient spread over codes (model)       <= 100 ppm/K 17.8 ppm/K       15.9 ppm/K  15.7 ppm/K         17.1 ppm/K
+sag term over supply (model)                <= 0.2 %     0.038 %          0.005 %     0.018 %            0.019 %
+sag term over temperature (model)           <= 0.2 %     0.055 %          0.041 %     0.014 %            0.010 %
+OTA tail current (ota_tail, printed only)                386.5 nA         400.0 nA    414.4 nA           403.5 nA
+jitter estimate (jitter, stretch)           < 25 ns      3.98 ns          7.13 ns     6.46 ns            4.07 ns
+==========================================  ===========  ===============  ==========  =================  ==========

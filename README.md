@@ -69,7 +69,7 @@ The table gives the figures of one `.ci/run` on a clean clone of commit 48b58f3 
 
 The model rows come from the `model` bench, which fits the period model to block runs at each corner and supply and runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and 2.0 V; the trim reach rows are judged at tt, as specified, and the other corners are given for information. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.831 uA, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 32.58 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core.
 
-The kit's res_xhigh_po body has no temperature coefficient in ngspice, so the temperature row (f times tau) measures the drift of the rest of the oscillator and the simulated coefficient of res_high_po. The frequency drift at the best tc code is rebuilt on the model: the bench runs the bank alone at 0, 27 and 70 C at every tc code, adds the dropped coefficient to its res_xhigh_po bodies, and takes the model's period with core runs at each temperature. The tc rows hold every corner, both for the combined models' coefficient and for the other ngspice model set's (tc1 = -1.47e-3). Before the tc trim the frequency moved by -6.4 % at 0 C and +11.1 % at 70 C at tt. The bank's resistance row over the tc codes is judged at tt, because the two materials follow different corners; ss_cold and ff_hot are given for information, and the tc code is set before the frequency code. The crossings of the specification's ranges are recorded in `doc/crossings.rst` (run before the tc trim), and the datasheet, `doc/datasheet.rst`, gives every figure with its minimum and maximum over the corners.
+The kit's res_xhigh_po body has no temperature coefficient in ngspice, so the temperature row (f times tau) measures the drift of the rest of the oscillator and the simulated coefficient of res_high_po. The frequency drift at the best tc code is rebuilt on the model: the bench runs the bank alone at 0, 27 and 70 C at every tc code, adds the dropped coefficient to its res_xhigh_po bodies, and takes the model's period with core runs at each temperature. The tc rows hold every corner, both for the combined models' coefficient and for the other ngspice model set's (tc1 = -1.47e-3). Before the tc trim the frequency moved by -6.4 % at 0 C and +11.1 % at 70 C at tt. The bank's resistance row over the tc codes is judged at tt, because the two materials follow different corners; ss_cold and ff_hot are given for information, and the tc code is set before the frequency code. The crossings of the specification's ranges are recorded in `doc/crossings.rst`, run again with the tc trim, and the datasheet, `doc/datasheet.rst`, gives every figure with its minimum and maximum over the corners.
 
 ### The drawn core
 
