@@ -6,7 +6,7 @@ before any circuit was drawn, and a second reading added case E1. Each failing
 case was computed from the plan's figures, the kit's model files and the
 standard-cell Liberty files, without simulation. The run in the last column
 checks the fix on the circuit. The results of cases R1 to E1 are from the
-benches named in each row in the CI run of commit 48b58f3 (``signoff run
+benches named in each row in the CI run of commit 4c83976 (``signoff run
 signoff/rcosc.toml``), with the core extracted from its layout and the RC
 bank, the divider and the counter simulated from their netlists, at tt,
 ss_cold and ff_hot in that order. The repairs made after the first cut, the

@@ -18,11 +18,11 @@ make
 make test
 ```
 
-`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (about 24 minutes on eight cores).
+`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (about 21 minutes on eight cores).
 
 ## Results
 
-The table gives the figures of one `.ci/run` on a clean clone of commit 48b58f3 on 2026-12-25, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. `signoff/pending` lists only the 1.024 MHz range, which is not built yet. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34 and the nominal tc code 10.
+The table gives the figures of one `.ci/run` on a clean clone of commit 4c83976 on 2026-12-25, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. `signoff/pending` lists only the 1.024 MHz range, which is not built yet. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34 and the nominal tc code 10.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The kit's res_xhigh_po body has no temperature coefficient in ngspice, so the te
 
 `flow/run.sh` (`make flow`, and the `flow` bench) runs the stock OpenROAD-flow-scripts under `$FLOW_HOME` on ready_counter for sky130hd, from synthesis of `rtl/ready_counter.sv` to the routed and filled design, on two cores and with all its work in `build/flow/`. The flow repairs timing at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C) of the kit's Liberty with a hold margin of 0.1 ns, and once more after the clock tree is built, against the propagated clock. `flow/counter.sdc` gives ck its period of 30.52 us with the shortest low pulse of 200 ns, 25 ns of setup uncertainty for jitter, a buf_1 driver on ck and en, 25 fF on ready and a 5 % derate, early and late, on cells and nets. en's release is timed against the next ck rise 200 ns later, because en rises only while ck is low and the first charge after it lasts at least one charge pulse. Half the period is left to the logic that takes ready.
 
-After the flow the script times the routed design in OpenSTA, one session a corner, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. The figures below come from the `flow` bench of the CI run above, which took 129 s of wall time beside the other runs.
+After the flow the script times the routed design in OpenSTA, one session a corner, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. The figures below come from the `flow` bench of the CI run above, which took 144 s of wall time beside the other runs.
 
 | figure | limit | slow | fast | worst path |
 |---|---|---|---|---|
@@ -109,26 +109,26 @@ Five planted faults, each a patch in `tests/faults/` that signoff applies to a c
 | bench | what it runs | time a run |
 |---|---|---|
 | typical | start-up and three periods at tt, for `make` | 42 s |
-| top | VDD ramp with en low, two enables, a 2 us disable in a discharge | 10.7 to 15.7 min a corner |
-| restart | as top, with a 50 ns disable | 6.9 to 9.9 min a corner |
-| powerdown | one period, then en low | 46 to 66 s a corner |
-| supply | nominal code at 1.6 to 2.0 V, two periods each | 6.6 to 7.5 min a corner |
-| temperature | oscillator and RC bank alone at 0, 27 and 70 C, two periods each | 6.8 to 7.9 min a corner |
-| trim | successive approximation at tt, two periods a code | 7.7 min |
-| mismatch | untrimmed, two periods, one sample a run, 30 runs | 23 to 44 s a run |
-| model | block runs, the period model, and the oscillator at five supplies, one worker a supply; the bank alone at 0, 27 and 70 C at every tc code and the core at both ends of the temperature range | 198 to 208 s a corner |
-| jitter | .noise of the comparator, S2 and the RC node at the crossing | 8 to 15 s a corner |
-| window | code 63, comparator window and frequency | 77 to 89 s a corner |
-| bank_codes | RC bank alone at all 64 codes | 16 to 26 s a run (3 corners, 30 mismatch samples) |
+| top | VDD ramp with en low, two enables, a 2 us disable in a discharge | 11.8 to 12.4 min a corner |
+| restart | as top, with a 50 ns disable | 6.2 to 8.4 min a corner |
+| powerdown | one period, then en low | 54 to 64 s a corner |
+| supply | nominal code at 1.6 to 2.0 V, two periods each | 2.1 to 3.0 min a corner |
+| temperature | oscillator and RC bank alone at 0, 27 and 70 C, two periods each | 2.9 to 4.3 min a corner |
+| trim | successive approximation at tt, two periods a code | 3.1 min |
+| mismatch | untrimmed, two periods, one sample a run, 30 runs | 27 to 91 s a run |
+| model | block runs, the period model, and the oscillator at five supplies, one worker a supply; the bank alone at 0, 27 and 70 C at every tc code and the core at both ends of the temperature range | 216 to 222 s a corner |
+| jitter | .noise of the comparator, S2 and the RC node at the crossing | 7 to 16 s a corner |
+| window | code 63, comparator window and frequency | 68 to 88 s a corner |
+| bank_codes | RC bank alone at all 64 codes | 13 to 17 s a run (3 corners, 30 mismatch samples) |
 | bank_switches | RC bank alone, each switch closed and open with vc at VDD | 2 s a corner (ss_cold and ff_hot, where its rows are judged) |
-| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 4 to 15 s a corner |
-| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 5 to 12 s a sample |
+| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 4 to 7 s a corner |
+| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 4 to 7 s a sample |
 | core | core delay on the extracted core alone, three corners | 42 s for the three |
 | logic | Icarus benches of the counter, RTL and gates | 1 s |
-| flow | stock OpenROAD flow of the counter on two cores, then timing at two corners | 129 s |
+| flow | stock OpenROAD flow of the counter on two cores, then timing at two corners | 144 s |
 | currents | supply current of each block, for `make datasheet` only | about 1 min a corner |
 
-The times are the spans of each run's folder (deck written to last output) in the CI run above, where the runs share eight cores; the model bench runs up to eight one-thread ngspice runs at once, and `typical` is from `make`. `.ci/run` on a clean clone of commit 48b58f3, with an empty HOME and a copy of the shared documents beside it, builds the counter, draws the core, runs pytest and then `signoff run` on both configurations; its `make test` took 1,425 s (23.8 minutes), while a records run of the tc trim took two of the eight cores beside it. The top-level benches take longer than before the tc trim because their operating points go through source stepping and the bank's string has more nodes. signoff starts runs in the order of their rows, so `benches/rcosc_long_rows.toml`, which holds the own rows of the top and restart benches, is included ahead of the locked limits.
+The times are the spans of each run's folder (deck written to last output) in the CI run above, where the runs share eight cores; the model bench runs up to eight one-thread ngspice runs at once, and `typical` is from `make`. `.ci/run` on a clean clone of commit 4c83976, with an empty HOME and a copy of the shared documents beside it, builds the counter, draws the core, runs pytest and then `signoff run` on both configurations; its `make test` took 1,225 s (20.4 minutes), of which the oscillator's spec group took 1,097 s and its faults check 97 s. signoff starts runs in the order of their rows, so `benches/rcosc_long_rows.toml`, which holds the own rows of the top and restart benches, is included ahead of the locked limits.
 
 ## Ports
 
