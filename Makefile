@@ -37,6 +37,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: counter layout
+	@echo "== signoff/pending: what is not met yet"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

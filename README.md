@@ -18,7 +18,7 @@ make
 make test
 ```
 
-`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (about 21 minutes on eight cores).
+`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (26 minutes on eight cores in the `.ci/run` of commit e8718b2 on 2026-12-25).
 
 ## Results
 
@@ -128,7 +128,7 @@ Five planted faults, each a patch in `tests/faults/` that signoff applies to a c
 | flow | stock OpenROAD flow of the counter on two cores, then timing at two corners | 144 s |
 | currents | supply current of each block, for `make datasheet` only | about 1 min a corner |
 
-The times are the spans of each run's folder (deck written to last output) in the CI run above, where the runs share eight cores; the model bench runs up to eight one-thread ngspice runs at once, and `typical` is from `make`. `.ci/run` on a clean clone of commit 4c83976, with an empty HOME and a copy of the shared documents beside it, builds the counter, draws the core, runs pytest and then `signoff run` on both configurations; its `make test` took 1,225 s (20.4 minutes), of which the oscillator's spec group took 1,097 s and its faults check 97 s. signoff starts runs in the order of their rows, so `benches/rcosc_long_rows.toml`, which holds the own rows of the top and restart benches, is included ahead of the locked limits.
+The times are the spans of each run's folder (deck written to last output) in the CI run above, where the runs share eight cores; the model bench runs up to eight one-thread ngspice runs at once, and `typical` is from `make`. `.ci/run` on a clean clone of commit 4c83976, with an empty HOME and a copy of the shared documents beside it, builds the counter, draws the core, runs pytest and then `signoff run` on both configurations; its `make test` took 1,225 s (20.4 minutes), of which the oscillator's spec group took 1,097 s and its faults check 97 s. The same run on a clean clone of commit e8718b2, whose changes after 4c83976 are documents only, took 1,560 s (26.0 minutes), of which the spec group took 1,347 s and the faults check 156 s, with both configurations again ending SIGNOFF PASS; its figures were not compared with the table's. signoff starts runs in the order of their rows, so `benches/rcosc_long_rows.toml`, which holds the own rows of the top and restart benches, is included ahead of the locked limits.
 
 ## Ports
 
@@ -164,7 +164,7 @@ Each block is one SPICE subcircuit in `spice/`, with the reason for each size be
 
 `make` builds the counter netlist, draws the core and simulates the oscillator at the typical corner for a few periods with the extracted core (the `typical` bench, about a minute), printing its frequency, current and start-up time. `make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`: `signoff/core.toml` for the drawn core (DRC, LVS, extraction and the core_delay row) and `signoff/rcosc.toml` for the oscillator. `make flow` places and routes the counter and prints its four flow figures. `make layout` writes `build/layout/core.gds`, `make layout-png` redraws `doc/layout/core.png` from it, and `make crossings` runs the blocks' shortest benches and the window and supply benches at the crossings of the specification's ranges, once and outside CI. `make datasheet` runs the `currents` bench at the three corners and then writes the datasheet's plots and electrical table into `doc/datasheet/` from the last runs of `signoff run` on both configurations and from the model's records; the Python that it runs must have matplotlib, which CI does not install.
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which every run prints.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which `make test` prints before the sign-off runs.
 
 ## Records made on the model
 
