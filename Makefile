@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORE_GDS := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff layout layout-png crossings model-records model-records-report tc-records datasheet rc-bank clean
+.PHONY: all typical test pytest signoff layout layout-png crossings model-records model-records-report tc-records datasheet rc-bank bank-switches clean
 
 all: typical
 
@@ -20,6 +20,10 @@ test: pytest signoff
 # the rc bank's netlist, typed out from its trim law and fitted scale factors
 rc-bank:
 	$(PYTHON) scripts/rc_bank.py -o spice/rc_bank.spice
+
+# the switch bench of the rc bank, typed out from the bank's switches
+bank-switches:
+	$(PYTHON) scripts/bank_switches.py -o benches/bank_switches.sp
 
 # the comparator core, drawn from its schematic
 layout: $(CORE_GDS)

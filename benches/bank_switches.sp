@@ -1,4 +1,5 @@
 closed share and open leakage of every switch of the rc bank, with vc at the supply
+* typed out by scripts/bank_switches.py (make bank-switches); change the script, not this file
 .include ../spice/rcosc.spice
 
 .param supply = {vdd}
@@ -132,8 +133,6 @@ let segment_step3_range = 0
 let segment_step3_switch = 0
 let segment_step4_range = 0
 let segment_step4_switch = 0
-let on_pct = 0
-let leak_pct = 0
 
 * open_low: frequency code 0, tc code 0
 alter vt0 dc = 0

@@ -94,7 +94,7 @@ The routed counter holds four flip-flops, six logic gates, three clock buffers a
 
 ## Verification
 
-`signoff/rcosc.toml` includes the locked limits in `signoff/rcosc.limits.toml` and the shared bench list `benches/rcosc_benches.toml`, which lists the RC bank, the divider and the drawn core as cells (the core with its layout, so every bench simulates its extraction), the benches in `benches/`, and the blocks' own rows from the design targets and the design review. `signoff/core.toml` includes `signoff/core.limits.toml` and signs off the drawn core alone: DRC, LVS, capacitance extraction and the core_delay row of the `core` bench, and a planted layout fault. The top-level decks share `benches/harness.spice`, which drives `ibias` with 200 nA through 100 MOhm and 1 pF, drives `en`, the trim pins and the tc pins through 1 kOhm with 2 ns edges, and loads `ck` and `ready` with a kit inverter and 20 fF each. Its operating point goes straight to source stepping, because Newton's method from a zero guess can settle the RC bank on a false solution of its res_xhigh_po bodies at kilovolts (`doc/notes/rc_bank_false_operating_point.rst`); benches of the bank alone start without an operating point and ramp vc to the supply. `rcosc/periods.py` turns the top-level waveforms into periods, start-up time and bad edges, and `tests/` checks it on signals with known answers.
+`signoff/rcosc.toml` includes the locked limits in `signoff/rcosc.limits.toml` and the shared bench list `benches/rcosc_benches.toml`, which lists the RC bank, the divider and the drawn core as cells (the core with its layout, so every bench simulates its extraction), the benches in `benches/`, and the blocks' own rows from the design targets and the design review. `signoff/core.toml` includes `signoff/core.limits.toml` and signs off the drawn core alone: DRC, LVS, capacitance extraction and the core_delay row of the `core` bench, and a planted layout fault. The top-level decks share `benches/harness.spice`, which drives `ibias` with 200 nA through 100 MOhm and 1 pF, drives `en`, the trim pins and the tc pins through 1 kOhm with 2 ns edges, and loads `ck` and `ready` with a kit inverter and 20 fF each. Its operating point goes straight to source stepping, because Newton's method from a zero guess can settle the RC bank on a false solution of its res_xhigh_po bodies at kilovolts (`doc/notes/rc_bank_false_operating_point.rst`); benches of the bank alone start without an operating point and ramp vc to the supply. The bank's switch bench, `benches/bank_switches.sp`, is typed out by `scripts/bank_switches.py` (`make bank-switches`) from the switches of the bank's netlist: it measures each switch's segment and leakage in the first run that holds it open, then closes the switches of one gate at a time. `rcosc/periods.py` turns the top-level waveforms into periods, start-up time and bad edges, and `tests/` checks it on signals with known answers.
 
 Five planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were all caught in the CI run above:
 
