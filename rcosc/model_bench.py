@@ -110,15 +110,18 @@ class Runner:
         return folder, parse_figures(result.stdout, name)
 
 
+def tc_bits(tc_code):
+    return {f"trim_tc{bit}": (tc_code >> bit) & 1 for bit in range(4)}
+
+
 def trim_bits(code, tc_code):
-    return {**{f"trim_t{bit}": (code >> bit) & 1 for bit in range(6)},
-            **{f"trim_tc{bit}": (tc_code >> bit) & 1 for bit in range(4)}}
+    return {**{f"trim_t{bit}": (code >> bit) & 1 for bit in range(6)}, **tc_bits(tc_code)}
 
 
 def bank_runs(runner, supply, codes, tc_code):
     folder, figures = runner.run("bank", f"bank_{supply:.1f}v_{codes[0]}_{codes[-1]}",
                                  {"supply": supply, "code_first": codes[0], "code_last": codes[-1],
-                                  **{key: value for key, value in trim_bits(0, tc_code).items() if "tc" in key}})
+                                  **tc_bits(tc_code)})
     times = {}
     for code in codes:
         settled, discharge = require(figures, [f"bank_settled_{code}", f"bank_discharge_ns_{code}"], folder)

@@ -31,23 +31,23 @@ foreach celsius 0 27 70
     let rest = tc
     let level = supply*(rest - 2*floor(rest/2))
     alter vtc0 dc = $&level
-let level = supply - level
-alter vtcb0 dc = $&level
+    let level = supply - level
+    alter vtcb0 dc = $&level
     let rest = floor(rest/2)
     let level = supply*(rest - 2*floor(rest/2))
     alter vtc1 dc = $&level
-let level = supply - level
-alter vtcb1 dc = $&level
+    let level = supply - level
+    alter vtcb1 dc = $&level
     let rest = floor(rest/2)
     let level = supply*(rest - 2*floor(rest/2))
     alter vtc2 dc = $&level
-let level = supply - level
-alter vtcb2 dc = $&level
+    let level = supply - level
+    alter vtcb2 dc = $&level
     let rest = floor(rest/2)
     let level = supply*rest
     alter vtc3 dc = $&level
-let level = supply - level
-alter vtcb3 dc = $&level
+    let level = supply - level
+    alter vtcb3 dc = $&level
 
     tran 20n 8u uic
     let last = length(time) - 1
