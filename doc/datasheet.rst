@@ -294,7 +294,7 @@ nominal 2000 ohm/sq, and -1.47e-3 in the kit's other ngspice model set), while
 res_high_po gains it (+0.514e-3). The string is therefore about four fifths
 res_high_po and one fifth res_xhigh_po, and each frequency segment that the
 trim shorts keeps nearly the string's own mix, so the trim code moves the
-bank's coefficient by little (the coefficient change over codes 0 to 63 in the
+bank's coefficient by little (the coefficient change over codes 0, 34 and 63 in the
 table). At the grounded end of the string, below the frequency segments, four
 pairs of equal resistance, one half of each material, are selected by
 tc3 .. tc0. A set bit shorts the pair's res_xhigh_po half and a clear bit its

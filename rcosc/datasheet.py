@@ -403,7 +403,7 @@ def electrical_tables(inputs):
         row("Codes between the best tc code and the nearer end", "at least 1", "", "model", "best_tc_margin",
             source="model"),
         row("tc step, largest", "at most 60", "ppm/K", "model", "tc_lsb_ppm", source="model"),
-        row("Bank coefficient change over codes 0 to 63", "at most 100", "ppm/K", "model", "tc1_code_spread_ppm",
+        row("Bank coefficient change over codes 0, 34 and 63", "at most 100", "ppm/K", "model", "tc1_code_spread_ppm",
             source="model"),
         row("Bank resistance change over the 16 tc codes", "at most 0.3 at tt", "%", "model",
             "tc_resistance_change_pct", source="schematic of the bank"),
@@ -457,8 +457,8 @@ def electrical_tables(inputs):
         row("Worst setup slack", "at least 0", "ns", "flow", "worst_setup_ns", **flow),
         row("Worst hold slack", "at least 0", "ns", "flow", "worst_hold_ns", **flow),
     ]
-    return [("Frequency and trim", frequency), ("Temperature-coefficient trim", tc_trim), ("Timing and jitter", timing), ("Current", current),
-            ("Function", function), ("Counter", counter)]
+    return [("Frequency and trim", frequency), ("Temperature-coefficient trim", tc_trim), ("Timing and jitter", timing),
+            ("Current", current), ("Function", function), ("Counter", counter)]
 
 
 def electrical_rst(inputs, tables):
