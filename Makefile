@@ -17,9 +17,10 @@ typical: counter layout
 
 test: pytest signoff
 
-# the rc bank's netlist, typed out from its trim law and fitted scale factors
+# the rc bank's netlists, one for each base variant, typed out from its trim law and fitted scale factors
 rc-bank:
-	$(PYTHON) scripts/rc_bank.py -o spice/rc_bank.spice
+	$(PYTHON) scripts/rc_bank.py --variant combined -o spice/rc_bank.spice
+	$(PYTHON) scripts/rc_bank.py --variant other -o spice/rc_bank_other.spice
 
 # the switch bench of the rc bank, typed out from the bank's switches
 bank-switches:

@@ -71,7 +71,7 @@ sprecharge precharge vc_bank release_drive 0 bench_switch
 .ic v(vc_bank)=0
 * the bank alone rests at 0 V at the noise operating point, where newton from the core's nodesets
 * can otherwise reach a false solution of its xhigh_po bodies at some crossings
-.nodeset v(vc_bank)=0 v(xbank.base_x1)=0 v(xbank.base_h1)=0 v(xbank.base_h2)=0 v(xbank.base_h3)=0
+.nodeset v(vc_bank)=0 v(xbank.base_x1)=0 v(xbank.base_pair)=0 v(xbank.base_h1)=0 v(xbank.base_h2)=0 v(xbank.base_h3)=0
 + v(xbank.base_h4)=0 v(xbank.base_h5)=0 v(xbank.base_h6)=0 v(xbank.base_h7)=0 v(xbank.range_top)=0
 + v(xbank.range_x)=0 v(xbank.range_h1)=0 v(xbank.bit4_top)=0 v(xbank.bit4_1_x)=0 v(xbank.bit4_1)=0
 + v(xbank.bit4_2_x)=0 v(xbank.bit4_2)=0 v(xbank.bit4_3_x)=0 v(xbank.bit4_3)=0 v(xbank.bit4_4_x)=0

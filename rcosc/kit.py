@@ -1,7 +1,9 @@
 """Temperature coefficients and sheet resistances of the kit's passives, typed in from its model files."""
 
 import math
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -61,3 +63,16 @@ def xhigh_body(model_set, sheet):
     if model_set == "other":
         return OTHER_XHIGH_BODY
     raise KitError(f"no model set {model_set!r}, only {' and '.join(SETS)}")
+
+
+# SkyWater SKY130 PDK, sky130_fd_pr ngspice models: the library of the other set, whose ss and ff
+# sections move only the MOS models; the sections with _mm draw mismatch
+OTHER_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+OTHER_SECTIONS = ("tt", "ss", "ff")
+
+
+def other_library(process, mismatch=False):
+    """The .lib line of the other set at a process corner."""
+    if process not in OTHER_SECTIONS:
+        raise KitError(f"the other set has no section for process {process!r}")
+    return f".lib {OTHER_LIBRARY} {process}{'_mm' if mismatch else ''}"

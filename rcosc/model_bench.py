@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from rcosc import bank as bank_netlist
 from rcosc import kit, logs, model
 from rcosc.periods import WaveformError, crossings, read_wrdata
 
@@ -24,8 +25,8 @@ SUPPLIES = (1.6, 1.7, 1.8, 1.9, 2.0)
 LOADED_CODES = (0, 63)
 TC_CODES = 16
 CELSIUS = (0.0, 27.0, 70.0)
-BANK_OHM = re.compile(r"^bank_ohm (\d+) (\d+) = (\S+)$", re.M)
-BANK_XHIGH = re.compile(r"^bank_xhigh_ohm (\d+) = (\S+)$", re.M)
+# a net of the bank beyond the rails by more than this has found a false solution
+RAIL_MARGIN = 0.01
 SHEET = re.compile(r"parameters_res_(nom|high|low)\.spice")
 RUN_MINUTES = 20
 # a third of the supply, less the divider's parasitics; only the divider run's timing rests on it
@@ -84,15 +85,27 @@ class Runner:
             if not path.is_file():
                 raise BenchError(f"missing {path}")
 
-    def run(self, deck, name, params, includes=(), extra_files=None):
-        """Run one deck of benches/model in a folder of its own and return what it printed."""
+    def options(self):
+        """The .option line of the corner's header, with its seed and the configuration's options."""
+        lines = [line for line in self.header.read_text().splitlines() if line.startswith(".option")]
+        if len(lines) != 1:
+            raise BenchError(f"{self.header} holds {len(lines)} .option lines, one is expected")
+        return lines[0]
+
+    def run(self, deck, name, params, includes=(), extra_files=None, models=None, extra_lines=()):
+        """Run one deck of benches/model in a folder of its own and return what it printed.
+
+        models replaces the header and netlist of the corner, for a run on the kit's other model set.
+        """
         folder = self.folder / name
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
         setup = [f".param {key} = {value if isinstance(value, str) else format(value, '.10g')}"
                  for key, value in params.items()]
         setup += [f".csparam {key} = {{{key}}}" for key in params]
-        setup += [f".include {path}" for path in (self.header, self.netlist, *includes)]
+        if models is None:
+            models = [f".include {path}" for path in (self.header, self.netlist)]
+        setup += [*models, *(f".include {path}" for path in includes), *extra_lines]
         (folder / "setup.spice").write_text("\n".join(setup) + "\n")
         for file_name, text in (extra_files or {}).items():
             (folder / file_name).write_text(text)
@@ -209,20 +222,35 @@ def oscillator_run(runner, supply, code, period_estimate, top):
 
 def bank_tc_run(runner, supply, code):
     """Resistance of the bank alone at every tc code and temperature, and its conducting xhigh_po at 27 C."""
-    folder, _ = runner.run("bank_tc", f"bank_tc_{supply:.1f}v_code{code}", {"supply": supply, **trim_bits(code, 0)})
-    return read_bank_tc((folder / "bank_tc.log").read_text(), f"{folder} at code {code}")
+    bank = bank_netlist.read(bank_netlist.VARIANTS["combined"])
+    folder, _ = runner.run("bank_tc", f"bank_tc_{supply:.1f}v_code{code}", {"supply": supply, **trim_bits(code, 0)},
+                           extra_lines=bank.setup_lines())
+    return read_bank_tc((folder / "bank_tc.log").read_text(), supply, f"{folder} at code {code}")
 
 
-def read_bank_tc(text, source):
-    ohm = {(float(celsius), int(tc)): float(value) for celsius, tc, value in BANK_OHM.findall(text)}
-    xhigh = {int(tc): float(value) for tc, value in BANK_XHIGH.findall(text)}
-    resistance = np.array([[ohm.get((celsius, tc), math.nan) for celsius in CELSIUS] for tc in range(TC_CODES)])
-    body = np.array([xhigh.get(tc, math.nan) for tc in range(TC_CODES)])
-    # a false operating point of the xhigh_po bodies shows as a resistance far from the rest
+def other_bank_run(runner, process, supply, code):
+    """The other set's variant on that set's own netlist, whose xhigh_po bodies keep their coefficient."""
+    bank = bank_netlist.read(bank_netlist.VARIANTS["other"])
+    models = [kit.other_library(process), runner.options(), f".include {bank.path}"]
+    folder, _ = runner.run("bank_tc", f"bank_other_{process}_{supply:.1f}v_code{code}",
+                           {"supply": supply, **trim_bits(code, 0)}, models=models, extra_lines=bank.setup_lines())
+    return read_bank_tc((folder / "bank_tc.log").read_text(), supply, f"{folder} at code {code}")
+
+
+def read_bank_tc(text, supply, source):
+    printed = parse_figures(text, source)
+    resistance = np.array([[printed.get(f"bank_ohm_{celsius:.0f}c_tc{tc}", math.nan) for celsius in CELSIUS]
+                           for tc in range(TC_CODES)])
+    body = np.array([printed.get(f"bank_xhigh_ohm_tc{tc}", math.nan) for tc in range(TC_CODES)])
+    lowest, highest = require(printed, ["bank_node_lowest", "bank_node_highest"], source)
+    # a false operating point of the xhigh_po bodies shows as a resistance far from the rest, or a net
+    # beyond the rails
     median = np.median(resistance) if np.all(np.isfinite(resistance)) else math.nan
     if not (np.all(np.isfinite(resistance)) and np.all(np.isfinite(body)) and np.all(body > 0)
             and np.all(np.abs(resistance / median - 1) < 0.2) and np.all(body < resistance[:, 1])):
         raise BenchError(f"{source}: the bank's resistances are missing or off their solution")
+    if lowest < -RAIL_MARGIN or highest > supply + RAIL_MARGIN:
+        raise BenchError(f"{source}: a net of the bank sat at {lowest:.4g} to {highest:.4g} V, beyond the rails")
     return resistance, body
 
 
@@ -248,56 +276,66 @@ def sheet_corner(header):
     return found.pop()
 
 
-def temperature_figures(parameters, nominal, nominal_tc, banks, sheet):
-    """Frequency drift at each tc code with each model set's xhigh_po coefficient, and the tc trim's own figures.
+def drift_figures(hertz, model_set, nominal_tc):
+    """Best tc code, its drift over 0 to 70 C and its margin to the ends, from frequency by tc code and temperature."""
+    drift = 100 * (hertz / hertz[:, [1]] - 1)
+    best, worst = model.best_code(drift[:, [0, 2]])
+    return best, {f"raw_drift_{model_set}_pct": abs(worst), f"raw_drift_{model_set}_signed_pct": worst,
+                  f"best_tc_{model_set}": best, f"tc_margin_{model_set}": min(best, TC_CODES - 1 - best),
+                  f"nominal_tc_drift_0c_{model_set}_pct": drift[nominal_tc, 0],
+                  f"nominal_tc_drift_70c_{model_set}_pct": drift[nominal_tc, 2]}
+
+
+def temperature_figures(parameters, nominal, nominal_tc, banks, sheet, other):
+    """Frequency drift at each tc code for each model set on its own netlist, and the tc trim's own figures.
 
     parameters holds the model at each temperature on the core runs there; banks holds, for each
     frequency code, the bank's simulated resistance at each tc code and temperature and its xhigh_po body.
+    The combined models drop the coefficient of the xhigh_po bodies, so it is put back on their share.
+    other holds the resistance of the other set's variant on that set's own netlist, which keeps it, at
+    the nominal code; its drift takes the place of the combined bank's simulated drift in the model.
     """
     figures, frequency, best = {}, {}, {}
     resistance, body = banks[nominal]
+    coefficients = kit.xhigh_body("combined", kit.XHIGH_SHEET[sheet])
+    scales = {"combined": model.true_resistance(resistance, body[:, None], CELSIUS, coefficients)
+              / resistance[nominal_tc],
+              # each code at the 27 C resistance of the combined variant there, because the frequency code
+              # is trimmed after the tc code
+              "other": other / other[:, [1]] * resistance[:, [1]] / resistance[nominal_tc]}
     for model_set in kit.SETS:
-        coefficients = kit.xhigh_body(model_set, kit.XHIGH_SHEET[sheet])
-        hertz = []
-        for tc in range(TC_CODES):
-            true = model.true_resistance(resistance[tc], body[tc], CELSIUS, coefficients)
-            scale = true / resistance[nominal_tc]
-            hertz.append([parameters[celsius].frequency(nominal, scale[index])
-                          for index, celsius in enumerate(CELSIUS)])
-        hertz = np.array(hertz)
-        drift = 100 * (hertz / hertz[:, [1]] - 1)
-        best[model_set], worst = model.best_code(drift[:, [0, 2]])
+        hertz = np.array([[parameters[celsius].frequency(nominal, scales[model_set][tc, index])
+                           for index, celsius in enumerate(CELSIUS)] for tc in range(TC_CODES)])
+        best[model_set], found = drift_figures(hertz, model_set, nominal_tc)
         frequency[model_set] = hertz.tolist()
-        figures[f"raw_drift_{model_set}_pct"] = abs(worst)
-        figures[f"raw_drift_{model_set}_signed_pct"] = worst
-        figures[f"best_tc_{model_set}"] = best[model_set]
-        figures[f"nominal_tc_drift_0c_{model_set}_pct"] = drift[nominal_tc, 0]
-        figures[f"nominal_tc_drift_70c_{model_set}_pct"] = drift[nominal_tc, 2]
-    figures["best_tc_margin"] = min(min(code, TC_CODES - 1 - code) for code in best.values())
+        figures.update(found)
 
     # the lsb with the larger combined coefficient, at the nominal code and both ends of the trim
-    combined = kit.xhigh_body("combined", kit.XHIGH_SHEET[sheet])
     steps, spread = [], []
     for code, (resistance_here, body_here) in banks.items():
-        chords = [model.chord_coefficient(model.true_resistance(resistance_here[tc], body_here[tc], CELSIUS, combined),
-                                          CELSIUS) for tc in range(TC_CODES)]
+        chords = [model.chord_coefficient(model.true_resistance(resistance_here[tc], body_here[tc], CELSIUS,
+                                                                coefficients), CELSIUS) for tc in range(TC_CODES)]
         steps.append(np.max(np.abs(np.diff(chords))))
         spread.append(chords[nominal_tc])
         figures[f"tc1_code{code}_ppm"] = chords[nominal_tc] * 1e6
     figures["tc_lsb_ppm"] = max(steps) * 1e6
     figures["tc1_code_spread_ppm"] = (max(spread) - min(spread)) * 1e6
+    other_chords = [model.chord_coefficient(other[tc], CELSIUS) for tc in range(TC_CODES)]
+    figures["tc_lsb_other_ppm"] = np.max(np.abs(np.diff(other_chords))) * 1e6
     at_27 = resistance[:, 1]
     figures["tc_resistance_change_pct"] = 100 * (at_27.max() / at_27.min() - 1)
 
     ftau = [parameters[celsius].frequency(nominal) * parameters[celsius].tau(nominal) for celsius in CELSIUS]
     block = {"celsius": list(CELSIUS), "sets": list(kit.SETS), "tc_codes": TC_CODES, "nominal_tc": nominal_tc,
-             "best_tc": best, "frequency_hz": frequency, "ftau_hz_s": ftau}
+             "best_tc": best, "frequency_hz": frequency, "ftau_hz_s": ftau,
+             "other_ohm": other.tolist()}
     return figures, block
 
 
 def main():
     try:
-        env = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("dir", "header", "netlist", "vdd", "temp")}
+        env = {key: os.environ[f"SIGNOFF_{key.upper()}"]
+               for key in ("dir", "header", "netlist", "vdd", "temp", "process")}
         if not os.environ.get("SPICE_USERINIT_DIR"):
             raise BenchError("SPICE_USERINIT_DIR is unset, so ngspice would not run on one thread")
         runner = Runner(env["dir"], env["header"], env["netlist"])
@@ -317,6 +355,7 @@ def main():
                     for supply in supplies}
             bank_jobs = {code: pool.submit(bank_tc_run, runner, corner_supply, code)
                          for code in (nominal, *LOADED_CODES)}
+            other_job = pool.submit(other_bank_run, runner, env["process"], corner_supply, nominal)
             runs = {supply: job.result() for supply, job in jobs.items()}
 
             # the core at both ends of the temperature range, on the reference of the corner's supply
@@ -325,6 +364,7 @@ def main():
                                              1.1 * bank[nominal], wires)
                         for celsius in CELSIUS if celsius != corner_celsius}
             banks = {code: job.result() for code, job in bank_jobs.items()}
+            other, _ = other_job.result()
             cores_at = {celsius: job.result() for celsius, job in hot_cold.items()}
 
         # comparator offset from two slopes at the corner's own supply
@@ -377,7 +417,7 @@ def main():
         figures["sag_temperature_pct"] = abs(figures["sag_pct_70c"] - figures["sag_pct_0c"])
 
         # drift with the xhigh_po coefficient put back, and the tc trim
-        tc_figures, record["temperature"] = temperature_figures(at_celsius, nominal, nominal_tc, banks, sheet)
+        tc_figures, record["temperature"] = temperature_figures(at_celsius, nominal, nominal_tc, banks, sheet, other)
         figures.update(tc_figures)
         # parameters for the records made on the model
         (Path(env["dir"]) / "model.json").write_text(json.dumps(record, indent=1))

@@ -14,6 +14,8 @@ TC_LSB_SHARE = 0.018
 BASE_XHIGH_SHARE = 0.09
 HIGH_PER_XHIGH = 3.83
 BASE_HIGH_PIECES = 8
+# each half of the base pair, nine tc lsb pairs; the variant keeps one half and straps the other
+BASE_PAIR_SHARE = 0.162
 
 # scale factors from least-squares fits of the 64 discharge times of the bank alone at tt, which
 # take in the switches and the string's own capacitance; a refit is needed after any change of size
@@ -30,6 +32,12 @@ STEP_SWITCH_W = {4: 2, 3: 4, 2: 7, 1: 14, 0: 28}
 PAIR_SWITCH_W = {3: 1, 2: 1, 1: 1, 0: 2}
 PAIR_NAMES = {3: "msb", 2: "third", 1: "second", 0: "lsb"}
 WIDTH_NAMES = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41"}
+
+# the half of the base pair that each variant keeps, and its file and subcircuit
+VARIANTS = {
+    "combined": {"kept": "h", "subckt": "rc_bank", "file": "rc_bank.spice"},
+    "other": {"kept": "x", "subckt": "rc_bank_other", "file": "rc_bank_other.spice"},
+}
 
 # SkyWater SKY130 PDK, combined ngspice models, models_resistors: 2K Ohm/sq and 300 Ohm/sq poly
 # resistors at tt
@@ -87,7 +95,9 @@ class Netlist:
 
 NOTES = {
     "base_x1": "xhigh_po share of the fixed string, at vc where the nodes swing most",
-    "base_h1": "eighth of the base high_po, narrow poly keeps its substrate capacitance low",
+    "base_pair_x": "xhigh_po half of the base pair",
+    "base_pair_h": "high_po half of the base pair, equal to the other half at tt",
+    "base_h1": "eighth of the rest of the base high_po, narrow poly keeps its substrate capacitance low",
     "range_x": "range segment, xhigh_po and high_po in the frequency segments' ratio",
     "range_h1": "half of the range segment's high_po",
     "range_switch": "under 3 kohm at ss with 0.7 v on its source, 1 % of the segment is 12 kohm",
@@ -129,7 +139,7 @@ NOTES = {
 }
 
 HEADER = """* typed out by scripts/rc_bank.py (make rc-bank); change the script, not this file
-.subckt rc_bank vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3
+.subckt {subckt} vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3
 
 * timing capacitor
 xcap1 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit, four give 3.93 pf in 1936 um2
@@ -144,8 +154,11 @@ xcap4 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
 """
 
 SECTIONS = {
-    "base": "* base, a fixed share of xhigh_po above high_po; the shares place the best tc code near 10 for the\n"
-            "* combined models and near 4 for the kit's other model set, whose xhigh_po coefficient is 1e-3 smaller",
+    "base": "* base, a fixed share of xhigh_po above high_po",
+    "pair": "* base pair of equal halves; the variant centred on the kit's other model set keeps the xhigh_po\n"
+            "* half, because that set's xhigh_po coefficient is 1e-3 smaller and its width rule makes the half\n"
+            "* 29 % smaller, and the variant centred on the combined models keeps the high_po half. The other\n"
+            "* half is strapped by metal and stays on the net as a shorted device",
     "range": "* range segment",
     4: "* segment lengths are fitted to simulated discharge times and absorb the switches and the string\n"
        "* capacitance, so they are not plain multiples of d1 and must not be rounded to them\n\n* bit 4",
@@ -158,15 +171,21 @@ SECTIONS = {
 }
 
 
-def netlist():
+def netlist(variant="combined"):
+    if variant not in VARIANTS:
+        raise ValueError(f"no variant {variant!r}, only {' and '.join(VARIANTS)}")
+    kept = VARIANTS[variant]["kept"]
     fine = FINE_STEP * STRING_OHM
     range_ohm = (STRING_OHM + 31 * fine) * (1 + BOUNDARY_STEP) - STRING_OHM
     coarse = FINE_STEP * (STRING_OHM + range_ohm)
     pair_ohm = TC_LSB_SHARE * STRING_OHM
     base_ohm = (STRING_OHM - 15 * pair_ohm) * FIT["base"]
     base_xhigh = BASE_XHIGH_SHARE * STRING_OHM * FIT["base"]
+    base_pair = BASE_PAIR_SHARE * STRING_OHM * FIT["base"]
 
-    body = Netlist(NOTES)
+    strapped = "x" if kept == "h" else "h"
+    notes = {**NOTES, f"base_pair_{strapped}": NOTES[f"base_pair_{strapped}"] + ", strapped in this variant"}
+    body = Netlist(notes)
     sections = []
 
     def section(key):
@@ -174,10 +193,19 @@ def netlist():
 
     section("base")
     body.resistor("base_x1", "vc", "base_x1", "x", 0.35, base_xhigh)
-    above = "base_x1"
+
+    section("pair")
+    for half in ("x", "h"):
+        if half == kept:
+            top, bottom = "base_x1", "base_pair"
+        else:
+            top = bottom = "base_x1" if half == "x" else "base_pair"
+        body.resistor(f"base_pair_{half}", top, bottom, half, 0.35, base_pair)
+    above = "base_pair"
     for piece in range(BASE_HIGH_PIECES):
         below = "range_top" if piece == BASE_HIGH_PIECES - 1 else f"base_h{piece + 1}"
-        body.resistor(f"base_h{piece + 1}", above, below, "h", 0.35, (base_ohm - base_xhigh) / BASE_HIGH_PIECES)
+        body.resistor(f"base_h{piece + 1}", above, below, "h", 0.35,
+                      (base_ohm - base_xhigh - base_pair) / BASE_HIGH_PIECES)
         above = below
 
     section("range")
@@ -230,14 +258,17 @@ def netlist():
         if node in ("vc", "vss"):
             continue
         lines.append(f"cw_{node} {node} vss {'2f' if node.endswith('_top') else '1f'}")
-    return HEADER + "\n".join(lines) + "\n\n.ends rc_bank\n"
+    subckt = VARIANTS[variant]["subckt"]
+    return HEADER.format(subckt=subckt) + "\n".join(lines) + f"\n\n.ends {subckt}\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-o", "--output", type=Path, help="file to write; standard output without it")
+    parser.add_argument("--variant", choices=sorted(VARIANTS), default="combined",
+                        help="the model set on which the tc range is centred")
     args = parser.parse_args(argv)
-    text = netlist()
+    text = netlist(args.variant)
     if args.output:
         args.output.write_text(text)
     else:

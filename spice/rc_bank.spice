@@ -12,17 +12,23 @@ xcap4 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
 * switch sizes hold each closed switch under 1 % of its segment at ss, 1.6 v, 0 c with vc at vdd;
 * lvt devices because the upper switches see up to 0.7 v on their sources
 
-* base, a fixed share of xhigh_po above high_po; the shares place the best tc code near 10 for the
-* combined models and near 4 for the kit's other model set, whose xhigh_po coefficient is 1e-3 smaller
+* base, a fixed share of xhigh_po above high_po
 xbase_x1 vc base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=60.496 $ xhigh_po share of the fixed string, at vc where the nodes swing most
-xbase_h1 base_x1 base_h1 vss sky130_fd_pr__res_high_po_0p35 l=396.887 $ eighth of the base high_po, narrow poly keeps its substrate capacitance low
-xbase_h2 base_h1 base_h2 vss sky130_fd_pr__res_high_po_0p35 l=396.887
-xbase_h3 base_h2 base_h3 vss sky130_fd_pr__res_high_po_0p35 l=396.887
-xbase_h4 base_h3 base_h4 vss sky130_fd_pr__res_high_po_0p35 l=396.887
-xbase_h5 base_h4 base_h5 vss sky130_fd_pr__res_high_po_0p35 l=396.887
-xbase_h6 base_h5 base_h6 vss sky130_fd_pr__res_high_po_0p35 l=396.887
-xbase_h7 base_h6 base_h7 vss sky130_fd_pr__res_high_po_0p35 l=396.887
-xbase_h8 base_h7 range_top vss sky130_fd_pr__res_high_po_0p35 l=396.887
+
+* base pair of equal halves; the variant centred on the kit's other model set keeps the xhigh_po
+* half, because that set's xhigh_po coefficient is 1e-3 smaller and its width rule makes the half
+* 29 % smaller, and the variant centred on the combined models keeps the high_po half. The other
+* half is strapped by metal and stays on the net as a shorted device
+xbase_pair_x base_x1 base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=108.871 $ xhigh_po half of the base pair, strapped in this variant
+xbase_pair_h base_x1 base_pair vss sky130_fd_pr__res_high_po_0p35 l=804.688 $ high_po half of the base pair, equal to the other half at tt
+xbase_h1 base_pair base_h1 vss sky130_fd_pr__res_high_po_0p35 l=296.181 $ eighth of the rest of the base high_po, narrow poly keeps its substrate capacitance low
+xbase_h2 base_h1 base_h2 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h3 base_h2 base_h3 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h4 base_h3 base_h4 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h5 base_h4 base_h5 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h6 base_h5 base_h6 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h7 base_h6 base_h7 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h8 base_h7 range_top vss sky130_fd_pr__res_high_po_0p35 l=296.181
 
 * range segment
 xrange_x range_top range_x vss sky130_fd_pr__res_xhigh_po_0p69 l=80.881 $ range segment, xhigh_po and high_po in the frequency segments' ratio
@@ -110,6 +116,7 @@ xpair_lsb_h_switch tc0_mid tcb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 a
 
 * wire estimate
 cw_base_x1 base_x1 vss 1f
+cw_base_pair base_pair vss 1f
 cw_base_h1 base_h1 vss 1f
 cw_base_h2 base_h2 vss 1f
 cw_base_h3 base_h3 vss 1f

@@ -222,43 +222,65 @@ def test_best_code_fails_on_a_missing_drift():
         model.best_code(np.array([0.1, 0.2]))
 
 
-def bank_tc_log(ohm=6e6, body=1.2e6, skip=None, outlier=None):
+def bank_tc_log(ohm=6e6, body=1.2e6, skip=None, outlier=None, highest=1.7):
     lines = []
     for celsius in (0, 27, 70):
         for tc in range(16):
             if (celsius, tc) == skip:
                 continue
             value = ohm * 10 if (celsius, tc) == outlier else ohm * (1 + 1e-4 * tc)
-            lines.append(f"bank_ohm {celsius} {tc} = {value:g}")
-    lines += [f"bank_xhigh_ohm {tc} = {body * (1 - tc / 32):g}" for tc in range(16)]
+            lines.append(f"bank_ohm_{celsius}c_tc{tc} = {value:g}")
+    lines += [f"bank_xhigh_ohm_tc{tc} = {body * (1 - tc / 32):g}" for tc in range(16)]
+    lines += ["bank_node_lowest = 0", f"bank_node_highest = {highest:g}"]
     return "\n".join(lines)
 
 
 def test_bank_tc_log_reads_every_code_and_temperature():
     from rcosc.model_bench import read_bank_tc
-    resistance, body = read_bank_tc(bank_tc_log(), "known")
+    resistance, body = read_bank_tc(bank_tc_log(), 1.8, "known")
     assert resistance.shape == (16, 3)
     assert resistance[15, 2] == pytest.approx(6e6 * 1.0015, rel=1e-5)
+    assert resistance[3, 0] == pytest.approx(6e6 * 1.0003, rel=1e-6)
     assert body[0] == pytest.approx(1.2e6) and body[15] == pytest.approx(1.2e6 * 17 / 32, rel=1e-5)
 
 
-@pytest.mark.parametrize("broken", [dict(skip=(70, 3)), dict(outlier=(27, 9)), dict(body=7e6)])
+@pytest.mark.parametrize("broken", [dict(skip=(70, 3)), dict(outlier=(27, 9)), dict(body=7e6), dict(highest=1.9)])
 def test_bank_tc_log_missing_or_off_its_solution_fails(broken):
     from rcosc.model_bench import read_bank_tc
     with pytest.raises(BenchError):
-        read_bank_tc(bank_tc_log(**broken), "broken")
+        read_bank_tc(bank_tc_log(**broken), 1.8, "broken")
 
 
-def test_temperature_figures_pick_the_code_with_the_least_xhigh_po():
+def test_bank_tc_log_garbled_fails():
+    from rcosc.model_bench import read_bank_tc
+    with pytest.raises(BenchError):
+        read_bank_tc(bank_tc_log().replace("bank_ohm_27c_tc4 = 6.0024e+06", "bank_ohm_27c_tc4 = nan?"), 1.8, "garbled")
+
+
+def other_set_ohm(centre):
+    """Resistance of a bank whose coefficient crosses zero at the tc code centre, 30 ppm/K a code."""
+    celsius = np.array([0.0, 27.0, 70.0])
+    return np.array([6e6 * (1 + (tc - centre) * 30e-6 * (celsius - 27)) for tc in range(16)])
+
+
+@pytest.mark.parametrize("centre", [6, 12])
+def test_temperature_figures_pick_the_code_with_the_least_xhigh_po(centre):
     from rcosc.model_bench import CELSIUS, read_bank_tc, temperature_figures
     params = parameters({34: 24e-6, 0: 30e-6, 63: 20e-6})
-    banks = {code: read_bank_tc(bank_tc_log(ohm=6e6, body=1.2e6), "known") for code in (34, 0, 63)}
+    banks = {code: read_bank_tc(bank_tc_log(ohm=6e6, body=1.2e6), 1.8, "known") for code in (34, 0, 63)}
     for resistance, _ in banks.values():
         resistance[:] = 6e6
-    figures, block = temperature_figures({celsius: params for celsius in CELSIUS}, 34, 10, banks, "nom")
-    assert figures["best_tc_combined"] == 15 and figures["best_tc_other"] == 15
-    assert figures["best_tc_margin"] == 0
+    figures, block = temperature_figures({celsius: params for celsius in CELSIUS}, 34, 10, banks, "nom",
+                                         other_set_ohm(centre))
+    assert figures["best_tc_combined"] == 15 and figures["tc_margin_combined"] == 0
+    # the other set's own runs, not the combined share, place its best code
+    assert figures["best_tc_other"] == centre and figures["tc_margin_other"] == min(centre, 15 - centre)
+    assert figures["raw_drift_other_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["tc_lsb_other_ppm"] == pytest.approx(30, rel=1e-6)
     assert figures["tc_resistance_change_pct"] == 0
     # the bodies fall with temperature, so the frequency rises from 0 to 70 C
     assert figures["nominal_tc_drift_0c_combined_pct"] < 0 < figures["nominal_tc_drift_70c_combined_pct"]
+    # above the centre the other set's resistance rises with temperature, so its frequency falls
+    assert figures["nominal_tc_drift_70c_other_pct"] < 0 if centre < 10 else figures["nominal_tc_drift_70c_other_pct"] > 0
     assert block["nominal_tc"] == 10 and len(block["frequency_hz"]["combined"]) == 16
+    assert len(block["frequency_hz"]["other"]) == 16

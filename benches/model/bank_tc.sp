@@ -1,8 +1,9 @@
-rc bank alone, resistance at 0, 27 and 70 C at every tc code, and its xhigh_po share at 27 C
+rc bank alone at every tc code, its resistance at 0, 27 and 70 C and the share of its xhigh_po instances at 27 C
+* setup.spice holds the models, the parameters, the bank's instance and the lists of its nets
 .include setup.spice
 
-* a 1 us ramp on vc settles the string from zero, because an operating point with vc at the supply can
-* land on a false solution of the xhigh_po bodies
+* vc follows a 1 us ramp from zero with uic, because an operating point with vc at the supply can
+* settle the xhigh_po bodies at kilovolts
 vvc vc 0 pwl(0 0 1u {supply})
 
 vt0 t0 0 {supply*trim_t0}
@@ -20,15 +21,16 @@ vtcb1 tcb1 0 0
 vtcb2 tcb2 0 0
 vtcb3 tcb3 0 0
 
-xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
-
 .control
+let lowest = 0
+let highest = 0
 foreach celsius 0 27 70
   option temp = $celsius
-  let tc = 0
-  while tc < 16
+  let code = 0
+  while code < 16
 
-    let rest = tc
+    * tc pins from the code
+    let rest = code
     let level = supply*(rest - 2*floor(rest/2))
     alter vtc0 dc = $&level
     let level = supply - level
@@ -51,34 +53,35 @@ foreach celsius 0 27 70
 
     tran 20n 8u uic
     let last = length(time) - 1
-    let current = abs(i(vvc)[last])
-    let ohm = supply/current
-    echo "bank_ohm $celsius $&tc = $&ohm"
+    let ohm = supply/abs(i(vvc)[last])
+    echo "bank_ohm_{$celsius}c_tc{$&code} = $&ohm"
 
-    * voltage across every xhigh_po instance of the bank, so the share of its bodies at this code
+    * every named net of the bank, for the false solutions above the rails
+    foreach net $bank_nets
+      let level = v(xbank.$net)[last]
+      let lowest = min(lowest, level)
+      let highest = max(highest, level)
+    end
+
+    * drop across every xhigh_po instance that carries current, so the share of their bodies
     if $celsius = 27
-      let across = v(vc)[last] - v(xbank.base_x1)[last]
-      let across = across + v(xbank.range_top)[last] - v(xbank.range_x)[last]
-      let across = across + v(xbank.bit4_top)[last] - v(xbank.bit4_1_x)[last]
-      let across = across + v(xbank.bit4_1)[last] - v(xbank.bit4_2_x)[last]
-      let across = across + v(xbank.bit4_2)[last] - v(xbank.bit4_3_x)[last]
-      let across = across + v(xbank.bit4_3)[last] - v(xbank.bit4_4_x)[last]
-      let across = across + v(xbank.step4_top)[last] - v(xbank.step4_x)[last]
-      let across = across + v(xbank.bit3_top)[last] - v(xbank.bit3_1_x)[last]
-      let across = across + v(xbank.bit3_1)[last] - v(xbank.bit3_2_x)[last]
-      let across = across + v(xbank.step3_top)[last] - v(xbank.step3_x)[last]
-      let across = across + v(xbank.bit2_top)[last] - v(xbank.bit2_x)[last]
-      let across = across + v(xbank.tc3_top)[last] - v(xbank.tc3_mid)[last]
-      let across = across + v(xbank.tc2_top)[last] - v(xbank.tc2_mid)[last]
-      let across = across + v(xbank.tc1_top)[last] - v(xbank.tc1_mid)[last]
-      let across = across + v(xbank.tc0_top)[last] - v(xbank.tc0_mid)[last]
-      let xhigh_ohm = across/current
-      echo "bank_xhigh_ohm $&tc = $&xhigh_ohm"
+      let across = 0
+      let span = 1
+      while span <= $#xhigh_upper
+        set upper = $xhigh_upper[$&span]
+        set lower = $xhigh_lower[$&span]
+        let across = across + v($upper)[last] - v($lower)[last]
+        let span = span + 1
+      end
+      let xhigh_ohm = across*ohm/supply
+      echo "bank_xhigh_ohm_tc{$&code} = $&xhigh_ohm"
     end
 
     destroy
-    let tc = tc + 1
+    let code = code + 1
   end
 end
+echo "bank_node_lowest = $&lowest"
+echo "bank_node_highest = $&highest"
 .endc
 .end

@@ -1,0 +1,162 @@
+* typed out by scripts/rc_bank.py (make rc-bank); change the script, not this file
+.subckt rc_bank_other vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3
+
+* timing capacitor
+xcap1 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit, four give 3.93 pf in 1936 um2
+xcap2 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+xcap3 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+xcap4 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+
+* tcb3 .. tcb0 are the complements of the tc pins, made in the top level
+
+* switch sizes hold each closed switch under 1 % of its segment at ss, 1.6 v, 0 c with vc at vdd;
+* lvt devices because the upper switches see up to 0.7 v on their sources
+
+* base, a fixed share of xhigh_po above high_po
+xbase_x1 vc base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=60.496 $ xhigh_po share of the fixed string, at vc where the nodes swing most
+
+* base pair of equal halves; the variant centred on the kit's other model set keeps the xhigh_po
+* half, because that set's xhigh_po coefficient is 1e-3 smaller and its width rule makes the half
+* 29 % smaller, and the variant centred on the combined models keeps the high_po half. The other
+* half is strapped by metal and stays on the net as a shorted device
+xbase_pair_x base_x1 base_pair vss sky130_fd_pr__res_xhigh_po_0p35 l=108.871 $ xhigh_po half of the base pair
+xbase_pair_h base_pair base_pair vss sky130_fd_pr__res_high_po_0p35 l=804.688 $ high_po half of the base pair, equal to the other half at tt, strapped in this variant
+xbase_h1 base_pair base_h1 vss sky130_fd_pr__res_high_po_0p35 l=296.181 $ eighth of the rest of the base high_po, narrow poly keeps its substrate capacitance low
+xbase_h2 base_h1 base_h2 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h3 base_h2 base_h3 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h4 base_h3 base_h4 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h5 base_h4 base_h5 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h6 base_h5 base_h6 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h7 base_h6 base_h7 vss sky130_fd_pr__res_high_po_0p35 l=296.181
+xbase_h8 base_h7 range_top vss sky130_fd_pr__res_high_po_0p35 l=296.181
+
+* range segment
+xrange_x range_top range_x vss sky130_fd_pr__res_xhigh_po_0p69 l=80.881 $ range segment, xhigh_po and high_po in the frequency segments' ratio
+xrange_h1 range_x range_h1 vss sky130_fd_pr__res_high_po_0p35 l=489.360 $ half of the range segment's high_po
+xrange_h2 range_h1 bit4_top vss sky130_fd_pr__res_high_po_0p35 l=489.360
+xrange_switch range_top t5 bit4_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 3 kohm at ss with 0.7 v on its source, 1 % of the segment is 12 kohm
+
+* segment lengths are fitted to simulated discharge times and absorb the switches and the string
+* capacitance, so they are not plain multiples of d1 and must not be rounded to them
+
+* bit 4
+xbit4_1_x bit4_top bit4_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.372 $ 4 d1 unit, a fifth xhigh_po in wide poly for matching
+xbit4_1_h bit4_1_x bit4_1 vss sky130_fd_pr__res_high_po_0p35 l=120.555 $ 4 d1 unit, four fifths high_po
+xbit4_2_x bit4_1 bit4_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.372
+xbit4_2_h bit4_2_x bit4_2 vss sky130_fd_pr__res_high_po_0p35 l=120.555
+xbit4_3_x bit4_2 bit4_3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.372
+xbit4_3_h bit4_3_x bit4_3 vss sky130_fd_pr__res_high_po_0p35 l=120.555
+xbit4_4_x bit4_3 bit4_4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.372
+xbit4_4_h bit4_4_x step4_top vss sky130_fd_pr__res_high_po_0p35 l=120.555
+xbit4_switch bit4_top t4 step4_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 % of its 600 kohm needs under 6 kohm
+xstep4_x step4_top step4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=19.953 $ 16 (d2 - d1), composed like the units
+xstep4_h step4_x bit3_top vss sky130_fd_pr__res_high_po_0p35 l=112.499
+xstep4_switch step4_top t4 bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 % of its 150 kohm needs under 1.5 kohm
+xstep4_range step4_top t5 bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the bit switch
+
+* bit 3
+xbit3_1_x bit3_top bit3_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.297
+xbit3_1_h bit3_1_x bit3_1 vss sky130_fd_pr__res_high_po_0p35 l=120.130
+xbit3_2_x bit3_1 bit3_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.297
+xbit3_2_h bit3_2_x step3_top vss sky130_fd_pr__res_high_po_0p35 l=120.130
+xbit3_switch bit3_top t3 step3_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 % of its 300 kohm
+xstep3_x step3_top step3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=9.959 $ 8 (d2 - d1)
+xstep3_h step3_x bit2_top vss sky130_fd_pr__res_high_po_0p35 l=55.763
+xstep3_switch step3_top t3 bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 % of its 75 kohm
+xstep3_range step3_top t5 bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the bit switch
+
+* bit 2
+xbit2_x bit2_top bit2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.275 $ one 4 d1 unit
+xbit2_h bit2_x step2_top vss sky130_fd_pr__res_high_po_0p35 l=120.008
+xbit2_switch bit2_top t2 step2_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 % of its 150 kohm
+xstep2 step2_top bit1_top vss sky130_fd_pr__res_high_po_0p35 l=34.801 $ 4 (d2 - d1), high_po alone, too short to compose
+xstep2_switch step2_top t2 bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ 1 % of its 37 kohm
+xstep2_range step2_top t5 bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ same as the bit switch
+
+* bit 1, high_po alone, because its share moves the composite coefficient by under 0.02e-3
+xbit1 bit1_top step1_top vss sky130_fd_pr__res_high_po_0p35 l=76.152 $ 2 d1, high_po alone
+xbit1_switch bit1_top t1 step1_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 % of its 75 kohm
+xstep1 step1_top bit0_top vss sky130_fd_pr__res_high_po_0p35 l=16.727 $ 2 (d2 - d1)
+xstep1_switch step1_top t1 bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ 1 % of its 18 kohm, about 125 ohm at ss with 0.45 v on its source
+xstep1_range step1_top t5 bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ same as the bit switch
+
+* bit 0
+xbit0 bit0_top step0_top vss sky130_fd_pr__res_high_po_0p35 l=39.553 $ d1
+xbit0_switch bit0_top t0 step0_top vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ 1 % of its 38 kohm
+xstep0 step0_top tc3_top vss sky130_fd_pr__res_high_po_0p35 l=7.485 $ d2 - d1
+xstep0_switch step0_top t0 tc3_top vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.6 ps=56.6 $ 1 % of its 9 kohm needs under 90 ohm
+xstep0_range step0_top t5 tc3_top vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.6 ps=56.6 $ same as the bit switch
+
+* tc pairs below the frequency segments: each bit of the tc code swaps equal resistances of the two
+* materials, so the string keeps its length while its coefficient moves by the pair's share
+
+* tc bit 3
+xpair_msb_x tc3_top tc3_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=98.815 $ 8 p0 of xhigh_po
+xpair_msb_x_switch tc3_top tc3 tc3_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the xhigh_po half when tc3 is high
+xpair_msb_h tc3_mid tc2_top vss sky130_fd_pr__res_high_po_0p35 l=730.256 $ 8 p0 of high_po, equal to its pair at tt
+xpair_msb_h_switch tc3_mid tcb3 tc2_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the high_po half when tc3 is low
+
+* tc bit 2
+xpair_third_x tc2_top tc2_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=49.422 $ 4 p0
+xpair_third_x_switch tc2_top tc2 tc2_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair_third_h tc2_mid tc1_top vss sky130_fd_pr__res_high_po_0p35 l=364.644 $ 4 p0
+xpair_third_h_switch tc2_mid tcb2 tc1_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tc bit 1
+xpair_second_x tc1_top tc1_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=24.725 $ 2 p0
+xpair_second_x_switch tc1_top tc1 tc1_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair_second_h tc1_mid tc0_top vss sky130_fd_pr__res_high_po_0p35 l=181.839 $ 2 p0
+xpair_second_h_switch tc1_mid tcb1 tc0_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tc bit 0
+xpair_lsb_x tc0_top tc0_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=12.377 $ p0 of xhigh_po, 1.8 % of the string at code 63
+xpair_lsb_x_switch tc0_top tc0 tc0_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 % of its 91 kohm at the grounded end
+xpair_lsb_h tc0_mid vss vss sky130_fd_pr__res_high_po_0p35 l=90.436 $ p0 of high_po
+xpair_lsb_h_switch tc0_mid tcb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its pair
+
+* wire estimate
+cw_base_x1 base_x1 vss 1f
+cw_base_pair base_pair vss 1f
+cw_base_h1 base_h1 vss 1f
+cw_base_h2 base_h2 vss 1f
+cw_base_h3 base_h3 vss 1f
+cw_base_h4 base_h4 vss 1f
+cw_base_h5 base_h5 vss 1f
+cw_base_h6 base_h6 vss 1f
+cw_base_h7 base_h7 vss 1f
+cw_range_top range_top vss 2f
+cw_range_x range_x vss 1f
+cw_range_h1 range_h1 vss 1f
+cw_bit4_top bit4_top vss 2f
+cw_bit4_1_x bit4_1_x vss 1f
+cw_bit4_1 bit4_1 vss 1f
+cw_bit4_2_x bit4_2_x vss 1f
+cw_bit4_2 bit4_2 vss 1f
+cw_bit4_3_x bit4_3_x vss 1f
+cw_bit4_3 bit4_3 vss 1f
+cw_bit4_4_x bit4_4_x vss 1f
+cw_step4_top step4_top vss 2f
+cw_step4_x step4_x vss 1f
+cw_bit3_top bit3_top vss 2f
+cw_bit3_1_x bit3_1_x vss 1f
+cw_bit3_1 bit3_1 vss 1f
+cw_bit3_2_x bit3_2_x vss 1f
+cw_step3_top step3_top vss 2f
+cw_step3_x step3_x vss 1f
+cw_bit2_top bit2_top vss 2f
+cw_bit2_x bit2_x vss 1f
+cw_step2_top step2_top vss 2f
+cw_bit1_top bit1_top vss 2f
+cw_step1_top step1_top vss 2f
+cw_bit0_top bit0_top vss 2f
+cw_step0_top step0_top vss 2f
+cw_tc3_top tc3_top vss 2f
+cw_tc3_mid tc3_mid vss 1f
+cw_tc2_top tc2_top vss 2f
+cw_tc2_mid tc2_mid vss 1f
+cw_tc1_top tc1_top vss 2f
+cw_tc1_mid tc1_mid vss 1f
+cw_tc0_top tc0_top vss 2f
+cw_tc0_mid tc0_mid vss 1f
+
+.ends rc_bank_other
