@@ -95,11 +95,14 @@ model-records: counter layout
 model-records-report:
 	$(PYTHON) -m rcosc.records $(RECORD_RUNS)
 
-# records of the tc trim on the bank alone, too long for ci, with at most two runs at once
+# records of the tc trim on both model sets and of the oscillator on the other set, too long for ci, with at
+# most WORKERS ngspice runs at once; they read the model bench's runs in build/records/runs
 TC_RECORDS := build/records/tc
+WORKERS ?= 3
 
-tc-records: counter
-	SIGNOFF=$(SIGNOFF) $(PYTHON) -m rcosc.tc_records $(TC_RECORDS)
+tc-records: counter layout
+	$(SIGNOFF) extract signoff/rcosc.toml core
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m rcosc.tc_records $(TC_RECORDS) --model-runs $(RECORD_RUNS) --workers $(WORKERS)
 
 clean:
 	rm -rf build
