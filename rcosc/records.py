@@ -347,12 +347,14 @@ def temperature_section(results):
         "Temperature drift",
         "-----------------",
         "",
-        "ngspice drops the temperature coefficient of the body of res_xhigh_po, which the kit gives as a "
-        "resistor with a voltage-dependent expression, so a simulation holds only the drift of the rest of "
-        "the oscillator. The drift below comes from the model, which the model bench rebuilds from block runs "
-        "under the combined models at 0, 27 and 70 C with the dropped coefficient added to the bank's "
-        "resistance. The kit's two ngspice model sets give the body different coefficients, so it is added "
-        "once for each set:",
+        "Under the combined models ngspice drops the temperature coefficient of the body of res_xhigh_po, "
+        "which the kit gives as a resistor with a voltage-dependent expression, so a simulation holds only the "
+        "drift of the rest of the oscillator. The drift below comes from the model, which the model bench "
+        "builds from block runs under the combined models at 0, 27 and 70 C. For the combined set the dropped "
+        "coefficient is added to the xhigh_po share of the bank's resistance. For the kit's other ngspice "
+        "model set the bench runs that set's own variant of the bank on that set's own netlist, whose bodies "
+        "keep their coefficient, at the corner's process and supply, and its resistance over temperature "
+        "takes the place of the combined bank's in the model. The two sets give the body these coefficients:",
         "",
     ]
     lines += table(["set", "kit model", "tc1 (1/K)", "tc2 (1/K2)", "tnom (C)"], [
@@ -370,10 +372,11 @@ def temperature_section(results):
         f"coefficient, and the other set gives it tc1 = {kit.MIM.tc1:g} and tc2 = {kit.MIM.tc2:g} (SkyWater "
         f"SKY130 PDK, sky130_fd_pr ngspice models, cap_mim_m3_1).",
         "",
-        "The drift is f(T) / f(27 C) - 1 at the nominal frequency code, interpolated quadratically through "
-        "the three temperatures on a grid of 5 C. The table gives it at 0 and 70 C for each set, at the TC "
-        "code that the model bench finds best for that set and at the nominal TC code that the top level "
-        "fixes. records.json holds the curves with their largest drift, the drift of every TC code at 0 and "
+        "The other set's ss and ff sections move only the MOS models, so its bank keeps typical passives at "
+        "ss_cold and ff_hot. The drift is f(T) / f(27 C) - 1 at the nominal frequency code, interpolated "
+        "quadratically through the three temperatures on a grid of 5 C. The table gives it at 0 and 70 C for "
+        "each set, at the TC code that the model bench finds best for that set and at the nominal TC code "
+        "that the top level fixes for the combined set's variant. records.json holds the curves with their largest drift, the drift of every TC code at 0 and "
         "70 C, and the model's f times tau over the same grid.",
         "",
     ]

@@ -1,4 +1,4 @@
-"""Types out benches/bank_switches.sp from the switches of spice/rc_bank.spice.
+"""Types out benches/bank_switches.sp from the switches of both variants of the rc bank.
 
 Each switch's segment is the resistance between its drain and source, measured in the first run
 that holds the switch open, where its drain current is also its leakage. The later runs close the
@@ -16,20 +16,17 @@ DEVICE = "msky130_fd_pr__nfet_01v8_lvt"
 FREQUENCY_BITS = 6
 TC_BITS = 4
 
-HEADER = """closed share and open leakage of every switch of the rc bank, with vc at the supply
+HEADER = """closed share and open leakage of every switch of both variants of the rc bank, with vc at the supply
 * typed out by scripts/bank_switches.py (make bank-switches); change the script, not this file
 .include ../spice/rcosc.spice
 
 .param supply = {vdd}
 .csparam supply = {vdd}
 
-* a 1 us ramp on vc settles the string from zero, because an operating point with vc at the supply can
-* land on a false solution of the xhigh_po bodies
-vvc vc 0 pwl(0 0 1u {vdd})
-
 """
 
-
+# each variant of the bank on a vc of its own, so that each string current is its own
+VARIANTS = (("combined", "xbank", "vc", "rc_bank.spice"), ("other", "xbank_other", "vc_other", "rc_bank_other.spice"))
 def switches(bank_text):
     """(name, drain, gate, source) of every switch of the bank, in netlist order."""
     found = []
@@ -71,31 +68,55 @@ def passes(nominal_tc):
     return runs
 
 
-def node(name):
-    return "0" if name == "vss" else f"v(xbank.{name})[last]"
+def subckt(bank_text):
+    match = re.search(r"^\.subckt (\S+) ", bank_text, re.M)
+    if not match:
+        raise ValueError("no subcircuit in the rc bank's netlist")
+    return match.group(1)
 
 
-def deck(bank_text, top_text):
-    bank = switches(bank_text)
-    names = [name for name, *_ in bank]
-    lines = [f"vt{bit} t{bit} 0 0" for bit in range(FREQUENCY_BITS)]
+def deck(bank_texts, top_text):
+    """The deck for the banks' netlists, given in the order of VARIANTS."""
+    if len(bank_texts) != len(VARIANTS):
+        raise ValueError(f"{len(VARIANTS)} bank netlists are needed, one for each variant")
+    banks = [(variant, instance, vc, switches(text), subckt(text))
+             for (variant, instance, vc, _), text in zip(VARIANTS, bank_texts)]
+
+    def node(instance, vc, name):
+        return {"vss": "0", "vc": f"v({vc})[last]"}.get(name, f"v({instance}.{name})[last]")
+
+    def tag(variant, name):
+        return name if variant == "combined" else f"{variant}_{name}"
+
+    lines = ["* a 1 us ramp on vc settles each string from zero, because an operating point with vc at the supply",
+             "* can land on a false solution of the xhigh_po bodies"]
+    lines += [f"v{vc} {vc} 0 pwl(0 0 1u {{vdd}})" for _, _, vc, _ in VARIANTS]
+    lines.append("")
+    lines += [f"vt{bit} t{bit} 0 0" for bit in range(FREQUENCY_BITS)]
     lines += [f"vtc{bit} tc{bit} 0 0" for bit in range(TC_BITS)]
     lines += [f"vtcb{bit} tcb{bit} 0 0" for bit in range(TC_BITS)]
     pins = " ".join([f"t{bit}" for bit in range(FREQUENCY_BITS)] + [f"tc{bit}" for bit in range(TC_BITS)]
                     + [f"tcb{bit}" for bit in range(TC_BITS)])
-    lines += ["", f"xbank vc 0 {pins} rc_bank", "", "* segment ends and switch currents"]
-    probed = sorted({end for _, drain, _, source in bank for end in (drain, source)} - {"vss"})
-    saves = " ".join(["i(vvc)", "v(vc)"] + [f"v(xbank.{end})" for end in probed])
-    lines += textwrap.wrap(saves, width=85, initial_indent=".save ", subsequent_indent=".save ",
+    lines.append("")
+    lines += [f"{instance} {vc} 0 {pins} {name}" for _, instance, vc, _, name in banks]
+    lines += ["", "* segment ends and switch currents"]
+    saves = []
+    for _, instance, vc, bank, _ in banks:
+        probed = sorted({end for _, drain, _, source in bank for end in (drain, source)} - {"vss", "vc"})
+        saves += [f"i(v{vc})", f"v({vc})"] + [f"v({instance}.{end})" for end in probed]
+    lines += textwrap.wrap(" ".join(saves), width=85, initial_indent=".save ", subsequent_indent=".save ",
                            break_on_hyphens=False)
-    lines += [f".save @m.xbank.x{name}.{DEVICE}[id]" for name in names]
+    for _, instance, _, bank, _ in banks:
+        lines += [f".save @m.{instance}.x{name}.{DEVICE}[id]" for name, *_ in bank]
 
     lines += ["", ".control", "* results live in the constant plot, so that they outlast each run"]
-    results = sorted([f"{kind}_{name}" for kind in ("leak", "on", "segment") for name in names]
-                     + ["leak_pct", "on_pct"])
-    lines += [f"let {result} = 0" for result in results]
+    results = []
+    for variant, _, _, bank, _ in banks:
+        results += [f"{kind}_{tag(variant, name)}" for kind in ("leak", "on", "segment") for name, *_ in bank]
+        results += [f"leak_{variant}_pct", f"on_{variant}_pct"]
+    lines += [f"let {result} = 0" for result in sorted(results)]
 
-    measured = set()
+    measured = {variant: set() for variant, *_ in banks}
     for label, comment, code, tc_code, closed_gates in passes(nominal_tc_code(top_text)):
         levels = gate_levels(code, tc_code)
         lines += ["", f"* {label}: {comment}"]
@@ -104,29 +125,39 @@ def deck(bank_text, top_text):
         for bit in range(TC_BITS):
             for pin in (f"tc{bit}", f"tcb{bit}"):
                 lines.append(f"alter v{pin} dc = {'$&supply' if levels[pin] else 0}")
-        lines += ["tran 20n 8u uic", "let last = length(time) - 1", "let string_current = abs(i(vvc)[last])"]
-        for name, drain, gate, source in bank:
-            drop = f"({node(drain)} - {node(source)})"
-            if closed_gates is None and not levels[gate] and name not in measured:
-                measured.add(name)
-                lines += [f"let const.segment_{name} = {drop}/string_current",
-                          f"let drain = @m.xbank.x{name}.{DEVICE}[id]",
-                          "let leak = 100*abs(drain[last])/string_current",
-                          f"let const.leak_{name} = leak",
-                          "if leak gt const.leak_pct", "  let const.leak_pct = leak", "end"]
-            elif closed_gates is not None and gate in closed_gates:
-                lines += [f"let drain = @m.xbank.x{name}.{DEVICE}[id]",
-                          f"let share = 100*({drop}/abs(drain[last]))/const.segment_{name}",
-                          f"let const.on_{name} = share",
-                          "if share gt const.on_pct", "  let const.on_pct = share", "end"]
+        lines += ["tran 20n 8u uic", "let last = length(time) - 1"]
+        for variant, instance, vc, bank, _ in banks:
+            lines.append(f"let string_current = abs(i(v{vc})[last])")
+            for name, drain, gate, source in bank:
+                drop = f"({node(instance, vc, drain)} - {node(instance, vc, source)})"
+                current = f"@m.{instance}.x{name}.{DEVICE}[id]"
+                if closed_gates is None and not levels[gate] and name not in measured[variant]:
+                    measured[variant].add(name)
+                    lines += [f"let const.segment_{tag(variant, name)} = {drop}/string_current",
+                              f"let drain = {current}",
+                              "let leak = 100*abs(drain[last])/string_current",
+                              f"let const.leak_{tag(variant, name)} = leak",
+                              f"if leak gt const.leak_{variant}_pct", f"  let const.leak_{variant}_pct = leak", "end"]
+                elif closed_gates is not None and gate in closed_gates:
+                    lines += [f"let drain = {current}",
+                              f"let share = 100*({drop}/abs(drain[last]))/const.segment_{tag(variant, name)}",
+                              f"let const.on_{tag(variant, name)} = share",
+                              f"if share gt const.on_{variant}_pct", f"  let const.on_{variant}_pct = share", "end"]
         lines.append("destroy")
-    unmeasured = set(names) - measured
-    if unmeasured:
-        raise ValueError(f"no run holds these switches open: {sorted(unmeasured)}")
+    for variant, _, _, bank, _ in banks:
+        unmeasured = {name for name, *_ in bank} - measured[variant]
+        if unmeasured:
+            raise ValueError(f"no run holds these switches of the {variant} variant open: {sorted(unmeasured)}")
 
-    lines += ["", "setplot const", "let switch_on_pct = on_pct", "let switch_leak_pct = leak_pct",
-              "print " + " ".join(f"on_{name}" for name in names),
-              "print " + " ".join(f"leak_{name}" for name in names),
+    lines += ["", "setplot const"]
+    for variant, _, _, bank, _ in banks:
+        lines += [f"let switch_on_{variant}_pct = on_{variant}_pct", f"let switch_leak_{variant}_pct = leak_{variant}_pct",
+                  "print " + " ".join(f"on_{tag(variant, name)}" for name, *_ in bank),
+                  "print " + " ".join(f"leak_{tag(variant, name)}" for name, *_ in bank)]
+    # the rows hold the worst of both variants
+    lines += ["let switch_on_pct = max(switch_on_combined_pct, switch_on_other_pct)",
+              "let switch_leak_pct = max(switch_leak_combined_pct, switch_leak_other_pct)",
+              "print " + " ".join(f"switch_{kind}_{variant}_pct" for kind in ("on", "leak") for variant, *_ in banks),
               "print switch_on_pct switch_leak_pct", ".endc", ".end"]
     return HEADER + "\n".join(lines) + "\n"
 
@@ -135,7 +166,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("-o", "--output", type=Path, help="file to write; standard output without it")
     args = parser.parse_args(argv)
-    text = deck((ROOT / "spice" / "rc_bank.spice").read_text(), (ROOT / "spice" / "rcosc.spice").read_text())
+    text = deck([(ROOT / "spice" / file_name).read_text() for *_, file_name in VARIANTS],
+                (ROOT / "spice" / "rcosc.spice").read_text())
     if args.output:
         args.output.write_text(text)
     else:

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import bank_switches  # noqa: E402
 
 BANK = (ROOT / "spice" / "rc_bank.spice").read_text()
+BANKS = [(ROOT / "spice" / file_name).read_text() for *_, file_name in bank_switches.VARIANTS]
 TOP = (ROOT / "spice" / "rcosc.spice").read_text()
 
 
@@ -25,24 +26,35 @@ def test_gate_levels_of_a_known_code():
     assert [levels[f"tcb{bit}"] for bit in range(4)] == [True, False, True, False]
 
 
-def test_every_switch_is_measured_open_once_and_closed_once():
-    text = bank_switches.deck(BANK, TOP)
+@pytest.mark.parametrize("prefix", ["", "other_"])
+def test_every_switch_of_each_variant_is_measured_open_once_and_closed_once(prefix):
+    text = bank_switches.deck(BANKS, TOP)
     for name, *_ in bank_switches.switches(BANK):
-        assert text.count(f"let const.segment_{name} =") == 1
-        assert text.count(f"let const.on_{name} =") == 1
-        assert text.index(f"let const.segment_{name} =") < text.index(f"let const.on_{name} =")
+        assert text.count(f"let const.segment_{prefix}{name} =") == 1
+        assert text.count(f"let const.on_{prefix}{name} =") == 1
+        assert text.index(f"let const.segment_{prefix}{name} =") < text.index(f"let const.on_{prefix}{name} =")
 
 
-def test_the_grounded_end_reads_zero():
-    text = bank_switches.deck(BANK, TOP)
+def test_each_variant_is_read_on_its_own_instance_and_current():
+    text = bank_switches.deck(BANKS, TOP)
     assert "let const.segment_pair_lsb_h_switch = (v(xbank.tc0_mid)[last] - 0)/string_current" in text
+    assert "let const.segment_other_pair_lsb_h_switch = (v(xbank_other.tc0_mid)[last] - 0)/string_current" in text
+    assert "xbank_other vc_other 0 t0 " in text and text.rstrip().endswith(".end")
+    assert text.count("let string_current = abs(i(vvc_other)[last])") == text.count("tran 20n 8u uic")
+    assert "let switch_on_pct = max(switch_on_combined_pct, switch_on_other_pct)" in text
 
 
 def test_a_bank_without_switches_fails():
     with pytest.raises(ValueError):
-        bank_switches.deck("xr a b vss sky130_fd_pr__res_high_po_0p35 l=10\n", TOP)
+        bank_switches.deck([BANK, ".subckt rc_bank_other vc vss\nxr a b vss sky130_fd_pr__res_high_po_0p35 l=10\n"],
+                           TOP)
+
+
+def test_one_variant_alone_fails():
+    with pytest.raises(ValueError):
+        bank_switches.deck([BANK], TOP)
 
 
 def test_a_top_level_without_the_nominal_tc_code_fails():
     with pytest.raises(ValueError):
-        bank_switches.deck(BANK, ".param nominal_code = 34\n")
+        bank_switches.deck(BANKS, ".param nominal_code = 34\n")
