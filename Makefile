@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CORE_GDS := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical test pytest signoff layout layout-png crossings model-records model-records-report tc-records datasheet rc-bank bank-switches clean
+.PHONY: all typical test pytest signoff layout layout-png crossings model-records model-records-report tc-records datasheet rc-bank rc-bank-fit bank-switches clean
 
 all: typical
 
@@ -20,6 +20,17 @@ test: pytest signoff
 # the rc bank's netlist, typed out from its trim law and fitted scale factors
 rc-bank:
 	$(PYTHON) scripts/rc_bank.py -o spice/rc_bank.spice
+
+# the rc bank's scale factors, fitted to its discharge times at tt from the bank_fit bench, and its
+# netlist typed out again with them
+FIT_RUNS := build/fit/runs
+
+rc-bank-fit: counter
+	@mkdir -p build/fit
+	$(SIGNOFF) sim signoff/rcosc.toml bank_fit --corner tt --out $(FIT_RUNS) > build/fit/runs.log 2>&1 \
+		|| { cat build/fit/runs.log; exit 1; }
+	$(PYTHON) scripts/fit_rc_bank.py $(FIT_RUNS)/spec/bank_fit/tt/run.log
+	$(MAKE) --no-print-directory rc-bank
 
 # the switch bench of the rc bank, typed out from the bank's switches
 bank-switches:

@@ -15,8 +15,10 @@ BASE_XHIGH_SHARE = 0.09
 HIGH_PER_XHIGH = 3.83
 BASE_HIGH_PIECES = 8
 
-# scale factors from least-squares fits of the 64 discharge times of the bank alone at tt, which
-# take in the switches and the string's own capacitance; a refit is needed after any change of size
+# scale factors, which scripts/fit_rc_bank.py (make rc-bank-fit) types out from the run log of the
+# bank_fit bench, the 64 discharge times of the bank alone at tt. they take in the switches and the
+# string's own capacitance and must be refitted after any change of size. the ones below were fitted
+# to a fine step of 0.745 %, so a refit against FINE_STEP moves the steps by 3.7 %
 FIT = {
     "base": 0.979370805837523, "range": 1.0021821045237571,
     "bit4": 0.9927550780028835, "bit3": 0.9892871713295479, "bit2": 0.9882890210482848,

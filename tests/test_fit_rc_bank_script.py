@@ -1,0 +1,152 @@
+import ast
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import fit_rc_bank  # noqa: E402
+import rc_bank  # noqa: E402
+from fit_rc_bank import FitError  # noqa: E402
+
+# unequal values near the bank's, none a power of two of another
+KNOWN = {"base": 4.8e6, "range": 1.22e6, "bit4": 611e3, "bit3": 303e3, "bit2": 157e3, "bit1": 76.1e3,
+         "bit0": 39.4e3, "step4": 146e3, "step3": 75.3e3, "step2": 36.2e3, "step1": 18.9e3, "step0": 9.07e3}
+SECONDS_PER_OHM = 4.1e-12 * math.log(3)
+
+
+def synthetic_times(values):
+    times = []
+    for code in range(fit_rc_bank.CODES):
+        ohm = sum(flag * values[group] for flag, group in zip(fit_rc_bank.conducting(code), fit_rc_bank.GROUPS))
+        times.append(ohm * SECONDS_PER_OHM - fit_rc_bank.ALLOWANCE)
+    return times
+
+
+def run_log(times, settled=None):
+    lines = ["Circuit: * run at tt, 1.8 V, 27 C", ""]
+    for code, time in enumerate(times):
+        lines += ["No. of Data Rows : 713", "vc_release          =  1.799632e+00",
+                  f"bank_settled_{code} = {1 if settled is None else settled[code]}",
+                  f"bank_discharge_ns_{code} = {time * 1e9:.6f}"]
+    return "\n".join(lines) + "\nNote: Simulation executed from .control section\n"
+
+
+def test_known_group_values_come_back():
+    effective, residual = fit_rc_bank.effective_values(synthetic_times(KNOWN), KNOWN["base"])
+    assert residual < 1e-15
+    for group, value in KNOWN.items():
+        assert effective[group] == pytest.approx(value, rel=1e-9), group
+
+
+def test_the_scale_is_the_period_at_code_63():
+    effective, _ = fit_rc_bank.effective_values(synthetic_times(KNOWN), 2 * KNOWN["base"])
+    assert effective["base"] == pytest.approx(2 * KNOWN["base"], rel=1e-12)
+    assert effective["step0"] == pytest.approx(2 * KNOWN["step0"], rel=1e-9)
+
+
+def test_a_step_segment_counts_only_while_t5_is_low():
+    assert fit_rc_bank.conducting(63) == [1] + [0] * 11
+    row = dict(zip(fit_rc_bank.GROUPS, fit_rc_bank.conducting(0b100110)))
+    assert (row["range"], row["bit0"], row["step0"], row["bit3"], row["step3"], row["bit1"]) == (0, 1, 0, 1, 0, 0)
+    row = dict(zip(fit_rc_bank.GROUPS, fit_rc_bank.conducting(0b000110)))
+    assert (row["range"], row["bit0"], row["step0"], row["bit2"], row["step2"]) == (1, 1, 1, 0, 0)
+
+
+def test_a_group_above_its_target_is_scaled_down():
+    factors = dict.fromkeys(fit_rc_bank.GROUPS, 0.95)
+    targets = dict(KNOWN)
+    effective = {**KNOWN, "bit2": 1.02 * KNOWN["bit2"], "step3": 0.99 * KNOWN["step3"]}
+    scaled = fit_rc_bank.new_factors(factors, targets, effective)
+    assert scaled["bit2"] == pytest.approx(0.95 / 1.02)
+    assert scaled["step3"] == pytest.approx(0.95 / 0.99)
+    assert scaled["bit3"] == pytest.approx(0.95)
+
+
+def test_length_formulas_are_inverted():
+    for width in (0.35, 0.69, 1.41):
+        assert fit_rc_bank.resistor_ohm("xhigh", width, rc_bank.xhigh_length(123456.0, width)) == pytest.approx(123456.0)
+        assert fit_rc_bank.resistor_ohm("high", width, rc_bank.high_length(23456.0, width)) == pytest.approx(23456.0)
+
+
+def test_targets_follow_the_generators_law():
+    targets = fit_rc_bank.law_targets()
+    assert targets["base"] == rc_bank.STRING_OHM
+    assert targets["bit0"] == pytest.approx(rc_bank.FINE_STEP * rc_bank.STRING_OHM, rel=1e-4)
+    for bit in range(5):
+        assert targets[f"bit{bit}"] == pytest.approx(2 ** bit * targets["bit0"], rel=1e-4)
+        assert targets[f"step{bit}"] == pytest.approx(2 ** bit * targets["step0"], rel=1e-3)
+        # each step segment is the fine step of the range segment
+        assert targets[f"step{bit}"] / (2 ** bit * targets["range"]) == pytest.approx(rc_bank.FINE_STEP, rel=1e-3)
+
+
+def test_the_block_alone_is_replaced():
+    text = fit_rc_bank.GENERATOR.read_text()
+    assert fit_rc_bank.replace_fit(text, rc_bank.FIT) == text
+
+    factors = {group: 1 + index / 1000 for index, group in enumerate(fit_rc_bank.GROUPS)}
+    typed = fit_rc_bank.replace_fit(text, factors)
+    start = text.index("FIT = {")
+    assert typed[:start] == text[:start]
+    assert typed[typed.index("}\n", start) + 2:] == text[text.index("}\n", start) + 2:]
+    block = typed[start:typed.index("}\n", start) + 1]
+    assert ast.literal_eval(block.split("=", 1)[1].strip()) == factors
+
+
+@pytest.mark.parametrize("text", ["x = 1\n", "FIT = {\n}\nFIT = {\n}\n"])
+def test_a_generator_without_one_block_fails(text):
+    with pytest.raises(FitError, match="single FIT block"):
+        fit_rc_bank.replace_fit(text, rc_bank.FIT)
+
+
+def test_a_whole_log_is_read_in_code_order():
+    times = synthetic_times(KNOWN)
+    read = fit_rc_bank.read_times(run_log(times))
+    assert len(read) == 64
+    assert read == pytest.approx(times, abs=1e-14)
+    assert read[0] > read[31] > read[32] > read[63]
+
+
+def test_a_missing_code_fails():
+    text = run_log(synthetic_times(KNOWN)).replace("bank_discharge_ns_17 =", "bank_settled_17 =")
+    with pytest.raises(FitError, match="printed twice"):
+        fit_rc_bank.read_times(text)
+    lines = [line for line in run_log(synthetic_times(KNOWN)).splitlines() if not line.startswith("bank_discharge_ns_40 ")]
+    with pytest.raises(FitError, match=r"lacks codes \[40\]"):
+        fit_rc_bank.read_times("\n".join(lines))
+
+
+def test_a_duplicate_fails():
+    text = run_log(synthetic_times(KNOWN)) + "bank_discharge_ns_5 = 31000\n"
+    with pytest.raises(FitError, match="code 5 printed twice"):
+        fit_rc_bank.read_times(text)
+
+
+@pytest.mark.parametrize("line", ["bank_discharge_ns_9 33845.8", "bank_discharge_ns_9 = 3.2e+0x4",
+                                  "bank_discharge_ns_9 = nan", "bank_discharge_ns_64 = 21000",
+                                  "bank_discharge_ns = 21000", "x bank_settled_9 = 1"])
+def test_an_unparsed_line_fails(line):
+    text = run_log(synthetic_times(KNOWN)) + line + "\n"
+    with pytest.raises(FitError):
+        fit_rc_bank.read_times(text)
+
+
+def test_an_unsettled_code_fails():
+    settled = [1] * 64
+    settled[50] = 0
+    with pytest.raises(FitError, match=r"codes \[50\]"):
+        fit_rc_bank.read_times(run_log(synthetic_times(KNOWN), settled))
+
+
+def test_a_time_off_the_model_fails(tmp_path):
+    times = synthetic_times({**KNOWN, "base": rc_bank.STRING_OHM})
+    log = tmp_path / "run.log"
+    log.write_text(run_log(times))
+    fit_rc_bank.main(["-n", str(log)])
+
+    times[21] += 80e-9
+    log.write_text(run_log(times))
+    with pytest.raises(FitError, match="off the fit"):
+        fit_rc_bank.main(["-n", str(log)])
