@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # law, in units of the string at code 63
 STRING_OHM = 5.06e6
-FINE_STEP = 0.0076
+FINE_STEP = 0.00745
 BOUNDARY_STEP = 0.006
 TC_LSB_SHARE = 0.018
 BASE_XHIGH_SHARE = 0.09
@@ -19,14 +19,13 @@ BASE_PAIR_SHARE = 0.162
 
 # scale factors, which scripts/fit_rc_bank.py (make rc-bank-fit) types out from the run log of the
 # bank_fit bench, the 64 discharge times of the bank alone at tt. they take in the switches and the
-# string's own capacitance and must be refitted after any change of size. the ones below were fitted
-# to a fine step of 0.745 %, so a refit against FINE_STEP moves the steps by 3.7 %
+# string's own capacitance and must be refitted after any change of size
 FIT = {
-    "base": 0.979370805837523, "range": 1.0021821045237571,
-    "bit4": 0.9927550780028835, "bit3": 0.9892871713295479, "bit2": 0.9882890210482848,
-    "bit1": 0.999146422686, "bit0": 1.0499476889601487,
-    "step4": 0.9535892679597223, "step3": 0.953542844217419, "step2": 0.9534566000097756,
-    "step1": 0.9433250121681518, "step0": 0.9012228655953679,
+    "base": 0.979370805837523, "range": 1.0212064734147503,
+    "bit4": 1.0111850694224525, "bit3": 1.0062259075507198, "bit2": 1.0042562505307584,
+    "bit1": 1.0147454103771607, "bit0": 1.0656648037549699,
+    "step4": 0.9879499128324927, "step3": 0.9878147514214908, "step2": 0.9880196461062603,
+    "step1": 0.9776347130128045, "step0": 0.9343785901414463,
 }
 
 BIT_SWITCH_W = {4: 1, 3: 1, 2: 2, 1: 4, 0: 7}

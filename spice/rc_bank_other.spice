@@ -31,59 +31,59 @@ xbase_h7 base_h6 base_h7 vss sky130_fd_pr__res_high_po_0p35 l=296.181
 xbase_h8 base_h7 range_top vss sky130_fd_pr__res_high_po_0p35 l=296.181
 
 * range segment
-xrange_x range_top range_x vss sky130_fd_pr__res_xhigh_po_0p69 l=80.881 $ range segment, xhigh_po and high_po in the frequency segments' ratio
-xrange_h1 range_x range_h1 vss sky130_fd_pr__res_high_po_0p35 l=489.360 $ half of the range segment's high_po
-xrange_h2 range_h1 bit4_top vss sky130_fd_pr__res_high_po_0p35 l=489.360
+xrange_x range_top range_x vss sky130_fd_pr__res_xhigh_po_0p69 l=80.829 $ range segment, xhigh_po and high_po in the frequency segments' ratio
+xrange_h1 range_x range_h1 vss sky130_fd_pr__res_high_po_0p35 l=489.050 $ half of the range segment's high_po
+xrange_h2 range_h1 bit4_top vss sky130_fd_pr__res_high_po_0p35 l=489.050
 xrange_switch range_top t5 bit4_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 3 kohm at ss with 0.7 v on its source, 1 % of the segment is 12 kohm
 
 * segment lengths are fitted to simulated discharge times and absorb the switches and the string
 * capacitance, so they are not plain multiples of d1 and must not be rounded to them
 
 * bit 4
-xbit4_1_x bit4_top bit4_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.372 $ 4 d1 unit, a fifth xhigh_po in wide poly for matching
-xbit4_1_h bit4_1_x bit4_1 vss sky130_fd_pr__res_high_po_0p35 l=120.555 $ 4 d1 unit, four fifths high_po
-xbit4_2_x bit4_1 bit4_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.372
-xbit4_2_h bit4_2_x bit4_2 vss sky130_fd_pr__res_high_po_0p35 l=120.555
-xbit4_3_x bit4_2 bit4_3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.372
-xbit4_3_h bit4_3_x bit4_3 vss sky130_fd_pr__res_high_po_0p35 l=120.555
-xbit4_4_x bit4_3 bit4_4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.372
-xbit4_4_h bit4_4_x step4_top vss sky130_fd_pr__res_high_po_0p35 l=120.555
+xbit4_1_x bit4_top bit4_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.339 $ 4 d1 unit, a fifth xhigh_po in wide poly for matching
+xbit4_1_h bit4_1_x bit4_1 vss sky130_fd_pr__res_high_po_0p35 l=120.368 $ 4 d1 unit, four fifths high_po
+xbit4_2_x bit4_1 bit4_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.339
+xbit4_2_h bit4_2_x bit4_2 vss sky130_fd_pr__res_high_po_0p35 l=120.368
+xbit4_3_x bit4_2 bit4_3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.339
+xbit4_3_h bit4_3_x bit4_3 vss sky130_fd_pr__res_high_po_0p35 l=120.368
+xbit4_4_x bit4_3 bit4_4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.339
+xbit4_4_h bit4_4_x step4_top vss sky130_fd_pr__res_high_po_0p35 l=120.368
 xbit4_switch bit4_top t4 step4_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 % of its 600 kohm needs under 6 kohm
-xstep4_x step4_top step4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=19.953 $ 16 (d2 - d1), composed like the units
-xstep4_h step4_x bit3_top vss sky130_fd_pr__res_high_po_0p35 l=112.499
+xstep4_x step4_top step4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=19.873 $ 16 (d2 - d1), composed like the units
+xstep4_h step4_x bit3_top vss sky130_fd_pr__res_high_po_0p35 l=112.049
 xstep4_switch step4_top t4 bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 % of its 150 kohm needs under 1.5 kohm
 xstep4_range step4_top t5 bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the bit switch
 
 * bit 3
-xbit3_1_x bit3_top bit3_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.297
-xbit3_1_h bit3_1_x bit3_1 vss sky130_fd_pr__res_high_po_0p35 l=120.130
-xbit3_2_x bit3_1 bit3_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.297
-xbit3_2_h bit3_2_x step3_top vss sky130_fd_pr__res_high_po_0p35 l=120.130
+xbit3_1_x bit3_top bit3_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.234
+xbit3_1_h bit3_1_x bit3_1 vss sky130_fd_pr__res_high_po_0p35 l=119.773
+xbit3_2_x bit3_1 bit3_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.234
+xbit3_2_h bit3_2_x step3_top vss sky130_fd_pr__res_high_po_0p35 l=119.773
 xbit3_switch bit3_top t3 step3_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 % of its 300 kohm
-xstep3_x step3_top step3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=9.959 $ 8 (d2 - d1)
-xstep3_h step3_x bit2_top vss sky130_fd_pr__res_high_po_0p35 l=55.763
+xstep3_x step3_top step3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=9.919 $ 8 (d2 - d1)
+xstep3_h step3_x bit2_top vss sky130_fd_pr__res_high_po_0p35 l=55.533
 xstep3_switch step3_top t3 bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 % of its 75 kohm
 xstep3_range step3_top t5 bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the bit switch
 
 * bit 2
-xbit2_x bit2_top bit2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.275 $ one 4 d1 unit
-xbit2_h bit2_x step2_top vss sky130_fd_pr__res_high_po_0p35 l=120.008
+xbit2_x bit2_top bit2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=21.192 $ one 4 d1 unit
+xbit2_h bit2_x step2_top vss sky130_fd_pr__res_high_po_0p35 l=119.536
 xbit2_switch bit2_top t2 step2_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 % of its 150 kohm
-xstep2 step2_top bit1_top vss sky130_fd_pr__res_high_po_0p35 l=34.801 $ 4 (d2 - d1), high_po alone, too short to compose
+xstep2 step2_top bit1_top vss sky130_fd_pr__res_high_po_0p35 l=34.666 $ 4 (d2 - d1), high_po alone, too short to compose
 xstep2_switch step2_top t2 bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ 1 % of its 37 kohm
 xstep2_range step2_top t5 bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ same as the bit switch
 
 * bit 1, high_po alone, because its share moves the composite coefficient by under 0.02e-3
-xbit1 bit1_top step1_top vss sky130_fd_pr__res_high_po_0p35 l=76.152 $ 2 d1, high_po alone
+xbit1 bit1_top step1_top vss sky130_fd_pr__res_high_po_0p35 l=75.810 $ 2 d1, high_po alone
 xbit1_switch bit1_top t1 step1_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 % of its 75 kohm
-xstep1 step1_top bit0_top vss sky130_fd_pr__res_high_po_0p35 l=16.727 $ 2 (d2 - d1)
+xstep1 step1_top bit0_top vss sky130_fd_pr__res_high_po_0p35 l=16.662 $ 2 (d2 - d1)
 xstep1_switch step1_top t1 bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ 1 % of its 18 kohm, about 125 ohm at ss with 0.45 v on its source
 xstep1_range step1_top t5 bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ same as the bit switch
 
 * bit 0
-xbit0 bit0_top step0_top vss sky130_fd_pr__res_high_po_0p35 l=39.553 $ d1
+xbit0 bit0_top step0_top vss sky130_fd_pr__res_high_po_0p35 l=39.348 $ d1
 xbit0_switch bit0_top t0 step0_top vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ 1 % of its 38 kohm
-xstep0 step0_top tc3_top vss sky130_fd_pr__res_high_po_0p35 l=7.485 $ d2 - d1
+xstep0 step0_top tc3_top vss sky130_fd_pr__res_high_po_0p35 l=7.458 $ d2 - d1
 xstep0_switch step0_top t0 tc3_top vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.6 ps=56.6 $ 1 % of its 9 kohm needs under 90 ohm
 xstep0_range step0_top t5 tc3_top vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.6 ps=56.6 $ same as the bit switch
 

@@ -37,8 +37,9 @@ switches moved bit0 by 0.47 %.
 Fix
 ---
 
-Open. The fine step of the law in ``scripts/rc_bank.py`` must be 0.745 %,
-with the factors scaled so that the netlist stays as it is, before the refit
-can run against it. Until then ``make rc-bank-fit`` must not be run, because
-it moves the bank to steps of 0.76 % and takes 0.012 points off the margin to
-the 0.8 % row.
+The law's fine step in ``scripts/rc_bank.py`` was brought to 0.745 %, with the
+factors scaled by the ratio of the two laws, and the generator then typed out
+the same netlist to the byte. Two passes of ``make rc-bank-fit`` followed. The
+first moved the factors by -0.06 % (range) to -0.55 % (bit0), the second by
+at most 0.05 %, so the committed factors are a fixed point of the fit within
+that. The bank's figures after the refit are in the README.
