@@ -144,11 +144,14 @@ The times are the spans of each run's folder (deck written to last output) in th
 
 ## Blocks
 
-Each block is one SPICE subcircuit in `spice/`, with the reason for each size beside the device and junction areas on every MOS. Every block is hand-written except `spice/rc_bank.spice`, which `scripts/rc_bank.py` (`make rc-bank`) types out from the trim law, the kit's sheet formulas and the scale factors fitted to the bank's simulated discharge times. The core's schematic includes its six blocks and carries no wire-load capacitor, because the drawn core is extracted in its place; the top level keeps estimated wire loads on vc, vref and ck, which run between blocks that are not drawn.
+Each block is one SPICE subcircuit in `spice/`, with the reason for each size beside the device and junction areas on every MOS. Every block is hand-written except the RC bank's two netlists, `spice/rc_bank.spice` and `spice/rc_bank_other.spice`, which `scripts/rc_bank.py` (`make rc-bank`) types out from the trim law, the kit's sheet formulas and the scale factors fitted to the bank's simulated discharge times. The two are the base variants of the bank. They differ only in a base pair of equal halves, 16.2 % of the string each, of which `rc_bank` keeps the res_high_po half and `rc_bank_other` the res_xhigh_po half, the other half strapped by metal and kept on its net as a shorted device. `rc_bank` centres the TC range on the kit's combined models, which every bench under signoff's header runs, and `rc_bank_other` on the kit's other ngspice model set, whose res_xhigh_po has a coefficient 1e-3 per kelvin smaller and 29 % less resistance. Silicon takes one of them, chosen once by the slope of the first parts (see the datasheet).
+
+The scale factors are fitted by `scripts/fit_rc_bank.py` (`make rc-bank-fit`). The `bank_fit` bench, which no row reads, prints the discharge time of the bank alone from VDD to VDD/3 at every code at tt. The script adds the 0.7 us that `bank_codes` allows for the core's delay and charge pulse, and fits the base, the range segment, the five bit groups and the five step segments to these periods by least squares. The periods are taken in units of the fitted period at code 63, which stands for the law's string of 5.06 MOhm, so the base is the reference of the scale and keeps its factor. Each other group's factor is scaled to its value in the law, and the target then types out both netlists again. The committed factors come from two passes of the target, the second of which moved no factor by more than 0.05 %. The core's schematic includes its six blocks and carries no wire-load capacitor, because the drawn core is extracted in its place; the top level keeps estimated wire loads on vc, vref and ck, which run between blocks that are not drawn.
 
 | block | contents |
 |---|---|
 | rc_bank | string of res_xhigh_po and res_high_po with the two-range trim law, four tc pairs of one half of each material at its grounded end, lvt NMOS shorting switches sized to their segments, 4 pF of MIM; the tc complements come in on tcb3 .. tcb0 |
+| rc_bank_other | the same bank with the other half of the base pair strapped, centred on the kit's other ngspice model set; ports as rc_bank |
 | ref_divider | three 2 pF MIM units in series across VDD, grounded while en is low and by each ck low pulse after the first ck rise |
 | bias | NMOS diode at ibias, en-gated PMOS diode branches for the OTA and for S1 |
 | ota | five-transistor OTA with an lvt PMOS input pair, tail source with a series switch, NMOS output clamp |
