@@ -359,7 +359,7 @@ When ``en`` falls, ``ck`` goes low at once, ``vc`` is discharged within a few
 hundred nanoseconds and ``ready`` clears within a nanosecond. A disable of any
 length, even one taken in the middle of a discharge, is followed by a full
 first charge, so ``ck`` gives no short or runt pulse across it (the top bench
-takes a 2 us disable and the restart bench a 50 ns one). ``en`` must stay low
+takes a 2 us disable and later a 50 ns one). ``en`` must stay low
 while VDD ramps, because it is the only clear of the counter.
 
 The drawn core

@@ -73,7 +73,8 @@ follow the table.
      - serious
      - near is pulled high while en is low, and S1 is held in its vc-low
        state, so the first charge always completes before ck rises.
-     - ``top``: VDD ramp, two enables, 2 us disable in a discharge.
+     - ``top``: VDD ramp, two enables with a 2 us disable in a discharge
+       between them.
        No bad edge, eight edges to ready after each enable, and start-up
        within 0.36, 0.57 and 0.26 us.
    * - R7
@@ -126,10 +127,11 @@ follow the table.
      - The latch reset is asserted only while near and its delayed copy are
        both low, and the delayed copy rises at once with near, so a rising
        near removes the reset immediately.
-     - ``restart``: as ``top`` with a 50 ns disable. No bad edge and eight
-       edges to ready at the three corners. In the first cut at tt, vc fell
-       from 1.01 V to 0.17 V during the 50 ns and ck rose 0.43 us after the
-       enable, at the end of the full charge.
+     - ``top``: restart rows, over the enables on either side of its 50 ns
+       disable. No bad edge and eight edges to ready at the three corners.
+       In the first cut at tt, vc fell from 1.01 V to 0.17 V during the
+       50 ns and ck rose 0.43 us after the enable, at the end of the full
+       charge.
 
 Repairs after the first cut
 ---------------------------

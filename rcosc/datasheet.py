@@ -441,9 +441,9 @@ def electrical_tables(inputs):
     ]
     function = [
         row("Bad ck edges, two enables", "0", "", "top", "bad_edges"),
-        row("Bad ck edges, 50 ns disable", "0", "", "restart", "bad_edges"),
+        row("Bad ck edges, 50 ns disable", "0", "", "top", "restart_bad_edges"),
         row("Rising ck edges to ready, each enable", "8", "", "top", "ready_edges"),
-        row("Rising ck edges to ready after a 50 ns disable", "8", "", "restart", "ready_edges"),
+        row("Rising ck edges to ready after a 50 ns disable", "8", "", "top", "restart_ready_edges"),
         row("Samples with ready high while disabled", "0", "", "top", "ready_while_disabled"),
         row("Highest ck or vc while disabled", "at most 10", "mV", "powerdown", "held_mv"),
     ]

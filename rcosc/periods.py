@@ -23,6 +23,13 @@ class Waveforms:
             raise WaveformError(f"no signal {name!r} in the waveforms")
         return self.signals[name]
 
+    def between(self, start, stop):
+        """The simulator's points from start to stop, both included."""
+        inside = (self.time >= start) & (self.time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise WaveformError(f"fewer than two points from {start:g} to {stop:g} s")
+        return Waveforms(self.time[inside], {name: value[inside] for name, value in self.signals.items()})
+
 
 def read_wrdata(path, names):
     """Read an ngspice wrdata file, whose columns are time and value for each vector in turn."""
@@ -135,6 +142,15 @@ def bad_edges(time, ck, en, vdd, final_period, min_low=100e-9, settle_after_disa
     return count
 
 
+def disable_phase(time, ck, fall, vdd):
+    """Share of the ck period, from the two rising edges before fall, that has passed when en falls."""
+    rises = crossings(time, ck, vdd / 2, True)
+    before = rises[rises < fall]
+    if len(before) < 2:
+        raise WaveformError(f"fewer than two rising ck edges before en falls at {fall:g} s")
+    return float((fall - before[-1]) / (before[-1] - before[-2]))
+
+
 def longest_low(time, ck, vdd, rises):
     """Longest low phase of ck that ends at one of the given rising edges."""
     falls = crossings(time, ck, vdd / 2, False)
@@ -166,6 +182,13 @@ def high_while_disabled(time, value, en, vdd, delay=1e-6, step=100e-9):
         settled |= grid >= fall + delay
     settled &= low
     return int(np.count_nonzero(settled & (value_grid > vdd / 2)))
+
+
+def falls_while_enabled(time, value, en, vdd):
+    """Falls of value through vdd/2 inside an enable, before en itself falls."""
+    falls = crossings(time, value, vdd / 2, False)
+    windows = enable_windows(time, en, vdd)
+    return int(sum(np.count_nonzero((falls > window.start) & (falls < window.stop)) for window in windows))
 
 
 def mean_over(time, value, start, stop):

@@ -1,4 +1,8 @@
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -152,6 +156,13 @@ def test_ready_while_disabled_counts_grid_samples_after_the_delay():
     assert periods.high_while_disabled(time, ready, en, VDD) == pytest.approx(40, abs=1)
 
 
+def test_falls_while_enabled_leave_out_the_clear_at_a_disable():
+    time = grid(40e-6, 10e-9, [5e-6, 20e-6, 25e-6])
+    en = pulses(time, [2e-6, 25e-6], [20e-6])
+    ready = pulses(time, [5e-6, 12e-6, 30e-6], [10e-6, 20e-6 + 2e-9, 35e-6])
+    assert periods.falls_while_enabled(time, ready, en, VDD) == 2
+
+
 def test_mean_over_a_pulse():
     time = np.linspace(0, 10e-6, 1001)
     current = np.where((time >= 2e-6) & (time < 4e-6), 1e-6, 0.0)
@@ -195,46 +206,114 @@ def test_read_wrdata_refuses_bad_files(tmp_path):
         periods.read_wrdata(tmp_path / "back.dat", ("a",))
 
 
-def top_run():
-    """Two enables with a 2 us disable, eight edges to ready, 30 us final period."""
-    first = clock(20.5e-6, 30e-6, 300e-9, 12)
-    en_fall = first[0][-1] + 15e-6
-    falls_first = first[1][:-1] + [en_fall]
-    # after the second enable the first period is 50 us, then 30 us
-    start = en_fall + 2.5e-6
-    second_rises = [start] + [start + 50e-6 + index * 30e-6 for index in range(9)]
-    second_falls = [rise - 300e-9 for rise in second_rises[1:]] + [second_rises[-1] + 29.7e-6]
-    rises = first[0] + second_rises
-    falls = falls_first + second_falls
-    time = grid(first[0][0] + 700e-6, 20e-9, [*rises, *falls, en_fall, en_fall + 2e-6])
+def enable(start, first_period, count, period=30e-6, delay=0.5e-6):
+    """Rising ck edges of one enable from start: the first after delay, then first_period, then period."""
+    rises = [start + delay] + [start + delay + first_period + index * period for index in range(count - 1)]
+    return rises, [rise - 300e-9 for rise in rises[1:]]
+
+
+def top_run(last_period=70e-6, restart_phase=0.5, runt_in_restart=False, restart_ready_edge=8):
+    """Three enables, a 2 us and then a 50 ns disable, each half a period after a ck rise, 30 us final periods.
+
+    The first periods of the three enables are 30, 50 and last_period us long.
+    """
+    rises, falls, en_rises, en_falls, ready_rises = [], [], [], [], []
+    start = 20e-6
+    plan = [(30e-6, 12, 2e-6, 0.5, 8), (50e-6, 10, 50e-9, restart_phase, 8),
+            (last_period, 10, None, 0.5, restart_ready_edge)]
+    for first_period, count, disable, phase, ready_edge in plan:
+        en_rises.append(start)
+        edges, lows = enable(start + 1e-9, first_period, count)
+        ready_rises.append(edges[ready_edge - 1] + 1e-9)
+        fall = edges[-1] + phase * 30e-6
+        rises += edges
+        falls += lows + [fall]
+        if disable:
+            en_falls.append(fall)
+            start = fall + disable
+    stop = falls[-1] - 1e-6
+    en_edges = [*en_rises, *en_falls]
+    time = grid(stop, 20e-9, [*rises, *falls, *en_edges, *(edge + EDGE for edge in en_edges)])
     ck = pulses(time, rises, falls)
-    en = pulses(time, [20e-6, en_fall + 2e-6], [en_fall])
-    ready = pulses(time, [first[0][7] + 1e-9, second_rises[7] + 1e-9], [en_fall + 1e-9])
-    vc = np.where(time > en_fall + 0.2e-6, 0.0, 1.0)
+    if runt_in_restart:
+        runt = rises[-3]
+        ck = np.where((time > runt) & (time <= runt + 29.7e-6), np.minimum(ck, 0.8 * VDD), ck)
+    en = pulses(time, en_rises, en_falls)
+    ready = pulses(time, ready_rises, [fall + 1e-9 for fall in en_falls])
+    vc = np.where((time > en_falls[0] + 0.2e-6) & (time < en_rises[1]), 0.0, 1.0)
     current = np.full_like(time, -0.5e-6)
     # the ota is enabled for the last 9 us of every 30 us period
-    ota_en = np.where(np.mod(time - first[0][0], 30e-6) > 21e-6, VDD, 0.0)
-    waves = periods.Waveforms(time, {"en": en, "ck": ck, "ready": ready, "vc": vc, "ivdd": current, "ota_en": ota_en})
-    return waves, start - (en_fall + 2e-6)
+    ota_en = np.where(np.mod(time - rises[0], 30e-6) > 21e-6, VDD, 0.0)
+    return periods.Waveforms(time, {"en": en, "ck": ck, "ready": ready, "vc": vc, "ivdd": current, "ota_en": ota_en})
 
 
 def test_top_figures_of_a_known_run():
-    waves, first_high = top_run()
-    found = top_figures.figures(waves, VDD)
+    found = top_figures.figures(top_run(), VDD)
     assert found["ready_edges"] == [8, 8]
+    assert found["restart_ready_edges"] == [8, 8]
     assert found["bad_edges"] == 0
+    assert found["restart_bad_edges"] == 0
     assert found["ready_while_disabled"] == 0
+    assert found["ready_drops"] == 0
     assert found["idd_ua"] == pytest.approx(0.5, rel=1e-3)
     assert found["ota_share_pct"] == pytest.approx(30, abs=0.5)
     assert found["ck_low_ns"] == pytest.approx(300, abs=2)
     assert found["final_period_us"] == pytest.approx(30, rel=1e-4)
-    # the second enable's first period is 50 us long, so its start-up ends at its second edge
-    assert found["settle_us"] == pytest.approx((first_high + 50e-6) * 1e6, rel=1e-3)
+    # each start-up ends at the edge after the long first period: 50 us over the first two enables, 70 us after
+    assert found["settle_us"] == pytest.approx(50.5, rel=1e-3)
+    assert found["restart_settle_us"] == pytest.approx(70.5, rel=1e-3)
+    assert found["disable_us"] == pytest.approx(2, rel=1e-3)
+    assert found["restart_disable_ns"] == pytest.approx(50, rel=1e-2)
     assert found["vc_discharge_us"] == pytest.approx(0.2, abs=0.03)
 
 
-def test_top_figures_need_two_enables():
-    waves, _ = top_run()
-    waves.signals["en"] = np.full_like(waves.time, VDD)
-    with pytest.raises(periods.WaveformError):
+def test_top_figures_keep_the_two_stretches_apart():
+    found = top_figures.figures(top_run(runt_in_restart=True, restart_ready_edge=7), VDD)
+    assert (found["bad_edges"], found["restart_bad_edges"]) == (0, 1)
+    assert (found["ready_edges"], found["restart_ready_edges"]) == ([8, 8], [8, 7])
+
+
+def test_top_figures_need_three_enables():
+    waves = top_run()
+    second_fall = periods.enable_windows(waves.time, waves["en"], VDD)[1].stop
+    waves.signals["en"] = np.where(waves.time > second_fall, 0.0, waves["en"])
+    with pytest.raises(periods.WaveformError, match="three enables"):
         top_figures.figures(waves, VDD)
+
+
+@pytest.mark.parametrize("phase", [0.05, 0.9])
+def test_top_figures_need_the_disable_in_a_discharge(phase):
+    with pytest.raises(periods.WaveformError, match="restart disable"):
+        top_figures.figures(top_run(restart_phase=phase), VDD)
+
+
+def test_disable_phase_of_a_known_clock():
+    rises, falls = clock(10e-6, 30e-6, 300e-9, 3)
+    time = grid(100e-6, 20e-9, rises + falls)
+    ck = pulses(time, rises, falls)
+    assert periods.disable_phase(time, ck, rises[2] + 9e-6, VDD) == pytest.approx(0.3, abs=1e-3)
+    assert periods.disable_phase(time, ck, rises[1] + 21e-6, VDD) == pytest.approx(0.7, abs=1e-3)
+    with pytest.raises(periods.WaveformError):
+        periods.disable_phase(time, ck, rises[1] - 1e-6, VDD)
+
+
+def test_between_keeps_the_points_inside():
+    time = np.linspace(0, 1e-6, 11)
+    waves = periods.Waveforms(time, {"a": time * 2})
+    part = waves.between(0.3e-6, 0.6e-6)
+    assert part.time == pytest.approx([0.3e-6, 0.4e-6, 0.5e-6, 0.6e-6])
+    assert part["a"] == pytest.approx(part.time * 2)
+    with pytest.raises(periods.WaveformError):
+        waves.between(0.31e-6, 0.39e-6)
+
+
+@pytest.mark.parametrize("text", [None, "0 1 2\n", "0 0 0 1 0 1 0 1 0 1 0 x\n1 0 1 1 1 1 1 1 1 1 1 1\n"])
+def test_top_post_fails_on_a_missing_or_garbled_waveform(tmp_path, text):
+    if text is not None:
+        (tmp_path / "top.dat").write_text(text)
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}
+    done = subprocess.run([sys.executable, "-m", "rcosc.top_figures"], env=environment, capture_output=True, text=True,
+                          cwd=Path(__file__).resolve().parents[1])
+    assert done.returncode == 1
+    assert "error:" in done.stderr
+    assert "bad_edges" not in done.stdout
