@@ -303,41 +303,56 @@ by the pair's share of 2.98e-3 per kelvin. The smallest pair is 1.8 % of the
 string at code 63, which keeps every step under 60 ppm/K. The complements of
 the tc pins come from four kit inverters in the top level.
 
-ngspice drops the coefficient of the res_xhigh_po body, because the combined
-models write it as a behavioural resistor, and keeps every other coefficient.
-The drift in the table is therefore rebuilt on the period model. Block runs of
-the bank alone give its resistance at 0, 27 and 70 C at every tc code and the
-resistance of its res_xhigh_po bodies, the dropped coefficient is added to
-those bodies, and the model's period is taken at each temperature with core
-runs at that temperature. The drift is given for both model sets'
-coefficients, and the best tc code of each lies at least one code from the
-ends of the range at every corner. The second set's row changes the
-coefficient alone. A run of the bank under that set's own model, whose
-resistances give res_xhigh_po a smaller share, finds its best code at 0,
-the end of the range, with 0.26 % of drift at tt (records of the tc trim,
-``make tc-records``).
+The kit's two ngspice model sets disagree on res_xhigh_po. The combined
+models give its body -2.47e-3 per kelvin at 2000 ohm/sq, and the other set
+-1.47e-3, with 29 % less resistance at w = 0.35 and 11 % more for res_high_po,
+so on the other set's netlist res_xhigh_po takes a smaller share of the
+string. The best tc codes of the two sets lie about nine codes apart, more
+than the 16 codes can hold with margin at both ends. The bank therefore has
+two base variants, which differ only in a base pair of equal halves, 16.2 %
+of the string each, near ``vc``. The variant ``rc_bank`` keeps the
+res_high_po half and centres the range on the combined models. The variant
+``rc_bank_other`` keeps the res_xhigh_po half and centres it on the other
+set. The other half is strapped by metal, so neither variant adds a switch or
+a pin, and the tc code, its step and its switch voltages are the same in
+both. The strap is chosen once for the silicon: the first parts are trimmed
+with the procedure below, and if their codes cluster near either end of the
+range, the strap is moved to the other half, which shifts the best code by
+about nine codes.
+
+ngspice drops the coefficient of the res_xhigh_po body under the combined
+models, because they write it as a behavioural resistor, and keeps every
+other coefficient. For the combined set the drift in the table is rebuilt on
+the period model: block runs of the bank alone give its resistance at 0, 27
+and 70 C at every tc code and the resistance of its res_xhigh_po bodies, the
+dropped coefficient is added to those bodies, and the model's period is taken
+at each temperature with core runs at that temperature. For the other set the
+model bench runs ``rc_bank_other`` on that set's own netlist, where ngspice
+keeps the coefficient, at the process and supply of each corner (its
+passives stay typical, because its corners move only the MOS models), and
+the model takes that resistance over temperature in place of the combined
+bank's. Each set is judged on its own variant, and its best tc code must lie
+at least two codes from either end.
+
+@SETS_TABLE@
 
 The tc code is set before the frequency code, because the two materials follow
 different process corners. The halves of a pair are equal at tt, where the
 bank's resistance changes by under 0.3 % over the 16 tc codes, but part by
-about 4 % at ss_cold and ff_hot, where a full sweep moves it by about 1 %. A
-part is trimmed in two steps:
+about 4 % at ss_cold and ff_hot, where a full sweep moves it by about 1 %. The
+step of one tc code differs between the sets (about 54 ppm/K on the combined
+models and 27 ppm/K on the other set at tt), so a part is trimmed from its
+own slope per code, in two insertions at the nominal frequency code 34:
 
-#. With the frequency code at the nominal 34, measure the frequency at 70 C
-   and at 27 C at the nominal tc code 10. Each tc code moves the change from
-   27 to 70 C by about 0.19 % (at tt), and the drift over 0 to 70 C is least
-   when that change is about -0.17 %, because both materials curve the same
-   way. Add to the nominal code the measured change less -0.17 %, in steps of
-   0.19 %, rounded.
-#. At 27 C, search the frequency code as in Trim above.
+#. At 70 C, measure the frequency at tc codes 2 and 14.
+#. At 27 C, measure it again at the same two codes. The change from 27 to
+   70 C at each code gives the part's slope per code over the twelve codes
+   between them. Choose the tc code at which the slope, so interpolated, is
+   nearest the target of least drift over 0 to 70 C, @TARGETS@, which lies
+   below zero because both materials curve the same way. Then search the
+   frequency code at 27 C as in Trim above.
 
-The records of the tc trim (``make tc-records``, run at commit e23e901) carry
-this procedure on the bank alone over the three corners and 30 mismatch
-samples each. Every part found a code inside the range, and the worst
-residual drift over 0 to 70 C was -0.229 %, -0.305 % and -0.219 % at tt,
-ss_cold and ff_hot, against a floor of 0.17 % that the curvature leaves. That
-record leaves out the rest of the oscillator's drift, which the temperature
-row holds within 0.16 %.
+@TRIM_RECORDS@
 
 Enable, start-up and power-down
 -------------------------------
@@ -390,7 +405,8 @@ Known limits
   ff_hot, where it is over 0.8 uA, because the gated core, the OTA and the
   charging current all rise with the fast process, the higher supply and the
   higher frequency of the low passive corner.
-- The kit's res_xhigh_po model has no temperature coefficient in ngspice, so
+- Under the kit's combined models, which every transistor bench loads, the
+  res_xhigh_po body has no temperature coefficient in ngspice, so
   the temperature row (f times tau) measures the drift of the rest of the
   oscillator, and the frequency drift at the best tc code is rebuilt on the
   period model from block runs (see Temperature-coefficient trim). Without the
@@ -398,10 +414,12 @@ Known limits
 - The halves of a tc pair follow different process corners, so the tc code
   must be set before the frequency code. A full tc sweep moves the frequency
   by about 1 % at ss_cold and ff_hot.
-- Under the kit's other ngspice model set the bank's best tc code is 0, the
-  end of the range, because that set gives res_xhigh_po a smaller share of the
-  string. Its drift there is 0.26 % over 0 to 70 C at tt in the records of
-  the tc trim.
+- The bank has two base variants, one for each of the kit's ngspice model
+  sets, chosen once for the silicon by a strap (see Temperature-coefficient
+  trim). Every transistor bench runs ``rc_bank``, the combined models'
+  variant. ``rc_bank_other`` is simulated by the model bench on the other
+  set's own netlist, by the switch bench, and as the whole oscillator on
+  that set in the records of the tc trim.
 - Jitter is an estimate from ``.noise``, not a transient measurement.
 - Only the comparator core is drawn. The RC bank, the divider and the counter
   are simulated from their netlists, with estimated wire loads on ``vc``,
