@@ -334,7 +334,8 @@ the model takes that resistance over temperature in place of the combined
 bank's. Each set is judged on its own variant, and its best tc code must lie
 at least two codes from either end.
 
-@SETS_TABLE@
+The electrical table gives each set's best tc code, its drift there and its
+margin to the ends at every corner.
 
 The tc code is set before the frequency code, because the two materials follow
 different process corners. The halves of a pair are equal at tt, where the
@@ -348,11 +349,23 @@ own slope per code, in two insertions at the nominal frequency code 34:
 #. At 27 C, measure it again at the same two codes. The change from 27 to
    70 C at each code gives the part's slope per code over the twelve codes
    between them. Choose the tc code at which the slope, so interpolated, is
-   nearest the target of least drift over 0 to 70 C, @TARGETS@, which lies
-   below zero because both materials curve the same way. Then search the
-   frequency code at 27 C as in Trim above.
+   nearest the target change of least drift over 0 to 70 C, -0.17 % for the
+   combined set's variant and -0.19 % for the other set's, which lies below
+   zero because both materials curve the same way. A code outside 0 to 15
+   rejects the part. Then search the frequency code at 27 C as in Trim
+   above.
 
-@TRIM_RECORDS@
+The records of the tc trim (``make tc-records``, run at commit 47a7e10, on
+the schematic of the bank alone) carry this procedure over the three corners
+and 30 mismatch samples each, on both model sets, each with the variant
+centred on it. Every part chose its best code. The worst residual drift over
+0 to 70 C was -0.225 %, -0.226 % and -0.221 % at tt, ss_cold and ff_hot on
+the combined set and -0.199 %, -0.196 % and -0.202 % on the other set,
+against 0.17 % and 0.19 % that the curvature leaves. That record leaves out
+the rest of the oscillator's drift, which the temperature row holds within
+0.16 %. The whole oscillator with the extracted core, run on the other set
+at tt at its best tc code of 7 in the same records, drifts by -0.18 % at 0 C
+and -0.27 % at 70 C.
 
 Enable, start-up and power-down
 -------------------------------

@@ -353,8 +353,8 @@ bear on the fast range, which is not built yet, so no run covers them.
      - Pairs sized for the shortest string and the largest coefficient, the
        smallest 1.8 % of the string at code 63.
      - ``model``, tc_lsb: 54.4, 58.5 and 50.6 ppm/K. The best tc code is 10,
-       11 and 9 for the combined coefficient and 4, 4 and 3 for the other
-       set's, at least three codes from either end.
+       11 and 9 for the combined coefficient. The other set's best codes of
+       4, 4 and 3 that this run gave were wrong (T9 below).
    * - T6
      - The bad-edge rule compares a fast high phase with a slow final period,
        so every fast edge reads as bad.
@@ -394,11 +394,92 @@ source stepping. The small step segments of the two-range law also asked for
 switches of up to 28 um under the 1 % rule, and the high_po string's
 capacitance bent the trim steps until the segments were fitted again.
 
-The records of the kit's other model set (``doc/tc_records.rst``) show a
-limit of the model's second drift row. That row puts the other set's
-coefficient on the combined models' resistances. The other set also gives
-29 % less xhigh_po resistance and 11 % more high_po, which lowers the share
-of xhigh_po in the bank, so in the bank's own run under that set at tt the
-drift over 0 to 70 C is smallest at tc code 0 (0.26 %) rather than near 4.
-For parts that follow the other set, the tc range therefore ends at its best
-code, and the margin of one code that the model's row holds is not there.
+The records of the kit's other model set (``doc/tc_records.rst``) then showed
+a limit of the model's second drift row, which put the other set's
+coefficient on the combined models' resistances. On the other set's own
+netlist the bank's drift over 0 to 70 C was smallest at tc code 0, the end of
+the range, so the margin that the row held was not there. The review below
+covers the repair.
+
+Review of the TC range against both model sets
+----------------------------------------------
+
+The bank as first built was run on the kit's other ngspice model set, alone
+and as the whole oscillator with the extracted core, and its best TC code lay
+below the range there. The plan's section on the range against both model
+sets was then read against the specification, the rest of the plan and the
+kit's nfet_01v8_lvt model card, with cases worked by arithmetic. A fifth TC
+bit was withdrawn (T10), and the offset between the sets became a base
+variant of the bank. The results below are from the runs named in each row:
+the model bench, the switch bench and the rest of ``signoff run
+signoff/rcosc.toml`` in the CI run of commit @COMMIT@ at tt, ss_cold and ff_hot
+in that order, and the records of the TC trim (``make tc-records``), named
+there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - T9
+     - The row that held the best TC code one code from either end took the
+       other set's coefficient on the combined set's xhigh_po share (33.4 %
+       at TC code 0 against that set's own 26.4 %), so it reported three
+       codes of margin while the best code lay below the range.
+     - serious
+     - The other set is judged on its own netlist with its own variant: one
+       ngspice run a corner inside the model bench, with that set's ``.lib``
+       line at the corner's process and supply, at 0, 27 and 70 C and every
+       TC code. Each set's best code must lie at least 2 codes from either
+       end. The rows that weighed the other set's coefficient by the
+       combined share are gone.
+     - ``model``, tc_drift_other_set: @OTHER_DRIFT@ against 0.5 %, at best
+       codes @OTHER_BEST@; tc_margin_other_set @OTHER_MARGIN@ and
+       tc_margin_combined @COMBINED_MARGIN@ against 2. The whole oscillator
+       on the other set at its best code, in the records of the TC trim:
+       -0.180 % at 0 C and -0.269 % at 70 C at tc code 7 at tt, against -0.206 % and -0.148 % in the model bench's rebuild for that set (run at commit 47a7e10).
+   * - T10
+     - A fifth TC bit makes the swapped pairs about half of the string at
+       code 63, so every frequency switch above them sits near 0.9 V at ss,
+       1.6 V, 0 C, about 3 % of its segment against 1 %.
+     - serious
+     - No fifth bit. A base pair of equal halves, 16.2 % of the string each,
+       of which the variant for the combined set keeps the res_high_po half
+       and the variant for the other set the res_xhigh_po half, the other
+       half strapped. The four-bit code and its switches are unchanged.
+     - ``bank_switches`` with both variants, each on a vc of its own: the
+       worst closed switch is @ON_COMBINED@ % (combined) and @ON_OTHER@ %
+       (other) of its segment at ss_cold against 1 %, and the worst open
+       switch leaks @LEAK_COMBINED@ % and @LEAK_OTHER@ % at ff_hot against
+       0.1 %.
+   * - T11
+     - The trim procedure turned the measured slope into a code with the
+       combined set's LSB, about twice the other set's, so a part of the
+       other set moved only half way to its best code.
+     - serious
+     - Each insertion measures the slope at TC codes 2 and 14 and takes the
+       code from the part's own slope per code.
+     - Records of the TC trim, both sets, three corners, 30 mismatch samples
+       each: every part chose its best code and none failed. The worst residual drift over 0 to 70 C was -0.225, -0.226 and -0.221 % on the combined set and -0.199, -0.196 and -0.202 % on the other set (run at commit 47a7e10).
+   * - T12
+     - The plan's LSB bound of 0.05e-3 per kelvin did not match the
+       60 ppm/K row, and half an LSB leaves up to 0.13 % at 70 C.
+     - minor
+     - The bound is 60 ppm/K.
+     - ``model``, tc_lsb: @LSB@ ppm/K against 60. The other set's step on
+       its own netlist is @LSB_OTHER@ ppm/K.
+   * - T13
+     - The block table listed neither the TC pins of the bank and top level
+       nor the complements that the bank needs.
+     - minor
+     - Both are listed.
+     - The ports of ``rc_bank`` and ``rc_bank_other`` (``vc vss t0 .. t5
+       tc0 .. tc3 tcb0 .. tcb3``) and of ``rcosc`` (``tc0 .. tc3``), in the
+       README's Ports and Blocks and in the netlists.
+
+The mistake of the share has a note in ``doc/notes``
+(tc_range_other_set_share).
