@@ -36,3 +36,16 @@ digits that ``wrdata`` writes by default.
 A gate on ``ota_en`` instead held the step near 10 ns over 29 % of every
 period, and the folded top bench at tt then took 530 s of CPU time against
 603 s with 10 ns steps everywhere.
+
+The pacer was removed again. In the ``.ci/run`` of commit 266b4cb, on the
+bank refitted after these runs, the top bench at tt had not finished after
+30 minutes, while ss_cold and ff_hot finished, and signoff failed every row
+of the bench at tt. Its log ends after the operating point of the paced
+run, so that transient stalled. The cause was not traced further, and the
+``signoff sim`` runs before the refit had not met it. The top bench now caps
+the step at 10 ns over the whole run, as before, and keeps the fold of the
+restart into its third enable. With twelve, eleven and nine periods in its
+enables it took 2,417 s of CPU time for the three corners in a ``signoff sim``
+run outside CI, against 959 s at tt alone for the top and restart benches of
+the earlier design rerun alone. The first enable was then cut to about eleven
+periods and the second to nine, which is what the rows need.

@@ -171,13 +171,13 @@ The project needs `signoff`, the sign-off command of this design flow, with ngsp
 
 ## Records made on the model
 
-Trim coverage, the temperature drift and long jitter records are too long for CI, so they are made on the period model. `make model-records` runs the model, jitter and temperature benches at tt, ss_cold and ff_hot (`signoff sim signoff/rcosc.toml model jitter temperature --corner tt,ss_cold,ff_hot -j 3 --out build/records/runs`, about 10 minutes) and then `python3 -m rcosc.records build/records/runs`, which writes `doc/model_records.rst` and `build/records/records.json`. `make model-records-report` repeats the second step on the runs already there. The drift is read from the model bench's `model.json`, in which the model's frequency at every TC code is rebuilt at 0, 27 and 70 C with the body coefficient of res_xhigh_po that ngspice drops added back, once for each of the kit's two ngspice model sets. The records give each set's drift at its best TC code and at the nominal one. The jitter records draw a million independent periods from a fixed seed with the rms spread from the jitter bench's .noise estimate. signoff sim judges every row at all three corners, the trim rows that the specification gives at tt too, so the target prints its row lines and does not take its status.
+Trim coverage, the temperature drift and long jitter records are too long for CI, so they are made on the period model. `make model-records` runs the model, jitter and temperature benches at tt, ss_cold and ff_hot (`signoff sim signoff/rcosc.toml model jitter temperature --corner tt,ss_cold,ff_hot -j 3 --out build/records/runs`, about 10 minutes) and then `python3 -m rcosc.records build/records/runs`, which writes `doc/model_records.rst` and `build/records/records.json`. `make model-records-report` repeats the second step on the runs already there. The drift is read from the model bench's `model.json`, in which the model's frequency at every TC code is rebuilt at 0, 27 and 70 C for each of the kit's two ngspice model sets: for the combined models with the body coefficient of res_xhigh_po that ngspice drops added back, and for the other set from its own variant of the bank run on that set's own netlist. The records in `doc/model_records.rst` were made at commit 3eaa100. The records give each set's drift at its best TC code and at the nominal one. The jitter records draw a million independent periods from a fixed seed with the rms spread from the jitter bench's .noise estimate. signoff sim judges every row at all three corners, the trim rows that the specification gives at tt too, so the target prints its row lines and does not take its status.
 
 ```
 make model-records
 ```
 
-The records of the TC trim are made on the RC bank alone, also outside CI. `make tc-records`, which `make model-records` runs at its end, runs `python3 -m rcosc.tc_records build/records/tc` with at most two ngspice runs at once: the bank on the kit's other ngspice model set beside the model's rebuild for that set, the trim procedure at tt, ss_cold and ff_hot on 30 mismatch samples each, and the bank_codes bench on 200 mismatch samples at tt, 35 minutes in all in the run that the document names. It writes the document Records of the TC trim on the bank alone, which names its run, and `build/records/tc/tc_records.json`. A run that fails is written into the records, and the target then fails. In its run at commit e23e901 (`doc/tc_records.rst`, schematic of the bank alone) every part of the trim procedure found a tc code inside the range, with a worst residual drift of -0.229 %, -0.305 % and -0.219 % at tt, ss_cold and ff_hot, and the largest trim step over 200 mismatch samples was 0.763 % at worst, none above 0.8 %.
+The records of the TC trim are made on the RC bank alone and on the whole oscillator of the other model set, also outside CI. `make tc-records`, which `make model-records` runs at its end, extracts the core and runs `python3 -m rcosc.tc_records build/records/tc --model-runs build/records/runs --workers 3`, with at most three ngspice runs at once. It reads the model bench's `model.json` at tt, ss_cold and ff_hot and fails if one is missing. It runs the other set's bank variant beside its rebuild under the combined models, the trim procedure on both model sets (each on its own variant) at three corners on 30 mismatch samples each, the whole oscillator with the extracted core on the other set at 0, 27 and 70 C at that set's best TC code and at the nominal one, and the bank_codes bench on 200 mismatch samples at tt, 74 minutes in all in the run that the document names. It writes the document Records of the TC trim (`doc/tc_records.rst`) and `build/records/tc/tc_records.json`. A run that fails is written into the records, and the target then fails. In its run at commit 47a7e10 every part chose its best TC code, with a worst residual drift of -0.225 %, -0.226 % and -0.221 % at tt, ss_cold and ff_hot on the combined set and -0.199 %, -0.196 % and -0.202 % on the other set (schematic of the bank alone). The oscillator on the other set (extracted core, tt) drifted by -0.180 % at 0 C and -0.269 % at 70 C at TC code 7, against -0.206 % and -0.148 % in the model. The largest trim step over 200 samples was 0.767 %, none above 0.8 %. Note that the model bench starts up to seven ngspice runs for each corner, so the `-j 3` of `make model-records` runs about twenty at once.
 
 ## Documents
 
