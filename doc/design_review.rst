@@ -412,7 +412,7 @@ kit's nfet_01v8_lvt model card, with cases worked by arithmetic. A fifth TC
 bit was withdrawn (T10), and the offset between the sets became a base
 variant of the bank. The results below are from the runs named in each row:
 the model bench, the switch bench and the rest of ``signoff run
-signoff/rcosc.toml`` in the CI run of commit @COMMIT@ at tt, ss_cold and ff_hot
+signoff/rcosc.toml`` in the CI run of commit 276bae4 at tt, ss_cold and ff_hot
 in that order, and the records of the TC trim (``make tc-records``), named
 there.
 
@@ -437,9 +437,9 @@ there.
        TC code. Each set's best code must lie at least 2 codes from either
        end. The rows that weighed the other set's coefficient by the
        combined share are gone.
-     - ``model``, tc_drift_other_set: @OTHER_DRIFT@ against 0.5 %, at best
-       codes @OTHER_BEST@; tc_margin_other_set @OTHER_MARGIN@ and
-       tc_margin_combined @COMBINED_MARGIN@ against 2. The whole oscillator
+     - ``model``, tc_drift_other_set: 0.206, 0.212 and 0.197 % against 0.5 %, at best
+       codes 7, 8 and 7; tc_margin_other_set 7, 7 and 7 and
+       tc_margin_combined 5, 4 and 6 (best codes 10, 11 and 9) against 2. The whole oscillator
        on the other set at its best code, in the records of the TC trim:
        -0.180 % at 0 C and -0.269 % at 70 C at tc code 7 at tt, against -0.206 % and -0.148 % in the model bench's rebuild for that set (run at commit 47a7e10).
    * - T10
@@ -452,9 +452,9 @@ there.
        and the variant for the other set the res_xhigh_po half, the other
        half strapped. The four-bit code and its switches are unchanged.
      - ``bank_switches`` with both variants, each on a vc of its own: the
-       worst closed switch is @ON_COMBINED@ % (combined) and @ON_OTHER@ %
+       worst closed switch is 0.577 % (combined) and 0.571 %
        (other) of its segment at ss_cold against 1 %, and the worst open
-       switch leaks @LEAK_COMBINED@ % and @LEAK_OTHER@ % at ff_hot against
+       switch leaks 0.0078 % and 0.0078 % at ff_hot against
        0.1 %.
    * - T11
      - The trim procedure turned the measured slope into a code with the
@@ -470,8 +470,8 @@ there.
        60 ppm/K row, and half an LSB leaves up to 0.13 % at 70 C.
      - minor
      - The bound is 60 ppm/K.
-     - ``model``, tc_lsb: @LSB@ ppm/K against 60. The other set's step on
-       its own netlist is @LSB_OTHER@ ppm/K.
+     - ``model``, tc_lsb: 54.4, 58.5 and 50.6 ppm/K against 60. The other set's step on
+       its own netlist is 27.3, 27.3 and 27.3 ppm/K.
    * - T13
      - The block table listed neither the TC pins of the bank and top level
        nor the complements that the bank needs.

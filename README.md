@@ -18,58 +18,62 @@ make
 make test
 ```
 
-`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (26 minutes on eight cores in the `.ci/run` of commit e8718b2 on 2026-12-25).
+`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (26.3 minutes and 186.6 CPU-minutes on eight cores in the `.ci/run` of commit 276bae4 on 2026-12-25).
 
 ## Results
 
-The table gives the figures of one `.ci/run` on a clean clone of commit 4c83976 on 2026-12-25, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. `signoff/pending` lists only the 1.024 MHz range, which is not built yet. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34 and the nominal tc code 10.
+The table gives the figures of one `.ci/run` on a clean clone of commit 276bae4 on 2026-12-25, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. `signoff/pending` lists only the 1.024 MHz range, which is not built yet. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34 and the nominal tc code 10, and every transistor bench runs the bank's variant for the combined models, `rc_bank`.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
-| frequency error at the best code | within 0.5 % at tt | -0.19 % (code 34) | | | trim | extracted core |
-| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.209 % | 0.219 % | 0.378 % | supply | extracted core |
+| frequency error at the best code | within 0.5 % at tt | -0.21 % (code 34) | | | trim | extracted core |
+| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.209 % | 0.220 % | 0.378 % | supply | extracted core |
 | temperature, f times tau over 0 to 70 C | within 1 % | 0.087 % | 0.023 % | 0.156 % | temperature | extracted core |
 | VDD current | at most 0.8 uA at tt | 0.529 uA | 0.378 uA | 0.831 uA | top | extracted core |
 | start-up to within 1 % of the final period | at most 300 us | 0.36 us | 0.57 us | 0.26 us | top | extracted core |
 | power-down current | at most 50 nA | 2.19 nA | 1.92 nA | 3.21 nA | powerdown | extracted core |
-| ck and vc while disabled | at most 10 mV | 0.067 mV | 0.132 mV | 0.087 mV | powerdown | extracted core |
-| bad ck edges, two enables | 0 | 0 | 0 | 0 | top, restart | extracted core |
-| ck edges to ready, each enable | 8 | 8 | 8 | 8 | top, restart | extracted core |
+| ck and vc while disabled | at most 10 mV | 0.067 mV | 0.132 mV | 0.088 mV | powerdown | extracted core |
+| bad ck edges, first two enables (2 us disable) | 0 | 0 | 0 | 0 | top | extracted core |
+| bad ck edges, second and third enables (50 ns disable) | 0 | 0 | 0 | 0 | top | extracted core |
+| ck edges to ready, each enable | 8 | 8 | 8 | 8 | top | extracted core |
 | ready high while disabled | 0 | 0 | 0 | 0 | top | extracted core |
-| untrimmed spread, sigma/mean of 30 samples (stretch) | at most 0.667 % | 0.395 % | | | mismatch | extracted core |
+| falls of ready while enabled | 0 | 0 | 0 | 0 | top | extracted core |
+| untrimmed spread, sigma/mean of 30 samples (stretch) | at most 0.667 % | 0.420 % | | | mismatch | extracted core |
 | cycle-to-cycle jitter, estimate from .noise (stretch) | below 25 ns | 5.0 ns | 6.8 ns | 3.8 ns | jitter | extracted core |
 | OTA offset, sigma of 30 samples | at most 3.4 mV | 2.20 mV | | | ota_offset | extracted core |
 | core delay, vc through vref to ck falling | at most 800 ns | 688 ns | 724 ns | 633 ns | core (signoff/core.toml) | extracted core alone |
-| frequency at the nominal code | | 32.71 kHz | 26.77 kHz | 40.79 kHz | top | extracted core |
-| frequency at code 63 | 39.3 to 39.9 kHz at tt | 39.81 kHz | 32.58 kHz | 49.62 kHz | window | extracted core |
-| comparator window at code 63 | at least 2.3 us | 6.40 us | 6.21 us | 4.92 us | window | extracted core |
-| largest trim step of the RC bank | at most 0.8 % | 0.744 % | 0.759 % | 0.746 % | bank_codes | schematic of the bank |
-| largest trim step, every one of 30 mismatch samples | at most 0.8 % | 0.763 % (worst sample) | | | bank_codes | schematic of the bank |
-| closed bank switch, share of its segment | at most 1 % at ss_cold | | 0.575 % | 0.478 % | bank_switches | schematic of the bank |
-| open bank switch, leakage share of its segment's current | at most 0.1 % at ff_hot | | 0.000006 % | 0.0078 % | bank_switches | schematic of the bank |
+| frequency at the nominal code | | 32.70 kHz | 26.76 kHz | 40.78 kHz | top | extracted core |
+| frequency at code 63 | 39.3 to 39.9 kHz at tt | 39.79 kHz | 32.56 kHz | 49.59 kHz | window | extracted core |
+| comparator window at code 63 | at least 2.3 us | 6.40 us | 6.22 us | 4.92 us | window | extracted core |
+| largest trim step of the RC bank | at most 0.8 % | 0.740 % | 0.758 % | 0.743 % | bank_codes | schematic of the bank |
+| largest trim step, every one of 30 mismatch samples | at most 0.8 % | 0.756 % (worst sample) | | | bank_codes | schematic of the bank |
+| closed bank switch, share of its segment, worse variant | at most 1 % at ss_cold | | 0.577 % (rc_bank; 0.571 % rc_bank_other) | 0.479 % | bank_switches | schematic of both variants |
+| open bank switch, leakage share of its segment's current, worse variant | at most 0.1 % at ff_hot | | 0.000006 % | 0.0078 % (rc_bank; 0.0078 % rc_bank_other) | bank_switches | schematic of both variants |
 | ck low pulse | 200 to 500 ns | 292 ns | 455 ns | 222 ns | top | extracted core |
 | OTA on, share of the period | | 28.8 % | 23.6 % | 27.9 % | top | extracted core |
 | core current, OTA gated | at most 150 nA | 46.5 nA | 43.9 nA | 117.6 nA | ota_gated | extracted core |
 | vc leakage, charge switch off | at most 0.3 nA | 0.0005 nA | 0.0007 nA | -0.0001 nA | vc_leak | extracted core |
-| model against transistors, 1.6 to 2.0 V | at most 0.3 % | 0.038 % | 0.041 % | 0.062 % | model | model and extracted core |
-| trim reach above 32.768 kHz (code 63) | at least 20 % at tt | 21.50 % (39.81 kHz) | -0.54 % | 51.36 % | model | model |
+| model against transistors, 1.6 to 2.0 V | at most 0.3 % | 0.039 % | 0.040 % | 0.062 % | model | model and extracted core |
+| trim reach above 32.768 kHz (code 63) | at least 20 % at tt | 21.44 % (39.79 kHz) | -0.60 % | 51.29 % | model | model |
 | trim reach below 32.768 kHz (code 0) | at least 20 % at tt | 20.39 % (26.09 kHz) | 34.84 % | 0.68 % | model | model |
-| largest trim step | at most 0.8 % | 0.745 % | 0.755 % | 0.752 % | model | model |
-| drift over 0 to 70 C at the best tc code, combined coefficient | within 0.5 % | 0.182 % (code 10) | 0.194 % (code 11) | 0.214 % (code 9) | model | model |
-| drift over 0 to 70 C at the best tc code, other set's coefficient | within 0.5 % | 0.229 % (code 4) | 0.234 % (code 4) | 0.189 % (code 3) | model | model |
-| codes between the best tc code and the nearer end | at least 1 | 4 | 4 | 3 | model | model |
-| largest tc step | at most 60 ppm/K | 54.4 ppm/K | 58.5 ppm/K | 50.6 ppm/K | model | model on bank runs |
-| bank coefficient spread over codes 0, 34 and 63 | at most 100 ppm/K | 16.5 ppm/K | 18.0 ppm/K | 15.0 ppm/K | model | model on bank runs |
+| largest trim step | at most 0.8 % | 0.742 % | 0.754 % | 0.750 % | model | model |
+| drift over 0 to 70 C at the best tc code, combined models | within 0.5 % | 0.182 % (code 10) | 0.194 % (code 11) | 0.214 % (code 9) | model | model |
+| codes between the best tc code and the nearer end, combined models | at least 2 | 5 | 4 | 6 | model | model |
+| drift over 0 to 70 C at the best tc code, other model set with rc_bank_other | within 0.5 % | 0.206 % (code 7) | 0.212 % (code 8) | 0.197 % (code 7) | model | model on bank runs of the other set |
+| codes between the best tc code and the nearer end, other model set | at least 2 | 7 | 7 | 7 | model | model on bank runs of the other set |
+| largest tc step, combined models | at most 60 ppm/K | 54.4 ppm/K | 58.5 ppm/K | 50.6 ppm/K | model | model on bank runs |
+| largest tc step, other model set (information) | | 27.3 ppm/K | 27.3 ppm/K | 27.3 ppm/K | model | schematic of the bank, other set |
+| bank coefficient spread over codes 0, 34 and 63 | at most 100 ppm/K | 16.4 ppm/K | 18.0 ppm/K | 15.0 ppm/K | model | model on bank runs |
 | bank resistance change over the 16 tc codes | at most 0.3 % at tt | 0.028 % | 1.02 % | 0.80 % | model | schematic of the bank |
-| sag term change over 1.6 to 2.0 V | at most 0.2 % | 0.006 % | 0.006 % | 0.012 % | model | model |
-| sag term change over 0 to 70 C | at most 0.2 % | 0.025 % | 0.029 % | 0.032 % | model | model |
+| sag term change over 1.6 to 2.0 V | at most 0.2 % | 0.007 % | 0.007 % | 0.012 % | model | model |
+| sag term change over 0 to 70 C | at most 0.2 % | 0.025 % | 0.030 % | 0.032 % | model | model |
 | counter bench mismatches and unknowns | 0 | 0 and 0 | | | logic | RTL and gate netlist |
 | counter routing DRC and antenna violations | 0 | 0 and 0 | | | flow | routed counter |
 | counter worst setup and hold slack | at least 0 | 173.17 ns and 0.291 ns (slow and fast Liberty) | | | flow | routed counter |
 
-The model rows come from the `model` bench, which fits the period model to block runs at each corner and supply and runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and 2.0 V; the trim reach rows are judged at tt, as specified, and the other corners are given for information. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.831 uA, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 32.58 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core.
+The model rows come from the `model` bench, which fits the period model to block runs at each corner and supply and runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and 2.0 V; the trim reach rows are judged at tt, as specified, and the other corners are given for information. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.831 uA, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 32.56 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core.
 
-The kit's res_xhigh_po body has no temperature coefficient in ngspice, so the temperature row (f times tau) measures the drift of the rest of the oscillator and the simulated coefficient of res_high_po. The frequency drift at the best tc code is rebuilt on the model: the bench runs the bank alone at 0, 27 and 70 C at every tc code, adds the dropped coefficient to its res_xhigh_po bodies, and takes the model's period with core runs at each temperature. The tc rows hold every corner, both for the combined models' coefficient and for the other ngspice model set's (tc1 = -1.47e-3). Before the tc trim the frequency moved by -6.4 % at 0 C and +11.1 % at 70 C at tt. The bank's resistance row over the tc codes is judged at tt, because the two materials follow different corners; ss_cold and ff_hot are given for information, and the tc code is set before the frequency code. The crossings of the specification's ranges are recorded in `doc/crossings.rst`, run again with the tc trim, and the datasheet, `doc/datasheet.rst`, gives every figure with its minimum and maximum over the corners.
+Under the kit's combined models, which signoff's header loads, the res_xhigh_po body has no temperature coefficient in ngspice, so the temperature row (f times tau) measures the drift of the rest of the oscillator and the simulated coefficient of res_high_po. The frequency drift at the best tc code is rebuilt on the model: the bench runs the bank alone at 0, 27 and 70 C at every tc code, adds the dropped coefficient to its res_xhigh_po bodies, and takes the model's period with core runs at each temperature. The kit's other ngspice model set keeps the coefficient (tc1 = -1.47e-3) but gives res_xhigh_po 29 % less resistance, so it is judged on its own netlist: in one ngspice run a corner, with that set's own `.lib` line at the corner's process and supply, the model bench runs `rc_bank_other` at 0, 27 and 70 C at every tc code, and the model takes that resistance over temperature in place of the combined bank's. Each set's best tc code lies at least two codes from either end at every corner. The mistake that this replaced, the other set's coefficient put on the combined set's share, is recorded in `doc/notes/tc_range_other_set_share.rst`. Before the tc trim the frequency moved by -6.4 % at 0 C and +11.1 % at 70 C at tt. The bank's resistance row over the tc codes is judged at tt, because the two materials follow different corners; ss_cold and ff_hot are given for information, and the tc code is set before the frequency code. The crossings of the specification's ranges are recorded in `doc/crossings.rst`, run again with the tc trim but not since the base pair and the refit of the bank, which move its frequency by under 0.1 %, and the datasheet, `doc/datasheet.rst`, gives every figure with its minimum and maximum over the corners.
 
 ### The drawn core
 
@@ -101,34 +105,37 @@ Five planted faults, each a patch in `tests/faults/` that signoff applies to a c
 | fault | slip | caught by |
 |---|---|---|
 | layout_pair_gate | one unit of the OTA input pair drawn with its gate on vref | LVS of the core |
-| charge_switch_single | the stacked hvt charge switch as one ordinary minimum-length pfet | vc_leakage at ff_hot |
-| bank_range_length | the first high_po part of the RC bank's range segment 89.360 um long in place of 489.360 um | the model's trim_down at tt (16.07 % in a `signoff sim` run of the patched copy) |
-| tc_pair_length | the high_po half of the largest tc pair at half its length, 365.128 um in place of 730.256 um | the model's tc_resistance_change at tt (6.38 % in a `signoff sim` run of the patched copy) |
+| charge_switch_single | the stacked hvt charge switch as one ordinary minimum-length pfet | vc_leakage at ff_hot (17.9 nA in the CI run above) |
+| bank_range_length | the first high_po part of the RC bank's range segment 89.050 um long in place of 489.050 um | the model's trim_down at tt (16.07 % in the CI run above) |
+| tc_pair_length | the high_po half of the largest tc pair at half its length, 365.128 um in place of 730.256 um, which the nominal tc code keeps in the string | fastest_code at tt on the window bench (42.92 kHz in the CI run above) |
 | ready_one_edge_early | ready decoded from the incremented count, so that it rises on the seventh ck edge | the counter's Icarus bench |
 
-| bench | what it runs | time a run |
-|---|---|---|
-| typical | start-up and three periods at tt, for `make` | 42 s |
-| top | VDD ramp with en low, two enables, a 2 us disable in a discharge | 11.8 to 12.4 min a corner |
-| restart | as top, with a 50 ns disable | 6.2 to 8.4 min a corner |
-| powerdown | one period, then en low | 54 to 64 s a corner |
-| supply | nominal code at 1.6 to 2.0 V, two periods each | 2.1 to 3.0 min a corner |
-| temperature | oscillator and RC bank alone at 0, 27 and 70 C, two periods each | 2.9 to 4.3 min a corner |
-| trim | successive approximation at tt, two periods a code | 3.1 min |
-| mismatch | untrimmed, two periods, one sample a run, 30 runs | 27 to 91 s a run |
-| model | block runs, the period model, and the oscillator at five supplies, one worker a supply; the bank alone at 0, 27 and 70 C at every tc code and the core at both ends of the temperature range | 216 to 222 s a corner |
-| jitter | .noise of the comparator, S2 and the RC node at the crossing | 7 to 16 s a corner |
-| window | code 63, comparator window and frequency | 68 to 88 s a corner |
-| bank_codes | RC bank alone at all 64 codes | 13 to 17 s a run (3 corners, 30 mismatch samples) |
-| bank_switches | RC bank alone, each switch closed and open with vc at VDD | 2 s a corner (ss_cold and ff_hot, where its rows are judged) |
-| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 4 to 7 s a corner |
-| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 4 to 7 s a sample |
-| core | core delay on the extracted core alone, three corners | 42 s for the three |
-| logic | Icarus benches of the counter, RTL and gates | 1 s |
-| flow | stock OpenROAD flow of the counter on two cores, then timing at two corners | 144 s |
-| currents | supply current of each block, for `make datasheet` only | about 1 min a corner |
+| bench | what it runs | span a run, this design | span a run, before the fold |
+|---|---|---|---|
+| typical | start-up and three periods at tt, for `make` | 42 s (earlier run) | |
+| top | VDD ramp with en low; three enables, a 2 us and then a 50 ns disable, each in a discharge | 17.8 to 19.7 min a corner | 13.7 to 17.2 min a corner, two enables |
+| restart | folded into top's third enable | | 17.2 to 19.3 min a corner |
+| powerdown | one period, then en low | 66 to 85 s a corner | 48 to 59 s |
+| supply | nominal code at 1.6 to 2.0 V, two periods each | 3.2 to 4.1 min a corner | 2.2 to 3.1 min |
+| temperature | oscillator and RC bank alone at 0, 27 and 70 C, two periods each | 3.6 to 4.9 min a corner | 2.1 to 3.1 min |
+| trim | successive approximation at tt, two periods a code | 4.7 min | 3.4 min |
+| mismatch | untrimmed, two periods, one sample a run, 30 runs | 31 to 146 s a run | 26 to 111 s |
+| model | block runs, the period model, and the oscillator at five supplies, one worker a supply; the bank alone at 0, 27 and 70 C at every tc code, the other set's variant on that set's own netlist, and the core at both ends of the temperature range | 7.0 to 7.2 min a corner | 4.1 to 4.7 min |
+| jitter | .noise of the comparator, S2 and the RC node at the crossing | 12 to 21 s a corner | 13 to 20 s |
+| window | code 63, comparator window and frequency | 149 to 185 s a corner | 210 to 251 s |
+| bank_codes | RC bank alone at all 64 codes | 24 to 71 s a run (3 corners, 30 mismatch samples) | 27 to 77 s |
+| bank_switches | both variants of the RC bank alone, each switch closed and open with vc at VDD | 6 to 7 s a corner (ss_cold and ff_hot, where its rows are judged) | 4 s |
+| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 7 to 51 s a corner | 13 to 30 s |
+| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 7 to 12 s a sample | 9 to 36 s |
+| core | core delay on the extracted core alone, three corners | 59 to 62 s a corner | 36 to 39 s |
+| logic | Icarus benches of the counter, RTL and gates | 2 s | 1 s |
+| flow | stock OpenROAD flow of the counter on two cores, then timing at two corners | 206 s | 145 s |
+| bank_fit | RC bank alone at all 64 codes at tt, for `make rc-bank-fit` only | 27 s (outside CI) | |
+| currents | supply current of each block, for `make datasheet` only | about 1 min a corner | |
 
-The times are the spans of each run's folder (deck written to last output) in the CI run above, where the runs share eight cores; the model bench runs up to eight one-thread ngspice runs at once, and `typical` is from `make`. `.ci/run` on a clean clone of commit 4c83976, with an empty HOME and a copy of the shared documents beside it, builds the counter, draws the core, runs pytest and then `signoff run` on both configurations; its `make test` took 1,225 s (20.4 minutes), of which the oscillator's spec group took 1,097 s and its faults check 97 s. The same run on a clean clone of commit e8718b2, whose changes after 4c83976 are documents only, took 1,560 s (26.0 minutes), of which the spec group took 1,347 s and the faults check 156 s, with both configurations again ending SIGNOFF PASS; its figures were not compared with the table's. signoff starts runs in the order of their rows, so `benches/rcosc_long_rows.toml`, which holds the own rows of the top and restart benches, is included ahead of the locked limits.
+The spans are those of each run's folder (deck written to last output) in two `.ci/run`s on clean clones with an empty HOME and a copy of the shared documents beside them: the CI run above (commit 276bae4) and, before the fold, a run of commit 53ba217, in which other simulations of this work ran beside it on the same eight cores, so its spans are long as well. The runs share eight cores, and the model bench runs up to seven one-thread ngspice runs at once for each corner, so a span is well above a run's CPU time. Run with `signoff sim` at the three corners at once on an otherwise quiet machine, the folded top bench, then with twelve, eleven and nine periods in its enables, took 2,417 s of CPU for the three corners, where the top and restart benches of commit 53ba217, rerun alone, took 959 s at tt.
+
+`.ci/run` builds the counter, draws the core, runs pytest and then `signoff run` on both configurations. In the CI run above its `make test` took 1,579 s (26.3 minutes) and the whole `.ci/run` 186.6 CPU-minutes (11,109 s user and 90 s system, from `/usr/bin/time`), of which the oscillator's spec group took 1,374 s and its faults check 127 s. The run of commit 53ba217 took 1,973 s and 160.5 CPU-minutes with other runs beside it. Both stay within 30 minutes and 200 CPU-minutes on eight cores, but not within the 20 minutes and 130 CPU-minutes that the project now aims at: the top bench, whose three corners end last, sets the wall time, and the CPU time of the same work was higher with more runs at once on the machine. signoff starts runs in the order of their rows, so `benches/rcosc_long_rows.toml`, which holds the own rows of the top bench, is included ahead of the locked limits; in the CI run above the top bench at ss_cold and ff_hot still started about three minutes after tt.
 
 ## Ports
 
@@ -181,4 +188,4 @@ The records of the TC trim are made on the RC bank alone and on the whole oscill
 
 ## Documents
 
-`doc/design_review.rst` holds the faults found in the plan, the repairs after the first cut, the review of the layout step and the review of the temperature-coefficient trim, each with the runs that cover it. `doc/model_records.rst` and `doc/tc_records.rst` are the generated records made outside CI. `doc/datasheet.rst` is the datasheet, whose plots and electrical table `make datasheet` generates. `doc/crossings.rst` records the run at the crossings of the specification's ranges. `doc/notes/` holds one note for each design failure met on the way, with its cause and fix.
+`doc/design_review.rst` holds the faults found in the plan, the repairs after the first cut, the review of the layout step, the review of the temperature-coefficient trim and the review of the tc range against both model sets, each with the runs that cover it. `doc/model_records.rst` and `doc/tc_records.rst` are the generated records made outside CI. `doc/datasheet.rst` is the datasheet, whose plots and electrical table `make datasheet` generates. `doc/crossings.rst` records the run at the crossings of the specification's ranges. `doc/notes/` holds one note for each design failure met on the way, with its cause and fix.
