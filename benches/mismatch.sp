@@ -12,11 +12,13 @@ ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 .save v(vdd) v(ck)
 
 .control
-tran 100n 110u
+tran 100n 75u
 let half = v(vdd)[length(v(vdd)) - 1]/2
+* the second period, from the second ck rise to the third: the first is shortened by the start-up,
+* and the second and third agree to 2e-6 of a period at tt
 meas tran edge_a when v(ck)=$&half rise=2
-meas tran edge_b when v(ck)=$&half rise=4
-let freq_khz = 2/(edge_b - edge_a)/1000
+meas tran edge_b when v(ck)=$&half rise=3
+let freq_khz = 1/(edge_b - edge_a)/1000
 print freq_khz
 .endc
 .end

@@ -21,11 +21,13 @@ while index < 5
   set level_value = $&level
   alterparam supply = $level_value
   reset
-  tran 100n 135u
+  tran 100n 90u
   let half = level/2
+  * the second period, from the second ck rise to the third: the first is shortened by the start-up,
+  * and the second and third agree to 2e-6 of a period at tt
   meas tran edge_a when v(ck)=$&half rise=2
-  meas tran edge_b when v(ck)=$&half rise=4
-  let freq[index] = 2/(edge_b - edge_a)
+  meas tran edge_b when v(ck)=$&half rise=3
+  let freq[index] = 1/(edge_b - edge_a)
   let index = index + 1
 end
 let deviation_pct = 100*vecmax(abs(freq/freq[2] - 1))

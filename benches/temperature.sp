@@ -33,15 +33,17 @@ while index < 3
   let celsius = temperatures[index]
   set celsius_value = $&celsius
   option temp = $celsius_value
-  tran 100n 140u
+  tran 100n 90u
   let level = v(vdd)[length(v(vdd)) - 1]
   let half = level/2
   let third = level/3
+  * the second period, from the second ck rise to the third: the first is shortened by the start-up,
+  * and the second and third agree to 2e-6 of a period at tt
   meas tran edge_a when v(ck)=$&half rise=2
-  meas tran edge_b when v(ck)=$&half rise=4
+  meas tran edge_b when v(ck)=$&half rise=3
   meas tran bank_fall when v(vc_alone)=$&third fall=1 from=5.01u
   let tau = (bank_fall - 5.01u)/ln(3)
-  let ftau[index] = tau*2/(edge_b - edge_a)
+  let ftau[index] = tau/(edge_b - edge_a)
   let index = index + 1
 end
 let ratio = ftau/ftau[1] - 1

@@ -30,11 +30,13 @@ while bit ge 1
   set trial_value = $&trial
   alterparam trim_code = $trial_value
   reset
-  tran 100n 135u
+  tran 100n 90u
   let half = v(vdd)[length(v(vdd)) - 1]/2
+  * the second period, from the second ck rise to the third: the first is shortened by the start-up,
+  * and the second and third agree to 2e-6 of a period at tt
   meas tran edge_a when v(ck)=$&half rise=2
-  meas tran edge_b when v(ck)=$&half rise=4
-  let freq = 2/(edge_b - edge_a)
+  meas tran edge_b when v(ck)=$&half rise=3
+  let freq = 1/(edge_b - edge_a)
   let tried[trial] = 1
   let freqs[trial] = freq
   if freq le target
@@ -52,10 +54,10 @@ while candidate le above
       set candidate_value = $&candidate
       alterparam trim_code = $candidate_value
       reset
-      tran 100n 135u
+      tran 100n 90u
       meas tran edge_a when v(ck)=$&half rise=2
-      meas tran edge_b when v(ck)=$&half rise=4
-      let freqs[candidate] = 2/(edge_b - edge_a)
+      meas tran edge_b when v(ck)=$&half rise=3
+      let freqs[candidate] = 1/(edge_b - edge_a)
       let tried[candidate] = 1
     end
   end

@@ -12,15 +12,16 @@ ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 .save v(vdd) v(ck) v(xdut.xcore.ota_en) v(xdut.xcore.cross) v(xdut.xcore.ota_out) v(xdut.vc) v(xdut.vref)
 
 .control
-tran 20n 200u
+tran 20n 105u
 let half = v(vdd)[length(v(vdd)) - 1]/2
 * third discharge; ota_en also rises once when en does
 meas tran window_start when v(xdut.xcore.ota_en)=$&half rise=4
 meas tran crossing when v(xdut.vc)=v(xdut.vref) fall=1 td=$&window_start
 meas tran cross_rise when v(xdut.xcore.cross)=$&half rise=1 td=$&window_start
+* the frequency over one whole period, the third, after the start-up has settled
 meas tran edge_a when v(ck)=$&half rise=3
-meas tran edge_b when v(ck)=$&half rise=5
-let freq_khz = 2/(edge_b - edge_a)/1000
+meas tran edge_b when v(ck)=$&half rise=4
+let freq_khz = 1/(edge_b - edge_a)/1000
 let window_us = (crossing - window_start)*1e6
 let comparator_delay_us = (cross_rise - crossing)*1e6
 print window_us comparator_delay_us freq_khz

@@ -29,6 +29,9 @@ CELSIUS = (0.0, 27.0, 70.0)
 RAIL_MARGIN = 0.01
 SHEET = re.compile(r"parameters_res_(nom|high|low)\.spice")
 RUN_MINUTES = 20
+# ngspice runs at once for one corner; signoff runs the three corners and other benches beside it, and
+# more runs than cores make each take more CPU time
+WORKERS = 4
 # a third of the supply, less the divider's parasitics; only the divider run's timing rests on it
 REFERENCE_RATIO = 0.32
 
@@ -213,8 +216,8 @@ def core_figures(waves, supply, code, source="core run"):
 
 
 def oscillator_run(runner, supply, code, period_estimate, top):
-    """Frequency of the whole oscillator over its second and third periods."""
-    params = {"supply": supply, "trim_code": code, "stop_time": 3e-6 + 3.3 * period_estimate}
+    """Frequency of the whole oscillator over its second period; the first is shortened by the start-up."""
+    params = {"supply": supply, "trim_code": code, "stop_time": 3e-6 + 2.3 * period_estimate}
     folder, figures = runner.run("oscillator", f"oscillator_{supply:.1f}v", params, [top, HARNESS])
     (freq,) = require(figures, ["freq_hz"], folder)
     return freq
@@ -346,16 +349,19 @@ def main():
         corner_celsius = float(env["temp"])
         sheet = sheet_corner(env["header"])
 
-        # each supply's runs in a worker of its own, one ngspice thread and one folder each, beside the
-        # bank's tc runs
-        supplies = sorted(set(SUPPLIES) | {corner_supply})
-        with ThreadPoolExecutor(max_workers=len(supplies) + 2) as pool:
-            jobs = {supply: pool.submit(supply_runs, runner, supply, nominal, nominal_tc, corner_celsius, wires, top,
-                                        supply == corner_supply)
-                    for supply in supplies}
+        # each supply's runs in a job of its own beside the bank's tc runs, one ngspice thread and one
+        # folder a run, WORKERS at once; the longest jobs, the corner's supply and the other set's bank,
+        # are started first
+        supplies = sorted(set(SUPPLIES) | {corner_supply}, key=lambda supply: (supply != corner_supply, supply))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = {supplies[0]: pool.submit(supply_runs, runner, corner_supply, nominal, nominal_tc, corner_celsius,
+                                             wires, top, True)}
+            other_job = pool.submit(other_bank_run, runner, env["process"], corner_supply, nominal)
+            jobs.update({supply: pool.submit(supply_runs, runner, supply, nominal, nominal_tc, corner_celsius, wires,
+                                             top, False)
+                         for supply in supplies[1:]})
             bank_jobs = {code: pool.submit(bank_tc_run, runner, corner_supply, code)
                          for code in (nominal, *LOADED_CODES)}
-            other_job = pool.submit(other_bank_run, runner, env["process"], corner_supply, nominal)
             runs = {supply: job.result() for supply, job in jobs.items()}
 
             # the core at both ends of the temperature range, on the reference of the corner's supply
