@@ -5,6 +5,11 @@
 * of its xhigh_po bodies at kilovolts, so the operating point goes straight to source stepping
 .options noopiter gminsteps=0
 
+* the KLU solver: the top and supply benches at tt took 8 and 15 % less CPU time with it, with their
+* figures unchanged to four digits; it is kept out of the other decks, because ngspice runs no .noise with it
+* and the gated OTA's bench found a false operating point with it at ss_cold
+.options klu
+
 * bias: 200 nA from its own source, 100 Mohm and 1 pF
 ibias 0 ibias 200n
 rbias ibias 0 100meg
