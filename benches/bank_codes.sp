@@ -32,8 +32,6 @@ vrelease release_drive 0 pwl(0 1 5u 1 5.01u 0)
 sprecharge precharge vc release_drive 0 bench_switch
 .model bench_switch sw vt=0.5 ron=100 roff=1e16
 .ic v(vc)=0
-* the KLU solver, as in the harness of the oscillator's benches
-.options klu
 .save v(vc) v(xbank.bit4_top)
 
 .control

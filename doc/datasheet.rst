@@ -167,7 +167,7 @@ run at ss_cold and ff_hot only, where their rules are judged. The run column nam
 that made each figure:
 
 - main: ``signoff run signoff/rcosc.toml``, the oscillator's sign-off run,
-  with the model bench, in the CI run of commit 276bae4 on a clean clone,
+  with the model bench, in the CI run of commit a3a6cec on a clean clone,
   which ended SIGNOFF PASS;
 - core: ``signoff run signoff/core.toml``, the drawn core alone, in the same
   CI run, which ended SIGNOFF PASS;
@@ -401,7 +401,7 @@ kit's layers, in rows of equal units. The OTA input pair is placed in common
 centroid inside its own guard ring, dummies sit on their own diffusion tied
 to their rail, and the long resistors are folded. ``vc``, ``vref`` and
 ``ota_out`` run on their own tracks away from ``ck`` and the latch. In the CI
-run of commit 276bae4, ``signoff run signoff/core.toml`` found the core
+run of commit a3a6cec, ``signoff run signoff/core.toml`` found the core
 DRC-clean in KLayout and Magic and matched by LVS, with 159 devices on
 13,205 um2 and 952.5 fF of extracted wiring. The RC bank, the divider and the
 counter are not drawn.

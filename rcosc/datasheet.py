@@ -242,7 +242,8 @@ def trim_points(run):
     for start, stop in zip(starts, stops):
         if stop <= start:
             raise DatasheetError(f"{run.folder}: edge_b {stop:g} s is not after edge_a {start:g} s")
-        frequencies.append(2 / (stop - start))
+        # the trim bench's two edges span one period
+        frequencies.append(1 / (stop - start))
     best = run.value("best_code")
     if best != int(best):
         raise DatasheetError(f"{run.folder}: best_code {best} is not a whole code")

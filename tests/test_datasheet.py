@@ -202,7 +202,7 @@ def test_trim_search_that_does_not_replay_fails():
 
 
 def test_trim_points_of_a_log(tmp_path):
-    log = "".join(f"edge_a = 1e-05\nedge_b = {1e-5 + 2 / linear(code):.12e}\n" for code in search_order())
+    log = "".join(f"edge_a = 1e-05\nedge_b = {1e-5 + 1 / linear(code):.12e}\n" for code in search_order())
     run = datasheet.read_run(bench(tmp_path, "trim", "tt", log + "best_code = 3.1e+01\n"))
     points = datasheet.trim_points(run)
     assert points[31] == pytest.approx(linear(31))

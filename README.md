@@ -18,16 +18,16 @@ make
 make test
 ```
 
-`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (26.3 minutes and 186.6 CPU-minutes on eight cores in the `.ci/run` of commit 276bae4 on 2026-12-25).
+`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (16.5 minutes and 112.0 CPU-minutes on eight cores in the `.ci/run` of commit a3a6cec on 2026-12-25).
 
 ## Results
 
-The table gives the figures of one `.ci/run` on a clean clone of commit 276bae4 on 2026-12-25, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. `signoff/pending` lists only the 1.024 MHz range, which is not built yet. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34 and the nominal tc code 10, and every transistor bench runs the bank's variant for the combined models, `rc_bank`.
+The table gives the figures of one `.ci/run` on a clean clone of commit a3a6cec on 2026-12-25, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. `signoff/pending` lists only the 1.024 MHz range, which is not built yet. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34 and the nominal tc code 10, and every transistor bench runs the bank's variant for the combined models, `rc_bank`.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
 | frequency error at the best code | within 0.5 % at tt | -0.21 % (code 34) | | | trim | extracted core |
-| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.209 % | 0.220 % | 0.378 % | supply | extracted core |
+| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.209 % | 0.219 % | 0.378 % | supply | extracted core |
 | temperature, f times tau over 0 to 70 C | within 1 % | 0.087 % | 0.023 % | 0.156 % | temperature | extracted core |
 | VDD current | at most 0.8 uA at tt | 0.529 uA | 0.378 uA | 0.831 uA | top | extracted core |
 | start-up to within 1 % of the final period | at most 300 us | 0.36 us | 0.57 us | 0.26 us | top | extracted core |
@@ -53,7 +53,7 @@ The table gives the figures of one `.ci/run` on a clean clone of commit 276bae4 
 | OTA on, share of the period | | 28.8 % | 23.6 % | 27.9 % | top | extracted core |
 | core current, OTA gated | at most 150 nA | 46.5 nA | 43.9 nA | 117.6 nA | ota_gated | extracted core |
 | vc leakage, charge switch off | at most 0.3 nA | 0.0005 nA | 0.0007 nA | -0.0001 nA | vc_leak | extracted core |
-| model against transistors, 1.6 to 2.0 V | at most 0.3 % | 0.039 % | 0.040 % | 0.062 % | model | model and extracted core |
+| model against transistors, 1.6 to 2.0 V | at most 0.3 % | 0.038 % | 0.041 % | 0.063 % | model | model and extracted core |
 | trim reach above 32.768 kHz (code 63) | at least 20 % at tt | 21.44 % (39.79 kHz) | -0.60 % | 51.29 % | model | model |
 | trim reach below 32.768 kHz (code 0) | at least 20 % at tt | 20.39 % (26.09 kHz) | 34.84 % | 0.68 % | model | model |
 | largest trim step | at most 0.8 % | 0.742 % | 0.754 % | 0.750 % | model | model |
@@ -85,7 +85,7 @@ Under the kit's combined models, which signoff's header loads, the res_xhigh_po 
 
 `flow/run.sh` (`make flow`, and the `flow` bench) runs the stock OpenROAD-flow-scripts under `$FLOW_HOME` on ready_counter for sky130hd, from synthesis of `rtl/ready_counter.sv` to the routed and filled design, on two cores and with all its work in `build/flow/`. The flow repairs timing at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C) of the kit's Liberty with a hold margin of 0.1 ns, and once more after the clock tree is built, against the propagated clock. `flow/counter.sdc` gives ck its period of 30.52 us with the shortest low pulse of 200 ns, 25 ns of setup uncertainty for jitter, a buf_1 driver on ck and en, 25 fF on ready and a 5 % derate, early and late, on cells and nets. en's release is timed against the next ck rise 200 ns later, because en rises only while ck is low and the first charge after it lasts at least one charge pulse. Half the period is left to the logic that takes ready.
 
-After the flow the script times the routed design in OpenSTA, one session a corner, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. The figures below come from the `flow` bench of the CI run above, which took 144 s of wall time beside the other runs.
+After the flow the script times the routed design in OpenSTA, one session a corner, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. The figures below come from the `flow` bench of the CI run above, which took 112 s of wall time beside the other runs.
 
 | figure | limit | slow | fast | worst path |
 |---|---|---|---|---|
@@ -110,32 +110,32 @@ Five planted faults, each a patch in `tests/faults/` that signoff applies to a c
 | tc_pair_length | the high_po half of the largest tc pair at half its length, 365.128 um in place of 730.256 um, which the nominal tc code keeps in the string | fastest_code at tt on the window bench (42.92 kHz in the CI run above) |
 | ready_one_edge_early | ready decoded from the incremented count, so that it rises on the seventh ck edge | the counter's Icarus bench |
 
-| bench | what it runs | span a run, this design | span a run, before the fold |
-|---|---|---|---|
-| typical | start-up and three periods at tt, for `make` | 42 s (earlier run) | |
-| top | VDD ramp with en low; three enables, a 2 us and then a 50 ns disable, each in a discharge | 17.8 to 19.7 min a corner | 13.7 to 17.2 min a corner, two enables |
-| restart | folded into top's third enable | | 17.2 to 19.3 min a corner |
-| powerdown | one period, then en low | 66 to 85 s a corner | 48 to 59 s |
-| supply | nominal code at 1.6 to 2.0 V, two periods each | 3.2 to 4.1 min a corner | 2.2 to 3.1 min |
-| temperature | oscillator and RC bank alone at 0, 27 and 70 C, two periods each | 3.6 to 4.9 min a corner | 2.1 to 3.1 min |
-| trim | successive approximation at tt, two periods a code | 4.7 min | 3.4 min |
-| mismatch | untrimmed, two periods, one sample a run, 30 runs | 31 to 146 s a run | 26 to 111 s |
-| model | block runs, the period model, and the oscillator at five supplies, one worker a supply; the bank alone at 0, 27 and 70 C at every tc code, the other set's variant on that set's own netlist, and the core at both ends of the temperature range | 7.0 to 7.2 min a corner | 4.1 to 4.7 min |
-| jitter | .noise of the comparator, S2 and the RC node at the crossing | 12 to 21 s a corner | 13 to 20 s |
-| window | code 63, comparator window and frequency | 149 to 185 s a corner | 210 to 251 s |
-| bank_codes | RC bank alone at all 64 codes | 24 to 71 s a run (3 corners, 30 mismatch samples) | 27 to 77 s |
-| bank_switches | both variants of the RC bank alone, each switch closed and open with vc at VDD | 6 to 7 s a corner (ss_cold and ff_hot, where its rows are judged) | 4 s |
-| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 7 to 51 s a corner | 13 to 30 s |
-| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 7 to 12 s a sample | 9 to 36 s |
-| core | core delay on the extracted core alone, three corners | 59 to 62 s a corner | 36 to 39 s |
-| logic | Icarus benches of the counter, RTL and gates | 2 s | 1 s |
-| flow | stock OpenROAD flow of the counter on two cores, then timing at two corners | 206 s | 145 s |
-| bank_fit | RC bank alone at all 64 codes at tt, for `make rc-bank-fit` only | 27 s (outside CI) | |
-| currents | supply current of each block, for `make datasheet` only | about 1 min a corner | |
+| bench | what it runs | CPU time a run, CI run of a3a6cec | CPU time a run, CI run of 74ce536 | span a run, CI run of 53ba217 |
+|---|---|---|---|---|
+| typical | start-up and three periods at tt, for `make` | 42 s span (earlier run) | | |
+| top | VDD ramp with en low; three enables, a 2 us and then a 50 ns disable, each in a discharge | 560 to 623 s (span 11.5 to 12.6 min) | 707 to 772 s (span 15.3 to 16.4 min) | 13.7 to 17.2 min, two enables |
+| restart | folded into top's third enable | | | 17.2 to 19.3 min |
+| powerdown | one period, then en low | 41 to 51 s | 64 to 85 s | 48 to 59 s |
+| supply | nominal code at 1.6 to 2.0 V, one settled period each (two before a3a6cec) | 92 to 108 s | 178 to 230 s | 2.2 to 3.1 min |
+| temperature | oscillator and RC bank alone at 0, 27 and 70 C, one settled period each (two before) | 80 to 118 s | 190 to 290 s | 2.1 to 3.1 min |
+| trim | successive approximation at tt, one settled period a code (two before) | 114 s | 253 s | 3.4 min |
+| mismatch | untrimmed, one settled period (two before), one sample a run, 30 runs | 17 to 21 s | 30 to 51 s | 26 to 111 s |
+| model | block runs, the period model, and the oscillator at five supplies (one settled period, two before); the bank alone at 0, 27 and 70 C at every tc code, the other set's variant on that set's own netlist, and the core at both ends of the temperature range; at most four ngspice runs at once a corner (seven before) | 436 to 454 s a corner (span 4.0 to 4.3 min) | 671 to 693 s a corner (span 5.8 to 6.0 min) | 4.1 to 4.7 min |
+| jitter | .noise of the comparator, S2 and the RC node at the crossing | 7 to 10 s | 7 to 14 s | 13 to 20 s |
+| window | code 63, comparator window and the frequency over one period (two before) | 53 to 61 s | 103 to 120 s | 210 to 251 s |
+| bank_codes | RC bank alone at all 64 codes | 24 to 30 s (3 corners, 30 mismatch samples) | 22 to 30 s | 27 to 77 s |
+| bank_switches | both variants of the RC bank alone, each switch closed and open with vc at VDD | 4 s (ss_cold and ff_hot, where its rows are judged) | 3 to 5 s | 4 s |
+| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 6 to 10 s | 6 to 17 s | 13 to 30 s |
+| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 6 to 11 s | 6 to 11 s | 9 to 36 s |
+| core | core delay on the extracted core alone, three corners | 118 s for the three (span 40 s) | 136 s for the three | 36 to 39 s |
+| logic | Icarus benches of the counter, RTL and gates | 1 s span | 1 s span | 1 s |
+| flow | stock OpenROAD flow of the counter on two cores, then timing at two corners | 112 s span | 204 s span | 145 s |
+| bank_fit | RC bank alone at all 64 codes at tt, for `make rc-bank-fit` only | 27 s span (outside CI) | | |
+| currents | supply current of each block, for `make datasheet` only | about 1 min a corner (span) | | |
 
-The spans are those of each run's folder (deck written to last output) in two `.ci/run`s on clean clones with an empty HOME and a copy of the shared documents beside them: the CI run above (commit 276bae4) and, before the fold, a run of commit 53ba217, in which other simulations of this work ran beside it on the same eight cores, so its spans are long as well. The runs share eight cores, and the model bench runs up to seven one-thread ngspice runs at once for each corner, so a span is well above a run's CPU time. Run with `signoff sim` at the three corners at once on an otherwise quiet machine, the folded top bench, then with twelve, eleven and nine periods in its enables, took 2,417 s of CPU for the three corners, where the top and restart benches of commit 53ba217, rerun alone, took 959 s at tt.
+Two `.ci/run`s on clean clones with an empty HOME and a copy of the shared documents beside them, on eight cores, give the first two columns: the CI run of commit a3a6cec, which measures the frequency over one settled period and takes the KLU solver in the oscillator's benches (with the bank's code sweep, which gained nothing from it and no longer takes it), and the run of commit 74ce536 before those changes. CPU time (user and system) is that of each run's ngspice processes, sampled from `/proc` every two seconds by `scripts/cpu_sample.py` during the run; spans are those of each run's folder (deck written to last output). The last column, before the restart was folded into the top bench, gives the spans of a run of commit 53ba217, in which other simulations of this work ran beside it on the same eight cores. At tt the second and third periods of the oscillator agree to 2e-6 of a period and only the first is shortened by the start-up, so one settled period gives the figure that two gave: in the two CI runs every row's figure agrees to 1e-4 of its value except those of the supply, temperature, frequency and model_supply rows, which moved by at most 0.0011 % of frequency (model_supply at ff_hot, 0.0615 % to 0.0626 %), the mismatch row (0.41969 % to 0.41973 %), and the powerdown and held rows, which measure no period and moved by at most 0.09 % and 0.19 % of their values with the solver. `doc/notes/ci_time_run_order_and_load.rst` records why the run of 74ce536 missed the CI time that the project aims at.
 
-`.ci/run` builds the counter, draws the core, runs pytest and then `signoff run` on both configurations. In the CI run above its `make test` took 1,579 s (26.3 minutes) and the whole `.ci/run` 186.6 CPU-minutes (11,109 s user and 90 s system, from `/usr/bin/time`), of which the oscillator's spec group took 1,374 s and its faults check 127 s. The run of commit 53ba217 took 1,973 s and 160.5 CPU-minutes with other runs beside it. Both stay within 30 minutes and 200 CPU-minutes on eight cores, but not within the 20 minutes and 130 CPU-minutes that the project now aims at: the top bench, whose three corners end last, sets the wall time, and the CPU time of the same work was higher with more runs at once on the machine. signoff starts runs in the order of their rows, so `benches/rcosc_long_rows.toml`, which holds the own rows of the top bench, is included ahead of the locked limits; in the CI run above the top bench at ss_cold and ff_hot still started about three minutes after tt.
+`.ci/run` builds the counter, draws the core, runs pytest and then `signoff run` on both configurations. In the CI run of commit a3a6cec its `make test` took 990 s (16.5 minutes) and the whole `.ci/run` 112.0 CPU-minutes (6,655 s user and 65 s system, from `/usr/bin/time`), of which the oscillator's spec group took 840 s and its faults check 98 s. Before, the run of commit 74ce536 took 1,312 s and 162.0 CPU-minutes, and that of commit 276bae4 1,579 s and 186.6 CPU-minutes. The project aims at 20 minutes and 130 CPU-minutes on eight cores, within the 30 minutes and 200 CPU-minutes that it must keep, and within two hours on two cores. signoff starts the runs of the locked limits' rows first, in their order: the trim bench at tt, the supply and temperature benches and the top bench at tt, so the top bench at ss_cold and ff_hot, the longest runs, start when the first of those ends (83 and 95 s after them in the run of a3a6cec) and end the spec group.
 
 ## Ports
 
@@ -184,7 +184,7 @@ Trim coverage, the temperature drift and long jitter records are too long for CI
 make model-records
 ```
 
-The records of the TC trim are made on the RC bank alone and on the whole oscillator of the other model set, also outside CI. `make tc-records`, which `make model-records` runs at its end, extracts the core and runs `python3 -m rcosc.tc_records build/records/tc --model-runs build/records/runs --workers 3`, with at most three ngspice runs at once. It reads the model bench's `model.json` at tt, ss_cold and ff_hot and fails if one is missing. It runs the other set's bank variant beside its rebuild under the combined models, the trim procedure on both model sets (each on its own variant) at three corners on 30 mismatch samples each, the whole oscillator with the extracted core on the other set at 0, 27 and 70 C at that set's best TC code and at the nominal one, and the bank_codes bench on 200 mismatch samples at tt, 74 minutes in all in the run that the document names. It writes the document Records of the TC trim (`doc/tc_records.rst`) and `build/records/tc/tc_records.json`. A run that fails is written into the records, and the target then fails. In its run at commit 47a7e10 every part chose its best TC code, with a worst residual drift of -0.225 %, -0.226 % and -0.221 % at tt, ss_cold and ff_hot on the combined set and -0.199 %, -0.196 % and -0.202 % on the other set (schematic of the bank alone). The oscillator on the other set (extracted core, tt) drifted by -0.180 % at 0 C and -0.269 % at 70 C at TC code 7, against -0.206 % and -0.148 % in the model. The largest trim step over 200 samples was 0.767 %, none above 0.8 %. Note that the model bench starts up to seven ngspice runs for each corner, so the `-j 3` of `make model-records` runs about twenty at once.
+The records of the TC trim are made on the RC bank alone and on the whole oscillator of the other model set, also outside CI. `make tc-records`, which `make model-records` runs at its end, extracts the core and runs `python3 -m rcosc.tc_records build/records/tc --model-runs build/records/runs --workers 3`, with at most three ngspice runs at once. It reads the model bench's `model.json` at tt, ss_cold and ff_hot and fails if one is missing. It runs the other set's bank variant beside its rebuild under the combined models, the trim procedure on both model sets (each on its own variant) at three corners on 30 mismatch samples each, the whole oscillator with the extracted core on the other set at 0, 27 and 70 C at that set's best TC code and at the nominal one, and the bank_codes bench on 200 mismatch samples at tt, 74 minutes in all in the run that the document names. It writes the document Records of the TC trim (`doc/tc_records.rst`) and `build/records/tc/tc_records.json`. A run that fails is written into the records, and the target then fails. In its run at commit 47a7e10 every part chose its best TC code, with a worst residual drift of -0.225 %, -0.226 % and -0.221 % at tt, ss_cold and ff_hot on the combined set and -0.199 %, -0.196 % and -0.202 % on the other set (schematic of the bank alone). The oscillator on the other set (extracted core, tt) drifted by -0.180 % at 0 C and -0.269 % at 70 C at TC code 7, against -0.206 % and -0.148 % in the model. The largest trim step over 200 samples was 0.767 %, none above 0.8 %. The model bench runs up to four ngspice runs at once for each corner, so the `-j 3` of `make model-records` runs up to twelve at once.
 
 ## Documents
 
