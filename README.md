@@ -135,7 +135,7 @@ Five planted faults, each a patch in `tests/faults/` that signoff applies to a c
 
 Two `.ci/run`s on clean clones with an empty HOME and a copy of the shared documents beside them, on eight cores, give the first two columns: the CI run of commit a3a6cec, which measures the frequency over one settled period and takes the KLU solver in the oscillator's benches (with the bank's code sweep, which gained nothing from it and no longer takes it), and the run of commit 74ce536 before those changes. CPU time (user and system) is that of each run's ngspice processes, sampled from `/proc` every two seconds by `scripts/cpu_sample.py` during the run; spans are those of each run's folder (deck written to last output). The last column, before the restart was folded into the top bench, gives the spans of a run of commit 53ba217, in which other simulations of this work ran beside it on the same eight cores. At tt the second and third periods of the oscillator agree to 2e-6 of a period and only the first is shortened by the start-up, so one settled period gives the figure that two gave: in the two CI runs every row's figure agrees to 1e-4 of its value except those of the supply, temperature, frequency and model_supply rows, which moved by at most 0.0011 % of frequency (model_supply at ff_hot, 0.0615 % to 0.0626 %), the mismatch row (0.41969 % to 0.41973 %), and the powerdown and held rows, which measure no period and moved by at most 0.09 % and 0.19 % of their values with the solver. `doc/notes/ci_time_run_order_and_load.rst` records why the run of 74ce536 missed the CI time that the project aims at.
 
-`.ci/run` builds the counter, draws the core, runs pytest and then `signoff run` on both configurations. In the CI run of commit a3a6cec its `make test` took 990 s (16.5 minutes) and the whole `.ci/run` 112.0 CPU-minutes (6,655 s user and 65 s system, from `/usr/bin/time`), of which the oscillator's spec group took 840 s and its faults check 98 s. Before, the run of commit 74ce536 took 1,312 s and 162.0 CPU-minutes, and that of commit 276bae4 1,579 s and 186.6 CPU-minutes. The project aims at 20 minutes and 130 CPU-minutes on eight cores, within the 30 minutes and 200 CPU-minutes that it must keep, and within two hours on two cores. signoff starts the runs of the locked limits' rows first, in their order: the trim bench at tt, the supply and temperature benches and the top bench at tt, so the top bench at ss_cold and ff_hot, the longest runs, start when the first of those ends (83 and 95 s after them in the run of a3a6cec) and end the spec group.
+`.ci/run` builds the counter, draws the core, runs pytest and then `signoff run` on both configurations. In the CI run of commit a3a6cec its `make test` took 990 s (16.5 minutes) and the whole `.ci/run` 112.0 CPU-minutes (6,655 s user and 65 s system, from `/usr/bin/time`), of which the oscillator's spec group took 840 s and its faults check 98 s. The CI run of commit f5cb909, in which the bank's code sweep is back on the default solver and only documents and the datasheet's reader changed besides, gave every row the same figure and took 909 s and 104.7 CPU-minutes (6,219 s user and 62 s system). Before, the run of commit 74ce536 took 1,312 s and 162.0 CPU-minutes, and that of commit 276bae4 1,579 s and 186.6 CPU-minutes. The project aims at 20 minutes and 130 CPU-minutes on eight cores, within the 30 minutes and 200 CPU-minutes that it must keep, and within two hours on two cores. signoff starts the runs of the locked limits' rows first, in their order: the trim bench at tt, the supply and temperature benches and the top bench at tt, so the top bench at ss_cold and ff_hot, the longest runs, start when the first of those ends (83 and 95 s after them in the run of a3a6cec) and end the spec group.
 
 ## Ports
 
