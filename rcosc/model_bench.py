@@ -350,16 +350,14 @@ def main():
         sheet = sheet_corner(env["header"])
 
         # each supply's runs in a job of its own beside the bank's tc runs, one ngspice thread and one
-        # folder a run, WORKERS at once; the longest jobs, the corner's supply and the other set's bank,
+        # folder a run, WORKERS at once; the longest jobs, the other set's bank and the corner's supply,
         # are started first
         supplies = sorted(set(SUPPLIES) | {corner_supply}, key=lambda supply: (supply != corner_supply, supply))
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = {supplies[0]: pool.submit(supply_runs, runner, corner_supply, nominal, nominal_tc, corner_celsius,
-                                             wires, top, True)}
             other_job = pool.submit(other_bank_run, runner, env["process"], corner_supply, nominal)
-            jobs.update({supply: pool.submit(supply_runs, runner, supply, nominal, nominal_tc, corner_celsius, wires,
-                                             top, False)
-                         for supply in supplies[1:]})
+            jobs = {supply: pool.submit(supply_runs, runner, supply, nominal, nominal_tc, corner_celsius, wires, top,
+                                        supply == corner_supply)
+                    for supply in supplies}
             bank_jobs = {code: pool.submit(bank_tc_run, runner, corner_supply, code)
                          for code in (nominal, *LOADED_CODES)}
             runs = {supply: job.result() for supply, job in jobs.items()}
