@@ -40,7 +40,13 @@ rt5 t5_source t5 1k
 
 .include tc_pins.spice
 
-xdut vdd 0 en ibias t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 ck ready rcosc
+* range pin through 1 kohm, the slow range by default; ngspice keeps the last .param of a name,
+* so a deck selects the fast range with .param fast_range = 1 after including this file
+.param fast_range = 0
+vfast fast_source 0 {fast_range*supply}
+rfast fast_source fast 1k
+
+xdut vdd 0 en ibias t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 fast ck ready rcosc
 
 * output loads, a kit inverter and 20 fF of wire each
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1

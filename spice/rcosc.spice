@@ -7,7 +7,7 @@
 * nominal tc code, set before the frequency code; the best code for the combined models' coefficient at tt
 .param nominal_tc_code = 10
 
-.subckt rcosc vdd vss en ibias t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 ck ready
+.subckt rcosc vdd vss en ibias t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 fast ck ready
 
 xbank vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
 
