@@ -41,9 +41,14 @@ rt5 t5_source t5 1k
 .include tc_pins.spice
 
 * range pin through 1 kohm, the slow range by default; ngspice keeps the last .param of a name,
-* so a deck selects the fast range with .param fast_range = 1 after including this file
+* so a deck selects the fast range with .param fast_range = 1 after including this file. the pin
+* turns to the other range at fast_change_a and back at fast_change_b, both past any run unless set
 .param fast_range = 0
-vfast fast_source 0 {fast_range*supply}
+.param fast_change_a = 1
+.param fast_change_b = 2
+vfast fast_source 0 pwl(0 {fast_range*supply} {fast_change_a} {fast_range*supply}
++ {fast_change_a+2n} {(1-fast_range)*supply} {fast_change_b} {(1-fast_range)*supply}
++ {fast_change_b+2n} {fast_range*supply})
 rfast fast_source fast 1k
 
 xdut vdd 0 en ibias t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 fast ck ready rcosc

@@ -99,35 +99,59 @@ def enable_windows(time, en, vdd):
     return windows
 
 
+def final_periods(time, ck, en, vdd):
+    """The last whole ck period inside each enable."""
+    rises = crossings(time, ck, vdd / 2, True)
+    finals = []
+    for window in enable_windows(time, en, vdd):
+        spans = periods(rises[(rises > window.start) & (rises < window.stop)])
+        if not len(spans):
+            raise WaveformError(f"no whole ck period in the enable from {window.start:g} s")
+        finals.append(float(spans[-1]))
+    return finals
+
+
+def per_enable(value, count, name):
+    values = list(value) if np.ndim(value) else [value] * count
+    if len(values) != count:
+        raise WaveformError(f"{len(values)} values of {name} for {count} enables")
+    return values
+
+
 def bad_edges(time, ck, en, vdd, final_period, min_low=100e-9, settle_after_disable=1e-6):
     """Count ck edges that break the output rules.
 
     A rising edge is bad when the high phase that it starts is shorter than half the final period,
     when the low phase before it is shorter than min_low, or when ck does not swing rail to rail
     around it. Any ck crossing while en is low, from settle_after_disable after en falls, is bad too.
-    A high phase that en cuts short, and the phases the run ends in, are not judged.
+    A high phase that en cuts short, and the phases the run ends in, are not judged. final_period and
+    min_low are either one value for the run or a sequence with one value for each enable, so that
+    each enable is judged in its own range.
     """
     half = vdd / 2
     rises = crossings(time, ck, half, True)
     falls = crossings(time, ck, half, False)
     windows = enable_windows(time, en, vdd)
+    finals = per_enable(final_period, len(windows), "the final period")
+    lows = per_enable(min_low, len(windows), "the shortest low phase")
     count = 0
 
     def enclosing(moment):
-        return next((window for window in windows if window.start <= moment <= window.stop), None)
+        return next((index for index, window in enumerate(windows) if window.start <= moment <= window.stop), None)
 
     for rise in rises:
-        window = enclosing(rise)
-        if window is None:
+        index = enclosing(rise)
+        if index is None:
             count += 1
             continue
+        window = windows[index]
         before = falls[(falls < rise) & (falls > window.start)]
         after = falls[falls > rise]
-        if len(before) and rise - before[-1] < min_low:
+        if len(before) and rise - before[-1] < lows[index]:
             count += 1
             continue
         if len(after) and (after[0] < window.stop or not window.closed):
-            if after[0] - rise < final_period / 2:
+            if after[0] - rise < finals[index] / 2:
                 count += 1
                 continue
         stop = after[0] if len(after) else time[-1]

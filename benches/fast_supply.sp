@@ -1,0 +1,43 @@
+fast range frequency against supply at the nominal fast code
+.include ../spice/rcosc.spice
+
+.param supply = 1.8
+.param trim_code = {nominal_fast_code}
+
+vdd vdd 0 {supply}
+
+* en with 2 ns edges
+ven en_source 0 pwl(0 0 1u 0 1.002u {supply})
+
+.include harness.spice
+.param fast_range = 1
+.save v(ck)
+
+.control
+let supplies = vector(5)*0.1 + 1.6
+let freq = vector(5)
+let index = 0
+while index < 5
+  let level = supplies[index]
+  set level_value = $&level
+  alterparam supply = $level_value
+  reset
+  tran 2n 14u
+  let half = level/2
+  * the tenth period, after the bias nodes have settled from the enable
+  meas tran edge_a when v(ck)=$&half rise=10
+  meas tran edge_b when v(ck)=$&half rise=11
+  let freq[index] = 1/(edge_b - edge_a)
+  let index = index + 1
+end
+let fast_deviation_pct = 100*vecmax(abs(freq/freq[2] - 1))
+let index = 0
+while index < 5
+  let volts = supplies[index]*10
+  let khz = freq[index]/1000
+  echo "fast_freq_$&volts = $&khz"
+  let index = index + 1
+end
+print fast_deviation_pct
+.endc
+.end

@@ -1,0 +1,79 @@
+successive approximation of the trim code to 1.024 MHz in the fast range
+.include ../spice/rcosc.spice
+.param supply = {vdd}
+.param trim_code = 32
+
+vdd vdd 0 {vdd}
+
+* en with 2 ns edges
+ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
+
+.include harness.spice
+.param fast_range = 1
+.save v(vdd) v(ck)
+
+.control
+let target = 1024000
+let code = 0
+let bit = 32
+let fast_best_code = 0
+let best_freq = 0
+let tried = vector(64)*0
+let freqs = vector(64)*0
+* half, above and candidate live in the constant plot, so the runs after the loop still see them
+let half = 0
+let above = 0
+let candidate = 0
+
+* frequency rises with the code: keep each bit that leaves f at or below the target
+while bit ge 1
+  let trial = code + bit
+  set trial_value = $&trial
+  alterparam trim_code = $trial_value
+  reset
+  tran 2n 14u
+  let half = v(vdd)[length(v(vdd)) - 1]/2
+  * the tenth period, after the bias nodes have settled from the enable
+  meas tran edge_a when v(ck)=$&half rise=10
+  meas tran edge_b when v(ck)=$&half rise=11
+  let freq = 1/(edge_b - edge_a)
+  let tried[trial] = 1
+  let freqs[trial] = freq
+  if freq le target
+    let code = trial
+  end
+  let bit = bit/2
+end
+
+* the result and the code above it, each run unless it was tried already or is past the end
+let above = code + 1
+let candidate = code
+while candidate le above
+  if candidate le 63
+    if tried[candidate] eq 0
+      set candidate_value = $&candidate
+      alterparam trim_code = $candidate_value
+      reset
+      tran 2n 14u
+      meas tran edge_a when v(ck)=$&half rise=10
+      meas tran edge_b when v(ck)=$&half rise=11
+      let freqs[candidate] = 1/(edge_b - edge_a)
+      let tried[candidate] = 1
+    end
+  end
+  let candidate = candidate + 1
+end
+
+let fast_best_code = code
+if above le 63
+  if abs(freqs[above]/target - 1) lt abs(freqs[code]/target - 1)
+    let fast_best_code = above
+  end
+end
+let fast_best_khz = freqs[fast_best_code]/1000
+let fast_error_pct = 100*(freqs[fast_best_code]/target - 1)
+print fast_best_code
+print fast_best_khz
+print fast_error_pct
+.endc
+.end
