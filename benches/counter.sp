@@ -22,7 +22,7 @@ xck ck_b 0 0 vdd vdd ck sky130_fd_sc_hd__inv_1
 ven en_src 0 pwl(0 0 {ten} 0 {ten + 2n} {vdd} {toff} {vdd} {toff + 2n} 0)
 ren en_src en 1k
 
-xdut vdd_dut 0 ck en ready ready_counter
+xdut vdd_dut 0 ck en 0 ready slot ready_counter
 
 * ready load
 xload ready 0 0 vdd vdd ready_b sky130_fd_sc_hd__inv_1

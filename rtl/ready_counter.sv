@@ -1,20 +1,34 @@
 module ready_counter (
     input  logic ck,
     input  logic en,
-    output logic ready
+    input  logic fast,
+    output logic ready,
+    output logic slot
 );
 
-  logic [2:0] count;
+  logic [4:0] count;
+  logic refresh_flag;
 
-  // the count holds once ready is set, so only the clock pins toggle after that
+  // in the slow range the count holds once ready is set, so only the clock pins toggle after that;
+  // in the fast range it runs on modulo 32 to pace the divider's refresh
   always_ff @(posedge ck or negedge en) begin
     if (!en) begin
       count <= '0;
       ready <= 1'b0;
-    end else if (!ready) begin
-      count <= count + 3'd1;
-      ready <= &count;
+    end else begin
+      if (fast || !ready) count <= count + 5'd1;
+      if (count == 5'd7) ready <= 1'b1;
     end
   end
+
+  // the flag is taken on the falling edge, so it is steady from the ck rise until the crossing,
+  // where the divider refreshes
+  always_ff @(negedge ck or negedge en) begin
+    if (!en) refresh_flag <= 1'b0;
+    else refresh_flag <= fast && count == 5'd0;
+  end
+
+  // fast changes only while en is low, so the gate adds no glitch while the oscillator runs
+  assign slot = refresh_flag || !fast;
 
 endmodule

@@ -66,12 +66,14 @@ def test_synthesised_counter(tmp_path):
     result = convert(tmp_path / "ready_counter.json", output, cells=KIT_CELLS)
     assert result.returncode == 0, result.stderr
     lines = output.read_text().splitlines()
-    assert lines[1] == ".subckt ready_counter vdd vss ck en ready"
+    assert lines[1] == ".subckt ready_counter vdd vss ck en fast ready slot"
 
-    # three count flops and the ready flop, all on ck and cleared by en
-    flops = [line.split(" $ ")[0].split() for line in lines if "sky130_fd_sc_hd__dfrtp_1" in line]
-    assert [(fields[1], fields[3]) for fields in flops] == [("ck", "en")] * 4
-    assert sorted(fields[-2] for fields in flops) == ["count_0", "count_1", "count_2", "ready"]
+    # five count flops and the ready flop on the ck rise, the refresh flag on its fall, all cleared by en
+    rising = [line.split(" $ ")[0].split() for line in lines if "sky130_fd_sc_hd__dfrtp_1" in line]
+    assert [(fields[1], fields[3]) for fields in rising] == [("ck", "en")] * 6
+    assert sorted(fields[-2] for fields in rising) == [f"count_{bit}" for bit in range(5)] + ["ready"]
+    falling = [line.split(" $ ")[0].split() for line in lines if "sky130_fd_sc_hd__dfrtn_1" in line]
+    assert [(fields[1], fields[3], fields[-2]) for fields in falling] == [("ck", "en", "refresh_flag")]
 
 
 # inputs that must be refused
