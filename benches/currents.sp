@@ -24,9 +24,9 @@ xtc_invert0 tc0 0 0 vdd_bank vdd_bank tcb0 sky130_fd_sc_hd__inv_1
 xtc_invert1 tc1 0 0 vdd_bank vdd_bank tcb1 sky130_fd_sc_hd__inv_1
 xtc_invert2 tc2 0 0 vdd_bank vdd_bank tcb2 sky130_fd_sc_hd__inv_1
 xtc_invert3 tc3 0 0 vdd_bank vdd_bank tcb3 sky130_fd_sc_hd__inv_1
-xdivider vdd_divider 0 en ck vref ref_divider
+xdivider vdd_divider 0 en ck 0 slot vdd vref ref_divider
 xcore vdd_core 0 en ibias vc vref ck core
-xcounter vdd_counter 0 ck en ready ready_counter
+xcounter vdd_counter 0 ck en 0 ready slot ready_counter
 
 cw_vc vc 0 20f
 cw_vref vref 0 10f

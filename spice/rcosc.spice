@@ -16,9 +16,10 @@ xtc_invert0 tc0 vss vss vdd vdd tcb0 sky130_fd_sc_hd__inv_1
 xtc_invert1 tc1 vss vss vdd vdd tcb1 sky130_fd_sc_hd__inv_1
 xtc_invert2 tc2 vss vss vdd vdd tcb2 sky130_fd_sc_hd__inv_1
 xtc_invert3 tc3 vss vss vdd vdd tcb3 sky130_fd_sc_hd__inv_1
-xdivider vdd vss en ck vref ref_divider
+* near stays tied high until the core drives it, which keeps the slow range's refresh on every ck low pulse
+xdivider vdd vss en ck fast slot vdd vref ref_divider
 xcore vdd vss en ibias vc vref ck core
-xcounter vdd vss ck en ready ready_counter
+xcounter vdd vss ck en fast ready slot ready_counter
 
 * wire estimates
 cw_vc vc vss 20f

@@ -17,7 +17,7 @@ ren en_source en 1k
 .include vc_drive.spice
 rvc vc_source vc 1k
 
-xdivider vdd 0 en ck vref ref_divider
+xdivider vdd 0 en ck 0 vdd vdd vref ref_divider
 xcore vdd 0 en ibias vc vref ck core
 
 * top-level wire estimates and the ck load, a kit inverter and 20 fF
