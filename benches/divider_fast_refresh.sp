@@ -50,7 +50,7 @@ let stop = t_stop_s
 tran 1n $&stop 0 20n
 
 * settled value, in the first discharge after the long grounding
-let t_settled = t_en_s + ck_low_s + 0.5*window_s
+let t_settled = t_en_s + 0.5*period_s
 meas tran vref_settled find v(vref) at=$&t_settled
 let vref_settled_v = vref_settled
 print vref_settled_v

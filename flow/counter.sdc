@@ -11,8 +11,12 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # cycle-to-cycle jitter of the oscillator, at its stretch limit
 set_clock_uncertainty -setup 25 [get_clocks ck]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {ck en}]
-set_load 0.025 [get_ports ready]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {ck en fast}]
+set_load 0.025 [get_ports {ready slot}]
+
+# the range is set while en is low and held while the oscillator runs
+set_input_delay -clock ck 0 [get_ports fast]
+set_false_path -from [get_ports fast]
 
 # en rises only while ck is low, and the first charge after it holds ck low for at least
 # one charge pulse, so the clear is released 200 ns or more before the next ck rise. Removal is
@@ -21,9 +25,18 @@ set_load 0.025 [get_ports ready]
 set_input_delay -clock ck -max -rise [expr {$period - $low_pulse}] [get_ports en]
 set_input_delay -clock ck -min -rise 0 [get_ports en]
 
+# the refresh flag's flop takes the ck fall, and the first fall after en rises follows the first
+# ck rise, so its recovery is checked one period later than the default edge
+set_multicycle_path -setup 2 -from [get_ports en] -fall_to [get_clocks ck]
+set_multicycle_path -hold 1 -from [get_ports en] -fall_to [get_clocks ck]
+
 # half the period is left to the always-on logic that takes ready
 set_output_delay -clock ck -max [expr {$period / 2}] [get_ports ready]
 set_output_delay -clock ck -min 0 [get_ports ready]
+
+# slot leaves the flag's flop at the ck fall and must settle at the divider before the ck rise
+set_output_delay -clock ck -max 0 [get_ports slot]
+set_output_delay -clock ck -min 0 [get_ports slot]
 
 set_timing_derate -early 0.95 -cell_delay
 set_timing_derate -late 1.05 -cell_delay

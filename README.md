@@ -83,7 +83,7 @@ Under the kit's combined models, which signoff's header loads, the res_xhigh_po 
 
 ### The counter's flow
 
-`flow/run.sh` (`make flow`, and the `flow` bench) runs the stock OpenROAD-flow-scripts under `$FLOW_HOME` on ready_counter for sky130hd, from synthesis of `rtl/ready_counter.sv` to the routed and filled design, on two cores and with all its work in `build/flow/`. The flow repairs timing at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C) of the kit's Liberty with a hold margin of 0.1 ns, and once more after the clock tree is built, against the propagated clock. `flow/counter.sdc` gives ck its period of 30.52 us with the shortest low pulse of 200 ns, 25 ns of setup uncertainty for jitter, a buf_1 driver on ck and en, 25 fF on ready and a 5 % derate, early and late, on cells and nets. en's release is timed against the next ck rise 200 ns later, because en rises only while ck is low and the first charge after it lasts at least one charge pulse. Half the period is left to the logic that takes ready.
+`flow/run.sh` (`make flow`, and the `flow` bench) runs the stock OpenROAD-flow-scripts under `$FLOW_HOME` on ready_counter for sky130hd, from synthesis of `rtl/ready_counter.sv` to the routed and filled design, on two cores and with all its work in `build/flow/`. The flow repairs timing at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C) of the kit's Liberty with a hold margin of 0.1 ns, and once more after the clock tree is built, against the propagated clock. `flow/counter.sdc` gives ck its period of 30.52 us with the shortest low pulse of 200 ns, 25 ns of setup uncertainty for jitter, a buf_1 driver on ck and en, 25 fF on ready and a 5 % derate, early and late, on cells and nets. en's release is timed against the next ck rise 200 ns later, because en rises only while ck is low and the first charge after it lasts at least one charge pulse. Half the period is left to the logic that takes ready. The refresh flag's flop takes the ck fall, so its recovery check is moved one period on, to the first ck fall after the first rise, and `slot` must settle within the low pulse, before the ck rise that opens the divider's window. `fast` is set while en is low and is not timed.
 
 After the flow the script times the routed design in OpenSTA, one session a corner, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. The figures below come from the `flow` bench of the CI run above, which took 112 s of wall time beside the other runs.
 
@@ -95,6 +95,43 @@ After the flow the script times the routed design in OpenSTA, one session a corn
 | worst hold slack | at least 0 | 0.941 ns | 0.291 ns | count[0] to itself |
 
 The routed counter holds four flip-flops, six logic gates, three clock buffers and four buffers from repair (264 um2, 18 % of a 40 um square core). Two of the repair buffers are delay cells on en, which the removal check asked for because it takes the release at the ck rise itself.
+
+The counter with the fast range's refresh count has not yet been through CI. Its `make flow` run (folder `build/flow`) gave the figures below. The routed design holds seven flip-flops and 470 um2 (31 % of the core). `doc/notes/refresh_flag_recovery.rst` records the recovery check that failed in the first run.
+
+| figure | limit | slow | fast | worst path |
+|---|---|---|---|---|
+| routing DRC violations | 0 | 0 | | |
+| antenna violations | 0 | 0 | | |
+| worst setup slack | at least 0 | 172.495 ns | 174.205 ns | refresh flag to slot |
+| worst hold slack | at least 0 | 0.985 ns | 0.301 ns | count[4] to itself |
+
+### The divider and counter in the fast range
+
+In the fast range the divider is refreshed once every 32 periods. The counter raises `slot` at the ck fall that follows every 32nd ck rise after en rises and lowers it at the next ck fall; while `fast` is low `slot` is held high. The divider then grounds its plates from the ck rise until `near` rises, the early part of the discharge, so that `vref` is settled again before the comparator window opens. `slot` moves only at a ck fall, where `near` is still high, so its edges cannot start a partial refresh. In the slow range both blocks behave as before. Until the core drives `near`, `spice/rcosc.spice` ties the divider's `near` pin to vdd, which keeps the slow range's refresh on every ck low pulse.
+
+The `divider_fast_refresh` bench runs the divider alone with ideal `ck`, `near` and `slot` and a load of 48 um2 of lvt PMOS gate (the OTA input pair) and 10 fF on `vref`. At tt the period is 977 ns, the ck low pulse 40 ns and the window 600 ns. All three are scaled by 0.75 at ff_hot and by 1.28 at ss_cold. The settled value is `vref` after a 2 us grounding with en low. Each refresh is judged at the crossing that ends its period, and the spread is the largest deviation of `vref` from its mean over the 64 crossings, which include two refreshes. Both are limited to 0.1 %. The figures below come from `signoff sim signoff/rcosc.toml divider_fast_refresh` (runs in `build/logic/divider_fast_CORNER`, schematic of the divider).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settled vref | 0.52995 V | 0.47787 V | 0.57937 V |
+| error at the end of the first refresh | -0.00040 % | -0.00075 % | -0.00019 % |
+| error at the end of the second refresh | -0.00036 % | -0.00109 % | -0.00019 % |
+| largest deviation from the mean over 64 periods | 0.0014 % | 0.0015 % | 0.0029 % |
+| refresh pulses | 2 | 2 | 2 |
+
+A copy of the tt run with a 15 ns window gave refresh errors of -0.59 % and -0.93 %, so the bench does detect a refresh that is too short.
+
+The slow range was run again with both blocks changed, on the extracted core. The figures are in the table below. The counter's extra flip-flops account for the higher counter and power-down currents. The model bench, which also runs the divider, was not run again.
+
+| bench, corner (run folder) | figure | before | with the refresh count |
+|---|---|---|---|
+| currents, tt (`build/logic/currents_tt`) | divider current | 47.14 nA (datasheet's run) | 47.22 nA |
+| currents, tt | counter current | 4.86 nA (datasheet's run) | 6.42 nA |
+| currents, tt | core current | 480.1 nA (datasheet's run) | 480.1 nA |
+| currents, tt | frequency | | 32.701 kHz |
+| typical, tt (`build/logic/typical_tt`) | frequency and VDD current | | 32.701 kHz, 0.534 uA |
+| powerdown, ff_hot (`build/logic/powerdown_ff_hot`) | power-down current, limit 50 nA | 3.21 nA (CI run of a3a6cec) | 4.84 nA |
+| powerdown, ff_hot | ck and vc while disabled, limit 10 mV | 0.088 mV (CI run of a3a6cec) | 0.088 mV |
 
 ## Verification
 
@@ -109,6 +146,7 @@ Five planted faults, each a patch in `tests/faults/` that signoff applies to a c
 | bank_range_length | the first high_po part of the RC bank's range segment 89.050 um long in place of 489.050 um | the model's trim_down at tt (16.07 % in the CI run above) |
 | tc_pair_length | the high_po half of the largest tc pair at half its length, 365.128 um in place of 730.256 um, which the nominal tc code keeps in the string | fastest_code at tt on the window bench (42.92 kHz in the CI run above) |
 | ready_one_edge_early | ready decoded from the incremented count, so that it rises on the seventh ck edge | the counter's Icarus bench |
+| refresh_count_slip | the refresh flag decoded from count 31, so that slot comes one period early | the counter's Icarus bench (332 failures on the RTL and on the gates, `make counter-logic` on a patched copy) |
 
 | bench | what it runs | CPU time a run, CI run of a3a6cec | CPU time a run, CI run of 74ce536 | span a run, CI run of 53ba217 |
 |---|---|---|---|---|
@@ -159,7 +197,7 @@ The scale factors are fitted by `scripts/fit_rc_bank.py` (`make rc-bank-fit`). T
 |---|---|
 | rc_bank | string of res_xhigh_po and res_high_po with the two-range trim law, four tc pairs of one half of each material at its grounded end, lvt NMOS shorting switches sized to their segments, 4 pF of MIM; the tc complements come in on tcb3 .. tcb0 |
 | rc_bank_other | the same bank with the other half of the base pair strapped, centred on the kit's other ngspice model set; ports as rc_bank |
-| ref_divider | three 2 pF MIM units in series across VDD, grounded while en is low and by each ck low pulse after the first ck rise |
+| ref_divider | three 2 pF MIM units in series across VDD, grounded while en is low; in the slow range by each ck low pulse after the first ck rise, in the fast range only in the period flagged by `slot`, from the ck rise until `near` rises |
 | bias | NMOS diode at ibias, en-gated PMOS diode branches for the OTA and for S1 |
 | ota | five-transistor OTA with an lvt PMOS input pair, tail source with a series switch, NMOS output clamp |
 | ota_gate | the AND of near and en that enables the OTA |
@@ -167,7 +205,7 @@ The scale factors are fitted by `scripts/fit_rc_bank.py` (`make rc-bank-fit`). T
 | schmitt_ota (S2) | six-transistor trigger squaring the OTA output |
 | charge_ctrl | NAND latch, reset delay, stacked hvt charge switch, vc hold and ck driver |
 | core | wiring of bias, S1, ota_gate, OTA, S2 and charge_ctrl; the drawn leaf cell, laid out by `layout/core.py` |
-| ready_counter | SystemVerilog in `rtl/`, synthesised onto sky130_fd_sc_hd and written out as a SPICE netlist of kit cells by `scripts/netlist_to_spice.py` |
+| ready_counter | `ready` on the eighth ck rise and, in the fast range, `slot` for the period after every 32nd ck rise; SystemVerilog in `rtl/`, synthesised onto sky130_fd_sc_hd and written out as a SPICE netlist of kit cells by `scripts/netlist_to_spice.py` |
 | rcosc | top level: rc_bank, ref_divider, core, ready_counter, four kit inverters for the tc complements, and the nominal trim and tc codes |
 
 ## Use
