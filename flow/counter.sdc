@@ -1,15 +1,24 @@
 current_design ready_counter
 
-# ck: 32.768 kHz, rising at 0 and low for the shortest charge pulse of 200 ns
-set period 30520
-set low_pulse 200
+# ck: 32.768 kHz, rising at 0 and low for the shortest charge pulse of 200 ns, with the
+# oscillator's cycle-to-cycle jitter at its stretch limit as uncertainty. the timing sessions set
+# COUNTER_RANGE to fast to time the same logic at 1.024 MHz, whose low pulse is 20 ns and whose
+# jitter limit is 1 % of the period
+if {[info exists ::env(COUNTER_RANGE)] && $::env(COUNTER_RANGE) eq "fast"} {
+  set period 977
+  set low_pulse 20
+  set uncertainty 10
+} else {
+  set period 30520
+  set low_pulse 200
+  set uncertainty 25
+}
 create_clock -name ck -period $period -waveform [list 0 [expr {$period - $low_pulse}]] [get_ports ck]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
 
-# cycle-to-cycle jitter of the oscillator, at its stretch limit
-set_clock_uncertainty -setup 25 [get_clocks ck]
+set_clock_uncertainty -setup $uncertainty [get_clocks ck]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {ck en fast}]
 set_load 0.025 [get_ports {ready slot}]

@@ -25,14 +25,17 @@ for file in "$results/6_final.odb" "$results/6_final.spef" "$reports/5_route_drc
     [ -f "$file" ] || fail "missing $file"
 done
 
-# one session a corner, so that no latency mixes the two
+# one session a corner and range, so that no latency mixes them
 for corner in slow fast; do
     case $corner in
         slow) export COUNTER_LIB=$lib/sky130_fd_sc_hd__ss_n40C_1v60.lib ;;
         fast) export COUNTER_LIB=$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
     esac
-    openroad -no_init -no_splash -exit -threads 1 "$root/flow/sta.tcl" > "$out/sta_$corner.log" 2>&1 \
-        || fail "timing at the $corner corner failed, see $out/sta_$corner.log"
+    for range in slow fast; do
+        COUNTER_RANGE=$range openroad -no_init -no_splash -exit -threads 1 "$root/flow/sta.tcl" \
+            > "$out/sta_${corner}_$range.log" 2>&1 \
+            || fail "timing at the $corner corner in the $range range failed, see $out/sta_${corner}_$range.log"
+    done
 done
 openroad -no_init -no_splash -exit -threads 1 "$root/flow/antenna.tcl" > "$out/antenna.log" 2>&1 \
     || fail "check_antennas failed, see $out/antenna.log"
@@ -47,14 +50,18 @@ figure() {
 drc=$(grep -c "violation type" "$reports/5_route_drc.rpt") || true
 [[ $drc =~ ^[0-9]+$ ]] || fail "cannot read $reports/5_route_drc.rpt"
 antenna=$(figure antenna_violations "$out/antenna.log")
-setup_slow=$(figure worst_setup_ns "$out/sta_slow.log")
-setup_fast=$(figure worst_setup_ns "$out/sta_fast.log")
-hold_slow=$(figure worst_hold_ns "$out/sta_slow.log")
-hold_fast=$(figure worst_hold_ns "$out/sta_fast.log")
-
 lesser() { awk -v a="$1" -v b="$2" 'BEGIN { print (a < b) ? a : b }'; }
+
+setup=1e9
+hold=1e9
+for log in "$out"/sta_{slow,fast}_{slow,fast}.log; do
+    value=$(figure worst_setup_ns "$log")
+    setup=$(lesser "$setup" "$value")
+    value=$(figure worst_hold_ns "$log")
+    hold=$(lesser "$hold" "$value")
+done
 
 echo "drc_violations = $drc"
 echo "antenna_violations = $antenna"
-echo "worst_setup_ns = $(lesser "$setup_slow" "$setup_fast")"
-echo "worst_hold_ns = $(lesser "$hold_slow" "$hold_fast")"
+echo "worst_setup_ns = $setup"
+echo "worst_hold_ns = $hold"
