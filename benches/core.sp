@@ -35,7 +35,7 @@ rt5 high t5 1k
 .include tc_pins.spice
 xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
 
-xcore vdd 0 en ibias vc vref ck core
+xcore vdd 0 en ibias vc vref 0 ck near core
 
 * ck load, a kit inverter and 20 fF of wire
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1

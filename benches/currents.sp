@@ -25,7 +25,7 @@ xtc_invert1 tc1 0 0 vdd_bank vdd_bank tcb1 sky130_fd_sc_hd__inv_1
 xtc_invert2 tc2 0 0 vdd_bank vdd_bank tcb2 sky130_fd_sc_hd__inv_1
 xtc_invert3 tc3 0 0 vdd_bank vdd_bank tcb3 sky130_fd_sc_hd__inv_1
 xdivider vdd_divider 0 en ck vref ref_divider
-xcore vdd_core 0 en ibias vc vref ck core
+xcore vdd_core 0 en ibias vc vref 0 ck near core
 xcounter vdd_counter 0 ck en ready ready_counter
 
 cw_vc vc 0 20f

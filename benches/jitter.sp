@@ -25,7 +25,7 @@ vvc vc_dc 0 dc {vdd/3} ac 1
 vramp vc vc_dc pwl(0 0 1u 30m 61u -30m)
 vvref vref 0 dc {vdd/3}
 
-xcore vdd 0 en ibias vc vref ck core
+xcore vdd 0 en ibias vc vref 0 ck near core
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
 cck ck 0 20f
 

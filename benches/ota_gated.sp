@@ -31,7 +31,7 @@ vvc vc_source 0 pwl(0 0 1u 0 1.2u {vdd} 10u {vdd} 102.5u {1.15*vdd/3} 135u {1.15
 rvc vc_source vc 1k
 cvc vc 0 4p
 
-xcore vdd_core 0 en ibias vc vref ck core
+xcore vdd_core 0 en ibias vc vref 0 ck near core
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
 cck ck 0 20f
 

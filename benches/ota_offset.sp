@@ -26,7 +26,7 @@ vdiff vc_source vref_source pwl(0 {-vdd/3} 1u {-vdd/3} 1.2u {2*vdd/3} 60u {2*vdd
 rvc vc_source vc 1k
 cvc vc 0 4p
 
-xcore vdd 0 en ibias vc vref ck core
+xcore vdd 0 en ibias vc vref 0 ck near core
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
 cck ck 0 20f
 

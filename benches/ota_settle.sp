@@ -33,7 +33,7 @@ vvc vc_source 0 pwl(0 0 1u 0 1.2u {vdd} {t_fall} {vdd} {t_ramp} {1.15*vdd/3} {t_
 rvc vc_source vc 1k
 cvc vc 0 4p
 
-xcore vdd 0 en ibias vc vref ck core
+xcore vdd 0 en ibias vc vref 0 ck near core
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
 cck ck 0 20f
 

@@ -11,7 +11,7 @@ vvref vref 0 {vdd/3}
 * vc from a source: high, so that the latch ends the first charge, then just above vref with the ota on
 vvc vc_source 0 pwl(0 0 1u 0 1.2u {vdd} 10u {vdd} 10.2u {1.1*vdd/3})
 vmeter vc_source vc 0
-xcore vdd 0 en ibias vc vref ck core
+xcore vdd 0 en ibias vc vref 0 ck near core
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
 
 .save v(ck) i(vmeter)

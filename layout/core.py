@@ -37,7 +37,7 @@ MODELS = {
 }
 
 # the output of the OTA and its inputs keep their tracks and trunks apart from the fast nodes
-QUIET = ["vc", "vref", "ota_out"]
+QUIET = ["vc", "vc_slow", "vref", "ota_out"]
 NOISY = ["ck", "xctrl.charge", "xctrl.charge_b", "xctrl.set_b", "xctrl.reset_b",
          "xctrl.delay", "xctrl.rdel"]
 
@@ -542,7 +542,8 @@ def build(path, placement, out):
 
 LOGIC_N = ["xctrl.xein", "xctrl.xsn3", "xctrl.xsn1", "xctrl.xsn2", "xctrl.xdin", "xctrl.xddn",
            "xctrl.xdbn", "xctrl.xrn1", "xctrl.xrn2", "xctrl.xl1n1", "xctrl.xl1n2", "xctrl.xl2n1",
-           "xctrl.xl2n2", "xctrl.xgn1", "xctrl.xgn2", "xctrl.xkn1", "xctrl.xkn2", "xctrl.xkon"]
+           "xctrl.xl2n2", "xctrl.xgn1", "xctrl.xgn2", "xctrl.xkn1", "xctrl.xkn2", "xctrl.xkon",
+           "xctrl.xdfn1", "xctrl.xdfn2"]
 LOGIC_P = ["xctrl.xeip", "xctrl.xsp1", "xctrl.xsp2", "xctrl.xsp3", "xctrl.xdip", "xctrl.xdup",
            "xctrl.xdbp", "xctrl.xrp1", "xctrl.xrp2", "xctrl.xl1p1", "xctrl.xl1p2", "xctrl.xl2p1",
            "xctrl.xl2p2", "xctrl.xgp1", "xctrl.xgp2", "xctrl.xkp1", "xctrl.xkp2", "xctrl.xkop"]
@@ -550,6 +551,28 @@ S1_N = ["xs1.xn1", "xs1.xn2", "xs1.xhnw", "xs1.xb1n", "xs1.xnan", "xs1.xnbn",
         "xbias.xswitch_ota", "xbias.xswitch_s1"]
 S1_P = ["xs1.xp1", "xs1.xp2", "xs1.xhpw", "xs1.xpe", "xs1.xb1p", "xs1.xnap", "xs1.xnbp",
         "xbias.xpullup_ota", "xbias.xpullup_s1", "xbias.xcap_ota"]
+
+SELECT_N = ["xselect.xfin", "xselect.xsn1", "xselect.xsn2", "xselect.xsin", "xselect.xfn1", "xselect.xfn2",
+            "xselect.xfin2", "xselect.xnn1", "xselect.xnn2", "xselect.xnin", "xselect.xcn1", "xselect.xcn2",
+            "xselect.xcin", "xselect.xvcg", "xselect.xvcn"]
+SELECT_P = ["xselect.xfip", "xselect.xsp1", "xselect.xsp2", "xselect.xsip", "xselect.xfp1", "xselect.xfp2",
+            "xselect.xfip2", "xselect.xnp1", "xselect.xnp2", "xselect.xnip", "xselect.xcp1", "xselect.xcp2",
+            "xselect.xcip", "xselect.xvcp"]
+FAST_BIAS_N = ["xbias.xmirror_fast", "xbias.xswitch_fast", "xbias.xtimer_switch", "xbias.xtimer_mirror",
+               "xbias.xtimer_cap", "xbias.xbn1", "xbias.xbn2", "xbias.xbin", "xbias.xboost_ota",
+               "xbias.xboost_ota_mirror", "xbias.xboost_s1", "xbias.xboost_s1_mirror", "xbias.xboost_fast",
+               "xbias.xboost_fast_mirror"]
+FAST_BIAS_P = ["xbias.xdiode_fast", "xbias.xpullup_fast", "xbias.xtimer_pullup", "xbias.xbp1", "xbias.xbp2",
+               "xbias.xbip"]
+S1_FAST_N = ["xs1_fast.xns", "xs1_fast.xnen", "xs1_fast.xn1", "xs1_fast.xn2", "xs1_fast.xhns", "xs1_fast.xhnw",
+             "xs1_fast.xb1n", "xs1_fast.xnan", "xs1_fast.xnbn"]
+S1_FAST_P = ["xs1_fast.xps0", "xs1_fast.xps1", "xs1_fast.xhps", "xs1_fast.xp1", "xs1_fast.xp2", "xs1_fast.xhpw",
+             "xs1_fast.xpe", "xs1_fast.xb1p", "xs1_fast.xnap", "xs1_fast.xnbp"]
+COMPARATOR_N = ["xcomparator_fast.xload_diode", "xcomparator_fast.xload_out", "xcomparator_fast.xclamp",
+                "xcomparator_fast.xgain", "xcomparator_fast.xinv_n", "xcomparator_fast.xout_n"]
+COMPARATOR_P = ["xcomparator_fast.xsource", "xcomparator_fast.xswitch", "xcomparator_fast.xref",
+                "xcomparator_fast.xvc", "xcomparator_fast.xgain_load", "xcomparator_fast.xgain_hold",
+                "xcomparator_fast.xinv_p", "xcomparator_fast.xout_p"]
 
 # bands from the bottom, one segment a block; a ring wraps the given number of first segments
 PLACEMENT = [
@@ -579,6 +602,14 @@ PLACEMENT = [
         [["dummy", part("xbias.xdiode[0-9]*", 0, 2), "dummy"]],
         [["dummy", part("xbias.xdiode[0-9]*", 1, 2), "dummy"]],
         [["dummy", "xbias.xmirror_ota", "xbias.xmirror_s1", "xs1.xhns", "dummy"]],
+    ]),
+    (0, [
+        [SELECT_N, ["xgate_fast.xn1", "xgate_fast.xn2", "xgate_fast.xon"]],
+        [SELECT_P, ["xgate_fast.xp1", "xgate_fast.xp2", "xgate_fast.xop"]],
+        [S1_FAST_N, COMPARATOR_N],
+        [S1_FAST_P, COMPARATOR_P],
+        [FAST_BIAS_N],
+        [FAST_BIAS_P],
     ]),
 ]
 

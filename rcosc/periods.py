@@ -80,6 +80,19 @@ def settle_time(rises, start, tolerance=0.01):
     return rises[first] - start
 
 
+def rises_after_enable(waves, vdd, averaged):
+    """The start of the one enable and the rising ck edges after it, at least averaged + 1 of them."""
+    windows = enable_windows(waves.time, waves["en"], vdd)
+    if len(windows) != 1:
+        raise WaveformError(f"expected one enable, found {len(windows)}")
+    start = windows[0].start
+    rises = crossings(waves.time, waves["ck"], vdd / 2, True)
+    rises = rises[rises > start]
+    if len(rises) < averaged + 1:
+        raise WaveformError(f"{len(rises)} rising ck edges after en rises, too few for {averaged} whole periods")
+    return start, rises
+
+
 @dataclass
 class Window:
     """A stretch with en high, from start to stop (stop is the end of the run for the last one)."""

@@ -7,14 +7,7 @@ NAMES = ("en", "ck", "ivdd")
 
 def figures(waves, vdd, averaged=3):
     time = waves.time
-    windows = periods.enable_windows(time, waves["en"], vdd)
-    if len(windows) != 1:
-        raise periods.WaveformError(f"expected one enable, found {len(windows)}")
-    start = windows[0].start
-    rises = periods.crossings(time, waves["ck"], vdd / 2, True)
-    rises = rises[rises > start]
-    if len(rises) < averaged + 1:
-        raise periods.WaveformError(f"{len(rises)} rising ck edges after en rises, too few for {averaged} whole periods")
+    start, rises = periods.rises_after_enable(waves, vdd, averaged)
 
     # current over the last whole periods
     last = rises[-averaged - 1:]

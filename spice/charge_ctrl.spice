@@ -1,4 +1,4 @@
-.subckt charge_ctrl vdd vss en near cross vc ck
+.subckt charge_ctrl vdd vss en fast near cross vc ck
 
 * logic gates use l=0.5, which cuts the ff_hot leakage of the always-on logic about tenfold over minimum length
 
@@ -27,6 +27,10 @@ xddn rdel near_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 
 xrdel delay rdel vss sky130_fd_pr__res_xhigh_po_0p35 l=127
 * 8 um square mim, 0.13 pF
 xcdel delay vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* fast range: the delay node is pulled down directly, past the resistor, so the pulse is set by
+* the fast trigger and this stack
+xdfn1 delay near_b dfast vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdfn2 dfast fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * l=1 limits the crowbar of the slow ramp
 xdbp delay_b delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdbn delay_b delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

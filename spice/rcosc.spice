@@ -17,7 +17,7 @@ xtc_invert1 tc1 vss vss vdd vdd tcb1 sky130_fd_sc_hd__inv_1
 xtc_invert2 tc2 vss vss vdd vdd tcb2 sky130_fd_sc_hd__inv_1
 xtc_invert3 tc3 vss vss vdd vdd tcb3 sky130_fd_sc_hd__inv_1
 xdivider vdd vss en ck vref ref_divider
-xcore vdd vss en ibias vc vref ck core
+xcore vdd vss en ibias vc vref fast ck near core
 xcounter vdd vss ck en ready ready_counter
 
 * wire estimates

@@ -18,7 +18,7 @@ ren en_source en 1k
 rvc vc_source vc 1k
 
 xdivider vdd 0 en ck vref ref_divider
-xcore vdd 0 en ibias vc vref ck core
+xcore vdd 0 en ibias vc vref 0 ck near core
 
 * top-level wire estimates and the ck load, a kit inverter and 20 fF
 cw_vc vc 0 {wire_vc}
