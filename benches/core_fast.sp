@@ -1,6 +1,6 @@
-core in the fast range on an ideal rc node, at 1.6, 1.8 and 2.0 V
+core in the fast range on an ideal rc node, at 1.6, 1.8 and 2.0 V whatever the corner's supply
 .include ../spice/core.spice
-.param supply = 1.8
+.param supply = {vdd}
 
 vsup vdd 0 {supply}
 vmeter vdd_core vdd 0

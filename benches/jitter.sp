@@ -38,7 +38,7 @@ cck ck 0 20f
 * the latch holds with near high and cross low, and s2 is bistable just below its trip,
 * so both start in the discharge state
 * inner nets carry the extracted core's names, each block and net joined by an underscore
-.nodeset v(xcore.cross)=0 v(xcore.xs2_inverted)={vdd} v(xcore.xctrl_charge)=0
+.nodeset v(xcore.cross)=0 v(xcore.cross_slow)=0 v(xcore.xs2_inverted)={vdd} v(xcore.xctrl_charge)=0
 
 * thermometer: 1 kohm at 27 C that is proportional to absolute temperature, fed with 1 mA
 ithermo 0 thermo 1m

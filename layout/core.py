@@ -554,10 +554,10 @@ S1_P = ["xs1.xp1", "xs1.xp2", "xs1.xhpw", "xs1.xpe", "xs1.xb1p", "xs1.xnap", "xs
 
 SELECT_N = ["xselect.xfin", "xselect.xsn1", "xselect.xsn2", "xselect.xsin", "xselect.xfn1", "xselect.xfn2",
             "xselect.xfin2", "xselect.xnn1", "xselect.xnn2", "xselect.xnin", "xselect.xcn1", "xselect.xcn2",
-            "xselect.xcin", "xselect.xvcg", "xselect.xvcn"]
+            "xselect.xcin"]
 SELECT_P = ["xselect.xfip", "xselect.xsp1", "xselect.xsp2", "xselect.xsip", "xselect.xfp1", "xselect.xfp2",
             "xselect.xfip2", "xselect.xnp1", "xselect.xnp2", "xselect.xnip", "xselect.xcp1", "xselect.xcp2",
-            "xselect.xcip", "xselect.xvcp"]
+            "xselect.xcip"]
 FAST_BIAS_N = ["xbias.xmirror_fast", "xbias.xswitch_fast", "xbias.xtimer_switch", "xbias.xtimer_mirror",
                "xbias.xtimer_cap", "xbias.xbn1", "xbias.xbn2", "xbias.xbin", "xbias.xboost_ota",
                "xbias.xboost_ota_mirror", "xbias.xboost_s1", "xbias.xboost_s1_mirror", "xbias.xboost_fast",
@@ -590,8 +590,8 @@ PLACEMENT = [
         [["xs2.xp_low", "xs2.xp_high", "xs2.xp_feedback", "xs2.xout_p"]],
     ]),
     (0, [
-        [["xctrl.xhold"], S1_N],
-        [["xctrl.xcs1", "xctrl.xcs2"], S1_P],
+        [["xctrl.xhold", "xselect.xvcn", "xselect.xvcg"], S1_N],
+        [["xctrl.xcs1", "xctrl.xcs2", "xselect.xvcp"], S1_P],
         [["dummy", "xs1.xps*", "xs1.xhps", "xbias.xdiode_s1", "dummy"]],
         [["dummy", part("xs1.xns*", 0, 6), "dummy"]],
         [["dummy", part("xs1.xns*", 1, 6), "dummy"]],

@@ -4,9 +4,10 @@
 * two fast units, 400 nA
 xps0 top pbias_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xps1 top pbias_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 600 nA from the 20 nA nbias unit; the series switch cuts it in the slow range, where vc
-* rises to vdd while the trip node is held high
-xns bot nbias bot_switch vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* a few uA from the 20 nA nbias unit, so the trip node and its wiring fall within tens of ns after
+* the charge starts, which ends the fast ck pulse; the series switch cuts it in the slow range,
+* where vc rises to vdd while the trip node is held high
+xns bot nbias bot_switch vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnen bot_switch en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trigger stacks

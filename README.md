@@ -160,13 +160,16 @@ The scale factors are fitted by `scripts/fit_rc_bank.py` (`make rc-bank-fit`). T
 | rc_bank | string of res_xhigh_po and res_high_po with the two-range trim law, four tc pairs of one half of each material at its grounded end, lvt NMOS shorting switches sized to their segments, 4 pF of MIM; the tc complements come in on tcb3 .. tcb0 |
 | rc_bank_other | the same bank with the other half of the base pair strapped, centred on the kit's other ngspice model set; ports as rc_bank |
 | ref_divider | three 2 pF MIM units in series across VDD, grounded while en is low and by each ck low pulse after the first ck rise |
-| bias | NMOS diode at ibias, en-gated PMOS diode branches for the OTA and for S1 |
+| bias | NMOS diode at ibias, PMOS diode branches for the OTA and for S1 (on in the slow range) and a 200 nA branch for the fast units (on in the fast range), and a start-up boost of about 300 nA on each branch for about 1.5 us after en rises |
 | ota | five-transistor OTA with an lvt PMOS input pair, tail source with a series switch, NMOS output clamp |
-| ota_gate | the AND of near and en that enables the OTA |
+| ota_gate | the AND of near and the range's enable that enables the OTA or the fast comparator |
 | schmitt_rc (S1) | current-starved long-channel trigger on vc, held in its vc-low state while en is low |
 | schmitt_ota (S2) | six-transistor trigger squaring the OTA output |
-| charge_ctrl | NAND latch, reset delay, stacked hvt charge switch, vc hold and ck driver |
-| core | wiring of bias, S1, ota_gate, OTA, S2 and charge_ctrl; the drawn leaf cell, laid out by `layout/core.py` |
+| charge_ctrl | NAND latch, reset delay (bypassed past its resistor in the fast range), stacked hvt charge switch, vc hold and ck driver |
+| range_select | the range's enables (en_slow, en_fast), near as the AND of both triggers' outputs, cross as the OR of both comparators' outputs, and the switch that takes the slow OTA's and S1's inputs off vc and grounds them in the fast range |
+| schmitt_fast | the fast range's S1, a small current-starved trigger on vc with about 10 fF of gate, fed from the fast branch |
+| comparator_fast | the fast range's comparator, a 2.4 uA lvt PMOS pair of 1 um2 a side with a second gain stage and an output inverter |
+| core | wiring of bias, S1, ota_gate, OTA, S2, charge_ctrl and the fast range's blocks; brings out near for the divider; the drawn leaf cell, laid out by `layout/core.py` |
 | ready_counter | SystemVerilog in `rtl/`, synthesised onto sky130_fd_sc_hd and written out as a SPICE netlist of kit cells by `scripts/netlist_to_spice.py` |
 | rcosc | top level: rc_bank, ref_divider, core, ready_counter, four kit inverters for the tc complements, and the nominal trim and tc codes |
 
