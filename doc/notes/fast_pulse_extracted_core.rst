@@ -23,7 +23,7 @@ began.
 Fix
 ---
 
-The starving NMOS was shortened from l=2 to l=0.5. A direct ngspice run of
-the extracted netlist at tt (fast range, 1.8 V) then gave a pulse of 137 ns,
-still too long. The pull-down must be stronger still, or the trip node's wiring
+The starving NMOS was shortened from l=2 to l=0.5. The core_fast bench on
+the extracted core of commit 71b8c38 then gave a pulse of 136.6, 153.9 and
+64.5 ns at tt, ss_cold and ff_hot, still too long at tt and ss_cold. The pull-down must be stronger still, or the trip node's wiring
 shorter, and the fast pulse is not met yet on the extracted core.

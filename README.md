@@ -177,7 +177,7 @@ The scale factors are fitted by `scripts/fit_rc_bank.py` (`make rc-bank-fit`). T
 
 With `fast` high the core times a 0.5 pF capacitor instead of the 4 pF one. The slow OTA's and S1's inputs (about 0.5 pF of gate) are switched off vc and grounded, and a trigger and a comparator of the fast range's own watch vc with about 20 fF of gate. They are fed by a 200 nA branch that is off in the slow range, and the reset delay is bypassed past its resistor. `near` is the AND of both triggers' outputs, and the idle trigger holds its output high, so `near` behaves as S1's output in both ranges. For the first 1.5 us after `en` rises every bias branch gets an extra sink of about 300 nA.
 
-The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm resistor and 0.5 pF with 20 fF of wire, `vref` held at VDD/3 on 3 pF, and repeats the run at 1.6, 1.8 and 2.0 V. It has no row yet. The table gives its figures from two runs: the schematic, run directly in ngspice with signoff's model header at commit 8875b37, and the extracted core of the same commit under `signoff sim`.
+The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm resistor and 0.5 pF with 20 fF of wire, `vref` held at VDD/3 on 3 pF, and repeats the run at 1.6, 1.8 and 2.0 V. It has no row yet. The table gives its figures from two runs: the schematic, run directly in ngspice with signoff's model header at commit 8875b37, and the extracted core of commit 71b8c38 under `signoff sim`.
 
 | figure | target | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -187,14 +187,14 @@ The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm
 | core current at the corner's supply | at most 3 uA at tt | 2.14 uA | 1.79 uA | 2.73 uA | schematic |
 | start-up to within 1 % of the final period | at most 10 us | 0.03 us | 0.04 us | 1.09 us | schematic |
 | period change over 1.6 to 2.0 V | within 2 % | 0.43 % | 0.47 % | 0.51 % | schematic |
-| period | | 1295.6 ns | 1300.1 ns | 1313.0 ns | extracted core |
-| t_d + t_c | under 100 ns | 265.8 ns | 272.4 ns | 285.9 ns | extracted core |
-| ck low pulse | 20 to 100 ns | 171.7 ns | 173.2 ns | 188.4 ns | extracted core |
-| core current at the corner's supply | at most 3 uA at tt | 2.88 uA | 2.38 uA | 4.42 uA | extracted core |
-| start-up to within 1 % of the final period | at most 10 us | 2.93 us | 2.85 us | 3.11 us | extracted core |
-| period change over 1.6 to 2.0 V | within 2 % | 0.92 % | 0.95 % | 0.65 % | extracted core |
+| period | | 1253.8 ns | 1269.5 ns | 1215.3 ns | extracted core |
+| t_d + t_c | under 100 ns | 234.5 ns | 252.9 ns | 212.3 ns | extracted core |
+| ck low pulse | 20 to 100 ns | 136.6 ns | 153.9 ns | 64.5 ns | extracted core |
+| core current at the corner's supply | at most 3 uA at tt | 2.76 uA | 2.35 uA | 3.29 uA | extracted core |
+| start-up to within 1 % of the final period | at most 10 us | 2.67 us | 1.44 us | 2.68 us | extracted core |
+| period change over 1.6 to 2.0 V | within 2 % | 3.00 % | 1.21 % | 3.69 % | extracted core |
 
-The ideal resistor and capacitor do not move with the corner, so the period differs between corners only through the core. On the extracted core the fast pulse is too long (`doc/notes/fast_pulse_extracted_core.rst`), and the slow range's frequency at code 63 fell below its row (`doc/notes/slow_code63_extra_vc_load.rst`). Temperature was not swept in this bench.
+The ideal resistor and capacitor do not move with the corner, so the period differs between corners only through the core. On the extracted core the fast pulse is too long and the supply change exceeds 2 % at tt and ff_hot (`doc/notes/fast_pulse_extracted_core.rst`), and the slow range's frequency at code 63 fell below its row (`doc/notes/slow_code63_extra_vc_load.rst`). Temperature was not swept in this bench.
 
 ## Use
 
