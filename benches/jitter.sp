@@ -25,7 +25,7 @@ vvc vc_dc 0 dc {vdd/3} ac 1
 vramp vc vc_dc pwl(0 0 1u 30m 61u -30m)
 vvref vref 0 dc {vdd/3}
 
-xcore vdd 0 en ibias vc vref ck core
+xcore vdd 0 en ibias vc vref 0 ck near core
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
 cck ck 0 20f
 
@@ -38,7 +38,7 @@ cck ck 0 20f
 * the latch holds with near high and cross low, and s2 is bistable just below its trip,
 * so both start in the discharge state
 * inner nets carry the extracted core's names, each block and net joined by an underscore
-.nodeset v(xcore.cross)=0 v(xcore.xs2_inverted)={vdd} v(xcore.xctrl_charge)=0
+.nodeset v(xcore.cross)=0 v(xcore.cross_slow)=0 v(xcore.xs2_inverted)={vdd} v(xcore.xctrl_charge)=0
 
 * thermometer: 1 kohm at 27 C that is proportional to absolute temperature, fed with 1 mA
 ithermo 0 thermo 1m

@@ -17,8 +17,8 @@ ren en_source en 1k
 .include vc_drive.spice
 rvc vc_source vc 1k
 
-xdivider vdd 0 en ck 0 vdd vdd vref ref_divider
-xcore vdd 0 en ibias vc vref ck core
+xdivider vdd 0 en ck 0 vdd near vref ref_divider
+xcore vdd 0 en ibias vc vref 0 ck near core
 
 * top-level wire estimates and the ck load, a kit inverter and 20 fF
 cw_vc vc 0 {wire_vc}

@@ -198,15 +198,41 @@ The scale factors are fitted by `scripts/fit_rc_bank.py` (`make rc-bank-fit`). T
 | rc_bank | string of res_xhigh_po and res_high_po with the two-range trim law, four tc pairs of one half of each material at its grounded end, lvt NMOS shorting switches sized to their segments, 4 pF of MIM; the tc complements come in on tcb3 .. tcb0 |
 | rc_bank_other | the same bank with the other half of the base pair strapped, centred on the kit's other ngspice model set; ports as rc_bank |
 | ref_divider | three 2 pF MIM units in series across VDD, grounded while en is low; in the slow range by each ck low pulse after the first ck rise, in the fast range only in the period flagged by `slot`, from the ck rise until `near` rises |
-| bias | NMOS diode at ibias, en-gated PMOS diode branches for the OTA and for S1 |
+| bias | NMOS diode at ibias, PMOS diode branches for the OTA and for S1 (on in the slow range) and a 200 nA branch for the fast units (on in the fast range), and a start-up boost of about 300 nA on each branch for about 1.5 us after en rises |
 | ota | five-transistor OTA with an lvt PMOS input pair, tail source with a series switch, NMOS output clamp |
-| ota_gate | the AND of near and en that enables the OTA |
+| ota_gate | the AND of near and the range's enable that enables the OTA or the fast comparator |
 | schmitt_rc (S1) | current-starved long-channel trigger on vc, held in its vc-low state while en is low |
 | schmitt_ota (S2) | six-transistor trigger squaring the OTA output |
-| charge_ctrl | NAND latch, reset delay, stacked hvt charge switch, vc hold and ck driver |
-| core | wiring of bias, S1, ota_gate, OTA, S2 and charge_ctrl; the drawn leaf cell, laid out by `layout/core.py` |
+| charge_ctrl | NAND latch, reset delay (bypassed past its resistor in the fast range), stacked hvt charge switch, vc hold and ck driver |
+| range_select | the range's enables (en_slow, en_fast), near as the AND of both triggers' outputs, cross as the OR of both comparators' outputs, and the switch that takes the slow OTA's and S1's inputs off vc and grounds them in the fast range |
+| schmitt_fast | the fast range's S1, a small current-starved trigger on vc with about 10 fF of gate, fed from the fast branch |
+| comparator_fast | the fast range's comparator, a 2.4 uA lvt PMOS pair of 1 um2 a side with a second gain stage and an output inverter |
+| core | wiring of bias, S1, ota_gate, OTA, S2, charge_ctrl and the fast range's blocks; brings out near for the divider; the drawn leaf cell, laid out by `layout/core.py` |
 | ready_counter | `ready` on the eighth ck rise and, in the fast range, `slot` for the period after every 32nd ck rise; SystemVerilog in `rtl/`, synthesised onto sky130_fd_sc_hd and written out as a SPICE netlist of kit cells by `scripts/netlist_to_spice.py` |
 | rcosc | top level: rc_bank, ref_divider, core, ready_counter, four kit inverters for the tc complements, and the nominal trim and tc codes |
+
+### The core's fast range
+
+With `fast` high the core times a 0.5 pF capacitor instead of the 4 pF one. The slow OTA's and S1's inputs (about 0.5 pF of gate) are switched off vc and grounded, and a trigger and a comparator of the fast range's own watch vc with about 20 fF of gate. They are fed by a 200 nA branch that is off in the slow range, and the reset delay is bypassed past its resistor. `near` is the AND of both triggers' outputs, and the idle trigger holds its output high, so `near` behaves as S1's output in both ranges. For the first 1.5 us after `en` rises every bias branch gets an extra sink of about 300 nA.
+
+The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm resistor and 0.5 pF with 20 fF of wire, `vref` held at VDD/3 on 3 pF, and repeats the run at 1.6, 1.8 and 2.0 V. It has no row yet. The table gives its figures from two runs: the schematic, run directly in ngspice with signoff's model header at commit 8875b37, and the extracted core of commit 71b8c38 under `signoff sim`.
+
+| figure | target | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| period | | 1013.7 ns | 1008.0 ns | 1026.8 ns | schematic |
+| t_d + t_c | under 100 ns | 68.9 ns | 71.6 ns | 79.6 ns | schematic |
+| ck low pulse | 20 to 100 ns | 27.7 ns | 28.8 ns | 38.8 ns | schematic |
+| core current at the corner's supply | at most 3 uA at tt | 2.14 uA | 1.79 uA | 2.73 uA | schematic |
+| start-up to within 1 % of the final period | at most 10 us | 0.03 us | 0.04 us | 1.09 us | schematic |
+| period change over 1.6 to 2.0 V | within 2 % | 0.43 % | 0.47 % | 0.51 % | schematic |
+| period | | 1253.8 ns | 1269.5 ns | 1215.3 ns | extracted core |
+| t_d + t_c | under 100 ns | 234.5 ns | 252.9 ns | 212.3 ns | extracted core |
+| ck low pulse | 20 to 100 ns | 136.6 ns | 153.9 ns | 64.5 ns | extracted core |
+| core current at the corner's supply | at most 3 uA at tt | 2.76 uA | 2.35 uA | 3.29 uA | extracted core |
+| start-up to within 1 % of the final period | at most 10 us | 2.67 us | 1.44 us | 2.68 us | extracted core |
+| period change over 1.6 to 2.0 V | within 2 % | 3.00 % | 1.21 % | 3.69 % | extracted core |
+
+The ideal resistor and capacitor do not move with the corner, so the period differs between corners only through the core. On the extracted core the fast pulse is too long and the supply change exceeds 2 % at tt and ff_hot (`doc/notes/fast_pulse_extracted_core.rst`), and the slow range's frequency at code 63 fell below its row (`doc/notes/slow_code63_extra_vc_load.rst`). Temperature was not swept in this bench.
 
 ## Use
 
