@@ -22,7 +22,7 @@ while index < 5
   set level_value = $&level
   alterparam supply = $level_value
   reset
-  tran 2n 14u
+  tran 5n 16u
   let half = level/2
   * the tenth period, after the bias nodes have settled from the enable
   meas tran edge_a when v(ck)=$&half rise=10

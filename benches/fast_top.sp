@@ -16,7 +16,7 @@ ven en_source 0 pwl(0 0 12u 0 12.002u {vdd})
 
 .control
 * 64 whole periods after start-up at ss_cold, where the untrimmed period is longest
-tran 2n 110u
+tran 5n 110u
 wrdata fast_top.dat v(en) v(ck) v(ready) v(xdut.vref) i(vdd)
 .endc
 .end

@@ -31,7 +31,7 @@ while bit ge 1
   set trial_value = $&trial
   alterparam trim_code = $trial_value
   reset
-  tran 2n 14u
+  tran 5n 14u
   let half = v(vdd)[length(v(vdd)) - 1]/2
   * the tenth period, after the bias nodes have settled from the enable
   meas tran edge_a when v(ck)=$&half rise=10
@@ -54,7 +54,7 @@ while candidate le above
       set candidate_value = $&candidate
       alterparam trim_code = $candidate_value
       reset
-      tran 2n 14u
+      tran 5n 14u
       meas tran edge_a when v(ck)=$&half rise=10
       meas tran edge_b when v(ck)=$&half rise=11
       let freqs[candidate] = 1/(edge_b - edge_a)

@@ -4,6 +4,9 @@
 * nominal trim code, the code nearest 32.768 kHz at tt, used by every untrimmed bench
 .param nominal_code = 34
 
+* nominal fast code, the code nearest 1.024 MHz at tt in the fast range, used by its untrimmed benches
+.param nominal_fast_code = 32
+
 * nominal tc code, set before the frequency code; the best code for the combined models' coefficient at tt
 .param nominal_tc_code = 10
 
