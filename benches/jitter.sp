@@ -37,8 +37,12 @@ cck ck 0 20f
 
 * the latch holds with near high and cross low, and s2 is bistable just below its trip,
 * so both start in the discharge state
-* inner nets carry the extracted core's names, each block and net joined by an underscore
-.nodeset v(xcore.cross)=0 v(xcore.cross_slow)=0 v(xcore.xs2_inverted)={vdd} v(xcore.xctrl_charge)=0
+* inner nets carry the extracted core's names, each block and net joined by an underscore.
+* every node of the path from s2 to ck is set, both latch outputs and the range gate of cross
+* among them; with s2 and the latch alone newton fails at tt, and gmin stepping drops the
+* nodesets and leaves cross high
+.nodeset v(xcore.cross)=0 v(xcore.cross_slow)=0 v(xcore.cross_fast)=0 v(xcore.xselect_cross_b)={vdd}
++ v(xcore.xs2_inverted)={vdd} v(xcore.charge)=0 v(xcore.xctrl_charge_b)={vdd} v(ck)={vdd} v(near)={vdd}
 
 * thermometer: 1 kohm at 27 C that is proportional to absolute temperature, fed with 1 mA
 ithermo 0 thermo 1m

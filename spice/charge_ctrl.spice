@@ -1,4 +1,4 @@
-.subckt charge_ctrl vdd vss en fast near cross vc ck
+.subckt charge_ctrl vdd vss en fast near cross vc ck charge
 
 * logic gates use l=0.5, which cuts the ff_hot leakage of the always-on logic about tenfold over minimum length
 
@@ -29,8 +29,9 @@ xrdel delay rdel vss sky130_fd_pr__res_xhigh_po_0p35 l=127
 xcdel delay vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * fast range: the delay node is pulled down directly, past the resistor, so the pulse is set by
 * the fast trigger and this stack
-xdfn1 delay near_b dfast vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdfn2 dfast fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* four times minimum width, so the 0.13 pF falls within a few ns
+xdfn1 delay near_b dfast vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xdfn2 dfast fast vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * l=1 limits the crowbar of the slow ramp
 xdbp delay_b delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdbn delay_b delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

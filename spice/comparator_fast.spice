@@ -21,8 +21,9 @@ xload_out first mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 xclamp first ota_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage
-* a seventh of the load diode's w/l, so it balances the 200 nA fast unit at the diode's voltage
-xgain second first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* l=1 puts a third of the former gate on first and trips the stage earlier in the swing of first;
+* the imbalance against the 200 nA load is about 40 mV at first, under 1 mV at the input
+xgain second first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgain_load second pbias_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds the stage high while gated, since pbias_fast sits at vdd in the slow range
 xgain_hold second ota_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

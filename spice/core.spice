@@ -20,9 +20,9 @@ xota vdd vss ota_en pbias_ota vc_slow vref ota_out ota
 xs2 vdd vss ota_out cross_slow schmitt_ota
 
 * fast range
-xs1_fast vdd vss en_fast pbias_fast ibias vc near_fast schmitt_fast
+xs1_fast vdd vss en_fast pbias_fast ibias vc charge near_fast schmitt_fast
 xgate_fast vdd vss en_fast near ota_en_fast ota_gate
 xcomparator_fast vdd vss ota_en_fast pbias_fast vc vref cross_fast comparator_fast
 
-xctrl vdd vss en fast near cross vc ck charge_ctrl
+xctrl vdd vss en fast near cross vc ck charge charge_ctrl
 .ends

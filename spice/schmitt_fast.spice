@@ -1,4 +1,4 @@
-.subckt schmitt_fast vdd vss en pbias_fast nbias vc near
+.subckt schmitt_fast vdd vss en pbias_fast nbias vc charge near
 
 * starving sources
 * two fast units, 400 nA
@@ -9,6 +9,16 @@ xps1 top pbias_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 * where vc rises to vdd while the trip node is held high
 xns bot nbias bot_switch vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnen bot_switch en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* charge boost
+* about 1.5 uA more on the trip node, only while charge is high, so near falls within 20 to 30 ns
+* of vc reaching vdd in spite of the trip node's wiring; the falling threshold, set while charge
+* is low, keeps the balance of the starving sources
+xboost_switch bot charge boost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xboost0 boost nbias bot_switch vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xboost1 boost nbias bot_switch vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xboost2 boost nbias bot_switch vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xboost3 boost nbias bot_switch vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * trigger stacks
 * the gates on vc add about 10 fF, the ratio of lvt to nfet of s1 kept
