@@ -3,6 +3,7 @@ rc bank discharge time at every trim code
 
 .param supply = {vdd}
 .csparam supply = {vdd}
+.csparam charged = 5u
 .csparam release = 5.01u
 
 * trim drivers
@@ -22,7 +23,9 @@ rt5 drive5 t5 1k
 .include tc_pins.spice
 
 
-xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
+* slow range
+vdd vdd 0 {vdd}
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 0 vdd vdd rc_bank
 
 * vc follows a 1 us ramp to the supply through a bench switch until the release, so the string
 * starts settled; an operating point or a step with vc at the supply can land on a false solution
@@ -69,8 +72,8 @@ while code < 64
   let crossing = time[before] + (threshold - v(vc)[before])*(time[index] - time[before])/(v(vc)[index] - v(vc)[before]) - release
 
   * a string that is not charged at the release, or sits outside the rails, voids the run
-  meas tran vc_release find v(vc) at=$&release
-  meas tran trim_top find v(xbank.bit4_top) at=$&release
+  meas tran vc_release find v(vc) at=$&charged
+  meas tran trim_top find v(xbank.bit4_top) at=$&charged
   let valid = (abs(vc_release - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)
   let const.freq[code] = valid/(crossing + 0.7u)
   destroy

@@ -3,6 +3,7 @@ rc bank discharge time from the supply to a third of it at every trim code, for 
 
 .param supply = {vdd}
 .csparam supply = {vdd}
+.csparam charged = 5u
 .csparam release = 5.01u
 
 * trim drivers
@@ -21,7 +22,9 @@ rt5 drive5 t5 1k
 
 .include tc_pins.spice
 
-xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
+* slow range
+vdd vdd 0 {vdd}
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 0 vdd vdd rc_bank
 
 * vc follows a 1 us ramp to the supply through a bench switch until the release, so the string
 * starts settled; an operating point or a step with vc at the supply can land on a false solution
@@ -67,8 +70,8 @@ while code < 64
   let crossing = time[before] + (threshold - v(vc)[before])*(time[index] - time[before])/(v(vc)[index] - v(vc)[before]) - release
 
   * a string that is not charged at the release, or sits outside the rails, voids the code
-  meas tran vc_release find v(vc) at=$&release
-  meas tran trim_top find v(xbank.bit4_top) at=$&release
+  meas tran vc_release find v(vc) at=$&charged
+  meas tran trim_top find v(xbank.bit4_top) at=$&charged
   let settled = (abs(vc_release - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)
   let discharge_ns = crossing*1e9
   echo "bank_settled_$&code = $&settled"

@@ -33,7 +33,7 @@ rt4 0 t4 1k
 rt5 high t5 1k
 .param supply = {vdd}
 .include tc_pins.spice
-xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 0 vdd vdd rc_bank
 
 xcore vdd 0 en ibias vc vref ck core
 

@@ -19,11 +19,12 @@ vmeter_counter vdd vdd_counter 0
 vmeter_loads vdd vdd_loads 0
 vmeter_bank vdd vdd_bank 0
 
-xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 fast fastb vdd_bank rc_bank
 xtc_invert0 tc0 0 0 vdd_bank vdd_bank tcb0 sky130_fd_sc_hd__inv_1
 xtc_invert1 tc1 0 0 vdd_bank vdd_bank tcb1 sky130_fd_sc_hd__inv_1
 xtc_invert2 tc2 0 0 vdd_bank vdd_bank tcb2 sky130_fd_sc_hd__inv_1
 xtc_invert3 tc3 0 0 vdd_bank vdd_bank tcb3 sky130_fd_sc_hd__inv_1
+xfast_invert fast 0 0 vdd_bank vdd_bank fastb sky130_fd_sc_hd__inv_1
 xdivider vdd_divider 0 en ck vref ref_divider
 xcore vdd_core 0 en ibias vc vref ck core
 xcounter vdd_counter 0 ck en ready ready_counter
@@ -58,6 +59,9 @@ rt3 t3_source t3 1k
 rt4 t4_source t4 1k
 rt5 t5_source t5 1k
 .include tc_pins.spice
+
+* slow range
+vfast fast 0 0
 
 * output loads on their own meter
 xck_load ck 0 0 vdd_loads vdd_loads ck_load sky130_fd_sc_hd__inv_1

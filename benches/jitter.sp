@@ -58,7 +58,7 @@ vt3 t3 0 {trim_t3*vdd}
 vt4 t4 0 {trim_t4*vdd}
 vt5 t5 0 {trim_t5*vdd}
 .include tc_pins.spice
-xbank vc_bank bank_ground t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
+xbank vc_bank bank_ground t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 0 vdd vdd rc_bank
 vbank_ground bank_ground 0 0 ac 1
 
 * vc_bank charged by a 1 us ramp through a bench switch and released at 5 us, because an operating
@@ -71,7 +71,7 @@ sprecharge precharge vc_bank release_drive 0 bench_switch
 .ic v(vc_bank)=0
 * the bank alone rests at 0 V at the noise operating point, where newton from the core's nodesets
 * can otherwise reach a false solution of its xhigh_po bodies at some crossings
-.nodeset v(vc_bank)=0 v(xbank.base_x1)=0 v(xbank.base_pair)=0 v(xbank.base_h1)=0 v(xbank.base_h2)=0 v(xbank.base_h3)=0
+.nodeset v(vc_bank)=0 v(xbank.vc_slow)=0 v(xbank.base_x1)=0 v(xbank.base_pair)=0 v(xbank.base_h1)=0 v(xbank.base_h2)=0 v(xbank.base_h3)=0
 + v(xbank.base_h4)=0 v(xbank.base_h5)=0 v(xbank.base_h6)=0 v(xbank.base_h7)=0 v(xbank.range_top)=0
 + v(xbank.range_x)=0 v(xbank.range_h1)=0 v(xbank.bit4_top)=0 v(xbank.bit4_1_x)=0 v(xbank.bit4_1)=0
 + v(xbank.bit4_2_x)=0 v(xbank.bit4_2)=0 v(xbank.bit4_3_x)=0 v(xbank.bit4_3)=0 v(xbank.bit4_4_x)=0

@@ -13,7 +13,7 @@ ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 * the rc bank alone at the same codes, charged by a 1 us ramp through a bench switch and released at
 * 5 us; an operating point with vc_alone at the supply can land on a false solution of the xhigh_po
 * bodies, and newton can overshoot the tc switch drivers into one, so they start at their levels
-xbank_alone vc_alone 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
+xbank_alone vc_alone 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 0 vdd vdd rc_bank
 vprecharge precharge 0 pwl(0 0 1u {vdd})
 vrelease release_drive 0 pwl(0 1 5u 1 5.01u 0)
 sprecharge precharge vc_alone release_drive 0 bench_switch

@@ -27,6 +27,16 @@ HEADER = """closed share and open leakage of every switch of both variants of th
 
 # each variant of the bank on a vc of its own, so that each string current is its own
 VARIANTS = (("combined", "xbank", "vc", "rc_bank.spice"), ("other", "xbank_other", "vc_other", "rc_bank_other.spice"))
+
+# each range's runs hold fast at its level, so that only that range's string carries current; the
+# fast string's switches are named with its prefix
+RANGES = (("slow", "", False), ("fast", "fast_", True))
+
+
+def in_range(name, prefix):
+    return name.startswith(prefix) if prefix else not any(name.startswith(other) for _, other, _ in RANGES if other)
+
+
 def switches(bank_text):
     """(name, drain, gate, source) of every switch of the bank, in netlist order."""
     found = []
@@ -95,8 +105,9 @@ def deck(bank_texts, top_text):
     lines += [f"vt{bit} t{bit} 0 0" for bit in range(FREQUENCY_BITS)]
     lines += [f"vtc{bit} tc{bit} 0 0" for bit in range(TC_BITS)]
     lines += [f"vtcb{bit} tcb{bit} 0 0" for bit in range(TC_BITS)]
+    lines += ["vfast fast 0 0", "vfastb fastb 0 {vdd}", "vdd vdd 0 {vdd}"]
     pins = " ".join([f"t{bit}" for bit in range(FREQUENCY_BITS)] + [f"tc{bit}" for bit in range(TC_BITS)]
-                    + [f"tcb{bit}" for bit in range(TC_BITS)])
+                    + [f"tcb{bit}" for bit in range(TC_BITS)] + ["fast", "fastb", "vdd"])
     lines.append("")
     lines += [f"{instance} {vc} 0 {pins} {name}" for _, instance, vc, _, name in banks]
     lines += ["", "* segment ends and switch currents"]
@@ -113,13 +124,16 @@ def deck(bank_texts, top_text):
     results = []
     for variant, _, _, bank, _ in banks:
         results += [f"{kind}_{tag(variant, name)}" for kind in ("leak", "on", "segment") for name, *_ in bank]
-        results += [f"leak_{variant}_pct", f"on_{variant}_pct"]
+        results += [f"{kind}_{range_name}_{variant}_pct" for kind in ("leak", "on") for range_name, *_ in RANGES]
     lines += [f"let {result} = 0" for result in sorted(results)]
 
     measured = {variant: set() for variant, *_ in banks}
-    for label, comment, code, tc_code, closed_gates in passes(nominal_tc_code(top_text)):
+    runs = [(range_name, prefix, fast, *run) for range_name, prefix, fast in RANGES
+            for run in passes(nominal_tc_code(top_text))]
+    for range_name, prefix, fast, label, comment, code, tc_code, closed_gates in runs:
         levels = gate_levels(code, tc_code)
-        lines += ["", f"* {label}: {comment}"]
+        lines += ["", f"* {prefix}{label}: {comment}, {range_name} range"]
+        lines += [f"alter vfast dc = {'$&supply' if fast else 0}", f"alter vfastb dc = {0 if fast else '$&supply'}"]
         for pin in [f"t{bit}" for bit in range(FREQUENCY_BITS)]:
             lines.append(f"alter v{pin} dc = {'$&supply' if levels[pin] else 0}")
         for bit in range(TC_BITS):
@@ -129,6 +143,8 @@ def deck(bank_texts, top_text):
         for variant, instance, vc, bank, _ in banks:
             lines.append(f"let string_current = abs(i(v{vc})[last])")
             for name, drain, gate, source in bank:
+                if not in_range(name, prefix):
+                    continue
                 drop = f"({node(instance, vc, drain)} - {node(instance, vc, source)})"
                 current = f"@m.{instance}.x{name}.{DEVICE}[id]"
                 if closed_gates is None and not levels[gate] and name not in measured[variant]:
@@ -137,12 +153,14 @@ def deck(bank_texts, top_text):
                               f"let drain = {current}",
                               "let leak = 100*abs(drain[last])/string_current",
                               f"let const.leak_{tag(variant, name)} = leak",
-                              f"if leak gt const.leak_{variant}_pct", f"  let const.leak_{variant}_pct = leak", "end"]
+                              f"if leak gt const.leak_{range_name}_{variant}_pct",
+                              f"  let const.leak_{range_name}_{variant}_pct = leak", "end"]
                 elif closed_gates is not None and gate in closed_gates:
                     lines += [f"let drain = {current}",
                               f"let share = 100*({drop}/abs(drain[last]))/const.segment_{tag(variant, name)}",
                               f"let const.on_{tag(variant, name)} = share",
-                              f"if share gt const.on_{variant}_pct", f"  let const.on_{variant}_pct = share", "end"]
+                              f"if share gt const.on_{range_name}_{variant}_pct",
+                              f"  let const.on_{range_name}_{variant}_pct = share", "end"]
         lines.append("destroy")
     for variant, _, _, bank, _ in banks:
         unmeasured = {name for name, *_ in bank} - measured[variant]
@@ -151,14 +169,21 @@ def deck(bank_texts, top_text):
 
     lines += ["", "setplot const"]
     for variant, _, _, bank, _ in banks:
-        lines += [f"let switch_on_{variant}_pct = on_{variant}_pct", f"let switch_leak_{variant}_pct = leak_{variant}_pct",
-                  "print " + " ".join(f"on_{tag(variant, name)}" for name, *_ in bank),
-                  "print " + " ".join(f"leak_{tag(variant, name)}" for name, *_ in bank)]
-    # the rows hold the worst of both variants
+        for kind in ("on", "leak"):
+            slow, fast = (f"{kind}_{range_name}_{variant}_pct" for range_name, *_ in RANGES)
+            lines += [f"let switch_{kind}_{variant}_pct = max({slow}, {fast})",
+                      f"let switch_{kind}_fast_{variant}_pct = {fast}"]
+        for _, prefix, _ in RANGES:
+            names = [name for name, *_ in bank if in_range(name, prefix)]
+            lines += ["print " + " ".join(f"on_{tag(variant, name)}" for name in names),
+                      "print " + " ".join(f"leak_{tag(variant, name)}" for name in names)]
+    # the rows hold the worst of both variants and both ranges; the fast figures stand beside them
     lines += ["let switch_on_pct = max(switch_on_combined_pct, switch_on_other_pct)",
               "let switch_leak_pct = max(switch_leak_combined_pct, switch_leak_other_pct)",
+              "let switch_on_fast_pct = max(switch_on_fast_combined_pct, switch_on_fast_other_pct)",
+              "let switch_leak_fast_pct = max(switch_leak_fast_combined_pct, switch_leak_fast_other_pct)",
               "print " + " ".join(f"switch_{kind}_{variant}_pct" for kind in ("on", "leak") for variant, *_ in banks),
-              "print switch_on_pct switch_leak_pct", ".endc", ".end"]
+              "print switch_on_pct switch_leak_pct switch_on_fast_pct switch_leak_fast_pct", ".endc", ".end"]
     return HEADER + "\n".join(lines) + "\n"
 
 

@@ -1,4 +1,4 @@
-"""Fits the scale factors of scripts/rc_bank.py to the discharge times of the bank alone at tt."""
+"""Fits the scale factors of one range of scripts/rc_bank.py to the discharge times of the bank alone at tt."""
 
 import argparse
 import math
@@ -14,13 +14,22 @@ CODES = 64
 BITS = (4, 3, 2, 1, 0)
 GROUPS = ("base", "range", *(f"bit{bit}" for bit in BITS), *(f"step{bit}" for bit in BITS))
 
-# core delay and charge pulse, as bank_codes adds them to each discharge for its frequency estimate.
-# the law sets the steps of that frequency, so the fit works on these periods
+# core delay and charge pulse, as the code benches add them to each discharge for their frequency
+# estimates. the law sets the steps of that frequency, so the fit works on these periods
 ALLOWANCE = 0.7e-6
+
+# per range: allowance, law string, name of the factor block, prefix of the string's instances
+RANGES = {
+    "slow": (ALLOWANCE, rc_bank.STRING_OHM, "FIT", ""),
+    "fast": (rc_bank.FAST_ALLOWANCE, rc_bank.FAST_STRING_OHM, "FAST_FIT", "fast_"),
+}
 
 FIGURE = re.compile(r"(bank_settled|bank_discharge_ns)_(\d+) = (\S+)")
 RESISTOR = re.compile(r"^x(\w+) \S+ \S+ \S+ sky130_fd_pr__res_(xhigh|high)_po_(\w+) l=(\S+)", re.M)
-BLOCK = re.compile(r"^FIT = \{\n.*?^\}\n", re.M | re.S)
+
+
+def block_pattern(name):
+    return re.compile(rf"^{name} = \{{\n.*?^\}}\n", re.M | re.S)
 
 
 class FitError(ValueError):
@@ -67,14 +76,14 @@ def conducting(code):
     return [row[group] for group in GROUPS]
 
 
-def effective_values(times, string_ohm):
+def effective_values(times, string_ohm, allowance=ALLOWANCE):
     """Least-squares value of each group in ohms, and the largest residual in seconds.
 
     The periods are taken in units of the fitted period at code 63, which stands for the law's
     string at code 63, so the base comes back as string_ohm whatever the capacitance.
     """
     matrix = np.array([conducting(code) for code in range(CODES)], dtype=float)
-    periods = np.asarray(times, dtype=float) + ALLOWANCE
+    periods = np.asarray(times, dtype=float) + allowance
     coefficients = np.linalg.lstsq(matrix, periods, rcond=None)[0]
     residual = float(np.max(np.abs(matrix @ coefficients - periods)))
     values = coefficients * string_ohm / coefficients[0]
@@ -88,11 +97,14 @@ def resistor_ohm(device, width, length):
     return (length - zero) / (formula(1.0, width) - zero)
 
 
-def group_ohms(netlist):
+def group_ohms(netlist, prefix=""):
     widths = {name: width for width, name in rc_bank.WIDTH_NAMES.items()}
     totals = dict.fromkeys(GROUPS[1:], 0.0)
+    others = [other for *_, other in RANGES.values() if other and other != prefix]
     for name, device, width, length in RESISTOR.findall(netlist):
-        group = name.split("_")[0]
+        if not name.startswith(prefix) or any(name.startswith(other) for other in others):
+            continue
+        group = name[len(prefix):].split("_")[0]
         if group in totals:
             totals[group] += resistor_ohm(device, widths[width], float(length))
     empty = [group for group, total in totals.items() if total <= 0]
@@ -101,53 +113,61 @@ def group_ohms(netlist):
     return totals
 
 
-def law_targets():
+def law_targets(range_name="slow"):
     """Law value of each group: the base stands for the whole string at code 63, the others are read
     from the generator's netlist with their factors taken out."""
-    nominal = group_ohms(rc_bank.netlist())
-    return {"base": rc_bank.STRING_OHM, **{group: nominal[group] / rc_bank.FIT[group] for group in nominal}}
+    _, string_ohm, block, prefix = RANGES[range_name]
+    factors = getattr(rc_bank, block)
+    nominal = group_ohms(rc_bank.netlist(), prefix)
+    return {"base": string_ohm, **{group: nominal[group] / factors[group] for group in nominal}}
 
 
 def new_factors(factors, targets, effective):
     return {group: factors[group] * targets[group] / effective[group] for group in GROUPS}
 
 
-def fit_block(factors):
+def fit_block(factors, name="FIT"):
     rows = [GROUPS[:2], GROUPS[2:5], GROUPS[5:7], GROUPS[7:10], GROUPS[10:]]
-    lines = [", ".join(f'"{name}": {factors[name]!r}' for name in row) for row in rows]
-    return "FIT = {\n" + "".join(f"    {line},\n" for line in lines) + "}\n"
+    lines = [", ".join(f'"{group}": {factors[group]!r}' for group in row) for row in rows]
+    return f"{name} = {{\n" + "".join(f"    {line},\n" for line in lines) + "}\n"
 
 
-def replace_fit(text, factors):
-    if len(BLOCK.findall(text)) != 1:
-        raise FitError("the generator holds no single FIT block")
-    return BLOCK.sub(lambda _: fit_block(factors), text)
+def replace_fit(text, factors, name="FIT"):
+    pattern = block_pattern(name)
+    if len(pattern.findall(text)) != 1:
+        raise FitError(f"the generator holds no single {name} block")
+    return pattern.sub(lambda _: fit_block(factors, name), text)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", type=Path, help="run log of the bank_fit bench at tt")
+    parser.add_argument("log", type=Path, help="run log of the range's fit bench at tt")
+    parser.add_argument("--range", choices=sorted(RANGES), default="slow", dest="range_name",
+                        help="the string to fit, slow (bank_fit) or fast (bank_fast_fit)")
     parser.add_argument("-n", "--dry-run", action="store_true", help="print the fit and leave the generator as it is")
     args = parser.parse_args(argv)
-    if set(GROUPS) != set(rc_bank.FIT):
-        raise FitError(f"the generator's factors are {sorted(rc_bank.FIT)}, the fit's groups {sorted(GROUPS)}")
+    allowance, string_ohm, block, _ = RANGES[args.range_name]
+    old = getattr(rc_bank, block)
+    if set(GROUPS) != set(old):
+        raise FitError(f"the generator's factors are {sorted(old)}, the fit's groups {sorted(GROUPS)}")
 
     times = read_times(args.log.read_text())
-    effective, residual = effective_values(times, rc_bank.STRING_OHM)
-    targets = law_targets()
-    factors = new_factors(rc_bank.FIT, targets, effective)
+    effective, residual = effective_values(times, string_ohm, allowance)
+    targets = law_targets(args.range_name)
+    factors = new_factors(old, targets, effective)
 
     print(f"fit of {args.log}, largest residual {residual * 1e9:.2f} ns")
     print(f"{'group':6}  {'effective ohm':>13}  {'target ohm':>13}  {'factor':>9}  {'new':>9}  {'change %':>8}")
     for group in GROUPS:
-        change = (factors[group] / rc_bank.FIT[group] - 1) * 100
-        print(f"{group:6}  {effective[group]:13.1f}  {targets[group]:13.1f}  {rc_bank.FIT[group]:9.6f}  "
+        change = (factors[group] / old[group] - 1) * 100
+        print(f"{group:6}  {effective[group]:13.1f}  {targets[group]:13.1f}  {old[group]:9.6f}  "
               f"{factors[group]:9.6f}  {change:+8.3f}")
-    # the smallest group adds about 40 ns, so a larger misfit means the string is not the one modelled
-    if residual > 10e-9:
+    # the smallest group adds about 0.15 % of the period at code 63 (40 ns in the slow range), so a
+    # larger misfit than 0.04 % means the string is not the one modelled
+    if residual > 4e-4 * (times[-1] + allowance):
         raise FitError(f"a discharge time lies {residual * 1e9:.1f} ns off the fit of the bank's groups")
     if not args.dry_run:
-        GENERATOR.write_text(replace_fit(GENERATOR.read_text(), factors))
+        GENERATOR.write_text(replace_fit(GENERATOR.read_text(), factors, block))
 
 
 if __name__ == "__main__":

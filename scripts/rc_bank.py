@@ -28,11 +28,41 @@ FIT = {
     "step1": 0.9776347130128045, "step0": 0.9343785901414463,
 }
 
+# the fast string, in units of its own string at code 63; its law counts 80 ns of core delay and charge
+# pulse against the slow string's 0.7 us, so its resistors make a smaller share of the period
+FAST_STRING_OHM = 1.172e6
+FAST_ALLOWANCE = 80e-9
+FAST_PERIOD_63 = 802e-9
+SLOW_ALLOWANCE = 0.7e-6
+SLOW_PERIOD_63 = 25.13e-6
+
+# scale factors of the fast string, typed out like FIT from the bank_fast_fit bench
+FAST_FIT = {
+    "base": 0.87, "range": 1.0212064734147503,
+    "bit4": 1.0111850694224525, "bit3": 1.0062259075507198, "bit2": 1.0042562505307584,
+    "bit1": 1.0147454103771607, "bit0": 1.0656648037549699,
+    "step4": 0.9879499128324927, "step3": 0.9878147514214908, "step2": 0.9880196461062603,
+    "step1": 0.9776347130128045, "step0": 0.9343785901414463,
+}
+
 BIT_SWITCH_W = {4: 1, 3: 1, 2: 2, 1: 4, 0: 7}
 STEP_SWITCH_W = {4: 2, 3: 4, 2: 7, 1: 14, 0: 28}
 PAIR_SWITCH_W = {3: 1, 2: 1, 1: 1, 0: 2}
 PAIR_NAMES = {3: "msb", 2: "third", 1: "second", 0: "lsb"}
 WIDTH_NAMES = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41"}
+
+# each range's string, joined to vc by a transmission gate at its own vc end; the fast string's
+# switches are wider by about the ratio of the strings, so each keeps its share of its segment
+RANGES = {
+    "slow": {"prefix": "", "string_ohm": STRING_OHM, "fit": FIT, "switch_scale": 1, "composition": 1.0},
+    "fast": {"prefix": "fast_", "string_ohm": FAST_STRING_OHM, "fit": FAST_FIT, "switch_scale": 2.8,
+             "composition": (1 - FAST_ALLOWANCE / FAST_PERIOD_63) / (1 - SLOW_ALLOWANCE / SLOW_PERIOD_63)},
+}
+
+# transmission gates at the vc ends: svt nfet, because an lvt one leaks nanoamperes from vc at ff and
+# 70 c, and hvt pfet, which pulls the capacitor the last stretch to vdd
+GATE_N = "w=2 l=0.15"
+GATE_P = "w=8 l=0.5"
 
 # the half of the base pair that each variant keeps, and its file and subcircuit
 VARIANTS = {
@@ -59,13 +89,18 @@ def high_length(ohm, width):
 
 
 class Netlist:
-    def __init__(self, notes):
+    def __init__(self, notes, prefix="", switch_scale=1):
         self.lines = []
         self.nodes = []
         self.notes = notes
+        self.prefix = prefix
+        self.switch_scale = switch_scale
+
+    def node(self, name):
+        return name if name in PINS or name.startswith("vc_") else self.prefix + name
 
     def add(self, line, name, nodes):
-        note = self.notes.get(name)
+        note = self.notes.get(name) if not self.prefix else None
         self.lines.append(f"{line} $ {note}" if note else line)
         self.nodes += [node for node in nodes if node not in self.nodes]
 
@@ -74,12 +109,15 @@ class Netlist:
             device, length = "xhigh_po", xhigh_length(ohm, width)
         else:
             device, length = "high_po", high_length(ohm, width)
-        self.add(f"x{name} {top} {bottom} vss sky130_fd_pr__res_{device}_{WIDTH_NAMES[width]} l={length:.3f}",
+        top, bottom = self.node(top), self.node(bottom)
+        self.add(f"x{self.prefix}{name} {top} {bottom} vss sky130_fd_pr__res_{device}_{WIDTH_NAMES[width]} l={length:.3f}",
                  name, (top, bottom))
 
     def switch(self, name, drain, gate, source, width):
+        width = max(1, round(width * self.switch_scale))
         area, perimeter = width * 0.29, 2 * width + 0.58
-        self.add(f"x{name} {drain} {gate} {source} vss sky130_fd_pr__nfet_01v8_lvt w={width:g} l=0.15 "
+        drain, source = self.node(drain), self.node(source)
+        self.add(f"x{self.prefix}{name} {drain} {gate} {source} vss sky130_fd_pr__nfet_01v8_lvt w={width:g} l=0.15 "
                  f"ad={area:.3g} as={area:.3g} pd={perimeter:.3g} ps={perimeter:.3g}", name, (drain, source))
 
     def composed(self, name, top, bottom, ohm, xhigh_width, pieces=1):
@@ -140,19 +178,31 @@ NOTES = {
 }
 
 HEADER = """* typed out by scripts/rc_bank.py (make rc-bank); change the script, not this file
-.subckt {subckt} vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3
+.subckt {subckt} vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 fast fastb vdd
 
-* timing capacitor
-xcap1 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit, four give 3.93 pf in 1936 um2
-xcap2 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
-xcap3 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
-xcap4 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+* range gates; vdd only biases the pfet wells. Each capacitor sits with its string behind its gate, so
+* the discharge current never crosses a gate and only vc's own load sees the gate's resistance
+{gates}
 
-* tcb3 .. tcb0 are the complements of the tc pins, made in the top level
+* timing capacitors
+xcap1 vc_slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit, four give 3.93 pf in 1936 um2
+xcap2 vc_slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+xcap3 vc_slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+xcap4 vc_slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+xcap_fast vc_fast vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.50 pf, bottom plate on vss
+
+* tcb3 .. tcb0 are the complements of the tc pins, and fastb that of fast, made in the top level
 
 * switch sizes hold each closed switch under 1 % of its segment at ss, 1.6 v, 0 c with vc at vdd;
 * lvt devices because the upper switches see up to 0.7 v on their sources
 """
+
+PINS = ("vc", "vss", *(f"t{bit}" for bit in range(6)), *(f"tc{bit}" for bit in range(4)),
+        *(f"tcb{bit}" for bit in range(4)), "fast", "fastb", "vdd")
+
+# (range, device, gate pin, well) of each transmission gate
+GATES = (("slow", "n", "fastb", "vss"), ("slow", "p", "fast", "vdd"),
+         ("fast", "n", "fast", "vss"), ("fast", "p", "fastb", "vdd"))
 
 SECTIONS = {
     "base": "* base, a fixed share of xhigh_po above high_po",
@@ -171,29 +221,49 @@ SECTIONS = {
              "* materials, so the string keeps its length while its coefficient moves by the pair's share\n\n* tc bit 3",
 }
 
+FAST_SECTIONS = {
+    "base": "* fast string, the slow string's law and composition on its own scale; its tc pairs take the same\n"
+            "* tc pins, so one tc code serves both ranges\n\n* fast base",
+    "pair": "* fast base pair, strapped like the slow one",
+    "range": "* fast range segment",
+    **{bit: f"* fast bit {bit}" for bit in range(5)},
+    "pairs": "* fast tc bit 3",
+}
 
-def netlist(variant="combined"):
-    if variant not in VARIANTS:
-        raise ValueError(f"no variant {variant!r}, only {' and '.join(VARIANTS)}")
-    kept = VARIANTS[variant]["kept"]
-    fine = FINE_STEP * STRING_OHM
-    range_ohm = (STRING_OHM + 31 * fine) * (1 + BOUNDARY_STEP) - STRING_OHM
-    coarse = FINE_STEP * (STRING_OHM + range_ohm)
-    pair_ohm = TC_LSB_SHARE * STRING_OHM
-    base_ohm = (STRING_OHM - 15 * pair_ohm) * FIT["base"]
-    base_xhigh = BASE_XHIGH_SHARE * STRING_OHM * FIT["base"]
-    base_pair = BASE_PAIR_SHARE * STRING_OHM * FIT["base"]
 
-    strapped = "x" if kept == "h" else "h"
-    notes = {**NOTES, f"base_pair_{strapped}": NOTES[f"base_pair_{strapped}"] + ", strapped in this variant"}
-    body = Netlist(notes)
+def gate_lines():
+    lines = []
+    for range_name, kind, gate, well in GATES:
+        device, size = ("nfet_01v8", GATE_N) if kind == "n" else ("pfet_01v8_hvt", GATE_P)
+        width = float(size.split()[0][2:])
+        area, perimeter = width * 0.29, 2 * width + 0.58
+        lines.append(f"x{range_name}_gate_{kind} vc {gate} vc_{range_name} {well} sky130_fd_pr__{device} {size} "
+                     f"ad={area:.3g} as={area:.3g} pd={perimeter:.3g} ps={perimeter:.3g}")
+    return "\n".join(lines)
+
+
+def string(range_name, kept, notes):
+    """Lines of one range's string from its vc end to vss, with its section labels."""
+    law = RANGES[range_name]
+    fit, string_ohm = law["fit"], law["string_ohm"]
+    fine = FINE_STEP * string_ohm
+    range_ohm = (string_ohm + 31 * fine) * (1 + BOUNDARY_STEP) - string_ohm
+    coarse = FINE_STEP * (string_ohm + range_ohm)
+    pair_ohm = TC_LSB_SHARE * string_ohm * law["composition"]
+    base_ohm = (string_ohm - 15 * pair_ohm) * fit["base"]
+    base_xhigh = BASE_XHIGH_SHARE * string_ohm * law["composition"] * fit["base"]
+    base_pair = BASE_PAIR_SHARE * string_ohm * law["composition"] * fit["base"]
+    labels = SECTIONS if range_name == "slow" else FAST_SECTIONS
+
+    body = Netlist(notes, law["prefix"], law["switch_scale"])
+    vc_end = f"vc_{range_name}"
     sections = []
 
     def section(key):
-        sections.append((len(body.lines), SECTIONS[key]))
+        sections.append((len(body.lines), labels[key]))
 
     section("base")
-    body.resistor("base_x1", "vc", "base_x1", "x", 0.35, base_xhigh)
+    body.resistor("base_x1", vc_end, "base_x1", "x", 0.35, base_xhigh)
 
     section("pair")
     for half in ("x", "h"):
@@ -210,7 +280,7 @@ def netlist(variant="combined"):
         above = below
 
     section("range")
-    body.composed("range", "range_top", "bit4_top", range_ohm * FIT["range"], 0.69, pieces=2)
+    body.composed("range", "range_top", "bit4_top", range_ohm * fit["range"], 0.69, pieces=2)
     body.switch("range_switch", "range_top", "t5", "bit4_top", 1)
 
     units = {4: (4, 4), 3: (2, 4), 2: (1, 4), 1: (1, 2), 0: (1, 1)}
@@ -222,7 +292,7 @@ def netlist(variant="combined"):
         for unit in range(count):
             below = f"step{bit}_top" if unit == count - 1 else f"bit{bit}_{unit + 1}"
             name = f"bit{bit}_{unit + 1}" if count > 1 else f"bit{bit}"
-            ohm = size * fine * FIT[f"bit{bit}"]
+            ohm = size * fine * fit[f"bit{bit}"]
             if bit >= 2:
                 body.composed(name, above, below, ohm, 1.41)
             else:
@@ -230,7 +300,7 @@ def netlist(variant="combined"):
             above = below
         body.switch(f"bit{bit}_switch", top, f"t{bit}", f"step{bit}_top", BIT_SWITCH_W[bit])
         bottom = f"bit{bit - 1}_top" if bit else "tc3_top"
-        ohm = 2 ** bit * (coarse - fine) * FIT[f"step{bit}"]
+        ohm = 2 ** bit * (coarse - fine) * fit[f"step{bit}"]
         if bit >= 3:
             body.composed(f"step{bit}", f"step{bit}_top", bottom, ohm, 1.41)
         else:
@@ -239,7 +309,8 @@ def netlist(variant="combined"):
         body.switch(f"step{bit}_range", f"step{bit}_top", "t5", bottom, STEP_SWITCH_W[bit])
 
     for bit in (3, 2, 1, 0):
-        sections.append((len(body.lines), SECTIONS["pairs"] if bit == 3 else f"* tc bit {bit}"))
+        label = labels["pairs"] if bit == 3 else f"* {law['prefix'].replace('_', ' ')}tc bit {bit}"
+        sections.append((len(body.lines), label))
         name = f"pair_{PAIR_NAMES[bit]}"
         top, middle = f"tc{bit}_top", f"tc{bit}_mid"
         bottom = f"tc{bit - 1}_top" if bit else "vss"
@@ -254,13 +325,28 @@ def netlist(variant="combined"):
         if index in marks:
             lines += ["", marks[index]]
         lines.append(line)
+    return lines, body.nodes
+
+
+def netlist(variant="combined"):
+    if variant not in VARIANTS:
+        raise ValueError(f"no variant {variant!r}, only {' and '.join(VARIANTS)}")
+    kept = VARIANTS[variant]["kept"]
+    strapped = "x" if kept == "h" else "h"
+    notes = {**NOTES, f"base_pair_{strapped}": NOTES[f"base_pair_{strapped}"] + ", strapped in this variant"}
+
+    lines, nodes = [], []
+    for range_name in RANGES:
+        range_lines, range_nodes = string(range_name, kept, notes)
+        lines += range_lines
+        nodes += [node for node in range_nodes if node not in nodes]
     lines += ["", "* wire estimate"]
-    for node in body.nodes:
-        if node in ("vc", "vss"):
+    for node in nodes:
+        if node == "vss":
             continue
         lines.append(f"cw_{node} {node} vss {'2f' if node.endswith('_top') else '1f'}")
     subckt = VARIANTS[variant]["subckt"]
-    return HEADER.format(subckt=subckt) + "\n".join(lines) + f"\n\n.ends {subckt}\n"
+    return HEADER.format(subckt=subckt, gates=gate_lines()) + "\n".join(lines) + f"\n\n.ends {subckt}\n"
 
 
 def main(argv=None):

@@ -1,19 +1,27 @@
 * typed out by scripts/rc_bank.py (make rc-bank); change the script, not this file
-.subckt rc_bank vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3
+.subckt rc_bank vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 fast fastb vdd
 
-* timing capacitor
-xcap1 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit, four give 3.93 pf in 1936 um2
-xcap2 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
-xcap3 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
-xcap4 vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+* range gates; vdd only biases the pfet wells. Each capacitor sits with its string behind its gate, so
+* the discharge current never crosses a gate and only vc's own load sees the gate's resistance
+xslow_gate_n vc fastb vc_slow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xslow_gate_p vc fast vc_slow vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xfast_gate_n vc fast vc_fast vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast_gate_p vc fastb vc_fast vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* tcb3 .. tcb0 are the complements of the tc pins, made in the top level
+* timing capacitors
+xcap1 vc_slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit, four give 3.93 pf in 1936 um2
+xcap2 vc_slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+xcap3 vc_slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+xcap4 vc_slow vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pf unit
+xcap_fast vc_fast vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.50 pf, bottom plate on vss
+
+* tcb3 .. tcb0 are the complements of the tc pins, and fastb that of fast, made in the top level
 
 * switch sizes hold each closed switch under 1 % of its segment at ss, 1.6 v, 0 c with vc at vdd;
 * lvt devices because the upper switches see up to 0.7 v on their sources
 
 * base, a fixed share of xhigh_po above high_po
-xbase_x1 vc base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=60.496 $ xhigh_po share of the fixed string, at vc where the nodes swing most
+xbase_x1 vc_slow base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=60.496 $ xhigh_po share of the fixed string, at vc where the nodes swing most
 
 * base pair of equal halves; the variant centred on the kit's other model set keeps the xhigh_po
 * half, because that set's xhigh_po coefficient is 1e-3 smaller and its width rule makes the half
@@ -114,7 +122,104 @@ xpair_lsb_x_switch tc0_top tc0 tc0_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.1
 xpair_lsb_h tc0_mid vss vss sky130_fd_pr__res_high_po_0p35 l=90.436 $ p0 of high_po
 xpair_lsb_h_switch tc0_mid tcb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as its pair
 
+* fast string, the slow string's law and composition on its own scale; its tc pairs take the same
+* tc pins, so one tc code serves both ranges
+
+* fast base
+xfast_base_x1 vc_fast fast_base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=11.550
+
+* fast base pair, strapped like the slow one
+xfast_base_pair_x fast_base_x1 fast_base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20.767
+xfast_base_pair_h fast_base_x1 fast_base_pair vss sky130_fd_pr__res_high_po_0p35 l=152.541
+xfast_base_h1 fast_base_pair fast_base_h1 vss sky130_fd_pr__res_high_po_0p35 l=65.110
+xfast_base_h2 fast_base_h1 fast_base_h2 vss sky130_fd_pr__res_high_po_0p35 l=65.110
+xfast_base_h3 fast_base_h2 fast_base_h3 vss sky130_fd_pr__res_high_po_0p35 l=65.110
+xfast_base_h4 fast_base_h3 fast_base_h4 vss sky130_fd_pr__res_high_po_0p35 l=65.110
+xfast_base_h5 fast_base_h4 fast_base_h5 vss sky130_fd_pr__res_high_po_0p35 l=65.110
+xfast_base_h6 fast_base_h5 fast_base_h6 vss sky130_fd_pr__res_high_po_0p35 l=65.110
+xfast_base_h7 fast_base_h6 fast_base_h7 vss sky130_fd_pr__res_high_po_0p35 l=65.110
+xfast_base_h8 fast_base_h7 fast_range_top vss sky130_fd_pr__res_high_po_0p35 l=65.110
+
+* fast range segment
+xfast_range_x fast_range_top fast_range_x vss sky130_fd_pr__res_xhigh_po_0p69 l=18.722
+xfast_range_h1 fast_range_x fast_range_h1 vss sky130_fd_pr__res_high_po_0p35 l=112.531
+xfast_range_h2 fast_range_h1 fast_bit4_top vss sky130_fd_pr__res_high_po_0p35 l=112.531
+xfast_range_switch fast_range_top t5 fast_bit4_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* fast bit 4
+xfast_bit4_1_x fast_bit4_top fast_bit4_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.917
+xfast_bit4_1_h fast_bit4_1_x fast_bit4_1 vss sky130_fd_pr__res_high_po_0p35 l=27.137
+xfast_bit4_2_x fast_bit4_1 fast_bit4_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.917
+xfast_bit4_2_h fast_bit4_2_x fast_bit4_2 vss sky130_fd_pr__res_high_po_0p35 l=27.137
+xfast_bit4_3_x fast_bit4_2 fast_bit4_3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.917
+xfast_bit4_3_h fast_bit4_3_x fast_bit4_3 vss sky130_fd_pr__res_high_po_0p35 l=27.137
+xfast_bit4_4_x fast_bit4_3 fast_bit4_4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.917
+xfast_bit4_4_h fast_bit4_4_x fast_step4_top vss sky130_fd_pr__res_high_po_0p35 l=27.137
+xfast_bit4_switch fast_bit4_top t4 fast_step4_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfast_step4_x fast_step4_top fast_step4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.578
+xfast_step4_h fast_step4_x fast_bit3_top vss sky130_fd_pr__res_high_po_0p35 l=25.210
+xfast_step4_switch fast_step4_top t4 fast_bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xfast_step4_range fast_step4_top t5 fast_bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+
+* fast bit 3
+xfast_bit3_1_x fast_bit3_top fast_bit3_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.893
+xfast_bit3_1_h fast_bit3_1_x fast_bit3_1 vss sky130_fd_pr__res_high_po_0p35 l=26.999
+xfast_bit3_2_x fast_bit3_1 fast_bit3_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.893
+xfast_bit3_2_h fast_bit3_2_x fast_step3_top vss sky130_fd_pr__res_high_po_0p35 l=26.999
+xfast_bit3_switch fast_bit3_top t3 fast_step3_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfast_step3_x fast_step3_top fast_step3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=2.272
+xfast_step3_h fast_step3_x fast_bit2_top vss sky130_fd_pr__res_high_po_0p35 l=12.119
+xfast_step3_switch fast_step3_top t3 fast_bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.6 ps=22.6
+xfast_step3_range fast_step3_top t5 fast_bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.6 ps=22.6
+
+* fast bit 2
+xfast_bit2_x fast_bit2_top fast_bit2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.883
+xfast_bit2_h fast_bit2_x fast_step2_top vss sky130_fd_pr__res_high_po_0p35 l=26.944
+xfast_bit2_switch fast_bit2_top t2 fast_step2_top vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xfast_step2 fast_step2_top fast_bit1_top vss sky130_fd_pr__res_high_po_0p35 l=7.286
+xfast_step2_switch fast_step2_top t2 fast_bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xfast_step2_range fast_step2_top t5 fast_bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* fast bit 1
+xfast_bit1 fast_bit1_top fast_step1_top vss sky130_fd_pr__res_high_po_0p35 l=16.816
+xfast_bit1_switch fast_bit1_top t1 fast_step1_top vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.6 ps=22.6
+xfast_step1 fast_step1_top fast_bit0_top vss sky130_fd_pr__res_high_po_0p35 l=3.116
+xfast_step1_switch fast_step1_top t1 fast_bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.15 ad=11.3 as=11.3 pd=78.6 ps=78.6
+xfast_step1_range fast_step1_top t5 fast_bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.15 ad=11.3 as=11.3 pd=78.6 ps=78.6
+
+* fast bit 0
+xfast_bit0 fast_bit0_top fast_step0_top vss sky130_fd_pr__res_high_po_0p35 l=8.371
+xfast_bit0_switch fast_bit0_top t0 fast_step0_top vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xfast_step0 fast_step0_top fast_tc3_top vss sky130_fd_pr__res_high_po_0p35 l=0.984
+xfast_step0_switch fast_step0_top t0 fast_tc3_top vss sky130_fd_pr__nfet_01v8_lvt w=78 l=0.15 ad=22.6 as=22.6 pd=157 ps=157
+xfast_step0_range fast_step0_top t5 fast_tc3_top vss sky130_fd_pr__nfet_01v8_lvt w=78 l=0.15 ad=22.6 as=22.6 pd=157 ps=157
+
+* fast tc bit 3
+xfast_pair_msb_x fast_tc3_top fast_tc3_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=21.218
+xfast_pair_msb_x_switch fast_tc3_top tc3 fast_tc3_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfast_pair_msb_h fast_tc3_mid fast_tc2_top vss sky130_fd_pr__res_high_po_0p35 l=155.874
+xfast_pair_msb_h_switch fast_tc3_mid tcb3 fast_tc2_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* fast tc bit 2
+xfast_pair_third_x fast_tc2_top fast_tc2_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=10.623
+xfast_pair_third_x_switch fast_tc2_top tc2 fast_tc2_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfast_pair_third_h fast_tc2_mid fast_tc1_top vss sky130_fd_pr__res_high_po_0p35 l=77.453
+xfast_pair_third_h_switch fast_tc2_mid tcb2 fast_tc1_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* fast tc bit 1
+xfast_pair_second_x fast_tc1_top fast_tc1_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=5.326
+xfast_pair_second_x_switch fast_tc1_top tc1 fast_tc1_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfast_pair_second_h fast_tc1_mid fast_tc0_top vss sky130_fd_pr__res_high_po_0p35 l=38.243
+xfast_pair_second_h_switch fast_tc1_mid tcb1 fast_tc0_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* fast tc bit 0
+xfast_pair_lsb_x fast_tc0_top fast_tc0_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=2.677
+xfast_pair_lsb_x_switch fast_tc0_top tc0 fast_tc0_mid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xfast_pair_lsb_h fast_tc0_mid vss vss sky130_fd_pr__res_high_po_0p35 l=18.638
+xfast_pair_lsb_h_switch fast_tc0_mid tcb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+
 * wire estimate
+cw_vc_slow vc_slow vss 1f
 cw_base_x1 base_x1 vss 1f
 cw_base_pair base_pair vss 1f
 cw_base_h1 base_h1 vss 1f
@@ -158,5 +263,49 @@ cw_tc1_top tc1_top vss 2f
 cw_tc1_mid tc1_mid vss 1f
 cw_tc0_top tc0_top vss 2f
 cw_tc0_mid tc0_mid vss 1f
+cw_vc_fast vc_fast vss 1f
+cw_fast_base_x1 fast_base_x1 vss 1f
+cw_fast_base_pair fast_base_pair vss 1f
+cw_fast_base_h1 fast_base_h1 vss 1f
+cw_fast_base_h2 fast_base_h2 vss 1f
+cw_fast_base_h3 fast_base_h3 vss 1f
+cw_fast_base_h4 fast_base_h4 vss 1f
+cw_fast_base_h5 fast_base_h5 vss 1f
+cw_fast_base_h6 fast_base_h6 vss 1f
+cw_fast_base_h7 fast_base_h7 vss 1f
+cw_fast_range_top fast_range_top vss 2f
+cw_fast_range_x fast_range_x vss 1f
+cw_fast_range_h1 fast_range_h1 vss 1f
+cw_fast_bit4_top fast_bit4_top vss 2f
+cw_fast_bit4_1_x fast_bit4_1_x vss 1f
+cw_fast_bit4_1 fast_bit4_1 vss 1f
+cw_fast_bit4_2_x fast_bit4_2_x vss 1f
+cw_fast_bit4_2 fast_bit4_2 vss 1f
+cw_fast_bit4_3_x fast_bit4_3_x vss 1f
+cw_fast_bit4_3 fast_bit4_3 vss 1f
+cw_fast_bit4_4_x fast_bit4_4_x vss 1f
+cw_fast_step4_top fast_step4_top vss 2f
+cw_fast_step4_x fast_step4_x vss 1f
+cw_fast_bit3_top fast_bit3_top vss 2f
+cw_fast_bit3_1_x fast_bit3_1_x vss 1f
+cw_fast_bit3_1 fast_bit3_1 vss 1f
+cw_fast_bit3_2_x fast_bit3_2_x vss 1f
+cw_fast_step3_top fast_step3_top vss 2f
+cw_fast_step3_x fast_step3_x vss 1f
+cw_fast_bit2_top fast_bit2_top vss 2f
+cw_fast_bit2_x fast_bit2_x vss 1f
+cw_fast_step2_top fast_step2_top vss 2f
+cw_fast_bit1_top fast_bit1_top vss 2f
+cw_fast_step1_top fast_step1_top vss 2f
+cw_fast_bit0_top fast_bit0_top vss 2f
+cw_fast_step0_top fast_step0_top vss 2f
+cw_fast_tc3_top fast_tc3_top vss 2f
+cw_fast_tc3_mid fast_tc3_mid vss 1f
+cw_fast_tc2_top fast_tc2_top vss 2f
+cw_fast_tc2_mid fast_tc2_mid vss 1f
+cw_fast_tc1_top fast_tc1_top vss 2f
+cw_fast_tc1_mid fast_tc1_mid vss 1f
+cw_fast_tc0_top fast_tc0_top vss 2f
+cw_fast_tc0_mid fast_tc0_mid vss 1f
 
 .ends rc_bank

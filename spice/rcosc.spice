@@ -9,13 +9,16 @@
 
 .subckt rcosc vdd vss en ibias t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 fast ck ready
 
-xbank vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
+xbank vc vss t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 fast fastb vdd rc_bank
 
 * complements of the tc pins for the bank's pair switches, static
 xtc_invert0 tc0 vss vss vdd vdd tcb0 sky130_fd_sc_hd__inv_1
 xtc_invert1 tc1 vss vss vdd vdd tcb1 sky130_fd_sc_hd__inv_1
 xtc_invert2 tc2 vss vss vdd vdd tcb2 sky130_fd_sc_hd__inv_1
 xtc_invert3 tc3 vss vss vdd vdd tcb3 sky130_fd_sc_hd__inv_1
+
+* complement of fast for the bank's range gates, static while en is high
+xfast_invert fast vss vss vdd vdd fastb sky130_fd_sc_hd__inv_1
 xdivider vdd vss en ck vref ref_divider
 xcore vdd vss en ibias vc vref ck core
 xcounter vdd vss ck en ready ready_counter

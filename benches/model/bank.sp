@@ -23,11 +23,14 @@ vtcb1 tcb1 0 {supply*(1 - trim_tc1)}
 vtcb2 tcb2 0 {supply*(1 - trim_tc2)}
 vtcb3 tcb3 0 {supply*(1 - trim_tc3)}
 
-xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
+* slow range
+vdd vdd 0 {supply}
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 0 vdd vdd rc_bank
 
 * vc follows a 1 us ramp to the supply through a bench switch until the release at 5 us, from a
 * start at zero without an operating point, so the string starts settled; an operating point or a
 * step with vc at the supply can land on a false solution of the xhigh_po bodies
+.csparam charged = 5u
 .csparam release = 5.01u
 vprecharge precharge 0 pwl(0 0 1u {supply})
 vrelease release_drive 0 pwl(0 1 5u 1 5.01u 0)
@@ -68,8 +71,8 @@ while code le code_last
   let crossing = time[before] + (threshold - v(vc)[before])*(time[index] - time[before])/(v(vc)[index] - v(vc)[before]) - release
 
   * a string that is not charged at the release, or sits outside the rails, voids the code
-  meas tran vc_release find v(vc) at=$&release
-  meas tran trim_top find v(xbank.bit4_top) at=$&release
+  meas tran vc_release find v(vc) at=$&charged
+  meas tran trim_top find v(xbank.bit4_top) at=$&charged
   let settled = (abs(vc_release - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)
   let discharge_ns = crossing*1e9
   echo "bank_settled_$&code = $&settled"

@@ -48,7 +48,7 @@ vtcb1 tcb1 0 {supply*(1 - trim_tc1)}
 vtcb2 tcb2 0 {supply*(1 - trim_tc2)}
 vtcb3 tcb3 0 {supply*(1 - trim_tc3)}
 
-xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 rc_bank
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 0 vdd vdd rc_bank
 xcore vdd 0 en ibias vc vref ck core
 
 * top-level wire estimates and the ck load, a kit inverter and 20 fF
