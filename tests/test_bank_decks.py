@@ -14,16 +14,20 @@ def test_each_variant_spans_every_xhigh_instance_that_carries_current(variant, s
     path = bank.VARIANTS[variant]
     instances = XHIGH.findall(path.read_text())
     found = bank.read(path)
-    assert len(instances) == 16 and sum(top == bottom for top, bottom in instances) == strapped
-    assert found.xhigh_spans == tuple((top, bottom) for top, bottom in instances if top != bottom)
+    slow = [(top, bottom) for top, bottom in instances if not top.startswith(("fast_", "vc_fast"))]
+    assert len(instances) == 32 and len(slow) == 16 and sum(top == bottom for top, bottom in slow) == strapped
+    assert found.xhigh_spans == tuple((top, bottom) for top, bottom in slow if top != bottom)
+    assert "fast_base_pair" in found.nets and "vc_fast" in found.nets
     assert "vc" not in found.nets and "vss" not in found.nets and "base_pair" in found.nets
 
 
 def test_setup_lines_name_the_variant_and_probe_its_nets():
     lines = bank.read(bank.VARIANTS["other"]).setup_lines()
-    assert lines[0].split()[-1] == "rc_bank_other" and lines[0].split()[1:3] == ["vc", "0"]
-    assert lines[2].startswith("set xhigh_upper = ( vc xbank.base_x1 ")
-    assert lines[3].startswith("set xhigh_lower = ( xbank.base_x1 xbank.base_pair ")
+    assert lines[0] == "vbank_supply bank_supply 0 {supply}"
+    assert lines[1].split()[-1] == "rc_bank_other" and lines[1].split()[1:3] == ["vc", "0"]
+    assert lines[1].split()[-4:-1] == ["0", "bank_supply", "bank_supply"]
+    assert lines[3].startswith("set xhigh_upper = ( xbank.vc_slow xbank.base_x1 ")
+    assert lines[4].startswith("set xhigh_lower = ( xbank.base_x1 xbank.base_pair ")
 
 
 def test_the_deck_walks_the_lists_of_the_setup():

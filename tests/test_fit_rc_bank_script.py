@@ -17,11 +17,11 @@ KNOWN = {"base": 4.8e6, "range": 1.22e6, "bit4": 611e3, "bit3": 303e3, "bit2": 1
 SECONDS_PER_OHM = 4.1e-12 * math.log(3)
 
 
-def synthetic_times(values):
+def synthetic_times(values, seconds_per_ohm=SECONDS_PER_OHM, allowance=fit_rc_bank.ALLOWANCE):
     times = []
     for code in range(fit_rc_bank.CODES):
         ohm = sum(flag * values[group] for flag, group in zip(fit_rc_bank.conducting(code), fit_rc_bank.GROUPS))
-        times.append(ohm * SECONDS_PER_OHM - fit_rc_bank.ALLOWANCE)
+        times.append(ohm * seconds_per_ohm - allowance)
     return times
 
 
@@ -150,3 +150,77 @@ def test_a_time_off_the_model_fails(tmp_path):
     log.write_text(run_log(times))
     with pytest.raises(FitError, match="off the fit"):
         fit_rc_bank.main(["-n", str(log)])
+
+
+# unequal values near the fast string's, none a power of two of another
+FAST_KNOWN = {"base": 1.19e6, "range": 301e3, "bit4": 142e3, "bit3": 71.3e3, "bit2": 36.9e3, "bit1": 17.6e3,
+              "bit0": 9.21e3, "step4": 34.1e3, "step3": 17.4e3, "step2": 8.32e3, "step1": 4.43e3, "step0": 2.11e3}
+FAST_SECONDS_PER_OHM = 0.62e-12 * math.log(3)
+
+
+def fast_times(values):
+    return synthetic_times(values, FAST_SECONDS_PER_OHM, rc_bank.FAST_ALLOWANCE)
+
+
+def test_known_fast_values_come_back_with_the_fast_allowance():
+    effective, residual = fit_rc_bank.effective_values(fast_times(FAST_KNOWN), FAST_KNOWN["base"],
+                                                       rc_bank.FAST_ALLOWANCE)
+    assert rc_bank.FAST_ALLOWANCE == 80e-9 and residual < 1e-16
+    for group, value in FAST_KNOWN.items():
+        assert effective[group] == pytest.approx(value, rel=1e-9), group
+
+
+def test_the_slow_allowance_on_fast_times_is_caught():
+    effective, _ = fit_rc_bank.effective_values(fast_times(FAST_KNOWN), FAST_KNOWN["base"])
+    # the base then stands for 1.4 us more, which shrinks every other group by about 40 %
+    assert effective["bit0"] < 0.7 * FAST_KNOWN["bit0"]
+
+
+def test_fast_targets_follow_the_fast_law_alone():
+    targets = fit_rc_bank.law_targets("fast")
+    assert targets["base"] == rc_bank.FAST_STRING_OHM
+    assert targets["bit0"] == pytest.approx(rc_bank.FINE_STEP * rc_bank.FAST_STRING_OHM, rel=1e-4)
+    for bit in range(5):
+        assert targets[f"bit{bit}"] == pytest.approx(2 ** bit * targets["bit0"], rel=1e-4)
+        assert targets[f"step{bit}"] / (2 ** bit * targets["range"]) == pytest.approx(rc_bank.FINE_STEP, rel=1e-3)
+    slow = fit_rc_bank.group_ohms(rc_bank.netlist())
+    fast = fit_rc_bank.group_ohms(rc_bank.netlist(), "fast_")
+    ratio = rc_bank.FAST_STRING_OHM / rc_bank.STRING_OHM
+    assert fast["bit3"] / slow["bit3"] == pytest.approx(ratio * rc_bank.FAST_FIT["bit3"] / rc_bank.FIT["bit3"], rel=1e-4)
+
+
+def test_the_fast_block_alone_is_replaced():
+    text = fit_rc_bank.GENERATOR.read_text()
+    assert fit_rc_bank.replace_fit(text, rc_bank.FAST_FIT, "FAST_FIT") == text
+    factors = {group: 1 - index / 1000 for index, group in enumerate(fit_rc_bank.GROUPS)}
+    typed = fit_rc_bank.replace_fit(text, factors, "FAST_FIT")
+    start = text.index("FAST_FIT = {")
+    assert typed[:start] == text[:start]
+    block = typed[start:typed.index("}\n", start) + 1]
+    assert ast.literal_eval(block.split("=", 1)[1].strip()) == factors
+    assert fit_rc_bank.replace_fit(typed, rc_bank.FAST_FIT, "FAST_FIT") == text
+
+
+def test_a_generator_without_the_fast_block_fails():
+    with pytest.raises(FitError, match="single FAST_FIT block"):
+        fit_rc_bank.replace_fit("FIT = {\n}\n", rc_bank.FAST_FIT, "FAST_FIT")
+
+
+def test_a_fast_time_off_the_model_fails(tmp_path):
+    times = fast_times({**FAST_KNOWN, "base": rc_bank.FAST_STRING_OHM})
+    log = tmp_path / "run.log"
+    log.write_text(run_log(times))
+    fit_rc_bank.main(["-n", "--range", "fast", str(log)])
+
+    # 2 ns is a quarter of the fast string's smallest group and would pass the slow range's bound
+    times[21] += 2e-9
+    log.write_text(run_log(times))
+    with pytest.raises(FitError, match="off the fit"):
+        fit_rc_bank.main(["-n", "--range", "fast", str(log)])
+
+
+def test_a_garbled_fast_log_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(run_log(fast_times(FAST_KNOWN)).replace("bank_discharge_ns_63 = ", "bank_discharge_ns_63 = x"))
+    with pytest.raises(FitError):
+        fit_rc_bank.main(["-n", "--range", "fast", str(log)])

@@ -20,11 +20,14 @@ def test_the_variants_differ_only_in_the_strapped_half_and_the_name():
 
     combined, other = rc_bank.netlist("combined").splitlines(), rc_bank.netlist("other").splitlines()
     changed = [(left, right) for left, right in zip(combined, other) if left != right]
-    assert len(combined) == len(other) and len(changed) == 4
-    pair = {line.split()[0]: line.split()[1:3] for line in other if line.startswith("xbase_pair_")}
-    assert pair == {"xbase_pair_x": ["base_x1", "base_pair"], "xbase_pair_h": ["base_pair", "base_pair"]}
-    pair = {line.split()[0]: line.split()[1:3] for line in combined if line.startswith("xbase_pair_")}
-    assert pair == {"xbase_pair_x": ["base_x1", "base_x1"], "xbase_pair_h": ["base_x1", "base_pair"]}
+    assert len(combined) == len(other) and len(changed) == 6
+    for prefix in ("", "fast_"):
+        pair = {line.split()[0]: line.split()[1:3] for line in other if line.startswith(f"x{prefix}base_pair_")}
+        assert pair == {f"x{prefix}base_pair_x": [f"{prefix}base_x1", f"{prefix}base_pair"],
+                        f"x{prefix}base_pair_h": [f"{prefix}base_pair", f"{prefix}base_pair"]}
+        pair = {line.split()[0]: line.split()[1:3] for line in combined if line.startswith(f"x{prefix}base_pair_")}
+        assert pair == {f"x{prefix}base_pair_x": [f"{prefix}base_x1", f"{prefix}base_x1"],
+                        f"x{prefix}base_pair_h": [f"{prefix}base_x1", f"{prefix}base_pair"]}
 
 
 def test_the_base_pair_halves_are_equal_at_tt():
@@ -59,3 +62,84 @@ def test_tc_pairs_are_equal_and_binary():
                 lengths[line.split()[0][-1]] = float(line.split("l=")[1].split()[0])
         assert abs(rc_bank.xhigh_length(2 ** bit * pair, 0.35) - lengths["x"]) < 1e-3
         assert abs(rc_bank.high_length(2 ** bit * pair, 0.35) - lengths["h"]) < 1e-3
+
+
+def lengths_of(text, prefix):
+    return {line.split()[0]: float(line.split("l=")[1].split()[0])
+            for line in text.splitlines() if line.startswith(f"x{prefix}") and " l=" in line}
+
+
+def test_the_ports_are_in_the_top_levels_order():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import rc_bank
+
+    header = next(line for line in rc_bank.netlist().splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == ["vc", "vss", "t0", "t1", "t2", "t3", "t4", "t5", "tc0", "tc1", "tc2", "tc3",
+                                  "tcb0", "tcb1", "tcb2", "tcb3", "fast", "fastb", "vdd"]
+
+
+def test_each_range_hangs_behind_its_own_gate():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import rc_bank
+
+    lines = [line.split() for line in rc_bank.netlist().splitlines() if line.startswith("x")]
+    gates = {words[0]: (words[1:5], words[5]) for words in lines if words and "_gate_" in words[0]}
+    assert gates == {
+        "xslow_gate_n": (["vc", "fastb", "vc_slow", "vss"], "sky130_fd_pr__nfet_01v8"),
+        "xslow_gate_p": (["vc", "fast", "vc_slow", "vdd"], "sky130_fd_pr__pfet_01v8_hvt"),
+        "xfast_gate_n": (["vc", "fast", "vc_fast", "vss"], "sky130_fd_pr__nfet_01v8"),
+        "xfast_gate_p": (["vc", "fastb", "vc_fast", "vdd"], "sky130_fd_pr__pfet_01v8_hvt"),
+    }
+    capacitors = [words[1:3] for words in lines if words and words[0].startswith("xcap")]
+    assert capacitors == [["vc_slow", "vss"]] * 4 + [["vc_fast", "vss"]]
+    tops = {words[0]: words[1] for words in lines if words and words[0] in ("xbase_x1", "xfast_base_x1")}
+    assert tops == {"xbase_x1": "vc_slow", "xfast_base_x1": "vc_fast"}
+    # vdd reaches only the pfet wells, and nothing but the gates touches vc
+    assert [words[0] for words in lines if "vdd" in words[1:5]] == ["xslow_gate_p", "xfast_gate_p"]
+    assert [words[0] for words in lines if "vc" in words[1:4]] == \
+        [name for name in gates]
+
+
+def test_the_fast_tc_pairs_share_the_tc_pins_and_follow_the_composition():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import rc_bank
+
+    assert rc_bank.RANGES["fast"]["composition"] == pytest.approx(0.926, abs=1e-3)
+    pair = rc_bank.TC_LSB_SHARE * rc_bank.FAST_STRING_OHM * rc_bank.RANGES["fast"]["composition"]
+    text = rc_bank.netlist()
+    lengths = lengths_of(text, "fast_pair_")
+    gates = {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("xfast_pair_")
+             and "_switch " in line}
+    for bit, name in rc_bank.PAIR_NAMES.items():
+        assert abs(rc_bank.xhigh_length(2 ** bit * pair, 0.35) - lengths[f"xfast_pair_{name}_x"]) < 1e-3
+        assert abs(rc_bank.high_length(2 ** bit * pair, 0.35) - lengths[f"xfast_pair_{name}_h"]) < 1e-3
+        assert gates[f"xfast_pair_{name}_x_switch"] == f"tc{bit}"
+        assert gates[f"xfast_pair_{name}_h_switch"] == f"tcb{bit}"
+
+
+def test_the_fast_string_follows_its_own_law_and_factors():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import rc_bank
+
+    lengths = lengths_of(rc_bank.netlist(), "fast_")
+    fine = rc_bank.FINE_STEP * rc_bank.FAST_STRING_OHM
+    assert abs(rc_bank.high_length(fine * rc_bank.FAST_FIT["bit0"], 0.35) - lengths["xfast_bit0"]) < 1e-3
+    assert abs(rc_bank.high_length(2 * fine * rc_bank.FAST_FIT["bit1"], 0.35) - lengths["xfast_bit1"]) < 1e-3
+    # the slow string keeps its own law beside it
+    slow = lengths_of(rc_bank.netlist(), "bit0")
+    assert abs(rc_bank.high_length(rc_bank.FINE_STEP * rc_bank.STRING_OHM * rc_bank.FIT["bit0"], 0.35)
+               - slow["xbit0"]) < 1e-3
+
+
+def test_fast_switches_are_scaled_from_the_slow_ones():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import rc_bank
+
+    widths = {line.split()[0]: float(line.split("w=")[1].split()[0])
+              for line in rc_bank.netlist().splitlines() if "nfet_01v8_lvt" in line}
+    scale = rc_bank.RANGES["fast"]["switch_scale"]
+    slow = [name for name in widths if not name.startswith("xfast_")]
+    assert len(slow) == 24 and len(widths) == 48
+    for name in slow:
+        assert widths["xfast_" + name[1:]] == max(1, round(widths[name] * scale)), name
+    assert widths["xstep0_switch"] == 28 and widths["xfast_step0_switch"] == round(28 * scale)

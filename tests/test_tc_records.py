@@ -293,8 +293,10 @@ def test_the_setup_gives_the_deck_every_xhigh_po_instance_of_its_variant(model_s
     assert f".include {path}\n" in setup
     upper = re.search(r"^set xhigh_upper = \( (.*) \)$", setup, re.M).group(1).split()
     lower = re.search(r"^set xhigh_lower = \( (.*) \)$", setup, re.M).group(1).split()
-    instances = re.findall(r"^x\w+ (\w+) (\w+) vss sky130_fd_pr__res_xhigh_po_", path.read_text(), re.M)
+    # the slow range's string alone, because the fast one carries no current there
+    instances = re.findall(r"^x(?!fast_)\w+ (\w+) (\w+) vss sky130_fd_pr__res_xhigh_po_", path.read_text(), re.M)
     carrying = [pair for pair in instances if pair[0] != pair[1]]
+    assert carrying and not any(net.startswith("fast_") for pair in carrying for net in pair)
     assert carrying
     assert list(zip(upper, lower)) == [tuple(net if net == "vc" else f"xbank.{net}" for net in pair)
                                        for pair in carrying]
