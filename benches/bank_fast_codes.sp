@@ -35,7 +35,7 @@ vrelease release_drive 0 pwl(0 1 3u 1 3.0001u 0)
 sprecharge precharge vc release_drive 0 bench_switch
 .model bench_switch sw vt=0.5 ron=100 roff=1e16
 .ic v(vc)=0
-.save v(vc) v(xbank.fast_bit4_top)
+.save v(vc) v(xbank.fast_tc3_top)
 
 .control
 let freq = vector(64)
@@ -74,7 +74,7 @@ while code < 64
 
   * a string that is not charged at the release, or sits outside the rails, voids the run
   meas tran vc_release find v(vc) at=$&charged
-  meas tran trim_top find v(xbank.fast_bit4_top) at=$&charged
+  meas tran trim_top find v(xbank.fast_tc3_top) at=$&charged
   let valid = (abs(vc_release - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)*(crossing gt 0)
   let const.freq[code] = valid/(crossing + 80n)
   destroy

@@ -1,6 +1,7 @@
 """Types out spice/rc_bank.spice from the trim law, the kit's sheet formulas and the fitted scale factors."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -38,7 +39,7 @@ SLOW_PERIOD_63 = 25.13e-6
 
 # scale factors of the fast string, typed out like FIT from the bank_fast_fit bench
 FAST_FIT = {
-    "base": 0.87, "range": 1.0212064734147503,
+    "base": 1.034, "range": 1.0212064734147503,
     "bit4": 1.0111850694224525, "bit3": 1.0062259075507198, "bit2": 1.0042562505307584,
     "bit1": 1.0147454103771607, "bit0": 1.0656648037549699,
     "step4": 0.9879499128324927, "step3": 0.9878147514214908, "step2": 0.9880196461062603,
@@ -51,13 +52,25 @@ PAIR_SWITCH_W = {3: 1, 2: 1, 1: 1, 0: 2}
 PAIR_NAMES = {3: "msb", 2: "third", 1: "second", 0: "lsb"}
 WIDTH_NAMES = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41"}
 
-# each range's string, joined to vc by a transmission gate at its own vc end; the fast string's
-# switches are wider by about the ratio of the strings, so each keeps its share of its segment
+# each range's string, joined to vc by a transmission gate at its own vc end. The fast string puts its
+# tc pairs above the fine bits and step0 at vss. Its widest switches carry a gate capacitance near a
+# fifth of C_f, and above the 290 kohm of the pairs that capacitance hid the lower segments from the
+# discharge; at vss it sees only the few kohm below it. Its switches are sized at their own nodes
 RANGES = {
-    "slow": {"prefix": "", "string_ohm": STRING_OHM, "fit": FIT, "switch_scale": 1, "composition": 1.0},
-    "fast": {"prefix": "fast_", "string_ohm": FAST_STRING_OHM, "fit": FAST_FIT, "switch_scale": 2.8,
-             "composition": (1 - FAST_ALLOWANCE / FAST_PERIOD_63) / (1 - SLOW_ALLOWANCE / SLOW_PERIOD_63)},
+    "slow": {"prefix": "", "string_ohm": STRING_OHM, "fit": FIT, "switch_scale": 1, "composition": 1.0,
+             "pairs_at_vss": True},
+    "fast": {"prefix": "fast_", "string_ohm": FAST_STRING_OHM, "fit": FAST_FIT, "switch_scale": None,
+             "composition": (1 - FAST_ALLOWANCE / FAST_PERIOD_63) / (1 - SLOW_ALLOWANCE / SLOW_PERIOD_63),
+             "pairs_at_vss": False},
 }
+
+# on-resistance times width of the lvt switch (l=0.15, gate at 1.6 v, ss, 0 c) against its source
+# voltage, from operating points at 10 mv across it; the fast switches are sized from it to a share
+# of their segment below the 1 % rule, at the highest source voltage that each sees while closed
+SWITCH_OHM_UM = ((0.0, 795), (0.1, 862), (0.2, 952), (0.3, 1080), (0.4, 1270), (0.5, 1582), (0.6, 2189),
+                 (0.7, 3857))
+SIZING_SUPPLY = 1.6
+SIZING_SHARE = 0.006
 
 # transmission gates at the vc ends: svt nfet, because an lvt one leaks nanoamperes from vc at ff and
 # 70 c, and hvt pfet, which pulls the capacitor the last stretch to vdd
@@ -114,7 +127,7 @@ class Netlist:
                  name, (top, bottom))
 
     def switch(self, name, drain, gate, source, width):
-        width = max(1, round(width * self.switch_scale))
+        width = max(1, round(width * self.switch_scale)) if self.switch_scale else width
         area, perimeter = width * 0.29, 2 * width + 0.58
         drain, source = self.node(drain), self.node(source)
         self.add(f"x{self.prefix}{name} {drain} {gate} {source} vss sky130_fd_pr__nfet_01v8_lvt w={width:g} l=0.15 "
@@ -242,6 +255,43 @@ def gate_lines():
     return "\n".join(lines)
 
 
+def switch_ohm_um(source):
+    if not 0 <= source <= SWITCH_OHM_UM[-1][0]:
+        raise ValueError(f"no switch sized with {source:.3f} v on its source")
+    for (low, low_ohm), (high, high_ohm) in zip(SWITCH_OHM_UM, SWITCH_OHM_UM[1:]):
+        if source <= high:
+            return low_ohm + (high_ohm - low_ohm) * (source - low) / (high - low)
+
+
+def pin_levels(code, tc_code):
+    levels = {f"t{bit}": code >> bit & 1 for bit in range(6)}
+    for bit in range(4):
+        levels[f"tc{bit}"] = tc_code >> bit & 1
+        levels[f"tcb{bit}"] = 1 - levels[f"tc{bit}"]
+    return levels
+
+
+def sized_widths(groups, switches):
+    """Width of each switch from the highest voltage on its source while it is closed, vc at the sizing supply.
+
+    groups are (name, ohm, gates that short it) from vc to vss, switches (name, group, gate).
+    """
+    states = [pin_levels(code, tc_code) for code in range(64) for tc_code in range(16)]
+    order = [name for name, _, _ in groups]
+    widths = {}
+    for name, group, gate in switches:
+        below = order.index(group) + 1
+        worst = 0.0
+        for levels in states:
+            if not levels[gate]:
+                continue
+            ohms = [0.0 if any(levels[short] for short in shorts) else ohm for _, ohm, shorts in groups]
+            worst = max(worst, SIZING_SUPPLY * sum(ohms[below:]) / sum(ohms))
+        segment = dict((group_name, ohm) for group_name, ohm, _ in groups)[group]
+        widths[name] = math.ceil(switch_ohm_um(worst) / (SIZING_SHARE * segment))
+    return widths
+
+
 def string(range_name, kept, notes):
     """Lines of one range's string from its vc end to vss, with its section labels."""
     law = RANGES[range_name]
@@ -254,9 +304,42 @@ def string(range_name, kept, notes):
     base_xhigh = BASE_XHIGH_SHARE * string_ohm * law["composition"] * fit["base"]
     base_pair = BASE_PAIR_SHARE * string_ohm * law["composition"] * fit["base"]
     labels = SECTIONS if range_name == "slow" else FAST_SECTIONS
+    units = {4: (4, 4), 3: (2, 4), 2: (1, 4), 1: (1, 2), 0: (1, 1)}
+    bit_ohm = {bit: size * fine * fit[f"bit{bit}"] for bit, (_, size) in units.items()}
+    step_ohm = {bit: 2 ** bit * (coarse - fine) * fit[f"step{bit}"] for bit in units}
+
+    # groups and switches from vc to vss
+    pairs = []
+    for bit in (3, 2, 1, 0):
+        pairs += [(f"pair_{PAIR_NAMES[bit]}_x", 2 ** bit * pair_ohm, (f"tc{bit}",)),
+                  (f"pair_{PAIR_NAMES[bit]}_h", 2 ** bit * pair_ohm, (f"tcb{bit}",))]
+    fine_bits = []
+    for bit in (4, 3, 2, 1, 0):
+        fine_bits += [(f"bit{bit}", units[bit][0] * bit_ohm[bit], (f"t{bit}",)),
+                      (f"step{bit}", step_ohm[bit], (f"t{bit}", "t5"))]
+    groups = [("base", base_ohm, ()), ("range", range_ohm * fit["range"], ("t5",))]
+    groups += fine_bits + pairs if law["pairs_at_vss"] else pairs + fine_bits
+    if law["switch_scale"]:
+        widths = {"range_switch": 1,
+                  **{f"bit{bit}_switch": width for bit, width in BIT_SWITCH_W.items()},
+                  **{f"step{bit}_switch": width for bit, width in STEP_SWITCH_W.items()},
+                  **{f"step{bit}_range": width for bit, width in STEP_SWITCH_W.items()},
+                  **{f"pair_{PAIR_NAMES[bit]}_{half}_switch": width for bit, width in PAIR_SWITCH_W.items()
+                     for half in "xh"}}
+    else:
+        switches = [("range_switch", "range", "t5")]
+        for bit in (4, 3, 2, 1, 0):
+            switches += [(f"bit{bit}_switch", f"bit{bit}", f"t{bit}"), (f"step{bit}_switch", f"step{bit}", f"t{bit}"),
+                         (f"step{bit}_range", f"step{bit}", "t5")]
+        for bit in (3, 2, 1, 0):
+            name = f"pair_{PAIR_NAMES[bit]}"
+            switches += [(f"{name}_x_switch", f"{name}_x", f"tc{bit}"), (f"{name}_h_switch", f"{name}_h", f"tcb{bit}")]
+        widths = sized_widths(groups, switches)
 
     body = Netlist(notes, law["prefix"], law["switch_scale"])
     vc_end = f"vc_{range_name}"
+    fine_top, pairs_top = ("bit4_top", "tc3_top") if law["pairs_at_vss"] else ("tc3_top", "bit4_top")
+    fine_bottom, pairs_bottom = ("tc3_top", "vss") if law["pairs_at_vss"] else ("vss", "bit4_top")
     sections = []
 
     def section(key):
@@ -280,44 +363,50 @@ def string(range_name, kept, notes):
         above = below
 
     section("range")
-    body.composed("range", "range_top", "bit4_top", range_ohm * fit["range"], 0.69, pieces=2)
-    body.switch("range_switch", "range_top", "t5", "bit4_top", 1)
+    body.composed("range", "range_top", fine_top, range_ohm * fit["range"], 0.69, pieces=2)
+    body.switch("range_switch", "range_top", "t5", fine_top, widths["range_switch"])
 
-    units = {4: (4, 4), 3: (2, 4), 2: (1, 4), 1: (1, 2), 0: (1, 1)}
-    for bit in (4, 3, 2, 1, 0):
-        section(bit)
-        top = f"bit{bit}_top"
-        count, size = units[bit]
-        above = top
-        for unit in range(count):
-            below = f"step{bit}_top" if unit == count - 1 else f"bit{bit}_{unit + 1}"
-            name = f"bit{bit}_{unit + 1}" if count > 1 else f"bit{bit}"
-            ohm = size * fine * fit[f"bit{bit}"]
-            if bit >= 2:
-                body.composed(name, above, below, ohm, 1.41)
+    def fine_section():
+        for bit in (4, 3, 2, 1, 0):
+            section(bit)
+            top = f"bit{bit}_top"
+            count, _ = units[bit]
+            above = top
+            for unit in range(count):
+                below = f"step{bit}_top" if unit == count - 1 else f"bit{bit}_{unit + 1}"
+                name = f"bit{bit}_{unit + 1}" if count > 1 else f"bit{bit}"
+                if bit >= 2:
+                    body.composed(name, above, below, bit_ohm[bit], 1.41)
+                else:
+                    body.resistor(name, above, below, "h", 0.35, bit_ohm[bit])
+                above = below
+            body.switch(f"bit{bit}_switch", top, f"t{bit}", f"step{bit}_top", widths[f"bit{bit}_switch"])
+            bottom = f"bit{bit - 1}_top" if bit else fine_bottom
+            if bit >= 3:
+                body.composed(f"step{bit}", f"step{bit}_top", bottom, step_ohm[bit], 1.41)
             else:
-                body.resistor(name, above, below, "h", 0.35, ohm)
-            above = below
-        body.switch(f"bit{bit}_switch", top, f"t{bit}", f"step{bit}_top", BIT_SWITCH_W[bit])
-        bottom = f"bit{bit - 1}_top" if bit else "tc3_top"
-        ohm = 2 ** bit * (coarse - fine) * fit[f"step{bit}"]
-        if bit >= 3:
-            body.composed(f"step{bit}", f"step{bit}_top", bottom, ohm, 1.41)
-        else:
-            body.resistor(f"step{bit}", f"step{bit}_top", bottom, "h", 0.35, ohm)
-        body.switch(f"step{bit}_switch", f"step{bit}_top", f"t{bit}", bottom, STEP_SWITCH_W[bit])
-        body.switch(f"step{bit}_range", f"step{bit}_top", "t5", bottom, STEP_SWITCH_W[bit])
+                body.resistor(f"step{bit}", f"step{bit}_top", bottom, "h", 0.35, step_ohm[bit])
+            body.switch(f"step{bit}_switch", f"step{bit}_top", f"t{bit}", bottom, widths[f"step{bit}_switch"])
+            body.switch(f"step{bit}_range", f"step{bit}_top", "t5", bottom, widths[f"step{bit}_range"])
 
-    for bit in (3, 2, 1, 0):
-        label = labels["pairs"] if bit == 3 else f"* {law['prefix'].replace('_', ' ')}tc bit {bit}"
-        sections.append((len(body.lines), label))
-        name = f"pair_{PAIR_NAMES[bit]}"
-        top, middle = f"tc{bit}_top", f"tc{bit}_mid"
-        bottom = f"tc{bit - 1}_top" if bit else "vss"
-        body.resistor(f"{name}_x", top, middle, "x", 0.35, 2 ** bit * pair_ohm)
-        body.switch(f"{name}_x_switch", top, f"tc{bit}", middle, PAIR_SWITCH_W[bit])
-        body.resistor(f"{name}_h", middle, bottom, "h", 0.35, 2 ** bit * pair_ohm)
-        body.switch(f"{name}_h_switch", middle, f"tcb{bit}", bottom, PAIR_SWITCH_W[bit])
+    def pair_section():
+        for bit in (3, 2, 1, 0):
+            label = labels["pairs"] if bit == 3 else f"* {law['prefix'].replace('_', ' ')}tc bit {bit}"
+            sections.append((len(body.lines), label))
+            name = f"pair_{PAIR_NAMES[bit]}"
+            top, middle = f"tc{bit}_top", f"tc{bit}_mid"
+            bottom = f"tc{bit - 1}_top" if bit else pairs_bottom
+            body.resistor(f"{name}_x", top, middle, "x", 0.35, 2 ** bit * pair_ohm)
+            body.switch(f"{name}_x_switch", top, f"tc{bit}", middle, widths[f"{name}_x_switch"])
+            body.resistor(f"{name}_h", middle, bottom, "h", 0.35, 2 ** bit * pair_ohm)
+            body.switch(f"{name}_h_switch", middle, f"tcb{bit}", bottom, widths[f"{name}_h_switch"])
+
+    if law["pairs_at_vss"]:
+        fine_section()
+        pair_section()
+    else:
+        pair_section()
+        fine_section()
 
     lines = []
     marks = dict(sections)

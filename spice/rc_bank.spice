@@ -126,25 +126,49 @@ xpair_lsb_h_switch tc0_mid tcb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 a
 * tc pins, so one tc code serves both ranges
 
 * fast base
-xfast_base_x1 vc_fast fast_base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=11.550
+xfast_base_x1 vc_fast fast_base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=13.722
 
 * fast base pair, strapped like the slow one
-xfast_base_pair_x fast_base_x1 fast_base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20.767
-xfast_base_pair_h fast_base_x1 fast_base_pair vss sky130_fd_pr__res_high_po_0p35 l=152.541
-xfast_base_h1 fast_base_pair fast_base_h1 vss sky130_fd_pr__res_high_po_0p35 l=65.110
-xfast_base_h2 fast_base_h1 fast_base_h2 vss sky130_fd_pr__res_high_po_0p35 l=65.110
-xfast_base_h3 fast_base_h2 fast_base_h3 vss sky130_fd_pr__res_high_po_0p35 l=65.110
-xfast_base_h4 fast_base_h3 fast_base_h4 vss sky130_fd_pr__res_high_po_0p35 l=65.110
-xfast_base_h5 fast_base_h4 fast_base_h5 vss sky130_fd_pr__res_high_po_0p35 l=65.110
-xfast_base_h6 fast_base_h5 fast_base_h6 vss sky130_fd_pr__res_high_po_0p35 l=65.110
-xfast_base_h7 fast_base_h6 fast_base_h7 vss sky130_fd_pr__res_high_po_0p35 l=65.110
-xfast_base_h8 fast_base_h7 fast_range_top vss sky130_fd_pr__res_high_po_0p35 l=65.110
+xfast_base_pair_x fast_base_x1 fast_base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=24.677
+xfast_base_pair_h fast_base_x1 fast_base_pair vss sky130_fd_pr__res_high_po_0p35 l=181.478
+xfast_base_h1 fast_base_pair fast_base_h1 vss sky130_fd_pr__res_high_po_0p35 l=77.566
+xfast_base_h2 fast_base_h1 fast_base_h2 vss sky130_fd_pr__res_high_po_0p35 l=77.566
+xfast_base_h3 fast_base_h2 fast_base_h3 vss sky130_fd_pr__res_high_po_0p35 l=77.566
+xfast_base_h4 fast_base_h3 fast_base_h4 vss sky130_fd_pr__res_high_po_0p35 l=77.566
+xfast_base_h5 fast_base_h4 fast_base_h5 vss sky130_fd_pr__res_high_po_0p35 l=77.566
+xfast_base_h6 fast_base_h5 fast_base_h6 vss sky130_fd_pr__res_high_po_0p35 l=77.566
+xfast_base_h7 fast_base_h6 fast_base_h7 vss sky130_fd_pr__res_high_po_0p35 l=77.566
+xfast_base_h8 fast_base_h7 fast_range_top vss sky130_fd_pr__res_high_po_0p35 l=77.566
 
 * fast range segment
 xfast_range_x fast_range_top fast_range_x vss sky130_fd_pr__res_xhigh_po_0p69 l=18.722
 xfast_range_h1 fast_range_x fast_range_h1 vss sky130_fd_pr__res_high_po_0p35 l=112.531
-xfast_range_h2 fast_range_h1 fast_bit4_top vss sky130_fd_pr__res_high_po_0p35 l=112.531
-xfast_range_switch fast_range_top t5 fast_bit4_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfast_range_h2 fast_range_h1 fast_tc3_top vss sky130_fd_pr__res_high_po_0p35 l=112.531
+xfast_range_switch fast_range_top t5 fast_tc3_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fast tc bit 3
+xfast_pair_msb_x fast_tc3_top fast_tc3_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=21.218
+xfast_pair_msb_x_switch fast_tc3_top tc3 fast_tc3_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfast_pair_msb_h fast_tc3_mid fast_tc2_top vss sky130_fd_pr__res_high_po_0p35 l=155.874
+xfast_pair_msb_h_switch fast_tc3_mid tcb3 fast_tc2_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fast tc bit 2
+xfast_pair_third_x fast_tc2_top fast_tc2_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=10.623
+xfast_pair_third_x_switch fast_tc2_top tc2 fast_tc2_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfast_pair_third_h fast_tc2_mid fast_tc1_top vss sky130_fd_pr__res_high_po_0p35 l=77.453
+xfast_pair_third_h_switch fast_tc2_mid tcb2 fast_tc1_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* fast tc bit 1
+xfast_pair_second_x fast_tc1_top fast_tc1_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=5.326
+xfast_pair_second_x_switch fast_tc1_top tc1 fast_tc1_mid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xfast_pair_second_h fast_tc1_mid fast_tc0_top vss sky130_fd_pr__res_high_po_0p35 l=38.243
+xfast_pair_second_h_switch fast_tc1_mid tcb1 fast_tc0_top vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* fast tc bit 0
+xfast_pair_lsb_x fast_tc0_top fast_tc0_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=2.677
+xfast_pair_lsb_x_switch fast_tc0_top tc0 fast_tc0_mid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xfast_pair_lsb_h fast_tc0_mid fast_bit4_top vss sky130_fd_pr__res_high_po_0p35 l=18.638
+xfast_pair_lsb_h_switch fast_tc0_mid tcb0 fast_bit4_top vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * fast bit 4
 xfast_bit4_1_x fast_bit4_top fast_bit4_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.917
@@ -155,11 +179,11 @@ xfast_bit4_3_x fast_bit4_2 fast_bit4_3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4
 xfast_bit4_3_h fast_bit4_3_x fast_bit4_3 vss sky130_fd_pr__res_high_po_0p35 l=27.137
 xfast_bit4_4_x fast_bit4_3 fast_bit4_4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.917
 xfast_bit4_4_h fast_bit4_4_x fast_step4_top vss sky130_fd_pr__res_high_po_0p35 l=27.137
-xfast_bit4_switch fast_bit4_top t4 fast_step4_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfast_bit4_switch fast_bit4_top t4 fast_step4_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfast_step4_x fast_step4_top fast_step4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.578
 xfast_step4_h fast_step4_x fast_bit3_top vss sky130_fd_pr__res_high_po_0p35 l=25.210
-xfast_step4_switch fast_step4_top t4 fast_bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xfast_step4_range fast_step4_top t5 fast_bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xfast_step4_switch fast_step4_top t4 fast_bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xfast_step4_range fast_step4_top t5 fast_bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * fast bit 3
 xfast_bit3_1_x fast_bit3_top fast_bit3_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.893
@@ -169,54 +193,30 @@ xfast_bit3_2_h fast_bit3_2_x fast_step3_top vss sky130_fd_pr__res_high_po_0p35 l
 xfast_bit3_switch fast_bit3_top t3 fast_step3_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xfast_step3_x fast_step3_top fast_step3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=2.272
 xfast_step3_h fast_step3_x fast_bit2_top vss sky130_fd_pr__res_high_po_0p35 l=12.119
-xfast_step3_switch fast_step3_top t3 fast_bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.6 ps=22.6
-xfast_step3_range fast_step3_top t5 fast_bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.6 ps=22.6
+xfast_step3_switch fast_step3_top t3 fast_bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6
+xfast_step3_range fast_step3_top t5 fast_bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6
 
 * fast bit 2
 xfast_bit2_x fast_bit2_top fast_bit2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.883
 xfast_bit2_h fast_bit2_x fast_step2_top vss sky130_fd_pr__res_high_po_0p35 l=26.944
-xfast_bit2_switch fast_bit2_top t2 fast_step2_top vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xfast_bit2_switch fast_bit2_top t2 fast_step2_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfast_step2 fast_step2_top fast_bit1_top vss sky130_fd_pr__res_high_po_0p35 l=7.286
-xfast_step2_switch fast_step2_top t2 fast_bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xfast_step2_range fast_step2_top t5 fast_bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xfast_step2_switch fast_step2_top t2 fast_bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.6 ps=34.6
+xfast_step2_range fast_step2_top t5 fast_bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.6 ps=34.6
 
 * fast bit 1
 xfast_bit1 fast_bit1_top fast_step1_top vss sky130_fd_pr__res_high_po_0p35 l=16.816
-xfast_bit1_switch fast_bit1_top t1 fast_step1_top vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.6 ps=22.6
+xfast_bit1_switch fast_bit1_top t1 fast_step1_top vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xfast_step1 fast_step1_top fast_bit0_top vss sky130_fd_pr__res_high_po_0p35 l=3.116
-xfast_step1_switch fast_step1_top t1 fast_bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.15 ad=11.3 as=11.3 pd=78.6 ps=78.6
-xfast_step1_range fast_step1_top t5 fast_bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=39 l=0.15 ad=11.3 as=11.3 pd=78.6 ps=78.6
+xfast_step1_switch fast_step1_top t1 fast_bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=33 l=0.15 ad=9.57 as=9.57 pd=66.6 ps=66.6
+xfast_step1_range fast_step1_top t5 fast_bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=33 l=0.15 ad=9.57 as=9.57 pd=66.6 ps=66.6
 
 * fast bit 0
 xfast_bit0 fast_bit0_top fast_step0_top vss sky130_fd_pr__res_high_po_0p35 l=8.371
-xfast_bit0_switch fast_bit0_top t0 fast_step0_top vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xfast_step0 fast_step0_top fast_tc3_top vss sky130_fd_pr__res_high_po_0p35 l=0.984
-xfast_step0_switch fast_step0_top t0 fast_tc3_top vss sky130_fd_pr__nfet_01v8_lvt w=78 l=0.15 ad=22.6 as=22.6 pd=157 ps=157
-xfast_step0_range fast_step0_top t5 fast_tc3_top vss sky130_fd_pr__nfet_01v8_lvt w=78 l=0.15 ad=22.6 as=22.6 pd=157 ps=157
-
-* fast tc bit 3
-xfast_pair_msb_x fast_tc3_top fast_tc3_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=21.218
-xfast_pair_msb_x_switch fast_tc3_top tc3 fast_tc3_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfast_pair_msb_h fast_tc3_mid fast_tc2_top vss sky130_fd_pr__res_high_po_0p35 l=155.874
-xfast_pair_msb_h_switch fast_tc3_mid tcb3 fast_tc2_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* fast tc bit 2
-xfast_pair_third_x fast_tc2_top fast_tc2_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=10.623
-xfast_pair_third_x_switch fast_tc2_top tc2 fast_tc2_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfast_pair_third_h fast_tc2_mid fast_tc1_top vss sky130_fd_pr__res_high_po_0p35 l=77.453
-xfast_pair_third_h_switch fast_tc2_mid tcb2 fast_tc1_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* fast tc bit 1
-xfast_pair_second_x fast_tc1_top fast_tc1_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=5.326
-xfast_pair_second_x_switch fast_tc1_top tc1 fast_tc1_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfast_pair_second_h fast_tc1_mid fast_tc0_top vss sky130_fd_pr__res_high_po_0p35 l=38.243
-xfast_pair_second_h_switch fast_tc1_mid tcb1 fast_tc0_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* fast tc bit 0
-xfast_pair_lsb_x fast_tc0_top fast_tc0_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=2.677
-xfast_pair_lsb_x_switch fast_tc0_top tc0 fast_tc0_mid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xfast_pair_lsb_h fast_tc0_mid vss vss sky130_fd_pr__res_high_po_0p35 l=18.638
-xfast_pair_lsb_h_switch fast_tc0_mid tcb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xfast_bit0_switch fast_bit0_top t0 fast_step0_top vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.6 ps=30.6
+xfast_step0 fast_step0_top vss vss sky130_fd_pr__res_high_po_0p35 l=0.984
+xfast_step0_switch fast_step0_top t0 vss vss sky130_fd_pr__nfet_01v8_lvt w=69 l=0.15 ad=20 as=20 pd=139 ps=139
+xfast_step0_range fast_step0_top t5 vss vss sky130_fd_pr__nfet_01v8_lvt w=69 l=0.15 ad=20 as=20 pd=139 ps=139
 
 * wire estimate
 cw_vc_slow vc_slow vss 1f
@@ -276,6 +276,14 @@ cw_fast_base_h7 fast_base_h7 vss 1f
 cw_fast_range_top fast_range_top vss 2f
 cw_fast_range_x fast_range_x vss 1f
 cw_fast_range_h1 fast_range_h1 vss 1f
+cw_fast_tc3_top fast_tc3_top vss 2f
+cw_fast_tc3_mid fast_tc3_mid vss 1f
+cw_fast_tc2_top fast_tc2_top vss 2f
+cw_fast_tc2_mid fast_tc2_mid vss 1f
+cw_fast_tc1_top fast_tc1_top vss 2f
+cw_fast_tc1_mid fast_tc1_mid vss 1f
+cw_fast_tc0_top fast_tc0_top vss 2f
+cw_fast_tc0_mid fast_tc0_mid vss 1f
 cw_fast_bit4_top fast_bit4_top vss 2f
 cw_fast_bit4_1_x fast_bit4_1_x vss 1f
 cw_fast_bit4_1 fast_bit4_1 vss 1f
@@ -299,13 +307,5 @@ cw_fast_bit1_top fast_bit1_top vss 2f
 cw_fast_step1_top fast_step1_top vss 2f
 cw_fast_bit0_top fast_bit0_top vss 2f
 cw_fast_step0_top fast_step0_top vss 2f
-cw_fast_tc3_top fast_tc3_top vss 2f
-cw_fast_tc3_mid fast_tc3_mid vss 1f
-cw_fast_tc2_top fast_tc2_top vss 2f
-cw_fast_tc2_mid fast_tc2_mid vss 1f
-cw_fast_tc1_top fast_tc1_top vss 2f
-cw_fast_tc1_mid fast_tc1_mid vss 1f
-cw_fast_tc0_top fast_tc0_top vss 2f
-cw_fast_tc0_mid fast_tc0_mid vss 1f
 
 .ends rc_bank

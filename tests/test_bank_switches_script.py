@@ -79,8 +79,8 @@ def test_each_range_is_measured_with_its_own_gate_closed():
         assert all(("fast_" in line) == fast for line in measured)
     assert "let const.segment_fast_step0_switch = (v(xbank.fast_step0_top)[last] - v(xbank.fast_bit0_top)[last])" \
         "/string_current" not in text
-    assert "let const.segment_fast_step0_switch = (v(xbank.fast_step0_top)[last] - v(xbank.fast_tc3_top)[last])" \
-        "/string_current" in text
+    assert "let const.segment_fast_step0_switch = (v(xbank.fast_step0_top)[last] - 0)/string_current" in text
+    assert "let const.segment_step0_switch = (v(xbank.step0_top)[last] - v(xbank.tc3_top)[last])/string_current" in text
 
 
 def test_the_rows_take_the_worse_range_and_print_the_fast_one():

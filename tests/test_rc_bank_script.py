@@ -131,15 +131,52 @@ def test_the_fast_string_follows_its_own_law_and_factors():
                - slow["xbit0"]) < 1e-3
 
 
-def test_fast_switches_are_scaled_from_the_slow_ones():
+def test_the_fast_string_puts_its_fine_bits_at_vss_and_its_pairs_above_them():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import rc_bank
+
+    ends = {line.split()[0]: line.split()[1:3] for line in rc_bank.netlist().splitlines()
+            if line.startswith("x") and "_res_" in line}
+    assert ends["xfast_range_h2"][1] == "fast_tc3_top"
+    assert ends["xfast_pair_lsb_h"] == ["fast_tc0_mid", "fast_bit4_top"]
+    assert ends["xfast_step0"] == ["fast_step0_top", "vss"]
+    # the slow string keeps its pairs at vss
+    assert ends["xrange_h2"][1] == "bit4_top" and ends["xstep0"][1] == "tc3_top"
+    assert ends["xpair_lsb_h"] == ["tc0_mid", "vss"]
+
+
+def test_fast_switches_are_sized_at_their_own_nodes_and_slow_ones_keep_their_table():
     sys.path.insert(0, str(ROOT / "scripts"))
     import rc_bank
 
     widths = {line.split()[0]: float(line.split("w=")[1].split()[0])
               for line in rc_bank.netlist().splitlines() if "nfet_01v8_lvt" in line}
-    scale = rc_bank.RANGES["fast"]["switch_scale"]
-    slow = [name for name in widths if not name.startswith("xfast_")]
-    assert len(slow) == 24 and len(widths) == 48
-    for name in slow:
-        assert widths["xfast_" + name[1:]] == max(1, round(widths[name] * scale)), name
-    assert widths["xstep0_switch"] == 28 and widths["xfast_step0_switch"] == round(28 * scale)
+    assert len(widths) == 48
+    assert widths["xstep0_switch"] == 28 and widths["xbit0_switch"] == 7 and widths["xpair_lsb_x_switch"] == 2
+    # step0 at vss sees 0 v: 795 ohm um over 0.6 % of its 2.08 kohm
+    assert widths["xfast_step0_switch"] == widths["xfast_step0_range"] == 69
+    assert rc_bank.switch_ohm_um(0.0) == 795 and rc_bank.switch_ohm_um(0.45) == pytest.approx(1426)
+
+
+def test_a_switch_beyond_the_sizing_table_fails():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import rc_bank
+
+    with pytest.raises(ValueError):
+        rc_bank.switch_ohm_um(0.8)
+    with pytest.raises(ValueError):
+        rc_bank.switch_ohm_um(-0.1)
+
+
+def test_sized_widths_take_the_highest_source_voltage_while_closed():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import rc_bank
+
+    # 1 Mohm above two segments of 100 kohm: the lower switch sees 0 v, the upper one
+    # 1.6 * 100k / 1.1M = 0.145 v with t0 open below it
+    groups = [("top", 1e6, ()), ("upper", 1e5, ("t1",)), ("lower", 1e5, ("t0",))]
+    switches = [("upper_switch", "upper", "t1"), ("lower_switch", "lower", "t0")]
+    widths = rc_bank.sized_widths(groups, switches)
+    assert widths["lower_switch"] == 2
+    upper = rc_bank.switch_ohm_um(1.6 * 1e5 / 1.1e6) / (0.006 * 1e5)
+    assert widths["upper_switch"] == int(upper) + 1 and upper > 1.3
