@@ -48,7 +48,7 @@ The table gives the figures of one `.ci/run` on a clean clone of commit a3a6cec 
 | largest trim step of the RC bank | at most 0.8 % | 0.740 % | 0.758 % | 0.743 % | bank_codes | schematic of the bank |
 | largest trim step, every one of 30 mismatch samples | at most 0.8 % | 0.756 % (worst sample) | | | bank_codes | schematic of the bank |
 | closed bank switch, share of its segment, worse variant | at most 1 % at ss_cold | | 0.577 % (rc_bank; 0.571 % rc_bank_other) | 0.479 % | bank_switches | schematic of both variants |
-| open bank switch, leakage share of its segment's current, worse variant | at most 0.1 % at ff_hot | | 0.000006 % | 0.0078 % (rc_bank; 0.0078 % rc_bank_other) | bank_switches | schematic of both variants |
+| open bank switch, leakage share of its segment's current, worse variant | at most 0.1 % at ff_hot | | 0.000006 % | 0.0098 % (rc_bank; 0.0098 % rc_bank_other) | bank_switches | schematic of both variants |
 | ck low pulse | 200 to 500 ns | 292 ns | 455 ns | 222 ns | top | extracted core |
 | OTA on, share of the period | | 28.8 % | 23.6 % | 27.9 % | top | extracted core |
 | core current, OTA gated | at most 150 nA | 46.5 nA | 43.9 nA | 117.6 nA | ota_gated | extracted core |
@@ -71,7 +71,7 @@ The table gives the figures of one `.ci/run` on a clean clone of commit a3a6cec 
 | counter routing DRC and antenna violations | 0 | 0 and 0 | | | flow | routed counter |
 | counter worst setup and hold slack | at least 0 | 173.17 ns and 0.291 ns (slow and fast Liberty) | | | flow | routed counter |
 
-The model rows come from the `model` bench, which fits the period model to block runs at each corner and supply and runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and 2.0 V; the trim reach rows are judged at tt, as specified, and the other corners are given for information. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.831 uA, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 32.56 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core.
+The open-switch leakage at ff_hot comes from a `signoff sim` run of the bank_switches bench after the fast string's fine bits were moved to vss (run folder `build/bank2/sw_ff`, schematic of both variants), where the fast string's switches set it. In the same change the closed-switch row at ss_cold gave 0.577 % (`build/bank2/sw_ss`, 0.540 % for the fast string), and the window bench at tt gave 39.53 kHz at code 63 (`build/bank2/window_tt`), as it did before the change. The CI run above predates the fast string. The model rows come from the `model` bench, which fits the period model to block runs at each corner and supply and runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and 2.0 V; the trim reach rows are judged at tt, as specified, and the other corners are given for information. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.831 uA, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 32.56 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core.
 
 Under the kit's combined models, which signoff's header loads, the res_xhigh_po body has no temperature coefficient in ngspice, so the temperature row (f times tau) measures the drift of the rest of the oscillator and the simulated coefficient of res_high_po. The frequency drift at the best tc code is rebuilt on the model: the bench runs the bank alone at 0, 27 and 70 C at every tc code, adds the dropped coefficient to its res_xhigh_po bodies, and takes the model's period with core runs at each temperature. The kit's other ngspice model set keeps the coefficient (tc1 = -1.47e-3) but gives res_xhigh_po 29 % less resistance, so it is judged on its own netlist: in one ngspice run a corner, with that set's own `.lib` line at the corner's process and supply, the model bench runs `rc_bank_other` at 0, 27 and 70 C at every tc code, and the model takes that resistance over temperature in place of the combined bank's. Each set's best tc code lies at least two codes from either end at every corner. The mistake that this replaced, the other set's coefficient put on the combined set's share, is recorded in `doc/notes/tc_range_other_set_share.rst`. Before the tc trim the frequency moved by -6.4 % at 0 C and +11.1 % at 70 C at tt. The bank's resistance row over the tc codes is judged at tt, because the two materials follow different corners; ss_cold and ff_hot are given for information, and the tc code is set before the frequency code. The crossings of the specification's ranges are recorded in `doc/crossings.rst`, run again with the tc trim but not since the base pair and the refit of the bank, which move its frequency by under 0.1 %, and the datasheet, `doc/datasheet.rst`, gives every figure with its minimum and maximum over the corners.
 
