@@ -102,3 +102,15 @@ they leak 3.9 pA and 6.4 pA). An svt pfet of
 l = 0.15 um brings the peak down to 94 kohm but leaks 206 nA when open at
 ff_hot, far over the 0.3 nA of the vc leakage row. These figures come from
 operating points of the gate's devices alone.
+
+Open in the slow range
+----------------------
+
+After the reorder, ``bank_codes`` at ff_hot (run folder ``build/bank2/codes``,
+no mismatch samples, schematic of the bank alone) missed its row with a
+largest step of 272.8 %, against 0.743 % before the change. The slow string's
+lines are unchanged. Codes 7, 38 and 54 gave 36.8, 172.0 and 36.6 kHz beside
+neighbours near 37.6, 46.4 and 51.6 kHz. A run of code 38 alone showed v(vc)
+falling to -0.25 V at 15 us, so the transient itself goes wrong there and the
+crossing estimate of the bench only reports it. At tt and ss_cold the same run
+gave 0.741 % and 0.758 %, as before. The cause has not been found yet.
