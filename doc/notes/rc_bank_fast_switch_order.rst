@@ -86,9 +86,11 @@ ratio of 1.4999 against the 1.5 that 20 % each way needs, and it must be
 widened by scaling the range segment and the fine groups together, because
 the range segment alone would enlarge the step at the boundary of t5.
 
-The linear fit still refuses the fast string. Its residuals bow with the
-code inside each half of the range (-1.3 ns at code 0, +0.65 ns near
-code 13, -1.49 ns at code 31), so the discharge time carries a term of
+The linear fit still refuses the fast string, with a largest residual of
+1.37 ns against its bound of about 0.32 ns (``bank_fast_fit`` at tt, run
+folder ``build/bank2/fit2``). In the run before the base factor was raised
+(``build/bank2/fit1``) the residuals bowed with the code inside each half of
+the range (-1.3 ns at code 0, +0.65 ns near code 13, -1.49 ns at code 31), so the discharge time carries a term of
 second order in the fine resistance. It is taken to be the capacitance
 distributed along the fine bits, which now sits above only the fine
 resistance, but that has not been run yet. Until the fit accepts the string,
