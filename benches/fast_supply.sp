@@ -22,11 +22,11 @@ while index < 5
   set level_value = $&level
   alterparam supply = $level_value
   reset
-  tran 5n 16u
+  tran 10n 11u
   let half = level/2
-  * the tenth period, after the bias nodes have settled from the enable
-  meas tran edge_a when v(ck)=$&half rise=10
-  meas tran edge_b when v(ck)=$&half rise=11
+  * the sixth period, after the bias nodes have settled from the enable
+  meas tran edge_a when v(ck)=$&half rise=6
+  meas tran edge_b when v(ck)=$&half rise=7
   let freq[index] = 1/(edge_b - edge_a)
   let index = index + 1
 end

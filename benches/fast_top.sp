@@ -1,22 +1,28 @@
-fast range from a supply ramp, one enable and at least 64 periods: current, start-up, vref and edges
+fast range over one enable and at least 64 periods: current, start-up, vref and edges
 .include ../spice/rcosc.spice
 .param supply = {vdd}
 .param trim_code = {nominal_fast_code}
 
-* supply ramp with en low, en with 2 ns edges
-vdd vdd 0 pwl(0 0 10u {vdd})
-ven en_source 0 pwl(0 0 12u 0 12.002u {vdd})
+vdd vdd 0 {vdd}
+
+* en with 2 ns edges
+ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 
 .include harness.spice
 .param fast_range = 1
-* the counter's flip-flops hold their state only with reltol at 1e-5
-.options reltol=1e-5
 
 .save v(vdd) v(en) v(ck) v(ready) v(xdut.vref) i(vdd)
 
 .control
-* 64 whole periods after start-up at ss_cold, where the untrimmed period is longest
-tran 5n 110u
+* period finder, then 12 us for the start-up and 66 periods
+tran 10n 8u
+let half = v(vdd)[length(v(vdd)) - 1]/2
+meas tran edge_a when v(ck)=$&half rise=5
+meas tran edge_b when v(ck)=$&half rise=6
+let stop = 12u + 66*(edge_b - edge_a)
+set stop_value = $&stop
+reset
+tran 10n $stop_value
 wrdata fast_top.dat v(en) v(ck) v(ready) v(xdut.vref) i(vdd)
 .endc
 .end

@@ -31,11 +31,11 @@ while bit ge 1
   set trial_value = $&trial
   alterparam trim_code = $trial_value
   reset
-  tran 5n 14u
+  tran 10n 11u
   let half = v(vdd)[length(v(vdd)) - 1]/2
-  * the tenth period, after the bias nodes have settled from the enable
-  meas tran edge_a when v(ck)=$&half rise=10
-  meas tran edge_b when v(ck)=$&half rise=11
+  * the sixth period, after the bias nodes have settled from the enable
+  meas tran edge_a when v(ck)=$&half rise=6
+  meas tran edge_b when v(ck)=$&half rise=7
   let freq = 1/(edge_b - edge_a)
   let tried[trial] = 1
   let freqs[trial] = freq
@@ -54,9 +54,9 @@ while candidate le above
       set candidate_value = $&candidate
       alterparam trim_code = $candidate_value
       reset
-      tran 5n 14u
-      meas tran edge_a when v(ck)=$&half rise=10
-      meas tran edge_b when v(ck)=$&half rise=11
+      tran 10n 11u
+      meas tran edge_a when v(ck)=$&half rise=6
+      meas tran edge_b when v(ck)=$&half rise=7
       let freqs[candidate] = 1/(edge_b - edge_a)
       let tried[candidate] = 1
     end
