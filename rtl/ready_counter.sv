@@ -22,10 +22,11 @@ module ready_counter (
   end
 
   // the flag is taken on the falling edge, so it is steady from the ck rise until the crossing,
-  // where the divider refreshes
+  // where the divider refreshes. count 1 flags the second period, so the stack that en connects is
+  // replaced by a refreshed one within the start-up, and every 32nd period after it
   always_ff @(negedge ck or negedge en) begin
     if (!en) refresh_flag <= 1'b0;
-    else refresh_flag <= fast && count == 5'd0;
+    else refresh_flag <= fast && count == 5'd1;
   end
 
   // fast changes only while en is low, so the gate adds no glitch while the oscillator runs

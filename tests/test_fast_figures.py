@@ -53,6 +53,7 @@ def test_figures_of_a_known_run():
     assert found["fast_ck_low_ns"] == pytest.approx([40, 40], rel=1e-3)
     assert found["fast_vref_spread_pct"] == pytest.approx(0, abs=1e-9)
     assert found["fast_final_period_ns"] == pytest.approx(977, rel=1e-4)
+    assert found["fast_freq_khz"] == pytest.approx(1e6 / 977, rel=1e-4)
 
 
 def test_vref_step_inside_the_last_64_periods_is_seen():

@@ -34,10 +34,11 @@ module tb_ready_counter;
     end
   end
 
-  // a refresh period follows every 32nd rising edge after en rises, from one falling edge to the next
+  // a refresh period follows the first rising edge after en rises and every 32nd edge after it,
+  // from one falling edge to the next
   always @(negedge ck or negedge en) begin
     if (!en) flagged = 1'b0;
-    else flagged = fast && rises > 0 && rises % 32 == 0;
+    else flagged = fast && rises % 32 == 1;
   end
 
   always @* begin

@@ -107,7 +107,7 @@ The counter with the fast range's refresh count has not yet been through CI. Its
 
 ### The divider and counter in the fast range
 
-In the fast range the divider is refreshed once every 32 periods. The counter raises `slot` at the ck fall that follows every 32nd ck rise after en rises and lowers it at the next ck fall; while `fast` is low `slot` is held high. The divider then grounds its plates from the ck rise until `near` rises, the early part of the discharge, so that `vref` is settled again before the comparator window opens. `slot` moves only at a ck fall, where `near` is still high, so its edges cannot start a partial refresh. In the slow range both blocks behave as before. Until the core drives `near`, `spice/rcosc.spice` ties the divider's `near` pin to vdd, which keeps the slow range's refresh on every ck low pulse.
+In the fast range the divider is refreshed once every 32 periods. The counter raises `slot` at the ck fall that follows the first ck rise after en rises, and every 32nd rise after that one, and lowers it at the next ck fall; while `fast` is low `slot` is held high. The first refresh thus replaces the stack that en connects within the start-up, which at tt sits 0.2 % above the refreshed `vref`. The divider then grounds its plates from the ck rise until `near` rises, the early part of the discharge, so that `vref` is settled again before the comparator window opens. `slot` moves only at a ck fall, where `near` is still high, so its edges cannot start a partial refresh. In the slow range both blocks behave as before. Until the core drives `near`, `spice/rcosc.spice` ties the divider's `near` pin to vdd, which keeps the slow range's refresh on every ck low pulse.
 
 The `divider_fast_refresh` bench runs the divider alone with ideal `ck`, `near` and `slot` and a load of 48 um2 of lvt PMOS gate (the OTA input pair) and 10 fF on `vref`. At tt the period is 977 ns, the ck low pulse 40 ns and the window 600 ns. All three are scaled by 0.75 at ff_hot and by 1.28 at ss_cold. The settled value is `vref` after a 2 us grounding with en low. Each refresh is judged at the crossing that ends its period, and the spread is the largest deviation of `vref` from its mean over the 64 crossings, which include two refreshes. Both are limited to 0.1 %. The figures below come from `signoff sim signoff/rcosc.toml divider_fast_refresh` (runs in `build/logic/divider_fast_CORNER`, schematic of the divider).
 
@@ -208,7 +208,7 @@ The scale factors are fitted by `scripts/fit_rc_bank.py` (`make rc-bank-fit`). T
 | schmitt_fast | the fast range's S1, a small current-starved trigger on vc with about 10 fF of gate, fed from the fast branch |
 | comparator_fast | the fast range's comparator, a 2.4 uA lvt PMOS pair of 1 um2 a side with a second gain stage and an output inverter |
 | core | wiring of bias, S1, ota_gate, OTA, S2, charge_ctrl and the fast range's blocks; brings out near for the divider; the drawn leaf cell, laid out by `layout/core.py` |
-| ready_counter | `ready` on the eighth ck rise and, in the fast range, `slot` for the period after every 32nd ck rise; SystemVerilog in `rtl/`, synthesised onto sky130_fd_sc_hd and written out as a SPICE netlist of kit cells by `scripts/netlist_to_spice.py` |
+| ready_counter | `ready` on the eighth ck rise and, in the fast range, `slot` for the period after the first ck rise and every 32nd rise after it; SystemVerilog in `rtl/`, synthesised onto sky130_fd_sc_hd and written out as a SPICE netlist of kit cells by `scripts/netlist_to_spice.py` |
 | rcosc | top level: rc_bank, ref_divider, core, ready_counter, four kit inverters for the tc complements, and the nominal trim and tc codes |
 
 ### The core's fast range
