@@ -1,4 +1,4 @@
-fast range frequency against supply at the nominal fast code
+fast range frequency at 1.6, 1.8 and 2.0 V at the nominal fast code
 .include ../spice/rcosc.spice
 
 .param supply = 1.8
@@ -14,10 +14,10 @@ ven en_source 0 pwl(0 0 1u 0 1.002u {supply})
 .save v(ck)
 
 .control
-let supplies = vector(5)*0.1 + 1.6
-let freq = vector(5)
+let supplies = vector(3)*0.2 + 1.6
+let freq = vector(3)
 let index = 0
-while index < 5
+while index < 3
   let level = supplies[index]
   set level_value = $&level
   alterparam supply = $level_value
@@ -30,9 +30,9 @@ while index < 5
   let freq[index] = 1/(edge_b - edge_a)
   let index = index + 1
 end
-let fast_deviation_pct = 100*vecmax(abs(freq/freq[2] - 1))
+let fast_deviation_pct = 100*vecmax(abs(freq/freq[1] - 1))
 let index = 0
-while index < 5
+while index < 3
   let volts = supplies[index]*10
   let khz = freq[index]/1000
   echo "fast_freq_$&volts = $&khz"
