@@ -8,10 +8,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from rcosc import logs, periods, top_figures
+from rcosc import fast_figures, logs, periods, top_figures
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TARGET_HZ = 32768.0
+FAST_TARGET_HZ = 1.024e6
+FAST_SUPPLIES = (1.6, 1.8, 2.0)
 CODES = 64
 LOGS = ("run.log", "post.log", "command.log")
 EXTRACTED = "* core, extracted by Magic"
@@ -234,7 +236,7 @@ def trim_codes(frequencies, best_code, target=TARGET_HZ):
     return tried
 
 
-def trim_points(run):
+def trim_points(run, target=TARGET_HZ, best_name="best_code"):
     starts, stops = run.values("edge_a"), run.values("edge_b")
     if len(starts) != len(stops):
         raise DatasheetError(f"{run.folder}: {len(starts)} edge_a against {len(stops)} edge_b")
@@ -244,10 +246,10 @@ def trim_points(run):
             raise DatasheetError(f"{run.folder}: edge_b {stop:g} s is not after edge_a {start:g} s")
         # the trim bench's two edges span one period
         frequencies.append(1 / (stop - start))
-    best = run.value("best_code")
+    best = run.value(best_name)
     if best != int(best):
-        raise DatasheetError(f"{run.folder}: best_code {best} is not a whole code")
-    return trim_codes(frequencies, int(best))
+        raise DatasheetError(f"{run.folder}: {best_name} {best} is not a whole code")
+    return trim_codes(frequencies, int(best), target)
 
 
 # minimum, typical and maximum over the corners
@@ -463,8 +465,30 @@ def electrical_tables(inputs):
         row("Worst setup slack", "at least 0", "ns", "flow", "worst_setup_ns", **flow),
         row("Worst hold slack", "at least 0", "ns", "flow", "worst_hold_ns", **flow),
     ]
+    fast = [
+        row("Frequency at the nominal fast code", "", "kHz", "fast_top", "fast_freq_khz"),
+        row("Error from 1.024 MHz at the best code", "-0.5 to 0.5 at tt", "%", "fast_trim", "fast_error_pct",
+            corners=tt),
+        row("Best code", "", "", "fast_trim", "fast_best_code", corners=tt),
+        row("Frequency change over 1.6 to 2.0 V", "at most 2", "%", "fast_supply", "fast_deviation_pct"),
+        row("Change of f times tau over 0 to 70 C", "at most 1", "%", "fast_temperature",
+            "fast_ftau_deviation_pct"),
+        row("VDD current, bias input excluded", "at most 3 at tt", "uA", "fast_top", "fast_idd_ua"),
+        row("Start-up to within 1 % of the final period", "at most 10", "us", "fast_top", "fast_settle_us"),
+        row("ck low pulse, shortest and longest", "20 to 100", "ns", "fast_top", "fast_ck_low_ns"),
+        row("vref at the crossings over 64 periods, largest change from the mean", "at most 0.1", "%",
+            "fast_top", "fast_vref_spread_pct"),
+        row("Cycle-to-cycle jitter, estimate from .noise, share of the period", "below 1", "%", "fast_jitter",
+            "jitter_pct"),
+        row("Power-down current after the fast range", "at most 50", "nA", "fast_powerdown", "idd_na"),
+        row("Bad ck edges", "0", "", "fast_top", "fast_bad_edges"),
+        row("Rising ck edges to ready", "8", "", "fast_top", "fast_ready_edges"),
+        row("Bad ck edges, enables alternating the range", "0", "", "ranges", "range_bad_edges"),
+        row("Rising ck edges to ready, each enable of the alternating run", "8", "", "ranges",
+            "range_ready_edges"),
+    ]
     return [("Frequency and trim", frequency), ("Temperature-coefficient trim", tc_trim), ("Timing and jitter", timing),
-            ("Current", current), ("Function", function), ("Counter", counter)]
+            ("Current", current), ("Function", function), ("Counter", counter), ("Fast range (1.024 MHz)", fast)]
 
 
 def electrical_rst(inputs, tables):
@@ -502,8 +526,15 @@ def plot_data(inputs):
         noise = inputs.run("main", "jitter", corner)
         jitter[corner] = {name: noise.value(f"{name}_ns") for name in ("comparator", "s2", "rc_node", "estimate")}
     trim["tt"]["points"].update(trim_points(inputs.run("main", "trim", "tt")))
+    fast = {"trim": trim_points(inputs.run("main", "fast_trim", "tt"), FAST_TARGET_HZ, "fast_best_code"),
+            "supply": {}}
+    for corner in CORNERS:
+        swept = inputs.run("main", "fast_supply", corner)
+        fast["supply"][corner] = {"supplies": list(FAST_SUPPLIES),
+                                  "hz": [swept.value(f"fast_freq_{round(level * 10)}") * 1e3 for level in FAST_SUPPLIES]}
     return {"trim": trim, "supply": supply, "temperature": temperature, "currents": currents, "jitter": jitter,
-            "startup": startup_waves(inputs.folder("main", "top", "tt"))}
+            "startup": startup_waves(inputs.folder("main", "top", "tt")), "fast": fast,
+            "fast_startup": fast_startup_waves(inputs.folder("main", "fast_top", "tt"))}
 
 
 def startup_waves(folder):
@@ -523,6 +554,24 @@ def startup_waves(folder):
     inside = (waves.time >= start - 5e-6) & (waves.time <= stop)
     return {"time": waves.time[inside], "vdd": vdd,
             **{name: waves[name][inside] for name in ("en", "ck", "vc", "ready")}}
+
+
+def fast_startup_waves(folder):
+    """en, ck, vref and ready of the fast range's long bench from 1 us before en rises to two periods after ready."""
+    waves = periods.read_wrdata(folder / "fast_top.dat", fast_figures.NAMES)
+    vdd = float(waves["en"].max())
+    windows = periods.enable_windows(waves.time, waves["en"], vdd)
+    if len(windows) != 1:
+        raise DatasheetError(f"{folder}/fast_top.dat: {len(windows)} enables, expected one")
+    start = windows[0].start
+    ready = periods.crossings(waves.time, waves["ready"], vdd / 2, True)
+    rises = periods.crossings(waves.time, waves["ck"], vdd / 2, True)
+    ready = ready[ready > start]
+    if not len(ready) or len(rises) < 2:
+        raise DatasheetError(f"{folder}/fast_top.dat: ready never rises after en")
+    stop = ready[0] + 2 * float(periods.periods(rises)[-1])
+    inside = (waves.time >= start - 1e-6) & (waves.time <= stop)
+    return {"time": waves.time[inside], "vdd": vdd, **{name: waves[name][inside] for name in ("en", "ck", "ready")}}
 
 
 def main(argv=None):

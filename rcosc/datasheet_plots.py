@@ -120,8 +120,53 @@ def jitter(data, path):
     return save(figure, path)
 
 
+def fast_trim(data, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    points = sorted(data.items())
+    axes.plot([code for code, _ in points], [hertz / 1e6 for _, hertz in points], "o", color=COLORS["tt"],
+              markerfacecolor="none", label="tt transistors, trim search")
+    axes.axhline(1.024, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_xlim(0, 63)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left")
+    return save(figure, path)
+
+
+def fast_supply(data, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        entry = data[corner]
+        hertz = np.asarray(entry["hz"])
+        middle = hertz[len(hertz) // 2]
+        axes.plot(entry["supplies"], 100 * (hertz / middle - 1), "o-", color=COLORS[corner],
+                  label=f"{corner}, {middle / 1e6:.4f} MHz at 1.8 V")
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel("change from 1.8 V (%)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    return save(figure, path)
+
+
+def fast_startup(data, path):
+    figure, panels = plt.subplots(3, 1, figsize=SIZE, sharex=True)
+    time = (data["time"] - data["time"][0]) * 1e6
+    for axes, name in zip(panels, ("en", "ck", "ready")):
+        axes.plot(time, data[name], color="tab:blue", linewidth=0.8)
+        axes.set_ylabel(f"{name} (V)", fontsize=8)
+        axes.set_ylim(-0.1 * data["vdd"], 1.15 * data["vdd"])
+        axes.tick_params(labelsize=8)
+        axes.grid(alpha=0.3)
+    panels[-1].set_xlabel("time from 1 us before en rises (us)")
+    return save(figure, path)
+
+
 def draw_all(data, folder):
     return [
+        fast_trim(data["fast"]["trim"], folder / "fast_trim.png"),
+        fast_supply(data["fast"]["supply"], folder / "fast_supply.png"),
+        fast_startup(data["fast_startup"], folder / "fast_startup.png"),
         trim(data["trim"], folder / "trim.png"),
         supply(data["supply"], folder / "supply.png"),
         temperature(data["temperature"], folder / "temperature.png"),

@@ -42,6 +42,7 @@ def figures(waves, vdd):
         "fast_ck_low_ns": [min(lows) * 1e9, max(lows) * 1e9],
         "fast_vref_spread_pct": float(np.max(np.abs(vref / vref.mean() - 1)) * 100),
         "fast_final_period_ns": spans[-1] * 1e9,
+        "fast_freq_khz": 1e-3 / spans[-1],
     }
 
 

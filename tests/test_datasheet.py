@@ -303,3 +303,47 @@ def test_startup_without_ready_fails(tmp_path):
     (tmp_path / "top.dat").write_text("0 1 2\n")
     with pytest.raises(periods.WaveformError):
         datasheet.startup_waves(tmp_path)
+
+
+def fast_linear(code):
+    return 0.82e6 + 6500.0 * code
+
+
+def test_fast_trim_points_take_their_own_target_and_name(tmp_path):
+    # 1.024 MHz lies between codes 31 (1.0215 MHz) and 32 (1.028 MHz); the search runs as the slow one
+    order = [32, 16, 24, 28, 30, 31]
+    log = "".join(f"edge_a = 1e-06\nedge_b = {1e-6 + 1 / fast_linear(code):.12e}\n" for code in order)
+    run = datasheet.read_run(bench(tmp_path, "fast_trim", "tt", log + "fast_best_code = 3.1e+01\n"))
+    points = datasheet.trim_points(run, datasheet.FAST_TARGET_HZ, "fast_best_code")
+    assert sorted(points) == sorted(order)
+    assert points[32] == pytest.approx(fast_linear(32))
+    with pytest.raises(DatasheetError, match="printed no best_code"):
+        datasheet.trim_points(run)
+    # against the slow target every bit is dropped, which asks for runs that the log does not hold
+    with pytest.raises(DatasheetError, match="too few"):
+        datasheet.trim_points(run, datasheet.TARGET_HZ, "fast_best_code")
+
+
+def fast_top_file(path, ready_at=None):
+    time = np.arange(0, 40e-6, 5e-9)
+    en = np.where(time > 2e-6, 1.8, 0.0)
+    ck = np.where((time > 2.2e-6) & (np.mod(time - 2.2e-6, 1e-6) < 0.96e-6), 1.8, 0.0)
+    ready = np.where(time > ready_at, 1.8, 0.0) if ready_at else np.zeros_like(time)
+    columns = []
+    for signal in (en, ck, ready, np.full_like(time, 0.6), np.full_like(time, -2e-6)):
+        columns += [time, signal]
+    np.savetxt(path / "fast_top.dat", np.column_stack(columns))
+
+
+def test_fast_startup_window(tmp_path):
+    fast_top_file(tmp_path, ready_at=10.2e-6)
+    waves = datasheet.fast_startup_waves(tmp_path)
+    assert waves["time"][0] == pytest.approx(1e-6, abs=10e-9)
+    assert waves["time"][-1] == pytest.approx(12.2e-6, abs=20e-9)
+    assert set(waves) == {"time", "vdd", "en", "ck", "ready"}
+
+
+def test_fast_startup_without_ready_fails(tmp_path):
+    fast_top_file(tmp_path)
+    with pytest.raises(DatasheetError, match="ready never rises"):
+        datasheet.fast_startup_waves(tmp_path)
