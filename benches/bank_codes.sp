@@ -6,22 +6,9 @@ rc bank discharge time at every trim code
 .csparam charged = 5u
 .csparam release = 5.01u
 
-* trim drivers
-vt0 drive0 0 dc 0
-vt1 drive1 0 dc 0
-vt2 drive2 0 dc 0
-vt3 drive3 0 dc 0
-vt4 drive4 0 dc 0
-vt5 drive5 0 dc 0
-rt0 drive0 t0 1k
-rt1 drive1 t1 1k
-rt2 drive2 t2 1k
-rt3 drive3 t3 1k
-rt4 drive4 t4 1k
-rt5 drive5 t5 1k
+.include trim_pins.spice
 
 .include tc_pins.spice
-
 
 * slow range
 vdd vdd 0 {vdd}
@@ -35,7 +22,7 @@ vrelease release_drive 0 pwl(0 1 5u 1 5.01u 0)
 sprecharge precharge vc release_drive 0 bench_switch
 .model bench_switch sw vt=0.5 ron=100 roff=1e16
 .ic v(vc)=0
-.save v(vc) v(xbank.bit4_top)
+.save v(vc) v(xbank.bit4_top) v(xbank.fast_bit4_top)
 
 .control
 let freq = vector(64)
@@ -71,10 +58,11 @@ while code < 64
   let before = index - 1
   let crossing = time[before] + (threshold - v(vc)[before])*(time[index] - time[before])/(v(vc)[index] - v(vc)[before]) - release
 
-  * a string that is not charged at the release, or sits outside the rails, voids the run
+  * a string not charged at the release or outside the rails, or an idle string off vss, voids the run
   meas tran vc_release find v(vc) at=$&charged
   meas tran trim_top find v(xbank.bit4_top) at=$&charged
-  let valid = (abs(vc_release - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)
+  meas tran idle_top find v(xbank.fast_bit4_top) at=$&charged
+  let valid = (abs(vc_release - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)*(abs(idle_top) lt 0.1)
   let const.freq[code] = valid/(crossing + 0.7u)
   destroy
   let code = code + 1
