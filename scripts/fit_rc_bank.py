@@ -18,11 +18,13 @@ GROUPS = ("base", "range", *(f"bit{bit}" for bit in BITS), *(f"step{bit}" for bi
 # estimates. the law sets the steps of that frequency, so the fit works on these periods
 ALLOWANCE = 0.7e-6
 
-# per range: allowance, law string, name of the factor block, prefix of the string's instances
+# per range: allowance, law string, name of the factor block, prefix of the string's instances, and
+# whether the fit carries the term of the string's own capacitance
 RANGES = {
-    "slow": (ALLOWANCE, rc_bank.STRING_OHM, "FIT", ""),
-    "fast": (rc_bank.FAST_ALLOWANCE, rc_bank.FAST_STRING_OHM, "FAST_FIT", "fast_"),
+    "slow": (ALLOWANCE, rc_bank.STRING_OHM, "FIT", "", False),
+    "fast": (rc_bank.FAST_ALLOWANCE, rc_bank.FAST_STRING_OHM, "FAST_FIT", "fast_", True),
 }
+FINE_GROUPS = GROUPS[2:]
 
 FIGURE = re.compile(r"(bank_settled|bank_discharge_ns)_(\d+) = (\S+)")
 RESISTOR = re.compile(r"^x(\w+) \S+ \S+ \S+ sky130_fd_pr__res_(xhigh|high)_po_(\w+) l=(\S+)", re.M)
@@ -76,18 +78,35 @@ def conducting(code):
     return [row[group] for group in GROUPS]
 
 
-def effective_values(times, string_ohm, allowance=ALLOWANCE):
-    """Least-squares value of each group in ohms, and the largest residual in seconds.
+def string_term(targets):
+    """F^2/S at every code, F being the law's fine resistance in the string and S the whole string.
+
+    Capacitance on the nodes above the fine bits discharges through F alone, so it adds about
+    c ln(3) F^2/S to the discharge. Against 0.5 pF that bows the fast string's times by over a
+    nanosecond, while it vanishes at code 63, where F is zero.
+    """
+    values = np.array([targets[group] for group in GROUPS])
+    fine = np.array([group in FINE_GROUPS for group in GROUPS])
+    matrix = np.array([conducting(code) for code in range(CODES)], dtype=float)
+    return (matrix[:, fine] @ values[fine]) ** 2 / (matrix @ values)
+
+
+def effective_values(times, string_ohm, allowance=ALLOWANCE, term=None):
+    """Least-squares value of each group in ohms, the largest residual in seconds and the coefficient
+    of the extra term in seconds per ohm (zero without it).
 
     The periods are taken in units of the fitted period at code 63, which stands for the law's
     string at code 63, so the base comes back as string_ohm whatever the capacitance.
     """
     matrix = np.array([conducting(code) for code in range(CODES)], dtype=float)
+    if term is not None:
+        matrix = np.column_stack([matrix, term])
     periods = np.asarray(times, dtype=float) + allowance
     coefficients = np.linalg.lstsq(matrix, periods, rcond=None)[0]
     residual = float(np.max(np.abs(matrix @ coefficients - periods)))
-    values = coefficients * string_ohm / coefficients[0]
-    return dict(zip(GROUPS, values.tolist())), residual
+    values = coefficients[:len(GROUPS)] * string_ohm / coefficients[0]
+    extra = float(coefficients[len(GROUPS)]) if term is not None else 0.0
+    return dict(zip(GROUPS, values.tolist())), residual, extra
 
 
 def resistor_ohm(device, width, length):
@@ -100,7 +119,7 @@ def resistor_ohm(device, width, length):
 def group_ohms(netlist, prefix=""):
     widths = {name: width for width, name in rc_bank.WIDTH_NAMES.items()}
     totals = dict.fromkeys(GROUPS[1:], 0.0)
-    others = [other for *_, other in RANGES.values() if other and other != prefix]
+    others = [other for _, _, _, other, _ in RANGES.values() if other and other != prefix]
     for name, device, width, length in RESISTOR.findall(netlist):
         if not name.startswith(prefix) or any(name.startswith(other) for other in others):
             continue
@@ -116,7 +135,7 @@ def group_ohms(netlist, prefix=""):
 def law_targets(range_name="slow"):
     """Law value of each group: the base stands for the whole string at code 63, the others are read
     from the generator's netlist with their factors taken out."""
-    _, string_ohm, block, prefix = RANGES[range_name]
+    _, string_ohm, block, prefix, _ = RANGES[range_name]
     factors = getattr(rc_bank, block)
     nominal = group_ohms(rc_bank.netlist(), prefix)
     return {"base": string_ohm, **{group: nominal[group] / factors[group] for group in nominal}}
@@ -146,17 +165,25 @@ def main(argv=None):
                         help="the string to fit, slow (bank_fit) or fast (bank_fast_fit)")
     parser.add_argument("-n", "--dry-run", action="store_true", help="print the fit and leave the generator as it is")
     args = parser.parse_args(argv)
-    allowance, string_ohm, block, _ = RANGES[args.range_name]
+    allowance, string_ohm, block, _, with_term = RANGES[args.range_name]
     old = getattr(rc_bank, block)
     if set(GROUPS) != set(old):
         raise FitError(f"the generator's factors are {sorted(old)}, the fit's groups {sorted(GROUPS)}")
 
     times = read_times(args.log.read_text())
-    effective, residual = effective_values(times, string_ohm, allowance)
     targets = law_targets(args.range_name)
+    term = string_term(targets) if with_term else None
+    effective, residual, extra = effective_values(times, string_ohm, allowance, term)
+    if with_term:
+        # the term is zero at code 31 and largest at code 32, so the range segment takes it on to
+        # keep the boundary step of the law
+        targets["range"] += float(extra * term[32]) * string_ohm / (times[-1] + allowance)
     factors = new_factors(old, targets, effective)
 
     print(f"fit of {args.log}, largest residual {residual * 1e9:.2f} ns")
+    if with_term:
+        print(f"capacitance above the fine bits {extra / math.log(3) * 1e15:.1f} fF, "
+              f"{extra * term[32] * 1e9:.2f} ns at code 32")
     print(f"{'group':6}  {'effective ohm':>13}  {'target ohm':>13}  {'factor':>9}  {'new':>9}  {'change %':>8}")
     for group in GROUPS:
         change = (factors[group] / old[group] - 1) * 100

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # law, in units of the string at code 63
-STRING_OHM = 5.06e6
+STRING_OHM = 4.926e6
 FINE_STEP = 0.00745
 BOUNDARY_STEP = 0.006
 TC_LSB_SHARE = 0.018
@@ -32,6 +32,9 @@ FIT = {
 # the fast string, in units of its own string at code 63; its law counts 80 ns of core delay and charge
 # pulse against the slow string's 0.7 us, so its resistors make a smaller share of the period
 FAST_STRING_OHM = 1.172e6
+# below the slow string's fine step, because with its fitted factors the fast string reaches well over
+# 20 % each way, and its steps at ss_cold are the largest
+FAST_FINE_STEP = 0.0073
 FAST_ALLOWANCE = 80e-9
 FAST_PERIOD_63 = 802e-9
 SLOW_ALLOWANCE = 0.7e-6
@@ -39,11 +42,11 @@ SLOW_PERIOD_63 = 25.13e-6
 
 # scale factors of the fast string, typed out like FIT from the bank_fast_fit bench
 FAST_FIT = {
-    "base": 1.034, "range": 1.0212064734147503,
-    "bit4": 1.0111850694224525, "bit3": 1.0062259075507198, "bit2": 1.0042562505307584,
-    "bit1": 1.0147454103771607, "bit0": 1.0656648037549699,
-    "step4": 0.9879499128324927, "step3": 0.9878147514214908, "step2": 0.9880196461062603,
-    "step1": 0.9776347130128045, "step0": 0.9343785901414463,
+    "base": 1.0225, "range": 1.1439959684528165,
+    "bit4": 1.0687871830370204, "bit3": 1.062118121170278, "bit2": 1.057089968052124,
+    "bit1": 1.0539812394977137, "bit0": 1.0519812649137246,
+    "step4": 1.067680048012136, "step3": 1.0649818895840877, "step2": 1.06351699237958,
+    "step1": 1.061440621389196, "step0": 1.061825923896402,
 }
 
 BIT_SWITCH_W = {4: 1, 3: 1, 2: 2, 1: 4, 0: 7}
@@ -57,9 +60,10 @@ WIDTH_NAMES = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41"}
 # fifth of C_f, and above the 290 kohm of the pairs that capacitance hid the lower segments from the
 # discharge; at vss it sees only the few kohm below it. Its switches are sized at their own nodes
 RANGES = {
-    "slow": {"prefix": "", "string_ohm": STRING_OHM, "fit": FIT, "switch_scale": 1, "composition": 1.0,
-             "pairs_at_vss": True},
-    "fast": {"prefix": "fast_", "string_ohm": FAST_STRING_OHM, "fit": FAST_FIT, "switch_scale": None,
+    "slow": {"prefix": "", "string_ohm": STRING_OHM, "fine_step": FINE_STEP, "fit": FIT, "switch_scale": 1,
+             "composition": 1.0, "pairs_at_vss": True},
+    "fast": {"prefix": "fast_", "string_ohm": FAST_STRING_OHM, "fine_step": FAST_FINE_STEP, "fit": FAST_FIT,
+             "switch_scale": None,
              "composition": (1 - FAST_ALLOWANCE / FAST_PERIOD_63) / (1 - SLOW_ALLOWANCE / SLOW_PERIOD_63),
              "pairs_at_vss": False},
 }
@@ -296,9 +300,10 @@ def string(range_name, kept, notes):
     """Lines of one range's string from its vc end to vss, with its section labels."""
     law = RANGES[range_name]
     fit, string_ohm = law["fit"], law["string_ohm"]
-    fine = FINE_STEP * string_ohm
+    fine_step = law["fine_step"]
+    fine = fine_step * string_ohm
     range_ohm = (string_ohm + 31 * fine) * (1 + BOUNDARY_STEP) - string_ohm
-    coarse = FINE_STEP * (string_ohm + range_ohm)
+    coarse = fine_step * (string_ohm + range_ohm)
     pair_ohm = TC_LSB_SHARE * string_ohm * law["composition"]
     base_ohm = (string_ohm - 15 * pair_ohm) * fit["base"]
     base_xhigh = BASE_XHIGH_SHARE * string_ohm * law["composition"] * fit["base"]

@@ -35,14 +35,14 @@ def run_log(times, settled=None):
 
 
 def test_known_group_values_come_back():
-    effective, residual = fit_rc_bank.effective_values(synthetic_times(KNOWN), KNOWN["base"])
-    assert residual < 1e-15
+    effective, residual, extra = fit_rc_bank.effective_values(synthetic_times(KNOWN), KNOWN["base"])
+    assert residual < 1e-15 and extra == 0
     for group, value in KNOWN.items():
         assert effective[group] == pytest.approx(value, rel=1e-9), group
 
 
 def test_the_scale_is_the_period_at_code_63():
-    effective, _ = fit_rc_bank.effective_values(synthetic_times(KNOWN), 2 * KNOWN["base"])
+    effective, _, _ = fit_rc_bank.effective_values(synthetic_times(KNOWN), 2 * KNOWN["base"])
     assert effective["base"] == pytest.approx(2 * KNOWN["base"], rel=1e-12)
     assert effective["step0"] == pytest.approx(2 * KNOWN["step0"], rel=1e-9)
 
@@ -163,7 +163,7 @@ def fast_times(values):
 
 
 def test_known_fast_values_come_back_with_the_fast_allowance():
-    effective, residual = fit_rc_bank.effective_values(fast_times(FAST_KNOWN), FAST_KNOWN["base"],
+    effective, residual, _ = fit_rc_bank.effective_values(fast_times(FAST_KNOWN), FAST_KNOWN["base"],
                                                        rc_bank.FAST_ALLOWANCE)
     assert rc_bank.FAST_ALLOWANCE == 80e-9 and residual < 1e-16
     for group, value in FAST_KNOWN.items():
@@ -171,7 +171,7 @@ def test_known_fast_values_come_back_with_the_fast_allowance():
 
 
 def test_the_slow_allowance_on_fast_times_is_caught():
-    effective, _ = fit_rc_bank.effective_values(fast_times(FAST_KNOWN), FAST_KNOWN["base"])
+    effective, _, _ = fit_rc_bank.effective_values(fast_times(FAST_KNOWN), FAST_KNOWN["base"])
     # the base then stands for 1.4 us more, which shrinks every other group by about 40 %
     assert effective["bit0"] < 0.7 * FAST_KNOWN["bit0"]
 
@@ -179,13 +179,13 @@ def test_the_slow_allowance_on_fast_times_is_caught():
 def test_fast_targets_follow_the_fast_law_alone():
     targets = fit_rc_bank.law_targets("fast")
     assert targets["base"] == rc_bank.FAST_STRING_OHM
-    assert targets["bit0"] == pytest.approx(rc_bank.FINE_STEP * rc_bank.FAST_STRING_OHM, rel=1e-4)
+    assert targets["bit0"] == pytest.approx(rc_bank.FAST_FINE_STEP * rc_bank.FAST_STRING_OHM, rel=1e-4)
     for bit in range(5):
         assert targets[f"bit{bit}"] == pytest.approx(2 ** bit * targets["bit0"], rel=1e-4)
-        assert targets[f"step{bit}"] / (2 ** bit * targets["range"]) == pytest.approx(rc_bank.FINE_STEP, rel=1e-3)
+        assert targets[f"step{bit}"] / (2 ** bit * targets["range"]) == pytest.approx(rc_bank.FAST_FINE_STEP, rel=1e-3)
     slow = fit_rc_bank.group_ohms(rc_bank.netlist())
     fast = fit_rc_bank.group_ohms(rc_bank.netlist(), "fast_")
-    ratio = rc_bank.FAST_STRING_OHM / rc_bank.STRING_OHM
+    ratio = rc_bank.FAST_STRING_OHM * rc_bank.FAST_FINE_STEP / (rc_bank.STRING_OHM * rc_bank.FINE_STEP)
     assert fast["bit3"] / slow["bit3"] == pytest.approx(ratio * rc_bank.FAST_FIT["bit3"] / rc_bank.FIT["bit3"], rel=1e-4)
 
 
@@ -224,3 +224,50 @@ def test_a_garbled_fast_log_fails(tmp_path):
     log.write_text(run_log(fast_times(FAST_KNOWN)).replace("bank_discharge_ns_63 = ", "bank_discharge_ns_63 = x"))
     with pytest.raises(FitError):
         fit_rc_bank.main(["-n", "--range", "fast", str(log)])
+
+
+# 120 fF above the fine bits, near what the fast string carries
+STRING_CAPACITANCE = 120e-15
+
+
+def bowed_times(values, capacitance=STRING_CAPACITANCE):
+    term = fit_rc_bank.string_term(values)
+    return [time + capacitance * math.log(3) * extra for time, extra in zip(fast_times(values), term)]
+
+
+def test_the_string_term_is_zero_at_code_63_and_largest_at_code_0():
+    term = fit_rc_bank.string_term(FAST_KNOWN)
+    fine = sum(FAST_KNOWN[group] for group in fit_rc_bank.FINE_GROUPS)
+    assert term[63] == 0 and term[31] == 0
+    assert term[0] == pytest.approx(fine ** 2 / (fine + FAST_KNOWN["base"] + FAST_KNOWN["range"]), rel=1e-12)
+    # t5 high leaves the step segments and the range segment out
+    fine_high = sum(FAST_KNOWN[f"bit{bit}"] for bit in range(5))
+    assert term[32] == pytest.approx(fine_high ** 2 / (fine_high + FAST_KNOWN["base"]), rel=1e-12)
+
+
+def test_the_string_term_comes_back_with_the_groups():
+    term = fit_rc_bank.string_term(FAST_KNOWN)
+    effective, residual, extra = fit_rc_bank.effective_values(bowed_times(FAST_KNOWN), FAST_KNOWN["base"],
+                                                              rc_bank.FAST_ALLOWANCE, term)
+    assert residual < 1e-16
+    assert extra / math.log(3) == pytest.approx(STRING_CAPACITANCE, rel=1e-6)
+    for group, value in FAST_KNOWN.items():
+        assert effective[group] == pytest.approx(value, rel=1e-6), group
+
+
+def test_a_bow_without_the_term_misses_the_fast_bound():
+    times = bowed_times(FAST_KNOWN)
+    _, residual, _ = fit_rc_bank.effective_values(times, FAST_KNOWN["base"], rc_bank.FAST_ALLOWANCE)
+    assert residual > 4e-4 * (times[-1] + rc_bank.FAST_ALLOWANCE)
+    # with the term the same times fit, and a bow of the other sign gives a negative capacitance
+    term = fit_rc_bank.string_term(FAST_KNOWN)
+    _, _, extra = fit_rc_bank.effective_values(bowed_times(FAST_KNOWN, -STRING_CAPACITANCE), FAST_KNOWN["base"],
+                                               rc_bank.FAST_ALLOWANCE, term)
+    assert extra / math.log(3) == pytest.approx(-STRING_CAPACITANCE, rel=1e-6)
+
+
+def test_the_fast_fit_takes_a_bowed_log(tmp_path):
+    values = {**FAST_KNOWN, "base": rc_bank.FAST_STRING_OHM}
+    log = tmp_path / "run.log"
+    log.write_text(run_log(bowed_times(values)))
+    fit_rc_bank.main(["-n", "--range", "fast", str(log)])

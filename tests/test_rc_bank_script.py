@@ -122,7 +122,7 @@ def test_the_fast_string_follows_its_own_law_and_factors():
     import rc_bank
 
     lengths = lengths_of(rc_bank.netlist(), "fast_")
-    fine = rc_bank.FINE_STEP * rc_bank.FAST_STRING_OHM
+    fine = rc_bank.FAST_FINE_STEP * rc_bank.FAST_STRING_OHM
     assert abs(rc_bank.high_length(fine * rc_bank.FAST_FIT["bit0"], 0.35) - lengths["xfast_bit0"]) < 1e-3
     assert abs(rc_bank.high_length(2 * fine * rc_bank.FAST_FIT["bit1"], 0.35) - lengths["xfast_bit1"]) < 1e-3
     # the slow string keeps its own law beside it
@@ -153,8 +153,8 @@ def test_fast_switches_are_sized_at_their_own_nodes_and_slow_ones_keep_their_tab
               for line in rc_bank.netlist().splitlines() if "nfet_01v8_lvt" in line}
     assert len(widths) == 48
     assert widths["xstep0_switch"] == 28 and widths["xbit0_switch"] == 7 and widths["xpair_lsb_x_switch"] == 2
-    # step0 at vss sees 0 v: 795 ohm um over 0.6 % of its 2.08 kohm
-    assert widths["xfast_step0_switch"] == widths["xfast_step0_range"] == 69
+    # step0 at vss sees 0 v: 795 ohm um over 0.6 % of its 2.12 kohm
+    assert widths["xfast_step0_switch"] == widths["xfast_step0_range"] == 63
     assert rc_bank.switch_ohm_um(0.0) == 795 and rc_bank.switch_ohm_um(0.45) == pytest.approx(1426)
 
 
