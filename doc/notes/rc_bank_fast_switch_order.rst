@@ -86,15 +86,9 @@ ratio of 1.4999 against the 1.5 that 20 % each way needs, and it must be
 widened by scaling the range segment and the fine groups together, because
 the range segment alone would enlarge the step at the boundary of t5.
 
-The linear fit still refuses the fast string, with a largest residual of
-1.37 ns against its bound of about 0.32 ns (``bank_fast_fit`` at tt, run
-folder ``build/bank2/fit2``). In the run before the base factor was raised
-(``build/bank2/fit1``) the residuals bowed with the code inside each half of
-the range (-1.3 ns at code 0, +0.65 ns near code 13, -1.49 ns at code 31), so the discharge time carries a term of
-second order in the fine resistance. It is taken to be the capacitance
-distributed along the fine bits, which now sits above only the fine
-resistance, but that has not been run yet. Until the fit accepts the string,
-its fine factors stay at the slow string's values.
+The linear fit still refused the fast string after the reorder. Its cause and
+fix, and the reach, are recorded in the note Fast string's fit bowed by the
+capacitance above its fine bits.
 
 The closed range gate was also checked with an svt pfet. At ss_cold with
 both ends at 0.9 V the gate is 1.36 Mohm with the hvt pfet (w = 8 um,
@@ -105,14 +99,10 @@ l = 0.15 um brings the peak down to 94 kohm but leaks 206 nA when open at
 ff_hot, far over the 0.3 nA of the vc leakage row. These figures come from
 operating points of the gate's devices alone.
 
-Open in the slow range
-----------------------
+Slow range after the reorder
+----------------------------
 
-After the reorder, ``bank_codes`` at ff_hot (run folder ``build/bank2/codes``,
-no mismatch samples, schematic of the bank alone) missed its row with a
-largest step of 272.8 %, against 0.743 % before the change. The slow string's
-lines are unchanged. Codes 7, 38 and 54 gave 36.8, 172.0 and 36.6 kHz beside
-neighbours near 37.6, 46.4 and 51.6 kHz. A run of code 38 alone showed v(vc)
-falling to -0.25 V at 15 us, so the transient itself goes wrong there and the
-crossing estimate of the bench only reports it. At tt and ss_cold the same run
-gave 0.741 % and 0.758 %, as before. The cause has not been found yet.
+After the reorder, ``bank_codes`` at ff_hot missed its row with a largest
+step of 272.8 % (run folder ``build/bank2/codes``). The idle fast string had
+been thrown onto a false solution at the start of the run, as recorded in the
+note Idle fast string on a false solution in the slow code sweep.

@@ -26,3 +26,15 @@ nets to 36.8 fF and 37.8 fF (extraction of commit 71b8c38). The rest of the
 load is the fast units' own, so code 63 is still expected below 39.3 kHz; the
 slow range's fast end must be brought back when the bank is refitted on the
 joined core, or the vc routing shortened further.
+
+On the joined oscillator (the core of main with its fast units and the
+bank's range gate) the window bench gave 38.58 kHz at code 63 at tt
+(``signoff sim``, run folder ``build/bank3/window0``, extracted core). The
+slow string's law was scaled from 5.06 to 4.926 Mohm (``STRING_OHM`` in
+``scripts/rc_bank.py``), in proportion to the discharge part of the period
+with 0.7 us of core delay and charge pulse kept. The window bench then gave
+39.60 kHz at code 63 and a window of 6.50 us (``build/bank3/window1``). The
+scale is common to every slow group, so the fit was not run again, and
+``bank_codes`` gave a largest step of 0.740 %, 0.758 % and 0.742 % at tt,
+ss_cold and ff_hot (``build/bank3/codes1_CORNER``, schematic of the bank
+alone).

@@ -234,6 +234,22 @@ The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm
 
 The ideal resistor and capacitor do not move with the corner, so the period differs between corners only through the core. On the extracted core the fast pulse is too long and the supply change exceeds 2 % at tt and ff_hot (`doc/notes/fast_pulse_extracted_core.rst`), and the slow range's frequency at code 63 fell below its row (`doc/notes/slow_code63_extra_vc_load.rst`). Temperature was not swept in this bench.
 
+### The RC bank on the joined oscillator
+
+The fast string is fitted with a term for the capacitance above its fine bits (about 130 fF against C_f), and its range segment takes that term at the boundary of t5. Its law has a fine step of its own, 0.73 %. The slow string is scaled to 4.926 Mohm at code 63 to make up for the joined core's load on vc. The bank benches ramp the trim pins with the supply and void any code whose idle string leaves vss. The table gives the figures of `signoff sim` runs on this netlist (run folders in `build/bank3/`), on the schematic of the bank alone except the window bench, which runs the joined oscillator with the extracted core.
+
+| figure | limit | tt | ss_cold | ff_hot | run folder |
+|---|---|---|---|---|---|
+| largest step of the slow code sweep (bank_codes) | at most 0.8 % | 0.740 % | 0.758 % | 0.742 % | `codes1_CORNER` |
+| slow range's frequency at code 63 (window) | 39.3 to 39.9 kHz at tt | 39.60 kHz | | | `window1` |
+| comparator window at code 63 (window) | at least 2.3 us | 6.50 us | | | `window1` |
+| largest step of the fast code sweep (bank_fast_codes) | under 0.78 % | 0.727 % | 0.761 % | 0.716 % | `fast2_CORNER` |
+| smallest step of the fast code sweep | | 0.635 % | 0.639 % | 0.583 % | `fast2_CORNER` |
+| fast reach above and below 1.024 MHz, bank estimate | at least 20.3 % at tt | 21.09 % and 21.11 % | 0.77 % and 34.83 % | 47.96 % and 2.66 % | `fast2_CORNER` |
+| fast fit, largest residual (bank_fast_fit) | 0.325 ns | 0.17 ns | | | `fit3` |
+
+The notes Idle fast string on a false solution in the slow code sweep and Fast string's fit bowed by the capacitance above its fine bits record the two failures behind these changes.
+
 ## Use
 
 `make` builds the counter netlist, draws the core and simulates the oscillator at the typical corner for a few periods with the extracted core (the `typical` bench, about a minute), printing its frequency, current and start-up time. `make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`: `signoff/core.toml` for the drawn core (DRC, LVS, extraction and the core_delay row) and `signoff/rcosc.toml` for the oscillator. `make flow` places and routes the counter and prints its four flow figures. `make layout` writes `build/layout/core.gds`, `make layout-png` redraws `doc/layout/core.png` from it, and `make crossings` runs the blocks' shortest benches and the window and supply benches at the crossings of the specification's ranges, once and outside CI. `make datasheet` runs the `currents` bench at the three corners and then writes the datasheet's plots and electrical table into `doc/datasheet/` from the last runs of `signoff run` on both configurations and from the model's records; the Python that it runs must have matplotlib, which CI does not install.
