@@ -2,7 +2,7 @@
 .include ../build/ready_counter/ready_counter.spice
 
 * nominal trim code, the code nearest 32.768 kHz at tt, used by every untrimmed bench
-.param nominal_code = 34
+.param nominal_code = 35
 
 * nominal fast code, the code nearest 1.024 MHz at tt in the fast range, used by its untrimmed benches
 .param nominal_fast_code = 32
