@@ -248,9 +248,10 @@ The fast string is fitted with a term for the capacitance above its fine bits (a
 | fast reach above and below 1.024 MHz, bank estimate | at least 20.3 % at tt | 21.09 % and 21.11 % | 0.77 % and 34.83 % | 47.96 % and 2.66 % | `fast2_CORNER` |
 | best slow code and its error (trim) | within 0.5 % at tt | code 35, -0.011 % (32.764 kHz) | | | `trim` |
 | f times tau over 0 to 70 C at the nominal code (temperature) | within 1 % | 0.084 % | | | `temperature` |
+| best fast code and its error on the joined oscillator (fast_trim) | within 0.5 % at tt | code 62, -0.157 % (1022.4 kHz) | | | `fast_trim` |
 | fast fit, largest residual (bank_fast_fit) | 0.325 ns | 0.17 ns | | | `fit3` |
 
-The nominal code in `spice/rcosc.spice` is the trim bench's best code, 35. The notes Idle fast string on a false solution in the slow code sweep and Fast string's fit bowed by the capacitance above its fine bits record the two failures behind these changes.
+The nominal codes in `spice/rcosc.spice` are the best codes of the trim and fast_trim benches, 35 and 62. The fast_trim bench runs the joined oscillator with the extracted core, whose fast delay is still well over the law's 80 ns, so its best code sits one code from the top of the range and the fast code is a first value. The notes Idle fast string on a false solution in the slow code sweep and Fast string's fit bowed by the capacitance above its fine bits record the two failures behind these changes.
 
 ## Use
 
