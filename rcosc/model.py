@@ -7,6 +7,10 @@ tau is the time constant of vc with the core attached, V_top the level that the 
 on vc, V_ref the divider's output at the crossing, V_trigger the falling threshold of S1, at which
 S1 and the OTA turning on return the charge C * dV_trigger to vc, V_offset and t_fixed the
 comparator's offset and delay, and t_pulse the charge pulse.
+
+The fast range (1.024 MHz) takes the same equations with its own parameters: tau from the fast string
+and C_f, V_trigger from the fast trigger, the offset and delay from the fast comparator, and V_ref
+from a refresh of the divider that ends when near rises early in the discharge.
 """
 
 import math
@@ -15,6 +19,9 @@ from dataclasses import dataclass
 import numpy as np
 
 NOMINAL_HZ = 32768.0
+NOMINAL_FAST_HZ = 1.024e6
+# nominal frequency and prefix of the trim figures in each range
+RANGES = {"slow": (NOMINAL_HZ, ""), "fast": (NOMINAL_FAST_HZ, "fast_")}
 CODES = 64
 
 
@@ -117,17 +124,20 @@ def trip_jitter(noise_rms, slope):
     return noise_rms / slope
 
 
-def trim_figures(frequencies):
-    """Reach of the trim about the nominal frequency and its largest step, in %, from f at codes 0 to 63."""
+def trim_figures(frequencies, mode="slow"):
+    """Reach of the trim about the range's nominal frequency and its largest step, in %, from f at codes 0 to 63."""
+    if mode not in RANGES:
+        raise ModelError(f"no range {mode!r}")
+    nominal, prefix = RANGES[mode]
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.shape != (CODES,) or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
         raise ModelError(f"trim figures need {CODES} positive frequencies")
     steps = np.abs(frequencies[1:] / frequencies[:-1] - 1)
     return {
-        "trim_up_pct": 100 * (frequencies[-1] / NOMINAL_HZ - 1),
-        "trim_down_pct": 100 * (1 - frequencies[0] / NOMINAL_HZ),
-        "trim_step_pct": 100 * steps.max(),
-        "trim_step_code": int(np.argmax(steps)),
+        f"{prefix}trim_up_pct": 100 * (frequencies[-1] / nominal - 1),
+        f"{prefix}trim_down_pct": 100 * (1 - frequencies[0] / nominal),
+        f"{prefix}trim_step_pct": 100 * steps.max(),
+        f"{prefix}trim_step_code": int(np.argmax(steps)),
     }
 
 

@@ -1,5 +1,6 @@
 """Block runs for the period model, the model, and the oscillator on transistors at five supplies."""
 
+import argparse
 import dataclasses
 import json
 import math
@@ -9,6 +10,7 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -30,7 +32,7 @@ RAIL_MARGIN = 0.01
 SHEET = re.compile(r"parameters_res_(nom|high|low)\.spice")
 RUN_MINUTES = 20
 # ngspice runs at once for one corner; signoff runs the three corners and other benches beside it, and
-# more runs than cores make each take more CPU time
+# more runs than cores make each take more CPU time. RCOSC_MODEL_WORKERS sets fewer for runs by hand
 WORKERS = 4
 # a third of the supply, less the divider's parasitics; only the divider run's timing rests on it
 REFERENCE_RATIO = 0.32
@@ -40,10 +42,48 @@ class BenchError(RuntimeError):
     pass
 
 
-def top_level(cells):
+@dataclass(frozen=True)
+class Range:
+    """Timing of the model's block runs in one range; times in s unless said."""
+
+    name: str
+    fast: int
+    nominal: str          # parameter of the top level that holds the nominal code
+    release: tuple        # end of the bank's precharge and its release, as the deck takes them
+    core_stop: tuple      # lead, periods and extra: lead + periods * (discharge estimate + extra)
+    first_rise: int       # rise of ck, from 0, that opens the measured period of a core run
+    fit: tuple            # window of the tau fit after that rise, in discharge estimates where fit_scaled
+    fit_scaled: bool
+    drive: tuple          # from the crossing to the charge, the charge's edge, and the wait before the next discharge
+    near_lead: float      # near must rise this long before the crossing in the divider run
+    oscillator_stop: tuple  # lead and periods
+
+    def fit_window(self, estimate):
+        if self.fit_scaled:
+            return tuple(share * estimate for share in self.fit)
+        return self.fit
+
+
+SLOW = Range("slow", 0, "nominal_code", ("5u", "5.01u"), (2e-6, 2.4, 1.2e-6), 1, (1e-6, 6e-6), False,
+             (1.0e-6, 50e-9, 0.5e-6), 1e-6, (3e-6, 2.3))
+# the fast core's start-up boost lasts about 1.5 us after en, so its runs measure the seventh period,
+# and the tau fit ends well before near rises, near 0.74 tau
+FAST = Range("fast", 1, "nominal_fast_code", ("3u", "3.00005u"), (1e-6, 8.2, 0.3e-6), 6, (0.05, 0.35), True,
+             (0.3e-6, 10e-9, 0.2e-6), 0.1e-6, (1.5e-6, 8.0))
+RANGES = {mode.name: mode for mode in (SLOW, FAST)}
+
+
+def workers():
+    text = os.environ.get("RCOSC_MODEL_WORKERS", str(WORKERS))
+    if not text.isdigit() or not 1 <= int(text) <= WORKERS:
+        raise BenchError(f"RCOSC_MODEL_WORKERS={text!r} is not a count from 1 to {WORKERS}")
+    return int(text)
+
+
+def top_level(cells, mode=SLOW):
     """Nominal codes and wire estimates of the top level, and its netlist without the files of the given cells."""
     text = TOP.read_text()
-    nominal = re.search(r"^\.param nominal_code = (\d+)$", text, re.M)
+    nominal = re.search(rf"^\.param {mode.nominal} = (\d+)$", text, re.M)
     nominal_tc = re.search(r"^\.param nominal_tc_code = (\d+)$", text, re.M)
     wires = dict(re.findall(r"^cw_(\w+) \w+ vss (\S+)$", text, re.M))
     if not nominal or not nominal_tc or set(wires) != {"vc", "vref", "ck"}:
@@ -59,6 +99,31 @@ def top_level(cells):
         lines.append(line)
     wire_params = {f"wire_{net}": value for net, value in wires.items()}
     return int(nominal.group(1)), int(nominal_tc.group(1)), wire_params, "\n".join(lines) + "\n"
+
+
+def select_range(text, fast):
+    """The deck with only the lines of its .if (fast_range == 1) blocks that belong to the given range.
+
+    ngspice's own .if drops the parameters of the kit's model files, so the branch is taken here.
+    """
+    lines, branch = [], None
+    for number, line in enumerate(text.splitlines(), 1):
+        word = line.strip().lower()
+        if word.startswith(".if"):
+            if branch is not None or word.replace(" ", "") != ".if(fast_range==1)":
+                raise BenchError(f"line {number}: only an unnested .if (fast_range == 1) is taken, not {line!r}")
+            branch = True
+        elif word == ".else" and branch is True:
+            branch = False
+        elif word == ".endif" and branch is not None:
+            branch = None
+        elif word in (".else", ".endif"):
+            raise BenchError(f"line {number}: {line!r} outside an .if block")
+        elif branch is None or branch == bool(fast):
+            lines.append(line)
+    if branch is not None:
+        raise BenchError("an .if block is not closed")
+    return "\n".join(lines) + "\n"
 
 
 def subckts(text):
@@ -112,7 +177,7 @@ class Runner:
         (folder / "setup.spice").write_text("\n".join(setup) + "\n")
         for file_name, text in (extra_files or {}).items():
             (folder / file_name).write_text(text)
-        shutil.copy(DECKS / f"{deck}.sp", folder / f"{deck}.sp")
+        (folder / f"{deck}.sp").write_text(select_range((DECKS / f"{deck}.sp").read_text(), params.get("fast_range", 0)))
         try:
             result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True,
                                     text=True, timeout=RUN_MINUTES * 60)
@@ -134,9 +199,11 @@ def trim_bits(code, tc_code):
     return {**{f"trim_t{bit}": (code >> bit) & 1 for bit in range(6)}, **tc_bits(tc_code)}
 
 
-def bank_runs(runner, supply, codes, tc_code):
+def bank_runs(runner, supply, codes, tc_code, mode=SLOW):
+    charged, release = mode.release
     folder, figures = runner.run("bank", f"bank_{supply:.1f}v_{codes[0]}_{codes[-1]}",
                                  {"supply": supply, "code_first": codes[0], "code_last": codes[-1],
+                                  "fast_range": mode.fast, "charged": charged, "release": release,
                                   **tc_bits(tc_code)})
     times = {}
     for code in codes:
@@ -147,8 +214,9 @@ def bank_runs(runner, supply, codes, tc_code):
     return times
 
 
-def discharge_drive(supply, tau, ratio=REFERENCE_RATIO):
+def discharge_drive(supply, tau, ratio=REFERENCE_RATIO, mode=SLOW):
     """PWL points of vc: held at the supply, then two discharges to below the reference, each ended by a fast charge."""
+    after, edge, pause = mode.drive
     low = 0.9 * ratio * supply
     fall = tau * math.log(supply / low)
     cross = tau * math.log(1 / ratio)
@@ -157,18 +225,18 @@ def discharge_drive(supply, tau, ratio=REFERENCE_RATIO):
     for _ in range(2):
         points += [(start + step, supply * math.exp(-step / tau)) for step in np.linspace(0, fall, 200)[1:]]
         # the charge follows the core's delay, and the next discharge starts after its pulse
-        rise = start + cross + 1.0e-6
-        points += [(rise, low), (rise + 50e-9, supply)]
-        start = rise + 0.5e-6
+        rise = start + cross + after
+        points += [(rise, low), (rise + edge, supply)]
+        start = rise + pause
         points.append((start, supply))
     return points
 
 
-def divider_run(runner, supply, discharge_estimate, wires):
+def divider_run(runner, supply, discharge_estimate, wires, mode=SLOW):
     """vref at the crossing of the second discharge, after a refresh that the core's own ck makes."""
     tau = discharge_estimate / math.log(1 / REFERENCE_RATIO)
-    points = discharge_drive(supply, tau)
-    params = {"supply": supply, "stop_time": points[-1][0] + 0.2e-6, **wires}
+    points = discharge_drive(supply, tau, mode=mode)
+    params = {"supply": supply, "stop_time": points[-1][0] + 0.2e-6, "fast_range": mode.fast, **wires}
     pwl = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
     folder, _ = runner.run("divider", f"divider_{supply:.1f}v", params,
                            extra_files={"vc_drive.spice": f"vvc vc_source 0 pwl({pwl})\n"})
@@ -179,35 +247,40 @@ def divider_run(runner, supply, discharge_estimate, wires):
         raise BenchError(f"{folder}: {len(rises)} rises of ck and {len(cross)} crossings, two of each are needed")
     cross = cross[cross > rises[1]]
     near = crossings(waves.time, waves["near"], supply / 2, True)
-    if not len(cross) or not np.any((near > rises[1]) & (near < cross[0] - 1e-6)):
-        raise BenchError(f"{folder}: the second discharge never crossed vref, or the OTA was not on a microsecond before")
+    if not len(cross) or not np.any((near > rises[1]) & (near < cross[0] - mode.near_lead)):
+        raise BenchError(f"{folder}: the second discharge never crossed vref, or near rose less than "
+                         f"{mode.near_lead * 1e9:.0f} ns before")
     return float(np.interp(cross[0], waves.time, waves["vref"]))
 
 
-def core_run(runner, supply, code, tc_code, celsius, v_ref, discharge_estimate, wires):
-    params = {"supply": supply, "reference": v_ref, "stop_time": 2e-6 + 2.4 * (discharge_estimate + 1.2e-6),
-              "celsius": celsius, **wires, **trim_bits(code, tc_code)}
+def core_run(runner, supply, code, tc_code, celsius, v_ref, discharge_estimate, wires, mode=SLOW):
+    lead, periods, extra = mode.core_stop
+    params = {"supply": supply, "reference": v_ref, "stop_time": lead + periods * (discharge_estimate + extra),
+              "celsius": celsius, "fast_range": mode.fast, **wires, **trim_bits(code, tc_code)}
     folder, _ = runner.run("core", f"core_{supply:.1f}v_code{code}_{celsius:.0f}c", params)
-    return core_figures(read_wrdata(folder / "core.dat", ["vc", "vref", "ck", "near"]), supply, code, folder)
+    return core_figures(read_wrdata(folder / "core.dat", ["vc", "vref", "ck", "near"]), supply, code, folder,
+                        mode.first_rise, mode.fit_window(discharge_estimate))
 
 
-def core_figures(waves, supply, code, source="core run"):
-    """The second whole discharge of a core run: from the rise of ck to the next one."""
+def core_figures(waves, supply, code, source="core run", first=1, fit_window=(1e-6, 6e-6)):
+    """One whole discharge of a core run, from the rise of ck numbered first (from 0) to the next one."""
     time, vc = waves.time, waves["vc"]
     rises = crossings(time, waves["ck"], supply / 2, True)
     falls = crossings(time, waves["ck"], supply / 2, False)
-    if len(rises) < 3:
-        raise BenchError(f"{source}: {len(rises)} rises of ck, three are needed")
-    start, stop = rises[1], rises[2]
+    if len(rises) < first + 2:
+        raise BenchError(f"{source}: {len(rises)} rises of ck, {first + 2} are needed")
+    start, stop = rises[first], rises[first + 1]
     fall = falls[(falls > start) & (falls < stop)]
     cross = crossings(time, vc - waves["vref"], 0.0, False)
     cross = cross[(cross > start) & (cross < stop)]
     near = crossings(time, waves["near"], supply / 2, True)
     near = near[(near > start) & (near < stop)]
     if len(fall) != 1 or len(cross) < 1 or len(near) != 1:
-        raise BenchError(f"{source}: the second period holds {len(fall)} falls of ck, "
+        raise BenchError(f"{source}: the measured period holds {len(fall)} falls of ck, "
                          f"{len(cross)} crossings and {len(near)} rises of near")
-    fit = (time > start + 1e-6) & (time < start + 6e-6)
+    if near[0] < start + fit_window[1]:
+        raise BenchError(f"{source}: near rose {(near[0] - start) * 1e9:.0f} ns after ck, inside the tau fit")
+    fit = (time > start + fit_window[0]) & (time < start + fit_window[1])
     slope, intercept = np.polyfit(time[fit] - start, np.log(vc[fit]), 1)
     return model.CoreRun(code=code, tau=-1 / slope, v_top=math.exp(intercept),
                          v_ref=float(np.interp(cross[0], time, waves["vref"])),
@@ -215,10 +288,14 @@ def core_figures(waves, supply, code, source="core run"):
                          v_trigger=float(np.interp(near[0], time, vc)))
 
 
-def oscillator_run(runner, supply, code, period_estimate, top):
-    """Frequency of the whole oscillator over its second period; the first is shortened by the start-up."""
-    params = {"supply": supply, "trim_code": code, "stop_time": 3e-6 + 2.3 * period_estimate}
-    folder, figures = runner.run("oscillator", f"oscillator_{supply:.1f}v", params, [top, HARNESS])
+def oscillator_run(runner, supply, code, period_estimate, top, mode=SLOW):
+    """Frequency of the whole oscillator over one settled period; the first is shortened by the start-up."""
+    lead, periods = mode.oscillator_stop
+    params = {"supply": supply, "trim_code": code, "stop_time": lead + periods * period_estimate,
+              "fast_range": mode.fast}
+    # the harness sets the slow range after the setup's parameters, and ngspice keeps the last one
+    folder, figures = runner.run("oscillator", f"oscillator_{supply:.1f}v", params, [top, HARNESS],
+                                 extra_lines=[f".param fast_range = {mode.fast}"])
     (freq,) = require(figures, ["freq_hz"], folder)
     return freq
 
@@ -257,18 +334,55 @@ def read_bank_tc(text, supply, source):
     return resistance, body
 
 
-def supply_runs(runner, supply, nominal, nominal_tc, celsius, wires, top, trim):
+def supply_runs(runner, supply, nominal, nominal_tc, celsius, wires, top, trim, mode=SLOW):
     """Block runs at one supply, at every code where the trim is fitted, and the oscillator at the nominal code."""
-    bank = bank_runs(runner, supply, list(range(model.CODES)) if trim else [nominal], nominal_tc)
-    v_ref = divider_run(runner, supply, 1.1 * bank[nominal], wires)
+    bank = bank_runs(runner, supply, list(range(model.CODES)) if trim else [nominal], nominal_tc, mode)
+    v_ref = divider_run(runner, supply, 1.1 * bank[nominal], wires, mode)
     codes = (*LOADED_CODES, nominal) if trim else (nominal,)
-    cores = {code: core_run(runner, supply, code, nominal_tc, celsius, v_ref, 1.1 * bank[code], wires)
+    cores = {code: core_run(runner, supply, code, nominal_tc, celsius, v_ref, 1.1 * bank[code], wires, mode)
              for code in codes}
     core = cores[nominal]
     measured = None
     if supply in SUPPLIES:
-        measured = oscillator_run(runner, supply, nominal, core.discharge + core.delay + core.pulse, top)
+        measured = oscillator_run(runner, supply, nominal, core.discharge + core.delay + core.pulse, top, mode)
     return bank, v_ref, cores, measured
+
+
+def fitted_model(runs, corner_supply, nominal):
+    """Comparator offset from two slopes at the corner's own supply, and the model at each supply with it."""
+    _, v_ref, cores, _ = runs[corner_supply]
+    v_offset, _ = model.fit_comparator([(cores[code].tau, cores[code].delay) for code in LOADED_CODES], v_ref)
+    ratio = math.log(v_ref / (v_ref - v_offset))
+
+    def parameters(supply, core=None):
+        bank, v_ref, cores, _ = runs[supply]
+        core = core or cores[nominal]
+        return model.Parameters(supply, bank, core, v_ref, v_ref * -math.expm1(-ratio), core.delay - ratio * core.tau)
+
+    return v_offset, parameters
+
+
+def supply_figures(runs, parameters, nominal, prefix="", unit=("khz", 1e3)):
+    """Model and transistors at each supply and the nominal code, with the parameters behind them."""
+    unit_name, scale = unit
+    predicted, measured, figures, records = {}, {}, {}, []
+    for supply in SUPPLIES:
+        here = parameters(supply)
+        predicted[supply] = here.frequency(nominal)
+        measured[supply] = runs[supply][3]
+        records.append({**dataclasses.asdict(here), "core": dataclasses.asdict(here.core),
+                        "model_hz": predicted[supply], "transistor_hz": measured[supply]})
+        tag = f"{supply * 10:.0f}"
+        figures[f"{prefix}model_{unit_name}_{tag}"] = predicted[supply] / scale
+        figures[f"{prefix}transistor_{unit_name}_{tag}"] = measured[supply] / scale
+        figures[f"{prefix}v_ref_ratio_{tag}"] = here.v_ref / supply
+        figures[f"{prefix}delay_ns_{tag}"] = here.core.delay * 1e9
+        figures[f"{prefix}pulse_ns_{tag}"] = here.core.pulse * 1e9
+        figures[f"{prefix}v_top_ratio_{tag}"] = here.core.v_top / supply
+        figures[f"{prefix}tau_us_{tag}"] = here.core.tau * 1e6
+        figures[f"{prefix}trigger_ratio_{tag}"] = here.core.v_trigger / supply
+    figures[f"{prefix}supply_error_pct"] = model.supply_error(predicted, measured)
+    return figures, records
 
 
 def sheet_corner(header):
@@ -335,25 +449,57 @@ def temperature_figures(parameters, nominal, nominal_tc, banks, sheet, other):
     return figures, block
 
 
+def fast_figures(runner, nominal, nominal_tc, wires, top, corner_supply, corner_celsius):
+    """Trim and supply figures of the fast range, and the record of its parameters."""
+    supplies = sorted(set(SUPPLIES) | {corner_supply}, key=lambda supply: (supply != corner_supply, supply))
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        jobs = {supply: pool.submit(supply_runs, runner, supply, nominal, nominal_tc, corner_celsius, wires, top,
+                                    supply == corner_supply, FAST)
+                for supply in supplies}
+        runs = {supply: job.result() for supply, job in jobs.items()}
+    v_offset, parameters = fitted_model(runs, corner_supply, nominal)
+
+    # trim at the corner's supply
+    trim = parameters(corner_supply)
+    frequencies = [trim.frequency(code) for code in range(model.CODES)]
+    figures = model.trim_figures(frequencies, "fast")
+    figures.update(fast_f0_mhz=frequencies[0] / 1e6, fast_f63_mhz=frequencies[-1] / 1e6,
+                   fast_v_offset_mv=v_offset * 1e3, fast_window_ns=trim.window(model.CODES - 1) * 1e9)
+
+    found, records = supply_figures(runs, parameters, nominal, "fast_", ("mhz", 1e6))
+    figures.update(found)
+    record = {"corner_supply": corner_supply, "nominal_code": nominal, "trim_hz": frequencies, "supplies": records}
+    return figures, record
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--range", choices=sorted(RANGES), default="slow", dest="mode")
+    mode = RANGES[parser.parse_args().mode]
     try:
         env = {key: os.environ[f"SIGNOFF_{key.upper()}"]
                for key in ("dir", "header", "netlist", "vdd", "temp", "process")}
         if not os.environ.get("SPICE_USERINIT_DIR"):
             raise BenchError("SPICE_USERINIT_DIR is unset, so ngspice would not run on one thread")
         runner = Runner(env["dir"], env["header"], env["netlist"])
-        nominal, nominal_tc, wires, netlist = top_level(set(subckts(runner.netlist.read_text())))
+        nominal, nominal_tc, wires, netlist = top_level(set(subckts(runner.netlist.read_text())), mode)
         top = Path(env["dir"]) / "rcosc_top.spice"
         top.write_text(netlist)
         corner_supply = round(float(env["vdd"]), 3)
         corner_celsius = float(env["temp"])
+
+        if mode is FAST:
+            figures, record = fast_figures(runner, nominal, nominal_tc, wires, top, corner_supply, corner_celsius)
+            (Path(env["dir"]) / "fast_model.json").write_text(json.dumps(record, indent=1))
+            print_figures(figures)
+            return
         sheet = sheet_corner(env["header"])
 
         # each supply's runs in a job of its own beside the bank's tc runs, one ngspice thread and one
         # folder a run, WORKERS at once; the longest jobs, the other set's bank and the corner's supply,
         # are started first
         supplies = sorted(set(SUPPLIES) | {corner_supply}, key=lambda supply: (supply != corner_supply, supply))
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        with ThreadPoolExecutor(max_workers=workers()) as pool:
             other_job = pool.submit(other_bank_run, runner, env["process"], corner_supply, nominal)
             jobs = {supply: pool.submit(supply_runs, runner, supply, nominal, nominal_tc, corner_celsius, wires, top,
                                         supply == corner_supply)
@@ -371,14 +517,7 @@ def main():
             other, _ = other_job.result()
             cores_at = {celsius: job.result() for celsius, job in hot_cold.items()}
 
-        # comparator offset from two slopes at the corner's own supply
-        v_offset, _ = model.fit_comparator([(cores[code].tau, cores[code].delay) for code in LOADED_CODES], v_ref)
-        ratio = math.log(v_ref / (v_ref - v_offset))
-
-        def parameters(supply, core=None):
-            bank, v_ref, cores, _ = runs[supply]
-            core = core or cores[nominal]
-            return model.Parameters(supply, bank, core, v_ref, v_ref * -math.expm1(-ratio), core.delay - ratio * core.tau)
+        v_offset, parameters = fitted_model(runs, corner_supply, nominal)
 
         # trim at the corner's supply
         trim = parameters(corner_supply)
@@ -388,24 +527,10 @@ def main():
                        v_offset_mv=v_offset * 1e3, window_us=trim.window(model.CODES - 1) * 1e6)
 
         # model and transistors at each supply, nominal code
-        predicted, measured, record = {}, {}, {"corner_supply": corner_supply, "nominal_code": nominal,
-                                               "trim_hz": frequencies, "supplies": []}
-        for supply in SUPPLIES:
-            here = parameters(supply)
-            predicted[supply] = here.frequency(nominal)
-            measured[supply] = runs[supply][3]
-            record["supplies"].append({**dataclasses.asdict(here), "core": dataclasses.asdict(here.core),
-                                       "model_hz": predicted[supply], "transistor_hz": measured[supply]})
-            tag = f"{supply * 10:.0f}"
-            figures[f"model_khz_{tag}"] = predicted[supply] / 1e3
-            figures[f"transistor_khz_{tag}"] = measured[supply] / 1e3
-            figures[f"v_ref_ratio_{tag}"] = here.v_ref / supply
-            figures[f"delay_ns_{tag}"] = here.core.delay * 1e9
-            figures[f"pulse_ns_{tag}"] = here.core.pulse * 1e9
-            figures[f"v_top_ratio_{tag}"] = here.core.v_top / supply
-            figures[f"tau_us_{tag}"] = here.core.tau * 1e6
-            figures[f"trigger_ratio_{tag}"] = here.core.v_trigger / supply
-        figures["supply_error_pct"] = model.supply_error(predicted, measured)
+        found, supplies = supply_figures(runs, parameters, nominal)
+        figures.update(found)
+        record = {"corner_supply": corner_supply, "nominal_code": nominal, "trim_hz": frequencies,
+                  "supplies": supplies}
 
         # sag of vc after the charge pulse, over supply and temperature
         at_celsius = {corner_celsius: trim, **{celsius: parameters(corner_supply, core) for celsius, core in cores_at.items()}}
@@ -428,6 +553,10 @@ def main():
     except (BenchError, WaveformError, model.ModelError, kit.KitError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+    print_figures(figures)
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -124,13 +124,14 @@ def test_printed_figures_are_read_and_checked():
         require(parse_figures("freq_hz = nan\n", "run"), ["freq_hz"], "run")
 
 
-def synthetic_core_waves(tau=25e-6, v_top=1.8, v_ref=0.6, delay=0.7e-6, pulse=0.3e-6, v_trigger=0.78):
-    """Two periods of an ideal core run: an exponential discharge, a fixed delay and a square charge pulse."""
+def synthetic_core_waves(tau=25e-6, v_top=1.8, v_ref=0.6, delay=0.7e-6, pulse=0.3e-6, v_trigger=0.78,
+                         lead=2e-6, periods=3, sample=5e-9):
+    """Periods of an ideal core run: an exponential discharge, a fixed delay and a square charge pulse."""
     discharge = tau * math.log(v_top / v_ref)
     period = discharge + delay + pulse
-    time = np.arange(0, 2e-6 + 3 * period, 5e-9)
-    phase = (time - 2e-6) % period
-    charging = (time < 2e-6) | (phase >= discharge + delay)
+    time = np.arange(0, lead + periods * period, sample)
+    phase = (time - lead) % period
+    charging = (time < lead) | (phase >= discharge + delay)
     vc = np.where(charging, v_top, v_top * np.exp(-phase / tau))
     ck = np.where(charging, 0.0, VDD)
     near = np.where(~charging & (vc < v_trigger), VDD, 0.0)

@@ -1,4 +1,4 @@
-rc bank alone, discharge time from the supply to a third of it at each code in a range
+rc bank alone, discharge time from the supply to a third of it at each code in a range, either string
 .include setup.spice
 
 vt0 drive0 0 dc 0
@@ -23,20 +23,22 @@ vtcb1 tcb1 0 {supply*(1 - trim_tc1)}
 vtcb2 tcb2 0 {supply*(1 - trim_tc2)}
 vtcb3 tcb3 0 {supply*(1 - trim_tc3)}
 
-* slow range
 vdd vdd 0 {supply}
+.if (fast_range == 1)
+vfast fast 0 {supply}
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 fast 0 vdd rc_bank
+.else
 xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 0 vdd vdd rc_bank
+.endif
 
-* vc follows a 1 us ramp to the supply through a bench switch until the release at 5 us, from a
-* start at zero without an operating point, so the string starts settled; an operating point or a
-* step with vc at the supply can land on a false solution of the xhigh_po bodies
-.csparam charged = 5u
-.csparam release = 5.01u
+* vc follows a 1 us ramp to the supply through a bench switch until the release (5 us in the slow
+* range), from a start at zero without an operating point, so the string starts settled; an operating
+* point or a step with vc at the supply can land on a false solution of the xhigh_po bodies
 vprecharge precharge 0 pwl(0 0 1u {supply})
-vrelease release_drive 0 pwl(0 1 5u 1 5.01u 0)
+vrelease release_drive 0 pwl(0 1 {charged} 1 {release} 0)
 sprecharge precharge vc release_drive 0 bench_switch
 .model bench_switch sw vt=0.5 ron=100 roff=1e16
-.save v(vc) v(xbank.bit4_top)
+.save v(vc) v(xbank.bit4_top) v(xbank.fast_tc3_top)
 
 .control
 let threshold = supply/3
@@ -62,7 +64,12 @@ while code le code_last
   let level = supply*rest
   alter vt5 dc = $&level
 
-  tran 100n 65u uic
+  * the fast string's discharge lasts about a microsecond, so its step is capped at 10 ns
+  if fast_range = 1
+    tran 5n 6u 0 10n uic
+  else
+    tran 100n 65u uic
+  end
 
   * crossing after the release, interpolated between the two samples around it
   let below = (v(vc) lt threshold)*(time gt release)
@@ -72,7 +79,11 @@ while code le code_last
 
   * a string that is not charged at the release, or sits outside the rails, voids the code
   meas tran vc_release find v(vc) at=$&charged
-  meas tran trim_top find v(xbank.bit4_top) at=$&charged
+  if fast_range = 1
+    meas tran trim_top find v(xbank.fast_tc3_top) at=$&charged
+  else
+    meas tran trim_top find v(xbank.bit4_top) at=$&charged
+  end
   let settled = (abs(vc_release - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)
   let discharge_ns = crossing*1e9
   echo "bank_settled_$&code = $&settled"

@@ -1,4 +1,4 @@
-extracted core on the rc bank at one code, vref from a source at the divider's level
+extracted core on the rc bank at one code in either range, vref from a source at the divider's level
 .include setup.spice
 
 vdd vdd 0 {supply}
@@ -48,8 +48,14 @@ vtcb1 tcb1 0 {supply*(1 - trim_tc1)}
 vtcb2 tcb2 0 {supply*(1 - trim_tc2)}
 vtcb3 tcb3 0 {supply*(1 - trim_tc3)}
 
+.if (fast_range == 1)
+vfast fast 0 {supply}
+xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 fast 0 vdd rc_bank
+xcore vdd 0 en ibias vc vref fast ck near core
+.else
 xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 0 vdd vdd rc_bank
 xcore vdd 0 en ibias vc vref 0 ck near core
+.endif
 
 * top-level wire estimates and the ck load, a kit inverter and 20 fF
 cw_vc vc 0 {wire_vc}
@@ -59,12 +65,17 @@ xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
 cck ck 0 20f
 
 .ic v(vc)=0
-.save v(vc) v(vref) v(ck) v(xcore.near)
+.save v(vc) v(vref) v(ck) v(near)
 
 .control
 set celsius_value = $&celsius
 option temp = $celsius_value
-tran 50n $&stop_time
-wrdata core.dat v(vc) v(vref) v(ck) v(xcore.near)
+* a 1 ns step in the fast range, for its tens-of-ns ck pulse
+if fast_range = 1
+  tran 1n $&stop_time
+else
+  tran 50n $&stop_time
+end
+wrdata core.dat v(vc) v(vref) v(ck) v(near)
 .endc
 .end

@@ -17,8 +17,15 @@ ren en_source en 1k
 .include vc_drive.spice
 rvc vc_source vc 1k
 
+* slot is held high in the fast range, so both discharges are refreshed as the flagged one is
+.if (fast_range == 1)
+vfast fast 0 {supply}
+xdivider vdd 0 en ck fast vdd near vref ref_divider
+xcore vdd 0 en ibias vc vref fast ck near core
+.else
 xdivider vdd 0 en ck 0 vdd near vref ref_divider
 xcore vdd 0 en ibias vc vref 0 ck near core
+.endif
 
 * top-level wire estimates and the ck load, a kit inverter and 20 fF
 cw_vc vc 0 {wire_vc}
@@ -27,10 +34,14 @@ cw_ck ck 0 {wire_ck}
 xck_load ck 0 0 vdd vdd ck_load sky130_fd_sc_hd__inv_1
 cck ck 0 20f
 
-.save v(vc) v(vref) v(ck) v(xcore.near)
+.save v(vc) v(vref) v(ck) v(near)
 
 .control
-tran 50n $&stop_time
-wrdata divider.dat v(vc) v(vref) v(ck) v(xcore.near)
+if fast_range = 1
+  tran 1n $&stop_time
+else
+  tran 50n $&stop_time
+end
+wrdata divider.dat v(vc) v(vref) v(ck) v(near)
 .endc
 .end

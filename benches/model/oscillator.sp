@@ -1,4 +1,4 @@
-whole oscillator on transistors at one supply, frequency over its second period
+whole oscillator on transistors at one supply and range, frequency over one settled period
 .include setup.spice
 
 vdd vdd 0 {supply}
@@ -9,10 +9,21 @@ ven en_source 0 pwl(0 0 1u 0 1.002u {supply})
 .save v(ck)
 
 .control
-tran 100n $&stop_time
+if fast_range = 1
+  tran 2n $&stop_time
+else
+  tran 100n $&stop_time
+end
 let half = supply/2
-meas tran edge_a when v(ck)=$&half rise=2
-meas tran edge_b when v(ck)=$&half rise=3
+
+* the fast range's start-up boost and first periods span several microseconds, so a later period
+if fast_range = 1
+  meas tran edge_a when v(ck)=$&half rise=7
+  meas tran edge_b when v(ck)=$&half rise=8
+else
+  meas tran edge_a when v(ck)=$&half rise=2
+  meas tran edge_b when v(ck)=$&half rise=3
+end
 let freq_hz = 1/(edge_b - edge_a)
 print freq_hz
 .endc
