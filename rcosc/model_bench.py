@@ -49,14 +49,20 @@ class Range:
     name: str
     fast: int
     nominal: str          # parameter of the top level that holds the nominal code
+    supplies: tuple       # where the oscillator on transistors is compared with the model
     release: tuple        # end of the bank's precharge and its release, as the deck takes them
     core_stop: tuple      # lead, periods and extra: lead + periods * (discharge estimate + extra)
     first_rise: int       # rise of ck, from 0, that opens the measured period of a core run
     fit: tuple            # window of the tau fit after that rise, in discharge estimates where fit_scaled
     fit_scaled: bool
-    drive: tuple          # from the crossing to the charge, the charge's edge, and the wait before the next discharge
+    drive: tuple          # hold at the supply, from the crossing to the charge, the charge's edge, and the
+                          # wait before the next discharge
     near_lead: float      # near must rise this long before the crossing in the divider run
     oscillator_stop: tuple  # lead and periods
+    steps: dict = dataclasses.field(default_factory=dict)  # print step of the fast decks' tran, by deck
+
+    def step(self, deck):
+        return {"time_step": self.steps[deck]} if deck in self.steps else {}
 
     def fit_window(self, estimate):
         if self.fit_scaled:
@@ -64,12 +70,15 @@ class Range:
         return self.fit
 
 
-SLOW = Range("slow", 0, "nominal_code", ("5u", "5.01u"), (2e-6, 2.4, 1.2e-6), 1, (1e-6, 6e-6), False,
-             (1.0e-6, 50e-9, 0.5e-6), 1e-6, (3e-6, 2.3))
-# the fast core's start-up boost lasts about 1.5 us after en, so its runs measure the seventh period,
-# and the tau fit ends well before near rises, near 0.74 tau
-FAST = Range("fast", 1, "nominal_fast_code", ("3u", "3.00005u"), (1e-6, 8.2, 0.3e-6), 6, (0.05, 0.35), True,
-             (0.3e-6, 10e-9, 0.2e-6), 0.1e-6, (1.5e-6, 8.0))
+SLOW = Range("slow", 0, "nominal_code", SUPPLIES, ("5u", "5.01u"), (2e-6, 2.4, 1.2e-6), 1, (1e-6, 6e-6), False,
+             (3e-6, 1.0e-6, 50e-9, 0.5e-6), 1e-6, (3e-6, 2.3))
+# the fast range measures its third period, which lay within 0.07 % of the settled one at tt after the
+# core's start-up boost. Its oscillator runs at both ends of the supply range only, to keep the CPU time
+# down; at tt the error at 1.8 V lay between those at the ends. At 2.0 V near rose only 48 ns before
+# the crossing in the divider run, so its lead is 20 ns
+FAST = Range("fast", 1, "nominal_fast_code", (1.6, 2.0), ("2u", "2.00005u"), (1e-6, 3.4, 0.15e-6), 2,
+             (0.05, 0.35), True, (1.5e-6, 0.3e-6, 10e-9, 0.2e-6), 20e-9, (1e-6, 3.6),
+             {"core": "5n", "divider": "10n", "oscillator": "10n"})
 RANGES = {mode.name: mode for mode in (SLOW, FAST)}
 
 
@@ -216,12 +225,12 @@ def bank_runs(runner, supply, codes, tc_code, mode=SLOW):
 
 def discharge_drive(supply, tau, ratio=REFERENCE_RATIO, mode=SLOW):
     """PWL points of vc: held at the supply, then two discharges to below the reference, each ended by a fast charge."""
-    after, edge, pause = mode.drive
+    hold, after, edge, pause = mode.drive
     low = 0.9 * ratio * supply
     fall = tau * math.log(supply / low)
     cross = tau * math.log(1 / ratio)
-    points = [(0.0, supply), (3e-6, supply)]
-    start = 3e-6
+    points = [(0.0, supply), (hold, supply)]
+    start = hold
     for _ in range(2):
         points += [(start + step, supply * math.exp(-step / tau)) for step in np.linspace(0, fall, 200)[1:]]
         # the charge follows the core's delay, and the next discharge starts after its pulse
@@ -236,7 +245,8 @@ def divider_run(runner, supply, discharge_estimate, wires, mode=SLOW):
     """vref at the crossing of the second discharge, after a refresh that the core's own ck makes."""
     tau = discharge_estimate / math.log(1 / REFERENCE_RATIO)
     points = discharge_drive(supply, tau, mode=mode)
-    params = {"supply": supply, "stop_time": points[-1][0] + 0.2e-6, "fast_range": mode.fast, **wires}
+    params = {"supply": supply, "stop_time": points[-1][0] + 0.2e-6, "fast_range": mode.fast, **wires,
+              **mode.step("divider")}
     pwl = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
     folder, _ = runner.run("divider", f"divider_{supply:.1f}v", params,
                            extra_files={"vc_drive.spice": f"vvc vc_source 0 pwl({pwl})\n"})
@@ -256,7 +266,7 @@ def divider_run(runner, supply, discharge_estimate, wires, mode=SLOW):
 def core_run(runner, supply, code, tc_code, celsius, v_ref, discharge_estimate, wires, mode=SLOW):
     lead, periods, extra = mode.core_stop
     params = {"supply": supply, "reference": v_ref, "stop_time": lead + periods * (discharge_estimate + extra),
-              "celsius": celsius, "fast_range": mode.fast, **wires, **trim_bits(code, tc_code)}
+              "celsius": celsius, "fast_range": mode.fast, **wires, **trim_bits(code, tc_code), **mode.step("core")}
     folder, _ = runner.run("core", f"core_{supply:.1f}v_code{code}_{celsius:.0f}c", params)
     return core_figures(read_wrdata(folder / "core.dat", ["vc", "vref", "ck", "near"]), supply, code, folder,
                         mode.first_rise, mode.fit_window(discharge_estimate))
@@ -292,7 +302,7 @@ def oscillator_run(runner, supply, code, period_estimate, top, mode=SLOW):
     """Frequency of the whole oscillator over one settled period; the first is shortened by the start-up."""
     lead, periods = mode.oscillator_stop
     params = {"supply": supply, "trim_code": code, "stop_time": lead + periods * period_estimate,
-              "fast_range": mode.fast}
+              "fast_range": mode.fast, **mode.step("oscillator")}
     # the harness sets the slow range after the setup's parameters, and ngspice keeps the last one
     folder, figures = runner.run("oscillator", f"oscillator_{supply:.1f}v", params, [top, HARNESS],
                                  extra_lines=[f".param fast_range = {mode.fast}"])
@@ -343,7 +353,7 @@ def supply_runs(runner, supply, nominal, nominal_tc, celsius, wires, top, trim, 
              for code in codes}
     core = cores[nominal]
     measured = None
-    if supply in SUPPLIES:
+    if supply in mode.supplies:
         measured = oscillator_run(runner, supply, nominal, core.discharge + core.delay + core.pulse, top, mode)
     return bank, v_ref, cores, measured
 
@@ -362,11 +372,11 @@ def fitted_model(runs, corner_supply, nominal):
     return v_offset, parameters
 
 
-def supply_figures(runs, parameters, nominal, prefix="", unit=("khz", 1e3)):
+def supply_figures(runs, parameters, nominal, prefix="", unit=("khz", 1e3), supplies=SUPPLIES):
     """Model and transistors at each supply and the nominal code, with the parameters behind them."""
     unit_name, scale = unit
     predicted, measured, figures, records = {}, {}, {}, []
-    for supply in SUPPLIES:
+    for supply in supplies:
         here = parameters(supply)
         predicted[supply] = here.frequency(nominal)
         measured[supply] = runs[supply][3]
@@ -451,7 +461,7 @@ def temperature_figures(parameters, nominal, nominal_tc, banks, sheet, other):
 
 def fast_figures(runner, nominal, nominal_tc, wires, top, corner_supply, corner_celsius):
     """Trim and supply figures of the fast range, and the record of its parameters."""
-    supplies = sorted(set(SUPPLIES) | {corner_supply}, key=lambda supply: (supply != corner_supply, supply))
+    supplies = sorted(set(FAST.supplies) | {corner_supply}, key=lambda supply: (supply != corner_supply, supply))
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         jobs = {supply: pool.submit(supply_runs, runner, supply, nominal, nominal_tc, corner_celsius, wires, top,
                                     supply == corner_supply, FAST)
@@ -466,7 +476,7 @@ def fast_figures(runner, nominal, nominal_tc, wires, top, corner_supply, corner_
     figures.update(fast_f0_mhz=frequencies[0] / 1e6, fast_f63_mhz=frequencies[-1] / 1e6,
                    fast_v_offset_mv=v_offset * 1e3, fast_window_ns=trim.window(model.CODES - 1) * 1e9)
 
-    found, records = supply_figures(runs, parameters, nominal, "fast_", ("mhz", 1e6))
+    found, records = supply_figures(runs, parameters, nominal, "fast_", ("mhz", 1e6), FAST.supplies)
     figures.update(found)
     record = {"corner_supply": corner_supply, "nominal_code": nominal, "trim_hz": frequencies, "supplies": records}
     return figures, record

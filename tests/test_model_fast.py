@@ -112,7 +112,7 @@ def test_core_figures_of_an_ideal_fast_run():
 
 
 def test_fast_core_run_short_of_its_measured_period_fails():
-    waves, discharge = fast_core_waves(periods=6)
+    waves, discharge = fast_core_waves(periods=3)
     with pytest.raises(BenchError):
         core_figures(waves, VDD, 32, first=FAST.first_rise, fit_window=FAST.fit_window(1.1 * discharge))
 

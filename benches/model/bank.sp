@@ -64,9 +64,10 @@ while code le code_last
   let level = supply*rest
   alter vt5 dc = $&level
 
-  * the fast string's discharge lasts about a microsecond, so its step is capped at 10 ns
+  * the fast string's discharge lasts about a microsecond from its release at 2 us, so its step is
+  * capped at 20 ns
   if fast_range = 1
-    tran 5n 6u 0 10n uic
+    tran 20n 5u 0 20n uic
   else
     tran 100n 65u uic
   end

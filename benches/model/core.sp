@@ -70,9 +70,9 @@ cck ck 0 20f
 .control
 set celsius_value = $&celsius
 option temp = $celsius_value
-* a 1 ns step in the fast range, for its tens-of-ns ck pulse
+* a step of a few ns in the fast range, for its tens-of-ns ck pulse
 if fast_range = 1
-  tran 1n $&stop_time
+  tran $&time_step $&stop_time
 else
   tran 50n $&stop_time
 end

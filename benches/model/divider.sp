@@ -38,7 +38,7 @@ cck ck 0 20f
 
 .control
 if fast_range = 1
-  tran 1n $&stop_time
+  tran $&time_step $&stop_time
 else
   tran 50n $&stop_time
 end

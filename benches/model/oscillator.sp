@@ -10,16 +10,16 @@ ven en_source 0 pwl(0 0 1u 0 1.002u {supply})
 
 .control
 if fast_range = 1
-  tran 2n $&stop_time
+  tran $&time_step $&stop_time
 else
   tran 100n $&stop_time
 end
 let half = supply/2
 
-* the fast range's start-up boost and first periods span several microseconds, so a later period
+* the fast range's start-up boost spans its first two periods, so its third is measured
 if fast_range = 1
-  meas tran edge_a when v(ck)=$&half rise=7
-  meas tran edge_b when v(ck)=$&half rise=8
+  meas tran edge_a when v(ck)=$&half rise=3
+  meas tran edge_b when v(ck)=$&half rise=4
 else
   meas tran edge_a when v(ck)=$&half rise=2
   meas tran edge_b when v(ck)=$&half rise=3
