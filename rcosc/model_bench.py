@@ -1,4 +1,4 @@
-"""Block runs for the period model, the model, and the oscillator on transistors at five supplies."""
+"""Block runs for the period model in either range, the model, and the oscillator on transistors at several supplies."""
 
 import argparse
 import dataclasses
