@@ -186,7 +186,8 @@ class Runner:
         (folder / "setup.spice").write_text("\n".join(setup) + "\n")
         for file_name, text in (extra_files or {}).items():
             (folder / file_name).write_text(text)
-        (folder / f"{deck}.sp").write_text(select_range((DECKS / f"{deck}.sp").read_text(), params.get("fast_range", 0)))
+        text = select_range((DECKS / f"{deck}.sp").read_text(), params.get("fast_range", 0))
+        (folder / f"{deck}.sp").write_text(text)
         try:
             result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True,
                                     text=True, timeout=RUN_MINUTES * 60)
