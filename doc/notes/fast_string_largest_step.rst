@@ -14,13 +14,12 @@ Cause
 -----
 
 The bank alone already steps by more than 0.8 % near the top of the code
-range. Its discharge time to VDD/3 changed by 0.830 %, 0.821 % and 0.838 %
-in the same runs, between codes 62 and 63 at tt and ss_cold and between codes
-60 and 61 at ff_hot. At tt and
-ss_cold the core's delay and pulse, which do not scale with the code, bring
-the step under 0.8 %. At ff_hot the comparator fit put most of the core's
-delay in the term that scales with tau (an offset of 59.7 mV against 13.2 mV
-at tt), so the step stays near the bank's own.
+range. Its discharge time to VDD/3 changed by 0.830 %, 0.821 % and 0.838 % in
+the same runs, between codes 62 and 63 at tt and ss_cold and between codes 60
+and 61 at ff_hot. At tt and ss_cold the core's delay and pulse, which do not
+scale with the code, bring the step under 0.8 %. At ff_hot the comparator fit
+put most of the core's delay in the term that scales with tau (an offset of
+59.7 mV against 13.2 mV at tt), so the step stays near the bank's own.
 
 Fix
 ---
