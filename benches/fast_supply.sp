@@ -22,11 +22,11 @@ while index < 3
   set level_value = $&level
   alterparam supply = $level_value
   reset
-  tran 10n 11u
+  tran 10n 8u
   let half = level/2
-  * the sixth period, after the bias nodes have settled from the enable
-  meas tran edge_a when v(ck)=$&half rise=6
-  meas tran edge_b when v(ck)=$&half rise=7
+  * the fourth period, after the boost of the bias branches and the first refresh
+  meas tran edge_a when v(ck)=$&half rise=4
+  meas tran edge_b when v(ck)=$&half rise=5
   let freq[index] = 1/(edge_b - edge_a)
   let index = index + 1
 end

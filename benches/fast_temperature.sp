@@ -35,12 +35,12 @@ while index < 3
   let celsius = temperatures[index]
   set celsius_value = $&celsius
   option temp = $celsius_value
-  tran 10n 11u
+  tran 10n 8u
   let level = v(vdd)[length(v(vdd)) - 1]
   let half = level/2
   let third = level/3
-  meas tran edge_a when v(ck)=$&half rise=6
-  meas tran edge_b when v(ck)=$&half rise=7
+  meas tran edge_a when v(ck)=$&half rise=4
+  meas tran edge_b when v(ck)=$&half rise=5
   meas tran bank_fall when v(vc_alone)=$&third fall=1 from=5.01u
   let tau = (bank_fall - 5.01u)/ln(3)
   let ftau[index] = tau/(edge_b - edge_a)

@@ -31,11 +31,11 @@ while bit ge 1
   set trial_value = $&trial
   alterparam trim_code = $trial_value
   reset
-  tran 10n 11u
+  tran 10n 8u
   let half = v(vdd)[length(v(vdd)) - 1]/2
-  * the sixth period, after the bias nodes have settled from the enable
-  meas tran edge_a when v(ck)=$&half rise=6
-  meas tran edge_b when v(ck)=$&half rise=7
+  * the fourth period, after the boost of the bias branches and the first refresh
+  meas tran edge_a when v(ck)=$&half rise=4
+  meas tran edge_b when v(ck)=$&half rise=5
   let freq = 1/(edge_b - edge_a)
   let tried[trial] = 1
   let freqs[trial] = freq
@@ -54,9 +54,9 @@ while candidate le above
       set candidate_value = $&candidate
       alterparam trim_code = $candidate_value
       reset
-      tran 10n 11u
-      meas tran edge_a when v(ck)=$&half rise=6
-      meas tran edge_b when v(ck)=$&half rise=7
+      tran 10n 8u
+      meas tran edge_a when v(ck)=$&half rise=4
+      meas tran edge_b when v(ck)=$&half rise=5
       let freqs[candidate] = 1/(edge_b - edge_a)
       let tried[candidate] = 1
     end

@@ -15,8 +15,6 @@ ven en_source 0 pwl(0 0 2u 0 2.002u {vdd} 16u {vdd} 16.002u 0 18u 0 18.002u {vdd
 .param fast_range = 1
 .param fast_change_a = 17u
 .param fast_change_b = 289u
-* the counter's flip-flops hold their state only with reltol at 1e-5 and steps of 10 ns at most
-.options reltol=1e-5
 
 .save v(en) v(fast) v(ck) v(ready)
 
