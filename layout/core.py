@@ -30,6 +30,7 @@ VIAS = {
 MODELS = {
     "sky130_fd_pr__nfet_01v8": ("n", None),
     "sky130_fd_pr__pfet_01v8": ("p", None),
+    "sky130_fd_pr__nfet_01v8_lvt": ("n", "lvtn"),
     "sky130_fd_pr__pfet_01v8_lvt": ("p", "lvtn"),
     "sky130_fd_pr__pfet_01v8_hvt": ("p", "hvtp"),
     "sky130_fd_pr__res_xhigh_po_0p35": ("res", None),
@@ -565,14 +566,14 @@ FAST_BIAS_N = ["xbias.xmirror_fast", "xbias.xswitch_fast", "xbias.xtimer_switch"
 FAST_BIAS_P = ["xbias.xdiode_fast", "xbias.xpullup_fast", "xbias.xtimer_pullup", "xbias.xbp1", "xbias.xbp2",
                "xbias.xbip"]
 S1_FAST_N = ["xs1_fast.xboost[0-9]", "xs1_fast.xboost_switch",
-             "xs1_fast.xns", "xs1_fast.xnen", "xs1_fast.xn1", "xs1_fast.xn2", "xs1_fast.xhns", "xs1_fast.xhnw",
+             "xs1_fast.xns", "xs1_fast.xnen", "xs1_fast.xnd", "xs1_fast.xnb", "xs1_fast.xn1", "xs1_fast.xn2", "xs1_fast.xhns", "xs1_fast.xhnw",
              "xs1_fast.xb1n", "xs1_fast.xnan", "xs1_fast.xnbn"]
 S1_FAST_P = ["xs1_fast.xps0", "xs1_fast.xps1", "xs1_fast.xhps", "xs1_fast.xp1", "xs1_fast.xp2", "xs1_fast.xhpw",
              "xs1_fast.xpe", "xs1_fast.xb1p", "xs1_fast.xnap", "xs1_fast.xnbp"]
 COMPARATOR_N = ["xcomparator_fast.xload_diode", "xcomparator_fast.xload_out", "xcomparator_fast.xclamp",
                 "xcomparator_fast.xgain", "xcomparator_fast.xinv_n", "xcomparator_fast.xout_n"]
 COMPARATOR_P = ["xcomparator_fast.xsource", "xcomparator_fast.xswitch", "xcomparator_fast.xref",
-                "xcomparator_fast.xvc", "xcomparator_fast.xgain_load", "xcomparator_fast.xgain_hold",
+                "xcomparator_fast.xvc", "xcomparator_fast.xgain_load*", "xcomparator_fast.xgain_hold",
                 "xcomparator_fast.xinv_p", "xcomparator_fast.xout_p"]
 
 # bands from the bottom, one segment a block; a ring wraps the given number of first segments

@@ -21,10 +21,12 @@ xload_out first mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 xclamp first ota_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage
-* l=1 puts a third of the former gate on first and trips the stage earlier in the swing of first;
-* the imbalance against the 200 nA load is about 40 mV at first, under 1 mV at the input
-xgain second first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgain_load second pbias_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* an lvt device against two load units (400 nA) trips at about 0.5 V on first, below the
+* first stage's balance point, so the lag of first on the ramp is partly taken back; held still,
+* the stage trips about 5 mV above vref at tt
+xgain second first vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgain_load0 second pbias_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain_load1 second pbias_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds the stage high while gated, since pbias_fast sits at vdd in the slow range
 xgain_hold second ota_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
