@@ -26,10 +26,10 @@ xp1 pmid vc top vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.122 as=0.122 p
 xp2 trip vc pmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn2 trip vc nmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xn1 nmid vc nsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* the lvt diode under the stack raises the falling threshold to about 0.55 vdd, so near, and with
-* it the comparator, rises some 450 ns ahead of the crossing at every corner and supply; without it
-* the threshold sat at or below vref at ff_hot. the bypass shorts the diode during the charge pulse
-* to keep the pull-down of the trip node
+* the lvt diode under the stack raises the falling threshold to about half of vdd, so near, and with
+* it the comparator, rises 300 to 600 ns ahead of the crossing at every corner and supply. without
+* it the threshold sat at or below vref at ff_hot. the bypass shorts the diode during the charge
+* pulse to keep the pull-down of the trip node
 xnd nsrc nsrc bot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb nsrc charge bot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
