@@ -58,6 +58,20 @@ vrelease release_drive 0 pwl(0 0 1n 1 200n 1 201n 0)
 sprecharge precharge vc_bank release_drive 0 bench_switch
 .model bench_switch sw vt=0.5 ron=100 roff=1e16
 .ic v(vc_bank)=0
+* the bank's fast string rests at 0 V, where the tran's operating point otherwise finds a false
+* solution of its xhigh_po bodies (about -1.4 kV at tt), and vc_bank then never falls to vdd/3
+.nodeset v(vc_bank)=0 v(xbank.vc_fast)=0 v(xbank.fast_base_x1)=0 v(xbank.fast_base_pair)=0
++ v(xbank.fast_base_h1)=0 v(xbank.fast_base_h2)=0 v(xbank.fast_base_h3)=0 v(xbank.fast_base_h4)=0
++ v(xbank.fast_base_h5)=0 v(xbank.fast_base_h6)=0 v(xbank.fast_base_h7)=0 v(xbank.fast_range_top)=0
++ v(xbank.fast_range_x)=0 v(xbank.fast_range_h1)=0 v(xbank.fast_tc3_top)=0 v(xbank.fast_tc3_mid)=0
++ v(xbank.fast_tc2_top)=0 v(xbank.fast_tc2_mid)=0 v(xbank.fast_tc1_top)=0 v(xbank.fast_tc1_mid)=0
++ v(xbank.fast_tc0_top)=0 v(xbank.fast_tc0_mid)=0 v(xbank.fast_bit4_top)=0 v(xbank.fast_bit4_1_x)=0
++ v(xbank.fast_bit4_1)=0 v(xbank.fast_bit4_2_x)=0 v(xbank.fast_bit4_2)=0 v(xbank.fast_bit4_3_x)=0
++ v(xbank.fast_bit4_3)=0 v(xbank.fast_bit4_4_x)=0 v(xbank.fast_step4_top)=0 v(xbank.fast_step4_x)=0
++ v(xbank.fast_bit3_top)=0 v(xbank.fast_bit3_1_x)=0 v(xbank.fast_bit3_1)=0 v(xbank.fast_bit3_2_x)=0
++ v(xbank.fast_step3_top)=0 v(xbank.fast_step3_x)=0 v(xbank.fast_bit2_top)=0 v(xbank.fast_bit2_x)=0
++ v(xbank.fast_step2_top)=0 v(xbank.fast_bit1_top)=0 v(xbank.fast_step1_top)=0
++ v(xbank.fast_bit0_top)=0 v(xbank.fast_step0_top)=0
 
 .control
 let level = 0
