@@ -566,7 +566,7 @@ FAST_BIAS_N = ["xbias.xmirror_fast", "xbias.xswitch_fast", "xbias.xtimer_switch"
 FAST_BIAS_P = ["xbias.xdiode_fast", "xbias.xpullup_fast", "xbias.xtimer_pullup", "xbias.xbp1", "xbias.xbp2",
                "xbias.xbip"]
 S1_FAST_N = ["xs1_fast.xboost[0-9]", "xs1_fast.xboost_switch",
-             "xs1_fast.xns", "xs1_fast.xnen", "xs1_fast.xnd", "xs1_fast.xnb", "xs1_fast.xn1", "xs1_fast.xn2", "xs1_fast.xhns", "xs1_fast.xhnw",
+             "xs1_fast.xns", "xs1_fast.xnen", "xs1_fast.xn1", "xs1_fast.xn2", "xs1_fast.xhns", "xs1_fast.xhnw", "xs1_fast.xnd", "xs1_fast.xnb",
              "xs1_fast.xb1n", "xs1_fast.xnan", "xs1_fast.xnbn"]
 S1_FAST_P = ["xs1_fast.xps0", "xs1_fast.xps1", "xs1_fast.xhps", "xs1_fast.xp1", "xs1_fast.xp2", "xs1_fast.xhpw",
              "xs1_fast.xpe", "xs1_fast.xb1p", "xs1_fast.xnap", "xs1_fast.xnbp"]
