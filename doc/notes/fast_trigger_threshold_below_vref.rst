@@ -46,16 +46,18 @@ an lvt device (w=0.42 l=0.5) against two load units (400 nA), which trips at abo
 below the first stage's balance point. Held still, the comparator then trips about 5 mV above vref
 at tt. The charge boost keeps its four devices.
 
-The core_fast bench on the extracted core (``signoff sim``, runs in ``build/core3/fast_CORNER``)
-gave the figures below. No device was added on vc. Its extracted wiring grew from 39.4 to 40.4 fF.
+No device was added on vc. The diode and its bypass are placed past the trigger's vc-gated devices,
+because placed before them they lengthened vc's track from 39.4 to 40.4 fF of wiring. In the final
+placement vc carries 39.4 fF and the trip node 27.6 fF. The core_fast bench on that extracted core
+(``signoff sim``, runs in ``build/core3/fast2_CORNER``) gave the figures below.
 
 ========================  ===================  =========  =========  =========
 figure                    target               tt         ss_cold    ff_hot
 ========================  ===================  =========  =========  =========
-t_d + t_c                 < 100 ns             96.3 ns    117.1 ns   86.5 ns
-ck low pulse              20 to 100 ns         29.6 ns    44.2 ns    23.9 ns
-change over 1.6 to 2.0 V  within 2 %           1.18 %     1.47 %     0.73 %
-core current              at most 3 uA at tt   2.95 uA    2.54 uA    3.69 uA
+t_d + t_c                 < 100 ns             98.1 ns    118.3 ns   88.2 ns
+ck low pulse              20 to 100 ns         30.4 ns    44.5 ns    24.7 ns
+change over 1.6 to 2.0 V  within 2 %           1.14 %     1.44 %     0.72 %
+core current              at most 3 uA at tt   2.96 uA    2.56 uA    3.70 uA
 ========================  ===================  =========  =========  =========
 
 The comparator's delay from the crossing to the second stage is now 52 to 54 ns at tt and ff_hot

@@ -215,7 +215,7 @@ The scale factors are fitted by `scripts/fit_rc_bank.py` (`make rc-bank-fit`). T
 
 With `fast` high the core times a 0.5 pF capacitor instead of the 4 pF one. The slow OTA's and S1's inputs (about 0.5 pF of gate) are switched off vc and grounded, and a trigger and a comparator of the fast range's own watch vc with about 20 fF of gate. They are fed by a 200 nA branch that is off in the slow range, and the reset delay is bypassed past its resistor. `near` is the AND of both triggers' outputs, and the idle trigger holds its output high, so `near` behaves as S1's output in both ranges. For the first 1.5 us after `en` rises every bias branch gets an extra sink of about 300 nA.
 
-The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm resistor and 0.5 pF with 20 fF of wire, `vref` held at VDD/3 on 3 pF, and repeats the run at 1.6, 1.8 and 2.0 V. It has no row yet. The table gives its figures from two runs: the schematic, run directly in ngspice with signoff's model header at commit 8875b37, and the extracted core of commit 64d2836 under `signoff sim` (runs in `build/core3/fast_CORNER`).
+The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm resistor and 0.5 pF with 20 fF of wire, `vref` held at VDD/3 on 3 pF, and repeats the run at 1.6, 1.8 and 2.0 V. It has no row yet. The table gives its figures from two runs: the schematic, run directly in ngspice with signoff's model header at commit 8875b37, and the extracted core of commit 7c37133 under `signoff sim` (runs in `build/core3/fast2_CORNER`).
 
 | figure | target | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -225,14 +225,14 @@ The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm
 | core current at the corner's supply | at most 3 uA at tt | 2.14 uA | 1.79 uA | 2.73 uA | schematic |
 | start-up to within 1 % of the final period | at most 10 us | 0.03 us | 0.04 us | 1.09 us | schematic |
 | period change over 1.6 to 2.0 V | within 2 % | 0.43 % | 0.47 % | 0.51 % | schematic |
-| period | | 1123.0 ns | 1145.2 ns | 1114.3 ns | extracted core |
-| t_d + t_c | under 100 ns | 96.3 ns | 117.1 ns | 86.5 ns | extracted core |
-| ck low pulse | 20 to 100 ns | 29.6 ns | 44.2 ns | 23.9 ns | extracted core |
-| core current at the corner's supply | at most 3 uA at tt | 2.95 uA | 2.54 uA | 3.69 uA | extracted core |
+| period | | 1123.7 ns | 1144.7 ns | 1115.1 ns | extracted core |
+| t_d + t_c | under 100 ns | 98.1 ns | 118.3 ns | 88.2 ns | extracted core |
+| ck low pulse | 20 to 100 ns | 30.4 ns | 44.5 ns | 24.7 ns | extracted core |
+| core current at the corner's supply | at most 3 uA at tt | 2.96 uA | 2.56 uA | 3.70 uA | extracted core |
 | start-up to within 1 % of the final period | at most 10 us | 2.23 us | 2.30 us | 2.20 us | extracted core |
-| period change over 1.6 to 2.0 V | within 2 % | 1.18 % | 1.47 % | 0.73 % | extracted core |
+| period change over 1.6 to 2.0 V | within 2 % | 1.14 % | 1.44 % | 0.72 % | extracted core |
 
-The ideal resistor and capacitor do not move with the corner, so the period differs between corners only through the core. On the extracted core t_d + t_c is still over 100 ns at ss_cold, while the fast comparator alone takes 52 to 54 ns from the crossing to its second stage at tt and ff_hot, and the core's current at tt is close to its limit, because the comparator is switched on 300 to 600 ns ahead of the crossing (see the note "Fast comparator enabled after the crossing at ff_hot"). The slow range's frequency at code 63 fell below its row with the fast range's load on vc (see the note "Slow range at code 63 below 39.3 kHz after the fast range was added"). Temperature was not swept in this bench.
+The ideal resistor and capacitor do not move with the corner, so the period differs between corners only through the core. On the extracted core t_d + t_c is still over 100 ns at ss_cold, most of it the fast comparator's own delay from the crossing to its second stage, and the core's current at tt is close to its limit, because the comparator is switched on 300 to 600 ns ahead of the crossing (see the note "Fast comparator enabled after the crossing at ff_hot"). The slow range's frequency at code 63 fell below its row with the fast range's load on vc (see the note "Slow range at code 63 below 39.3 kHz after the fast range was added"). Temperature was not swept in this bench.
 
 ## Use
 
