@@ -182,9 +182,10 @@ Two `.ci/run`s on clean clones with an empty HOME and a copy of the shared docum
 | vdd, vss | supply | 1.6 to 2.0 V |
 | en | input | enable, active high; must stay low until VDD has reached 1.6 V, because it is the only clear of the counter |
 | ibias | input | 200 nA sunk into the block from an outside source |
-| t5 .. t0 | input | trim code, static; t5 selects the range, t4 .. t0 the fine step; frequency rises with the code |
+| t5 .. t0 | input | trim code, static; t5 selects the coarse half of the trim law, t4 .. t0 the fine step; frequency rises with the code |
 | tc3 .. tc0 | input | temperature-coefficient code, static, set before the trim code; the bank's coefficient rises with the code |
-| ck | output | 32.768 kHz, one low pulse of 200 to 500 ns a period; low while en is low |
+| fast | input | selects the 1.024 MHz range with the same trim and tc codes; changed only while en is low |
+| ck | output | 32.768 kHz with one low pulse of 200 to 500 ns a period, or 1.024 MHz with one of 20 to 100 ns with fast high; low while en is low |
 | ready | output | rises on the eighth rising ck edge after en rises; cleared while en is low |
 
 ## Blocks
