@@ -15,6 +15,10 @@ vdd vdd 0 {vdd}
 vfast fast 0 {vdd}
 xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 fast 0 vdd rc_bank
 
+* the core and the wire estimate load vc in the joined oscillator; 110 fF puts the estimate 1/(t + 100 ns)
+* on the fast_trim bench's period at tt, which the bank alone misses by about a sixth
+cjoined vc 0 110f
+
 * vc follows a 1 us ramp to the supply through a bench switch until the release, so the string
 * starts settled; an operating point or a step with vc at the supply can land on a false solution
 * of the xhigh_po bodies
@@ -65,7 +69,7 @@ while code < 64
   meas tran trim_top find v(xbank.fast_tc3_top) at=$&charged
   meas tran idle_top find v(xbank.bit4_top) at=$&charged
   let valid = (abs(vc_release - supply) lt 1m)*(trim_top gt 0)*(trim_top lt supply/2)*(abs(idle_top) lt 0.1)*(crossing gt 0)
-  let const.freq[code] = valid/(crossing + 80n)
+  let const.freq[code] = valid/(crossing + 100n)
   destroy
   let code = code + 1
 end

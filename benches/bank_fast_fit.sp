@@ -15,6 +15,10 @@ vdd vdd 0 {vdd}
 vfast fast 0 {vdd}
 xbank vc 0 t0 t1 t2 t3 t4 t5 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 fast 0 vdd rc_bank
 
+* the joined oscillator's load on vc, as in the bank_fast_codes bench, so the fit weighs the 100 ns of
+* core delay and charge pulse against the discharge that the oscillator sees
+cjoined vc 0 110f
+
 * vc follows a 1 us ramp to the supply through a bench switch until the release, so the string
 * starts settled; an operating point or a step with vc at the supply can land on a false solution
 * of the xhigh_po bodies

@@ -29,24 +29,26 @@ FIT = {
     "step1": 0.9776347130128045, "step0": 0.9343785901414463,
 }
 
-# the fast string, in units of its own string at code 63; its law counts 80 ns of core delay and charge
-# pulse against the slow string's 0.7 us, so its resistors make a smaller share of the period
-FAST_STRING_OHM = 1.172e6
-# below the slow string's fine step, because with its fitted factors the fast string reaches well over
-# 20 % each way, and its steps at ss_cold are the largest
-FAST_FINE_STEP = 0.0073
-FAST_ALLOWANCE = 80e-9
-FAST_PERIOD_63 = 802e-9
+# the fast string, in units of its own string at code 63; its law counts 100 ns of core delay and charge
+# pulse against the slow string's 0.7 us, so its resistors make a smaller share of the period. Its scale
+# is set on the joined oscillator, whose core and wiring add about a fifth to the bank's own capacitance
+FAST_STRING_OHM = 0.953e6
+# the fitted string steps by its own fine step near code 63 at tt and by about 4 % more at ss_cold, so
+# 0.74 % is near the most that keeps every step under 0.78 %. It spans only about 1 % more than the 20.3 %
+# each way needs, so the string must be centred on the joined oscillator within a code
+FAST_FINE_STEP = 0.0074
+FAST_ALLOWANCE = 100e-9
+FAST_PERIOD_63 = 804e-9
 SLOW_ALLOWANCE = 0.7e-6
 SLOW_PERIOD_63 = 25.13e-6
 
 # scale factors of the fast string, typed out like FIT from the bank_fast_fit bench
 FAST_FIT = {
-    "base": 1.0225, "range": 1.1439959684528165,
-    "bit4": 1.0687871830370204, "bit3": 1.062118121170278, "bit2": 1.057089968052124,
-    "bit1": 1.0539812394977137, "bit0": 1.0519812649137246,
-    "step4": 1.067680048012136, "step3": 1.0649818895840877, "step2": 1.06351699237958,
-    "step1": 1.061440621389196, "step0": 1.061825923896402,
+    "base": 1.0225, "range": 1.179591843319109,
+    "bit4": 1.1072746163280867, "bit3": 1.0995106209968286, "bit2": 1.0949410401705242,
+    "bit1": 1.0920737736203534, "bit0": 1.0894648180672346,
+    "step4": 1.1137290115453662, "step3": 1.1117352904440296, "step2": 1.110949233143094,
+    "step1": 1.1098260119317276, "step0": 1.1091936249986514,
 }
 
 BIT_SWITCH_W = {4: 1, 3: 1, 2: 2, 1: 4, 0: 7}
