@@ -165,7 +165,7 @@ def fast_times(values):
 def test_known_fast_values_come_back_with_the_fast_allowance():
     effective, residual, _ = fit_rc_bank.effective_values(fast_times(FAST_KNOWN), FAST_KNOWN["base"],
                                                        rc_bank.FAST_ALLOWANCE)
-    assert rc_bank.FAST_ALLOWANCE == 80e-9 and residual < 1e-16
+    assert rc_bank.FAST_ALLOWANCE == 100e-9 and residual < 1e-16
     for group, value in FAST_KNOWN.items():
         assert effective[group] == pytest.approx(value, rel=1e-9), group
 

@@ -104,7 +104,7 @@ def test_the_fast_tc_pairs_share_the_tc_pins_and_follow_the_composition():
     sys.path.insert(0, str(ROOT / "scripts"))
     import rc_bank
 
-    assert rc_bank.RANGES["fast"]["composition"] == pytest.approx(0.926, abs=1e-3)
+    assert rc_bank.RANGES["fast"]["composition"] == pytest.approx(0.901, abs=1e-3)
     pair = rc_bank.TC_LSB_SHARE * rc_bank.FAST_STRING_OHM * rc_bank.RANGES["fast"]["composition"]
     text = rc_bank.netlist()
     lengths = lengths_of(text, "fast_pair_")
@@ -154,7 +154,7 @@ def test_fast_switches_are_sized_at_their_own_nodes_and_slow_ones_keep_their_tab
     assert len(widths) == 48
     assert widths["xstep0_switch"] == 28 and widths["xbit0_switch"] == 7 and widths["xpair_lsb_x_switch"] == 2
     # step0 at vss sees 0 v: 795 ohm um over 0.6 % of its 2.12 kohm
-    assert widths["xfast_step0_switch"] == widths["xfast_step0_range"] == 63
+    assert widths["xfast_step0_switch"] == widths["xfast_step0_range"] == 72
     assert rc_bank.switch_ohm_um(0.0) == 795 and rc_bank.switch_ohm_um(0.45) == pytest.approx(1426)
 
 
