@@ -236,22 +236,22 @@ The ideal resistor and capacitor do not move with the corner, so the period diff
 
 ### The RC bank on the joined oscillator
 
-The fast string is fitted with a term for the capacitance above its fine bits (about 130 fF against C_f), and its range segment takes that term at the boundary of t5. Its law has a fine step of its own, 0.73 %. The slow string is scaled to 4.926 Mohm at code 63 to make up for the joined core's load on vc. The bank benches ramp the trim pins with the supply and void any code whose idle string leaves vss. The table gives the figures of `signoff sim` runs on this netlist (run folders in `build/bank3/`), on the schematic of the bank alone except the window bench, which runs the joined oscillator with the extracted core.
+The fast string is fitted with a term for the capacitance above its fine bits (about 156 fF against C_f), and its range segment takes that term at the boundary of t5. Its law counts 100 ns of core delay and charge pulse and has a fine step of its own, 0.74 %. Its fast code sweep and fit place 110 fF on vc for the joined core and wiring, and the string is scaled to 0.953 Mohm at code 63 so that the joined oscillator is centred. The slow string is scaled to 4.926 Mohm at code 63 to make up for the joined core's load on vc. The bank benches ramp the trim pins with the supply and void any code whose idle string leaves vss. The table gives the figures of `signoff sim` runs on this netlist (run folders in `build/bank3/` for the slow rows and `build/bank4/` for the fast rows), on the schematic of the bank alone except the window bench, which runs the joined oscillator with the extracted core.
 
 | figure | limit | tt | ss_cold | ff_hot | run folder |
 |---|---|---|---|---|---|
 | largest step of the slow code sweep (bank_codes) | at most 0.8 % | 0.740 % | 0.758 % | 0.742 % | `codes1_CORNER` |
 | slow range's frequency at code 63 (window) | 39.3 to 39.9 kHz at tt | 39.60 kHz | | | `window1` |
 | comparator window at code 63 (window) | at least 2.3 us | 6.50 us | | | `window1` |
-| largest step of the fast code sweep (bank_fast_codes) | under 0.78 % | 0.727 % | 0.761 % | 0.716 % | `fast2_CORNER` |
-| smallest step of the fast code sweep | | 0.635 % | 0.639 % | 0.583 % | `fast2_CORNER` |
-| fast reach above and below 1.024 MHz, bank estimate | at least 20.3 % at tt | 21.09 % and 21.11 % | 0.77 % and 34.83 % | 47.96 % and 2.66 % | `fast2_CORNER` |
+| largest step of the fast code sweep (bank_fast_codes) | under 0.78 % | 0.733 % | 0.771 % | 0.719 % | `codes2_CORNER` |
+| smallest step of the fast code sweep | | 0.606 % | 0.644 % | 0.570 % | `codes2_CORNER` |
+| fast reach above and below 1.024 MHz, bank estimate with the joined load | at least 20.3 % at tt | 21.16 % and 21.31 % | 2.42 % and 33.98 % | 44.65 % and 5.02 % | `codes2_CORNER` |
 | best slow code and its error (trim) | within 0.5 % at tt | code 35, -0.011 % (32.764 kHz) | | | `trim` |
 | f times tau over 0 to 70 C at the nominal code (temperature) | within 1 % | 0.084 % | | | `temperature` |
-| best fast code and its error on the joined oscillator (fast_trim) | within 0.5 % at tt | code 62, -0.157 % (1022.4 kHz) | | | `fast_trim` |
-| fast fit, largest residual (bank_fast_fit) | 0.325 ns | 0.17 ns | | | `fit3` |
+| best fast code and its error on the joined oscillator (fast_trim) | within 0.5 % at tt | code 33, +0.202 % (1026.1 kHz) | | | `trim1` |
+| fast fit, largest residual (bank_fast_fit) | 0.325 ns | 0.17 ns | | | `fit1` |
 
-The nominal codes in `spice/rcosc.spice` are the best codes of the trim and fast_trim benches, 35 and 62. The fast_trim bench runs the joined oscillator with the extracted core, whose fast delay is still well over the law's 80 ns, so its best code sits one code from the top of the range and the fast code is a first value. The notes Idle fast string on a false solution in the slow code sweep and Fast string's fit bowed by the capacitance above its fine bits record the two failures behind these changes.
+The nominal codes in `spice/rcosc.spice` are the best codes of the trim and fast_trim benches, 35 and 33. The fast_trim bench runs the joined oscillator with the extracted core, and code 32 gave 1019.7 kHz (-0.42 %) in the same run. Only the fast string's lines of the bank's netlist changed with the fast law, so the slow rows above were not run again. The notes Idle fast string on a false solution in the slow code sweep, Fast string's fit bowed by the capacitance above its fine bits and Fast string centred on the bank alone record the failures behind these changes.
 
 ## Use
 
