@@ -59,3 +59,12 @@ once the core's load on vc changes.
 On the joined oscillator with the extracted core, the fast_trim bench at tt
 found its best code at 33, 1026.1 kHz (+0.202 %), and code 32 at 1019.7 kHz
 (``build/bank4/trim1``). The nominal fast code in the top level was set to 33.
+
+The fast_model bench at tt on the recentred string (``build/bank4/model2_tt``,
+bank and divider schematics, extracted core) gave a reach of 25.69 % above
+and 21.10 % below 1.024 MHz and a supply error of 0.017 %. Its largest step
+was 0.805 % between codes 62 and 63, above the 0.8 % of row fast_trim_step,
+while the bank_fast_codes estimate gave 0.733 % at tt. The model puts code 63
+at 1.287 MHz against 1.241 MHz in the estimate, so the 110 fF and 100 ns
+estimate is off near the top of the range. The step row stays missed, and
+fast_model was not run at ss_cold and ff_hot.

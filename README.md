@@ -250,6 +250,9 @@ The fast string is fitted with a term for the capacitance above its fine bits (a
 | f times tau over 0 to 70 C at the nominal code (temperature) | within 1 % | 0.084 % | | | `temperature` |
 | best fast code and its error on the joined oscillator (fast_trim) | within 0.5 % at tt | code 33, +0.202 % (1026.1 kHz) | | | `trim1` |
 | fast fit, largest residual (bank_fast_fit) | 0.325 ns | 0.17 ns | | | `fit1` |
+| fast reach above and below 1.024 MHz (fast_model) | at least 20 % at tt | 25.69 % and 21.10 % | | | `model2_tt` |
+| largest fast trim step (fast_model) | at most 0.8 % | 0.805 % (codes 62 to 63), missed | | | `model2_tt` |
+| fast model against transistors, 1.6 and 2.0 V (fast_model) | at most 0.5 % | 0.017 % | | | `model2_tt` |
 
 The nominal codes in `spice/rcosc.spice` are the best codes of the trim and fast_trim benches, 35 and 33. The fast_trim bench runs the joined oscillator with the extracted core, and code 32 gave 1019.7 kHz (-0.42 %) in the same run. Only the fast string's lines of the bank's netlist changed with the fast law, so the slow rows above were not run again. The notes Idle fast string on a false solution in the slow code sweep, Fast string's fit bowed by the capacitance above its fine bits and Fast string centred on the bank alone record the failures behind these changes.
 
