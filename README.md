@@ -236,7 +236,7 @@ The ideal resistor and capacitor do not move with the corner, so the period diff
 
 ### The RC bank on the joined oscillator
 
-The fast string is fitted with a term for the capacitance above its fine bits (about 156 fF against C_f), and its range segment takes that term at the boundary of t5. Its law counts 100 ns of core delay and charge pulse and has a fine step of its own, 0.74 %. Its fast code sweep and fit place 110 fF on vc for the joined core and wiring, and the string is scaled to 0.953 Mohm at code 63 so that the joined oscillator is centred. The slow string is scaled to 4.926 Mohm at code 63 to make up for the joined core's load on vc. The bank benches ramp the trim pins with the supply and void any code whose idle string leaves vss. The table gives the figures of `signoff sim` runs on this netlist (run folders in `build/bank3/` for the slow rows and `build/bank4/` for the fast rows), on the schematic of the bank alone except the window bench, which runs the joined oscillator with the extracted core.
+The fast string is fitted with a term for the capacitance above its fine bits (about 156 fF against C_f), and its range segment takes that term at the boundary of t5. Its law counts 100 ns of core delay and charge pulse and has a fine step of its own, 0.74 %. Its fast code sweep and fit place 110 fF on vc for the joined core and wiring, and the string is scaled to 0.953 Mohm at code 63 so that the joined oscillator is centred. The slow string is scaled to 4.926 Mohm at code 63 to make up for the joined core's load on vc. The bank benches ramp the trim pins with the supply and void any code whose idle string leaves vss. The table gives the figures of `signoff sim` runs on this netlist (run folders in `build/bank3/` for the slow rows and `build/bank4/` for the fast rows), on the schematic of the bank alone except the window, fast_trim and fast_model benches, which run the joined oscillator with the extracted core (the fast model on bank and divider runs of their schematics).
 
 | figure | limit | tt | ss_cold | ff_hot | run folder |
 |---|---|---|---|---|---|
