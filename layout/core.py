@@ -545,7 +545,7 @@ LOGIC_N = ["xctrl.xein", "xctrl.xsn3", "xctrl.xsn1", "xctrl.xsn2", "xctrl.xdin",
            "xctrl.xdbn", "xctrl.xrn1", "xctrl.xrn2", "xctrl.xl1n1", "xctrl.xl1n2", "xctrl.xl2n1",
            "xctrl.xl2n2", "xctrl.xgn1", "xctrl.xgn2", "xctrl.xkn1", "xctrl.xkn2", "xctrl.xkon",
            "xctrl.xdfn1", "xctrl.xdfn2"]
-LOGIC_P = ["xctrl.xeip", "xctrl.xsp1", "xctrl.xsp2", "xctrl.xsp3", "xctrl.xdip", "xctrl.xdup",
+LOGIC_P = ["xctrl.xeip", "xctrl.xsp1", "xctrl.xsp2", "xctrl.xsp3", "xctrl.xdip", "xctrl.xdupf", "xctrl.xdup",
            "xctrl.xdbp", "xctrl.xrp1", "xctrl.xrp2", "xctrl.xl1p1", "xctrl.xl1p2", "xctrl.xl2p1",
            "xctrl.xl2p2", "xctrl.xgp1", "xctrl.xgp2", "xctrl.xkp1", "xctrl.xkp2", "xctrl.xkop"]
 S1_N = ["xs1.xn1", "xs1.xn2", "xs1.xhnw", "xs1.xb1n", "xs1.xnan", "xs1.xnbn",

@@ -19,7 +19,10 @@ xsn3 set_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 p
 xdip near_b near vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xdin near_b near vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * fast rise of the delayed copy, so a rising near lifts the reset at once
-xdup delay near_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* cut in the fast range, where recharging the delay node every period cost about 0.3 uA and a
+* crowbar against the fast pull-down; near_b alone lifts the reset there
+xdupf dup fast vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xdup delay near_b dup vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * slow fall through 0.94 Mohm into 0.13 pF and the resistor's own wiring, which with the response of s1
 * keeps the ck low pulse between 200 ns at ff_hot and 500 ns at ss_cold on the extracted core
 xddn rdel near_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -4,7 +4,9 @@
 xinv_n ota_en_b ota_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_p ota_en_b ota_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* tail source, twelve fast units in one device, 2.4 uA
+* tail source
+* one w=12 device on the w=1 fast unit; the two widths fall in different model bins, so the tail
+* carries about 0.8 uA at tt, not the 2.4 uA of twelve units
 xsource tail_top pbias_fast vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xswitch tail ota_en_b tail_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
