@@ -1,0 +1,66 @@
+Fast core current at tt
+=======================
+
+Symptom
+-------
+
+On the extracted core the core_fast bench drew 2.96 uA at tt in the fast range (runs
+``build/core3/fast2_CORNER``), against the 3 uA that the whole oscillator may draw and the 2.4 uA
+aimed for in the core.
+
+Cause
+-----
+
+The core_fast deck was run at tt and 1.8 V on the extracted core with its VDD net split into one
+meter a block. Each device with a source or drain on VDD was given to a block by the net on its
+other terminal, and the comparator's tail source and the fast trigger's starving sources were
+metered on their own. The figures are the mean over the last three periods (runs
+``build/core4/parts/ext_tt`` before the fix and ``build/core4/parts/a_tt`` after it).
+
+==========================================================  ==========  ==========
+part                                                        before      after
+==========================================================  ==========  ==========
+charge_ctrl (charge of vc, latch, reset delay, ck driver)   1.518 uA    1.153 uA
+comparator tail source                                      0.456 uA    0.457 uA
+range_select gates                                          0.298 uA    0.301 uA
+fast bias branch                                            0.218 uA    0.218 uA
+fast trigger, buffer and output gate                        0.154 uA    0.157 uA
+comparator second stage and output inverter                 0.145 uA    0.146 uA
+fast trigger, starving sources                              0.101 uA    0.102 uA
+fast ota_gate                                               0.072 uA    0.072 uA
+total                                                       2.961 uA    2.604 uA
+==========================================================  ==========  ==========
+
+vc swings by 1.25 V on about 0.58 pF, which takes 0.65 uA of the charge_ctrl share. Most of the
+rest was the reset delay. Its pull-up (xdup) charged the node with the 0.13 pF MIM capacitor to VDD
+each time near rose, and fought the fast pull-down (xdfn1, xdfn2) while near_b rose. In the fast
+range the node only has to fall, and the reset is lifted by near_b alone. The charge boost draws on
+the trip node, which the starving sources refill, so it has no share of its own.
+
+The tail source carries 0.80 uA while the comparator is on, not the 2.4 uA of its comment. It is
+one w=12 device against the w=1 fast unit, which lie in different model bins (see the note "Mirror
+ratios across model bins"). The tail is on for about 600 ns of the 1118 ns period.
+
+Fix
+---
+
+A pfet on ``fast`` (xdupf, w=1.68 l=0.5) was placed in series with xdup, so the delay node stays low
+in the fast range. The node is not on the path from the vc crossing to the ck fall, so the
+comparator's delay is unchanged. The ck low pulse ends a few ns earlier, because the reset no longer
+waits for the delay node to fall and its inverter to switch, and t_d + t_c, which runs to the ck
+rise, falls with it. The core_fast bench on the extracted core (``signoff sim``, runs in
+``build/core4/fast_CORNER``) gave the figures below.
+
+========================  ===================  =========  =========  =========
+figure                    target               tt         ss_cold    ff_hot
+========================  ===================  =========  =========  =========
+t_d + t_c                 < 100 ns             94.3 ns    112.1 ns   85.5 ns
+ck low pulse              20 to 100 ns         26.6 ns    38.4 ns    22.1 ns
+change over 1.6 to 2.0 V  within 2 %           0.97 %     1.26 %     0.57 %
+core current              at most 3 uA at tt   2.61 uA    2.22 uA    3.34 uA
+========================  ===================  =========  =========  =========
+
+The current at tt is still 0.2 uA above the aim, and t_d + t_c is still over 100 ns at ss_cold. The
+ck low pulse at ff_hot is 2.1 ns from its lower limit. The tail's share can only fall with a later
+enable of the comparator, which the note "Fast comparator enabled after the crossing at ff_hot"
+found to lengthen the comparator's delay.

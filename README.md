@@ -203,19 +203,19 @@ The scale factors are fitted by `scripts/fit_rc_bank.py` (`make rc-bank-fit`). T
 | ota_gate | the AND of near and the range's enable that enables the OTA or the fast comparator |
 | schmitt_rc (S1) | current-starved long-channel trigger on vc, held in its vc-low state while en is low |
 | schmitt_ota (S2) | six-transistor trigger squaring the OTA output |
-| charge_ctrl | NAND latch, reset delay (bypassed past its resistor in the fast range), stacked hvt charge switch, vc hold and ck driver |
+| charge_ctrl | NAND latch, reset delay (bypassed past its resistor and held low in the fast range), stacked hvt charge switch, vc hold and ck driver |
 | range_select | the range's enables (en_slow, en_fast), near as the AND of both triggers' outputs, cross as the OR of both comparators' outputs, and the switch that takes the slow OTA's and S1's inputs off vc and grounds them in the fast range |
 | schmitt_fast | the fast range's S1, a small current-starved trigger on vc with about 10 fF of gate, fed from the fast branch, with an lvt diode under its nfet stack that sets the falling threshold near half of VDD |
-| comparator_fast | the fast range's comparator, a 2.4 uA lvt PMOS pair of 1 um2 a side with an lvt second gain stage on 400 nA and an output inverter |
+| comparator_fast | the fast range's comparator, a 0.8 uA lvt PMOS pair of 1 um2 a side with an lvt second gain stage on 400 nA and an output inverter |
 | core | wiring of bias, S1, ota_gate, OTA, S2, charge_ctrl and the fast range's blocks; brings out near for the divider; the drawn leaf cell, laid out by `layout/core.py` |
 | ready_counter | `ready` on the eighth ck rise and, in the fast range, `slot` for the period after the first ck rise and every 32nd rise after it; SystemVerilog in `rtl/`, synthesised onto sky130_fd_sc_hd and written out as a SPICE netlist of kit cells by `scripts/netlist_to_spice.py` |
 | rcosc | top level: rc_bank, ref_divider, core, ready_counter, four kit inverters for the tc complements, and the nominal trim and tc codes |
 
 ### The core's fast range
 
-With `fast` high the core times a 0.5 pF capacitor instead of the 4 pF one. The slow OTA's and S1's inputs (about 0.5 pF of gate) are switched off vc and grounded, and a trigger and a comparator of the fast range's own watch vc with about 20 fF of gate. They are fed by a 200 nA branch that is off in the slow range, and the reset delay is bypassed past its resistor. `near` is the AND of both triggers' outputs, and the idle trigger holds its output high, so `near` behaves as S1's output in both ranges. For the first 1.5 us after `en` rises every bias branch gets an extra sink of about 300 nA.
+With `fast` high the core times a 0.5 pF capacitor instead of the 4 pF one. The slow OTA's and S1's inputs (about 0.5 pF of gate) are switched off vc and grounded, and a trigger and a comparator of the fast range's own watch vc with about 20 fF of gate. They are fed by a 200 nA branch that is off in the slow range, and the reset delay is bypassed past its resistor and its pull-up is cut, so the delay node is no longer charged every period. `near` is the AND of both triggers' outputs, and the idle trigger holds its output high, so `near` behaves as S1's output in both ranges. For the first 1.5 us after `en` rises every bias branch gets an extra sink of about 300 nA.
 
-The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm resistor and 0.5 pF with 20 fF of wire, `vref` held at VDD/3 on 3 pF, and repeats the run at 1.6, 1.8 and 2.0 V. It has no row yet. The table gives its figures from two runs: the schematic, run directly in ngspice with signoff's model header at commit 8875b37, and the extracted core of commit 7c37133 under `signoff sim` (runs in `build/core3/fast2_CORNER`).
+The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm resistor and 0.5 pF with 20 fF of wire, `vref` held at VDD/3 on 3 pF, and repeats the run at 1.6, 1.8 and 2.0 V. It has no row yet. The table gives its figures from two runs: the schematic, run directly in ngspice with signoff's model header at commit 8875b37, and the extracted core of commit 187d67b under `signoff sim` (runs in `build/core4/fast_CORNER`).
 
 | figure | target | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -225,14 +225,14 @@ The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm
 | core current at the corner's supply | at most 3 uA at tt | 2.14 uA | 1.79 uA | 2.73 uA | schematic |
 | start-up to within 1 % of the final period | at most 10 us | 0.03 us | 0.04 us | 1.09 us | schematic |
 | period change over 1.6 to 2.0 V | within 2 % | 0.43 % | 0.47 % | 0.51 % | schematic |
-| period | | 1123.7 ns | 1144.7 ns | 1115.1 ns | extracted core |
-| t_d + t_c | under 100 ns | 98.1 ns | 118.3 ns | 88.2 ns | extracted core |
-| ck low pulse | 20 to 100 ns | 30.4 ns | 44.5 ns | 24.7 ns | extracted core |
-| core current at the corner's supply | at most 3 uA at tt | 2.96 uA | 2.56 uA | 3.70 uA | extracted core |
-| start-up to within 1 % of the final period | at most 10 us | 2.23 us | 2.30 us | 2.20 us | extracted core |
-| period change over 1.6 to 2.0 V | within 2 % | 1.14 % | 1.44 % | 0.72 % | extracted core |
+| period | | 1118.2 ns | 1136.6 ns | 1111.1 ns | extracted core |
+| t_d + t_c | under 100 ns | 94.3 ns | 112.1 ns | 85.5 ns | extracted core |
+| ck low pulse | 20 to 100 ns | 26.6 ns | 38.4 ns | 22.1 ns | extracted core |
+| core current at the corner's supply | at most 3 uA at tt | 2.61 uA | 2.22 uA | 3.34 uA | extracted core |
+| start-up to within 1 % of the final period | at most 10 us | 2.22 us | 2.28 us | 2.19 us | extracted core |
+| period change over 1.6 to 2.0 V | within 2 % | 0.97 % | 1.26 % | 0.57 % | extracted core |
 
-The ideal resistor and capacitor do not move with the corner, so the period differs between corners only through the core. On the extracted core t_d + t_c is still over 100 ns at ss_cold, most of it the fast comparator's own delay from the crossing to its second stage, and the core's current at tt is close to its limit, because the comparator is switched on 300 to 600 ns ahead of the crossing (see the note "Fast comparator enabled after the crossing at ff_hot"). The slow range's frequency at code 63 fell below its row with the fast range's load on vc (see the note "Slow range at code 63 below 39.3 kHz after the fast range was added"). Temperature was not swept in this bench.
+The ideal resistor and capacitor do not move with the corner, so the period differs between corners only through the core. On the extracted core t_d + t_c is still over 100 ns at ss_cold, most of it the fast comparator's own delay from the crossing to its second stage. The core's current at tt is 0.2 uA above the 2.4 uA aimed for. The charge of vc takes about 0.65 uA of it, and the comparator's tail, which is switched on 300 to 600 ns ahead of the crossing (see the note "Fast comparator enabled after the crossing at ff_hot"), about 0.46 uA (see the note "Fast core current at tt"). The slow range's frequency at code 63 fell below its row with the fast range's load on vc (see the note "Slow range at code 63 below 39.3 kHz after the fast range was added"). Temperature was not swept in this bench.
 
 ### The RC bank on the joined oscillator
 
