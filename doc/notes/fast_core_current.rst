@@ -61,6 +61,17 @@ core current              at most 3 uA at tt   2.61 uA    2.22 uA    3.34 uA
 ========================  ===================  =========  =========  =========
 
 The current at tt is still 0.2 uA above the aim, and t_d + t_c is still over 100 ns at ss_cold. The
-ck low pulse at ff_hot is 2.1 ns from its lower limit. The tail's share can only fall with a later
-enable of the comparator, which the note "Fast comparator enabled after the crossing at ff_hot"
-found to lengthen the comparator's delay.
+ck low pulse at ff_hot is 2.1 ns from its lower limit.
+
+The rest of the aim can come from the tail's share. A tt run of the same deck with the comparator's
+nodes saved (run ``build/core4/parts/e_tt``) shows the comparator settled long before the crossing.
+The enable comes 506 ns ahead of it. pbias_fast dips by about 25 mV when the tail switch closes,
+overshoots by 4 mV and is within 1 mV of its final value 170 ns after the enable. The tail and
+mirror nodes settle within 90 ns, and first stays below 5 mV until 250 ns before the crossing. The
+delay after the crossing is the first stage steering on a ramp of about 0.7 mV/ns, not settling from
+the gated state. An enable about 250 ns ahead of the crossing would save about 0.18 uA at tt.
+
+The earlier run with a 267 ns lead (``build/core3/diag/c_tt``), which lengthened the comparator's
+step, placed a resistor across the trigger's diode with 5.1 fF from the trigger's nsrc node to
+ibias, against 0.1 fF in the present placement. The trip's swing on that node may have disturbed
+every bias branch, so that run does not settle whether a later enable costs delay.
