@@ -63,13 +63,40 @@ core current              at most 3 uA at tt   2.61 uA    2.22 uA    3.34 uA
 The current at tt is still 0.2 uA above the aim, and t_d + t_c is still over 100 ns at ss_cold. The
 ck low pulse at ff_hot is 2.1 ns from its lower limit.
 
-The rest of the aim can come from the tail's share. A tt run of the same deck with the comparator's
+The joined oscillator draws more. The fast_top bench at tt (``signoff sim``, run
+``build/core4/fast_top_tt``, extracted core with the schematic bank, divider and counter) gave
+3.30 uA against the 3 uA of fast_current, with a start-up of 1.91 us, a ck low pulse of 26.6 ns, a
+vref spread of 0.012 %, no bad edges and eight ck edges to ready. The same deck with the core's VDD
+split as above and stopped at 9 us (run ``build/core4/parts/top_split``) gave the table below. The
+period is 959 ns against 1118 ns on the ideal RC, and vc swings from 0.52 to 1.81 V on the bank's
+capacitance, so the core draws 3.06 uA there and the rest of the oscillator 0.24 uA.
+
+==========================================================  ==========
+part                                                        fast_top
+==========================================================  ==========
+charge_ctrl (charge of vc, latch, reset delay, ck driver)   1.486 uA
+comparator tail source                                      0.457 uA
+range_select gates                                          0.358 uA
+fast bias branch                                            0.217 uA
+fast trigger, buffer and output gate                        0.178 uA
+comparator second stage and output inverter                 0.169 uA
+fast trigger, starving sources                              0.115 uA
+fast ota_gate                                               0.084 uA
+rest of the oscillator                                      0.237 uA
+total                                                       3.301 uA
+==========================================================  ==========
+
+The core_fast bench therefore reads about 0.45 uA low against the joined oscillator, and the core
+must fall to about 2.3 uA on core_fast before fast_current is met.
+
+Part of the rest can come from the tail's share. A tt run of the core_fast deck with the comparator's
 nodes saved (run ``build/core4/parts/e_tt``) shows the comparator settled long before the crossing.
 The enable comes 506 ns ahead of it. pbias_fast dips by about 25 mV when the tail switch closes,
 overshoots by 4 mV and is within 1 mV of its final value 170 ns after the enable. The tail and
 mirror nodes settle within 90 ns, and first stays below 5 mV until 250 ns before the crossing. The
 delay after the crossing is the first stage steering on a ramp of about 0.7 mV/ns, not settling from
-the gated state. An enable about 250 ns ahead of the crossing would save about 0.18 uA at tt.
+the gated state. An enable about 250 ns ahead of the crossing would save about 0.18 uA at tt on core_fast and
+about 0.14 uA in fast_top, where the lead is 417 ns.
 
 The earlier run with a 267 ns lead (``build/core3/diag/c_tt``), which lengthened the comparator's
 step, placed a resistor across the trigger's diode with 5.1 fF from the trigger's nsrc node to

@@ -232,7 +232,7 @@ The `core_fast` bench runs the core alone in the fast range on an ideal 1.6 MOhm
 | start-up to within 1 % of the final period | at most 10 us | 2.22 us | 2.28 us | 2.19 us | extracted core |
 | period change over 1.6 to 2.0 V | within 2 % | 0.97 % | 1.26 % | 0.57 % | extracted core |
 
-The ideal resistor and capacitor do not move with the corner, so the period differs between corners only through the core. On the extracted core t_d + t_c is still over 100 ns at ss_cold, most of it the fast comparator's own delay from the crossing to its second stage. The core's current at tt is 0.2 uA above the 2.4 uA aimed for. The charge of vc takes about 0.65 uA of it, and the comparator's tail, which is switched on 300 to 600 ns ahead of the crossing (see the note "Fast comparator enabled after the crossing at ff_hot"), about 0.46 uA (see the note "Fast core current at tt"). The slow range's frequency at code 63 fell below its row with the fast range's load on vc (see the note "Slow range at code 63 below 39.3 kHz after the fast range was added"). Temperature was not swept in this bench.
+The ideal resistor and capacitor do not move with the corner, so the period differs between corners only through the core. On the extracted core t_d + t_c is still over 100 ns at ss_cold, most of it the fast comparator's own delay from the crossing to its second stage. The core's current at tt is 0.2 uA above the 2.4 uA aimed for. The charge of vc takes about 0.65 uA of it, and the comparator's tail, which is switched on 300 to 600 ns ahead of the crossing (see the note "Fast comparator enabled after the crossing at ff_hot"), about 0.46 uA (see the note "Fast core current at tt"). The whole oscillator draws 3.30 uA at tt in the fast_top bench (run `build/core4/fast_top_tt`, extracted core), above the 3 uA of its row, because the bank's shorter period and larger capacitance raise the core's own share to 3.06 uA. The slow range's frequency at code 63 fell below its row with the fast range's load on vc (see the note "Slow range at code 63 below 39.3 kHz after the fast range was added"). Temperature was not swept in this bench.
 
 ### The RC bank on the joined oscillator
 
