@@ -32,11 +32,11 @@ FIT = {
 # the fast string, in units of its own string at code 63; its law counts 100 ns of core delay and charge
 # pulse against the slow string's 0.7 us, so its resistors make a smaller share of the period. Its scale
 # is set on the joined oscillator, whose core and wiring add about a fifth to the bank's own capacitance
-FAST_STRING_OHM = 0.953e6
-# the fitted string steps by its own fine step near code 63 at tt and by about 4 % more at ss_cold, so
-# 0.74 % is near the most that keeps every step under 0.78 %. It spans only about 1 % more than the 20.3 %
-# each way needs, so the string must be centred on the joined oscillator within a code
-FAST_FINE_STEP = 0.0074
+FAST_STRING_OHM = 0.988e6
+# the period model of the joined oscillator steps about 9 % above this law near code 63 at tt, because
+# little of the core's delay stays fixed there, so 0.67 % is kept for a largest step near 0.73 %. It
+# spans under 1 % more than the 20.3 % each way needs, so the string must be centred within a code
+FAST_FINE_STEP = 0.0067
 FAST_ALLOWANCE = 100e-9
 FAST_PERIOD_63 = 804e-9
 SLOW_ALLOWANCE = 0.7e-6
@@ -44,11 +44,11 @@ SLOW_PERIOD_63 = 25.13e-6
 
 # scale factors of the fast string, typed out like FIT from the bank_fast_fit bench
 FAST_FIT = {
-    "base": 1.0225, "range": 1.179591843319109,
-    "bit4": 1.1072746163280867, "bit3": 1.0995106209968286, "bit2": 1.0949410401705242,
-    "bit1": 1.0920737736203534, "bit0": 1.0894648180672346,
-    "step4": 1.1137290115453662, "step3": 1.1117352904440296, "step2": 1.110949233143094,
-    "step1": 1.1098260119317276, "step0": 1.1091936249986514,
+    "base": 1.0225, "range": 1.1697117411958187,
+    "bit4": 1.1026987051798454, "bit3": 1.0950823110490595, "bit2": 1.090498734806773,
+    "bit1": 1.0867456182234239, "bit0": 1.0845511625924755,
+    "step4": 1.1088181043157288, "step3": 1.1071536195481035, "step2": 1.1065031095666547,
+    "step1": 1.1062348786397194, "step0": 1.1032851423535865,
 }
 
 BIT_SWITCH_W = {4: 1, 3: 1, 2: 2, 1: 4, 0: 7}

@@ -126,97 +126,97 @@ xpair_lsb_h_switch tc0_mid tcb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 a
 * tc pins, so one tc code serves both ranges
 
 * fast base
-xfast_base_x1 vc_fast fast_base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10.738
+xfast_base_x1 vc_fast fast_base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=11.132
 
 * fast base pair, strapped like the slow one
-xfast_base_pair_x fast_base_x1 fast_base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=19.306
-xfast_base_pair_h fast_base_x1 fast_base_pair vss sky130_fd_pr__res_high_po_0p35 l=141.723
-xfast_base_h1 fast_base_pair fast_base_h1 vss sky130_fd_pr__res_high_po_0p35 l=63.798
-xfast_base_h2 fast_base_h1 fast_base_h2 vss sky130_fd_pr__res_high_po_0p35 l=63.798
-xfast_base_h3 fast_base_h2 fast_base_h3 vss sky130_fd_pr__res_high_po_0p35 l=63.798
-xfast_base_h4 fast_base_h3 fast_base_h4 vss sky130_fd_pr__res_high_po_0p35 l=63.798
-xfast_base_h5 fast_base_h4 fast_base_h5 vss sky130_fd_pr__res_high_po_0p35 l=63.798
-xfast_base_h6 fast_base_h5 fast_base_h6 vss sky130_fd_pr__res_high_po_0p35 l=63.798
-xfast_base_h7 fast_base_h6 fast_base_h7 vss sky130_fd_pr__res_high_po_0p35 l=63.798
-xfast_base_h8 fast_base_h7 fast_range_top vss sky130_fd_pr__res_high_po_0p35 l=63.798
+xfast_base_pair_x fast_base_x1 fast_base_x1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20.014
+xfast_base_pair_h fast_base_x1 fast_base_pair vss sky130_fd_pr__res_high_po_0p35 l=146.963
+xfast_base_h1 fast_base_pair fast_base_h1 vss sky130_fd_pr__res_high_po_0p35 l=66.176
+xfast_base_h2 fast_base_h1 fast_base_h2 vss sky130_fd_pr__res_high_po_0p35 l=66.176
+xfast_base_h3 fast_base_h2 fast_base_h3 vss sky130_fd_pr__res_high_po_0p35 l=66.176
+xfast_base_h4 fast_base_h3 fast_base_h4 vss sky130_fd_pr__res_high_po_0p35 l=66.176
+xfast_base_h5 fast_base_h4 fast_base_h5 vss sky130_fd_pr__res_high_po_0p35 l=66.176
+xfast_base_h6 fast_base_h5 fast_base_h6 vss sky130_fd_pr__res_high_po_0p35 l=66.176
+xfast_base_h7 fast_base_h6 fast_base_h7 vss sky130_fd_pr__res_high_po_0p35 l=66.176
+xfast_base_h8 fast_base_h7 fast_range_top vss sky130_fd_pr__res_high_po_0p35 l=66.176
 
 * fast range segment
-xfast_range_x fast_range_top fast_range_x vss sky130_fd_pr__res_xhigh_po_0p69 l=17.470
-xfast_range_h1 fast_range_x fast_range_h1 vss sky130_fd_pr__res_high_po_0p35 l=104.939
-xfast_range_h2 fast_range_h1 fast_tc3_top vss sky130_fd_pr__res_high_po_0p35 l=104.939
+xfast_range_x fast_range_top fast_range_x vss sky130_fd_pr__res_xhigh_po_0p69 l=16.304
+xfast_range_h1 fast_range_x fast_range_h1 vss sky130_fd_pr__res_high_po_0p35 l=97.871
+xfast_range_h2 fast_range_h1 fast_tc3_top vss sky130_fd_pr__res_high_po_0p35 l=97.871
 xfast_range_switch fast_range_top t5 fast_tc3_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fast tc bit 3
-xfast_pair_msb_x fast_tc3_top fast_tc3_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=16.787
-xfast_pair_msb_x_switch fast_tc3_top tc3 fast_tc3_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfast_pair_msb_h fast_tc3_mid fast_tc2_top vss sky130_fd_pr__res_high_po_0p35 l=123.077
+xfast_pair_msb_x fast_tc3_top fast_tc3_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=17.402
+xfast_pair_msb_x_switch fast_tc3_top tc3 fast_tc3_mid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xfast_pair_msb_h fast_tc3_mid fast_tc2_top vss sky130_fd_pr__res_high_po_0p35 l=127.633
 xfast_pair_msb_h_switch fast_tc3_mid tcb3 fast_tc2_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fast tc bit 2
-xfast_pair_third_x fast_tc2_top fast_tc2_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=8.408
+xfast_pair_third_x fast_tc2_top fast_tc2_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=8.716
 xfast_pair_third_x_switch fast_tc2_top tc2 fast_tc2_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfast_pair_third_h fast_tc2_mid fast_tc1_top vss sky130_fd_pr__res_high_po_0p35 l=61.055
+xfast_pair_third_h fast_tc2_mid fast_tc1_top vss sky130_fd_pr__res_high_po_0p35 l=63.333
 xfast_pair_third_h_switch fast_tc2_mid tcb2 fast_tc1_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fast tc bit 1
-xfast_pair_second_x fast_tc1_top fast_tc1_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=4.218
+xfast_pair_second_x fast_tc1_top fast_tc1_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=4.372
 xfast_pair_second_x_switch fast_tc1_top tc1 fast_tc1_mid vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
-xfast_pair_second_h fast_tc1_mid fast_tc0_top vss sky130_fd_pr__res_high_po_0p35 l=30.044
-xfast_pair_second_h_switch fast_tc1_mid tcb1 fast_tc0_top vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
+xfast_pair_second_h fast_tc1_mid fast_tc0_top vss sky130_fd_pr__res_high_po_0p35 l=31.183
+xfast_pair_second_h_switch fast_tc1_mid tcb1 fast_tc0_top vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * fast tc bit 0
-xfast_pair_lsb_x fast_tc0_top fast_tc0_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=2.124
-xfast_pair_lsb_x_switch fast_tc0_top tc0 fast_tc0_mid vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 ad=3.77 as=3.77 pd=26.6 ps=26.6
-xfast_pair_lsb_h fast_tc0_mid fast_bit4_top vss sky130_fd_pr__res_high_po_0p35 l=14.538
-xfast_pair_lsb_h_switch fast_tc0_mid tcb0 fast_bit4_top vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.15 ad=3.77 as=3.77 pd=26.6 ps=26.6
+xfast_pair_lsb_x fast_tc0_top fast_tc0_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=2.201
+xfast_pair_lsb_x_switch fast_tc0_top tc0 fast_tc0_mid vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xfast_pair_lsb_h fast_tc0_mid fast_bit4_top vss sky130_fd_pr__res_high_po_0p35 l=15.108
+xfast_pair_lsb_h_switch fast_tc0_mid tcb0 fast_bit4_top vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * fast bit 4
-xfast_bit4_1_x fast_bit4_top fast_bit4_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.345
-xfast_bit4_1_h fast_bit4_1_x fast_bit4_1 vss sky130_fd_pr__res_high_po_0p35 l=23.889
-xfast_bit4_2_x fast_bit4_1 fast_bit4_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.345
-xfast_bit4_2_h fast_bit4_2_x fast_bit4_2 vss sky130_fd_pr__res_high_po_0p35 l=23.889
-xfast_bit4_3_x fast_bit4_2 fast_bit4_3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.345
-xfast_bit4_3_h fast_bit4_3_x fast_bit4_3 vss sky130_fd_pr__res_high_po_0p35 l=23.889
-xfast_bit4_4_x fast_bit4_3 fast_bit4_4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.345
-xfast_bit4_4_h fast_bit4_4_x fast_step4_top vss sky130_fd_pr__res_high_po_0p35 l=23.889
+xfast_bit4_1_x fast_bit4_top fast_bit4_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.060
+xfast_bit4_1_h fast_bit4_1_x fast_bit4_1 vss sky130_fd_pr__res_high_po_0p35 l=22.268
+xfast_bit4_2_x fast_bit4_1 fast_bit4_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.060
+xfast_bit4_2_h fast_bit4_2_x fast_bit4_2 vss sky130_fd_pr__res_high_po_0p35 l=22.268
+xfast_bit4_3_x fast_bit4_2 fast_bit4_3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.060
+xfast_bit4_3_h fast_bit4_3_x fast_bit4_3 vss sky130_fd_pr__res_high_po_0p35 l=22.268
+xfast_bit4_4_x fast_bit4_3 fast_bit4_4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.060
+xfast_bit4_4_h fast_bit4_4_x fast_step4_top vss sky130_fd_pr__res_high_po_0p35 l=22.268
 xfast_bit4_switch fast_bit4_top t4 fast_step4_top vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfast_step4_x fast_step4_top fast_step4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.138
-xfast_step4_h fast_step4_x fast_bit3_top vss sky130_fd_pr__res_high_po_0p35 l=22.711
-xfast_step4_switch fast_step4_top t4 fast_bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xfast_step4_range fast_step4_top t5 fast_bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xfast_step4_x fast_step4_top fast_step4_x vss sky130_fd_pr__res_xhigh_po_1p41 l=3.505
+xfast_step4_h fast_step4_x fast_bit3_top vss sky130_fd_pr__res_high_po_0p35 l=19.121
+xfast_step4_switch fast_step4_top t4 fast_bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
+xfast_step4_range fast_step4_top t5 fast_bit3_top vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6
 
 * fast bit 3
-xfast_bit3_1_x fast_bit3_top fast_bit3_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.314
-xfast_bit3_1_h fast_bit3_1_x fast_bit3_1 vss sky130_fd_pr__res_high_po_0p35 l=23.714
-xfast_bit3_2_x fast_bit3_1 fast_bit3_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.314
-xfast_bit3_2_h fast_bit3_2_x fast_step3_top vss sky130_fd_pr__res_high_po_0p35 l=23.714
+xfast_bit3_1_x fast_bit3_top fast_bit3_1_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.031
+xfast_bit3_1_h fast_bit3_1_x fast_bit3_1 vss sky130_fd_pr__res_high_po_0p35 l=22.107
+xfast_bit3_2_x fast_bit3_1 fast_bit3_2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.031
+xfast_bit3_2_h fast_bit3_2_x fast_step3_top vss sky130_fd_pr__res_high_po_0p35 l=22.107
 xfast_bit3_switch fast_bit3_top t3 fast_step3_top vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfast_step3_x fast_step3_top fast_step3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=2.049
-xfast_step3_h fast_step3_x fast_bit2_top vss sky130_fd_pr__res_high_po_0p35 l=10.851
-xfast_step3_switch fast_step3_top t3 fast_bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xfast_step3_range fast_step3_top t5 fast_bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xfast_step3_x fast_step3_top fast_step3_x vss sky130_fd_pr__res_xhigh_po_1p41 l=1.733
+xfast_step3_h fast_step3_x fast_bit2_top vss sky130_fd_pr__res_high_po_0p35 l=9.062
+xfast_step3_switch fast_step3_top t3 fast_bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xfast_step3_range fast_step3_top t5 fast_bit2_top vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * fast bit 2
-xfast_bit2_x fast_bit2_top fast_bit2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.296
-xfast_bit2_h fast_bit2_x fast_step2_top vss sky130_fd_pr__res_high_po_0p35 l=23.612
+xfast_bit2_x fast_bit2_top fast_bit2_x vss sky130_fd_pr__res_xhigh_po_1p41 l=4.014
+xfast_bit2_h fast_bit2_x fast_step2_top vss sky130_fd_pr__res_high_po_0p35 l=22.011
 xfast_bit2_switch fast_bit2_top t2 fast_step2_top vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xfast_step2 fast_step2_top fast_bit1_top vss sky130_fd_pr__res_high_po_0p35 l=6.479
-xfast_step2_switch fast_step2_top t2 fast_bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=19 l=0.15 ad=5.51 as=5.51 pd=38.6 ps=38.6
-xfast_step2_range fast_step2_top t5 fast_bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=19 l=0.15 ad=5.51 as=5.51 pd=38.6 ps=38.6
+xfast_step2 fast_step2_top fast_bit1_top vss sky130_fd_pr__res_high_po_0p35 l=5.353
+xfast_step2_switch fast_step2_top t2 fast_bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.15 ad=6.38 as=6.38 pd=44.6 ps=44.6
+xfast_step2_range fast_step2_top t5 fast_bit1_top vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.15 ad=6.38 as=6.38 pd=44.6 ps=44.6
 
 * fast bit 1
-xfast_bit1 fast_bit1_top fast_step1_top vss sky130_fd_pr__res_high_po_0p35 l=14.491
-xfast_bit1_switch fast_bit1_top t1 fast_step1_top vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6
-xfast_step1 fast_step1_top fast_bit0_top vss sky130_fd_pr__res_high_po_0p35 l=2.752
-xfast_step1_switch fast_step1_top t1 fast_bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=37 l=0.15 ad=10.7 as=10.7 pd=74.6 ps=74.6
-xfast_step1_range fast_step1_top t5 fast_bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=37 l=0.15 ad=10.7 as=10.7 pd=74.6 ps=74.6
+xfast_bit1 fast_bit1_top fast_step1_top vss sky130_fd_pr__res_high_po_0p35 l=13.472
+xfast_bit1_switch fast_bit1_top t1 fast_step1_top vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xfast_step1 fast_step1_top fast_bit0_top vss sky130_fd_pr__res_high_po_0p35 l=2.192
+xfast_step1_switch fast_step1_top t1 fast_bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=43 l=0.15 ad=12.5 as=12.5 pd=86.6 ps=86.6
+xfast_step1_range fast_step1_top t5 fast_bit0_top vss sky130_fd_pr__nfet_01v8_lvt w=43 l=0.15 ad=12.5 as=12.5 pd=86.6 ps=86.6
 
 * fast bit 0
-xfast_bit0 fast_bit0_top fast_step0_top vss sky130_fd_pr__res_high_po_0p35 l=6.743
-xfast_bit0_switch fast_bit0_top t0 fast_step0_top vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6
-xfast_step0 fast_step0_top vss vss sky130_fd_pr__res_high_po_0p35 l=0.892
-xfast_step0_switch fast_step0_top t0 vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 ad=20.9 as=20.9 pd=145 ps=145
-xfast_step0_range fast_step0_top t5 vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 ad=20.9 as=20.9 pd=145 ps=145
+xfast_bit0 fast_bit0_top fast_step0_top vss sky130_fd_pr__res_high_po_0p35 l=6.238
+xfast_bit0_switch fast_bit0_top t0 fast_step0_top vss sky130_fd_pr__nfet_01v8_lvt w=19 l=0.15 ad=5.51 as=5.51 pd=38.6 ps=38.6
+xfast_step0 fast_step0_top vss vss sky130_fd_pr__res_high_po_0p35 l=0.608
+xfast_step0_switch fast_step0_top t0 vss vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.15 ad=24.6 as=24.6 pd=171 ps=171
+xfast_step0_range fast_step0_top t5 vss vss sky130_fd_pr__nfet_01v8_lvt w=85 l=0.15 ad=24.6 as=24.6 pd=171 ps=171
 
 * wire estimate
 cw_vc_slow vc_slow vss 1f

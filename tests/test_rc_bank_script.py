@@ -153,8 +153,8 @@ def test_fast_switches_are_sized_at_their_own_nodes_and_slow_ones_keep_their_tab
               for line in rc_bank.netlist().splitlines() if "nfet_01v8_lvt" in line}
     assert len(widths) == 48
     assert widths["xstep0_switch"] == 28 and widths["xbit0_switch"] == 7 and widths["xpair_lsb_x_switch"] == 2
-    # step0 at vss sees 0 v: 795 ohm um over 0.6 % of its 2.12 kohm
-    assert widths["xfast_step0_switch"] == widths["xfast_step0_range"] == 72
+    # step0 at vss sees 0 v: 795 ohm um over 0.6 % of its 1.57 kohm
+    assert widths["xfast_step0_switch"] == widths["xfast_step0_range"] == 85
     assert rc_bank.switch_ohm_um(0.0) == 795 and rc_bank.switch_ohm_um(0.45) == pytest.approx(1426)
 
 
