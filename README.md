@@ -237,7 +237,7 @@ The ideal resistor and capacitor do not move with the corner, so the period diff
 
 ### The RC bank on the joined oscillator
 
-The fast string is fitted with a term for the capacitance above its fine bits (about 156 fF against C_f), and its range segment takes that term at the boundary of t5. Its law counts 100 ns of core delay and charge pulse and has a fine step of its own, 0.74 %. Its fast code sweep and fit place 110 fF on vc for the joined core and wiring, and the string is scaled to 0.953 Mohm at code 63 so that the joined oscillator is centred. The slow string is scaled to 4.926 Mohm at code 63 to make up for the joined core's load on vc. The bank benches ramp the trim pins with the supply and void any code whose idle string leaves vss. The table gives the figures of `signoff sim` runs on this netlist (run folders in `build/bank3/` for the slow rows and `build/bank4/` for the fast rows), on the schematic of the bank alone except the window, fast_trim and fast_model benches, which run the joined oscillator with the extracted core (the fast model on bank and divider runs of their schematics).
+The fast string is fitted with a term for the capacitance above its fine bits (about 156 fF against C_f), and its range segment takes that term at the boundary of t5. Its law counts 100 ns of core delay and charge pulse and has a fine step of its own, 0.67 %. Its fast code sweep and fit place 110 fF on vc for the joined core and wiring, and the string is scaled to 0.988 Mohm at code 63 so that the joined oscillator is centred on the fast model. The slow string is scaled to 4.926 Mohm at code 63 to make up for the joined core's load on vc. The bank benches ramp the trim pins with the supply and void any code whose idle string leaves vss. The table gives the figures of `signoff sim` runs on this netlist (run folders in `build/bank3/` for the slow rows, `build/bank4/` for the fast code sweep and `build/bank5/` for the other fast rows), on the schematic of the bank alone except the window, fast_trim and fast_model benches, which run the joined oscillator with the extracted core (the fast model on bank and divider runs of their schematics).
 
 | figure | limit | tt | ss_cold | ff_hot | run folder |
 |---|---|---|---|---|---|
@@ -250,12 +250,12 @@ The fast string is fitted with a term for the capacitance above its fine bits (a
 | best slow code and its error (trim) | within 0.5 % at tt | code 35, -0.011 % (32.764 kHz) | | | `trim` |
 | f times tau over 0 to 70 C at the nominal code (temperature) | within 1 % | 0.084 % | | | `temperature` |
 | best fast code and its error on the joined oscillator (fast_trim) | within 0.5 % at tt | code 33, +0.202 % (1026.1 kHz) | | | `trim1` |
-| fast fit, largest residual (bank_fast_fit) | 0.325 ns | 0.17 ns | | | `fit1` |
-| fast reach above and below 1.024 MHz (fast_model) | at least 20 % at tt | 25.69 % and 21.10 % | | | `model2_tt` |
-| largest fast trim step (fast_model) | at most 0.8 % | 0.805 % (codes 62 to 63), missed | | | `model2_tt` |
-| fast model against transistors, 1.6 and 2.0 V (fast_model) | at most 0.5 % | 0.017 % | | | `model2_tt` |
+| fast fit, largest residual (bank_fast_fit) | 0.325 ns | 0.16 ns | | | `fit0` |
+| fast reach above and below 1.024 MHz (fast_model) | at least 20 % at tt | 21.44 % and 20.69 % | 0.33 % and 33.06 % | 52.95 % and 1.30 % | `model1_CORNER` |
+| largest fast trim step (fast_model) | at most 0.8 % | 0.734 % (codes 58 to 59) | 0.698 % (codes 59 to 60) | 0.773 % (codes 61 to 62) | `model1_CORNER` |
+| fast model against transistors, 1.6 and 2.0 V (fast_model) | at most 0.5 % | 0.019 % | 0.015 % | 0.028 % | `model1_CORNER` |
 
-The nominal codes in `spice/rcosc.spice` are the best codes of the trim and fast_trim benches, 35 and 33. The fast_trim bench runs the joined oscillator with the extracted core, and code 32 gave 1019.7 kHz (-0.42 %) in the same run. Only the fast string's lines of the bank's netlist changed with the fast law, so the slow rows above were not run again. The notes Idle fast string on a false solution in the slow code sweep, Fast string's fit bowed by the capacitance above its fine bits and Fast string centred on the bank alone record the failures behind these changes.
+The nominal codes in `spice/rcosc.spice` are the best codes of the trim and fast_trim benches, 35 and 33. The fast_trim bench runs the joined oscillator with the extracted core, and code 32 gave 1019.7 kHz (-0.42 %) in the same run. Only the fast string's lines of the bank's netlist changed with the fast law, so the slow rows above were not run again. The fast code sweep rows come from the string with 0.74 % fine steps, before the fine step was narrowed, and the bank_fast_codes, bank_switches, bank_codes and window benches were not run on the present netlist. The fast_trim row also comes from the earlier string, so the nominal fast code is still 33. On the present netlist the fast model puts code 35 nearest 1.024 MHz at tt (1024.8 kHz in `model1_tt`). The notes Idle fast string on a false solution in the slow code sweep, Fast string's fit bowed by the capacitance above its fine bits, Fast string centred on the bank alone and Fast model's largest step at code 63 above the bank estimate record the failures behind these changes.
 
 ## Use
 
