@@ -5,7 +5,7 @@
 .param nominal_code = 35
 
 * nominal fast code, the code nearest 1.024 MHz at tt in the fast range, used by its untrimmed benches
-.param nominal_fast_code = 33
+.param nominal_fast_code = 35
 
 * nominal tc code, set before the frequency code; the best code for the combined models' coefficient at tt
 .param nominal_tc_code = 10

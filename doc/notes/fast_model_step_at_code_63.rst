@@ -48,3 +48,7 @@ model against transistors       0.019 %          0.015 %          0.028 %
 The code in parentheses is the lower code of the largest step. The step at
 ff_hot is the closest to 0.78 %, so a wider fine step would need the model at
 ff_hot first.
+
+On the joined oscillator with the extracted core, the fast_trim bench at tt
+found its best code at 35, 1023.1 kHz (-0.086 %, ``build/bank5/trim0``), and
+the nominal fast code in the top level was set to 35.

@@ -249,13 +249,13 @@ The fast string is fitted with a term for the capacitance above its fine bits (a
 | fast reach above and below 1.024 MHz, bank estimate with the joined load | at least 20.3 % at tt | 21.16 % and 21.31 % | 2.42 % and 33.98 % | 44.65 % and 5.02 % | `codes2_CORNER` |
 | best slow code and its error (trim) | within 0.5 % at tt | code 35, -0.011 % (32.764 kHz) | | | `trim` |
 | f times tau over 0 to 70 C at the nominal code (temperature) | within 1 % | 0.084 % | | | `temperature` |
-| best fast code and its error on the joined oscillator (fast_trim) | within 0.5 % at tt | code 33, +0.202 % (1026.1 kHz) | | | `trim1` |
+| best fast code and its error on the joined oscillator (fast_trim) | within 0.5 % at tt | code 35, -0.086 % (1023.1 kHz) | | | `trim0` |
 | fast fit, largest residual (bank_fast_fit) | 0.325 ns | 0.16 ns | | | `fit0` |
 | fast reach above and below 1.024 MHz (fast_model) | at least 20 % at tt | 21.44 % and 20.69 % | 0.33 % and 33.06 % | 52.95 % and 1.30 % | `model1_CORNER` |
 | largest fast trim step (fast_model) | at most 0.8 % | 0.734 % (codes 58 to 59) | 0.698 % (codes 59 to 60) | 0.773 % (codes 61 to 62) | `model1_CORNER` |
 | fast model against transistors, 1.6 and 2.0 V (fast_model) | at most 0.5 % | 0.019 % | 0.015 % | 0.028 % | `model1_CORNER` |
 
-The nominal codes in `spice/rcosc.spice` are the best codes of the trim and fast_trim benches, 35 and 33. The fast_trim bench runs the joined oscillator with the extracted core, and code 32 gave 1019.7 kHz (-0.42 %) in the same run. Only the fast string's lines of the bank's netlist changed with the fast law, so the slow rows above were not run again. The fast code sweep rows come from the string with 0.74 % fine steps, before the fine step was narrowed, and the bank_fast_codes, bank_switches, bank_codes and window benches were not run on the present netlist. The fast_trim row also comes from the earlier string, so the nominal fast code is still 33. On the present netlist the fast model puts code 35 nearest 1.024 MHz at tt (1024.8 kHz in `model1_tt`). The notes Idle fast string on a false solution in the slow code sweep, Fast string's fit bowed by the capacitance above its fine bits, Fast string centred on the bank alone and Fast model's largest step at code 63 above the bank estimate record the failures behind these changes.
+The nominal codes in `spice/rcosc.spice` are the best codes of the trim and fast_trim benches, 35 and 35. The fast_trim bench runs the joined oscillator with the extracted core. The fast model puts code 35 at 1024.8 kHz at tt (`model1_tt`), which was run with the former nominal fast code 33. Only the fast string's lines of the bank's netlist changed with the fast law, so the slow rows above were not run again. The fast code sweep rows come from the string with 0.74 % fine steps, before the fine step was narrowed, and the bank_fast_codes, bank_switches, bank_codes and window benches were not run on the present netlist. The notes Idle fast string on a false solution in the slow code sweep, Fast string's fit bowed by the capacitance above its fine bits, Fast string centred on the bank alone and Fast model's largest step at code 63 above the bank estimate record the failures behind these changes.
 
 ## Use
 
