@@ -12,7 +12,9 @@ code sets their shares so that the frequency holds over 0 to 70 C. A Schmitt tri
 node powers the comparator only near the end of each discharge, which keeps
 the typical supply current near half a microampere. A six-bit code on pins
 trims the frequency, and a counter raises ``ready`` on the eighth clock edge
-after enable.
+after enable. With ``fast`` high the same codes select a 1.024 MHz range for
+the wake-up sequencer's faster timing, on a 0.5 pF capacitor, a shorter string
+and a comparator and trigger of the range's own.
 
 Block diagram
 -------------
@@ -56,17 +58,21 @@ model of ``rcosc/model.py`` (see Period model below).
    * - rc_bank
      - string of res_xhigh_po and res_high_po with the two-range trim law,
        four tc pairs at its grounded end and lvt NMOS shorting switches, 4 pF
-       of MIM
+       of MIM; a shorter fast string of the same composition with its own law
+       and 0.5 pF, and a range gate at the ``vc`` end of each
    * - ref_divider
      - three 2 pF MIM units in series across VDD, grounded while ``en`` is low
-       and refreshed by each ``ck`` low pulse after the first ``ck`` rise
+       and refreshed by each ``ck`` low pulse after the first ``ck`` rise; in
+       the fast range only in the period that ``slot`` flags
    * - core
      - bias, S1, OTA gate, five-transistor OTA with an lvt PMOS input pair,
-       S2, NAND latch, stacked hvt charge switch and ``ck`` driver; the drawn
-       cell
+       S2, NAND latch, stacked hvt charge switch and ``ck`` driver; the fast
+       range's trigger, comparator and 200 nA bias branch, and the range
+       select; the drawn cell
    * - ready_counter
-     - three-bit counter and ``ready`` flip-flop from the kit's sky130_fd_sc_hd
-       cells, synthesised from SystemVerilog
+     - five-bit counter, ``ready`` flip-flop and the refresh flag that drives
+       ``slot``, from the kit's sky130_fd_sc_hd cells, synthesised from
+       SystemVerilog
 
 Ports
 -----
@@ -90,16 +96,20 @@ Ports
      - 200 nA sunk into the block from an outside source
    * - t5 .. t0
      - input
-     - trim code, static; t5 selects the range, t4 .. t0 the fine step; the
-       frequency rises with the code
+     - trim code, static; t5 selects the coarse half of the trim law, t4 .. t0
+       the fine step; the frequency rises with the code
    * - tc3 .. tc0
      - input
      - temperature-coefficient code, static; set before the trim code, and the
        bank's coefficient rises with it
+   * - fast
+     - input
+     - selects the 1.024 MHz range with the same trim and tc codes; changed
+       only while ``en`` is low
    * - ck
      - output
-     - 32.768 kHz, one low pulse of 200 to 500 ns a period; low while ``en``
-       is low
+     - 32.768 kHz with one low pulse of 200 to 500 ns a period, or 1.024 MHz
+       with one of 20 to 100 ns with ``fast`` high; low while ``en`` is low
    * - ready
      - output
      - rises on the eighth rising ``ck`` edge after ``en`` rises; cleared while
@@ -152,9 +162,11 @@ Every figure below is taken at three corners of the kit.
      - 70 C
      - low
 
-Untrimmed benches run at the nominal code, 34, which is the code nearest
+Untrimmed benches run at the nominal code, 35, which is the code nearest
 32.768 kHz at tt, and at the nominal tc code, 10, the best tc code at tt for
-the combined models' coefficient. Both are fixed in the top-level netlist.
+the combined models' coefficient. The fast range's untrimmed benches run at
+the nominal fast code, 35, the code nearest 1.024 MHz at tt. All three are
+fixed in the top-level netlist.
 
 Electrical characteristics
 --------------------------
@@ -242,6 +254,34 @@ Curves
    res_high_po bodies and switches), brought up to kT/C by a stand-in for the
    res_xhigh_po bodies, which make no noise in ngspice. Where the simulated
    noise alone exceeds kT/C, it is taken as it is.
+
+Fast range
+----------
+
+With ``fast`` high the bank's range gates join the fast string and its
+0.5 pF capacitor to ``vc`` in place of the slow string and the 4 pF, and the
+core takes its own trigger and comparator, whose gates put about 20 fF on
+``vc``, while the slow OTA's and S1's inputs are switched off ``vc``. The
+divider is refreshed once every 32 periods, in the early part of the
+discharge, and the first time in the second period after ``en`` rises. The
+fast range's figures are in the last table above.
+
+.. figure:: datasheet/fast_trim.png
+
+   Fast range, frequency against trim code at tt: every code that the
+   fast_trim bench tried in the main run (extracted core). The dashed line is
+   1.024 MHz.
+
+.. figure:: datasheet/fast_supply.png
+
+   Fast range, change of frequency from 1.8 V at 1.6 and 2.0 V at the nominal
+   fast code, fast_supply bench of the main run (extracted core).
+
+.. figure:: datasheet/fast_startup.png
+
+   Fast range, start-up at tt: ``en``, ``ck`` and ``ready`` from 1 us before
+   ``en`` rises to two periods after ``ready`` rises, from the fast_top
+   bench's waveforms in the main run (extracted core).
 
 Period model
 ------------
