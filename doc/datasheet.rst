@@ -263,25 +263,16 @@ With ``fast`` high the bank's range gates join the fast string and its
 core takes its own trigger and comparator, whose gates put about 20 fF on
 ``vc``, while the slow OTA's and S1's inputs are switched off ``vc``. The
 divider is refreshed once every 32 periods, in the early part of the
-discharge, and the first time in the second period after ``en`` rises. The
-fast range's figures are in the last table above.
+discharge, and the first time in the second period after ``en`` rises.
 
-.. figure:: datasheet/fast_trim.png
-
-   Fast range, frequency against trim code at tt: every code that the
-   fast_trim bench tried in the main run (extracted core). The dashed line is
-   1.024 MHz.
-
-.. figure:: datasheet/fast_supply.png
-
-   Fast range, change of frequency from 1.8 V at 1.6 and 2.0 V at the nominal
-   fast code, fast_supply bench of the main run (extracted core).
-
-.. figure:: datasheet/fast_startup.png
-
-   Fast range, start-up at tt: ``en``, ``ck`` and ``ready`` from 1 us before
-   ``en`` rises to two periods after ``ready`` rises, from the fast_top
-   bench's waveforms in the main run (extracted core).
+The electrical table and the curves above were generated from the CI run of
+commit a3a6cec, before the fast range was built, and describe the slow range
+of that design. They were not generated again, because the first CI run with
+the fast range (commit 2b72b13) gave no figures from the top bench, whose runs
+passed their time-out. ``make datasheet`` writes the fast range's table and
+its curves (frequency against code, against supply, and the start-up) once a
+run gives every bench. Until then the fast range's figures are those of the
+README's results table, from the run of 2b72b13.
 
 Period model
 ------------

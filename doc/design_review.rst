@@ -304,7 +304,10 @@ specification, the built netlists and the kit's combined models. Single
 device operating points settled the numbers of cases T4 and T7, and the rest
 is arithmetic. Cases T4, T5, T7 and T8 bear on the trim and are covered by the
 runs below, from the same CI run as the table above. Cases T1, T2, T3 and T6
-bear on the fast range, which is not built yet, so no run covers them.
+bear on the fast range. Their results come from the CI run of commit 2b72b13
+(``signoff run signoff/rcosc.toml``, extracted core, at tt, ss_cold and ff_hot
+in that order), which ended SIGNOFF FAIL on other rows (see the README), and
+from the block runs named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -321,21 +324,35 @@ bear on the fast range, which is not built yet, so no run covers them.
      - serious
      - The divider refreshes once every 32 fast periods and settles vref to
        0.1 % before the next crossing.
-     - Not built yet (fast range).
+     - ``divider_fast_refresh`` (the divider alone with ideal ``ck``,
+       ``near`` and ``slot`` at the fast timing, schematic): each refresh
+       within 0.0011 % of the settled ``vref`` and ``vref`` within 0.0029 % of
+       its mean over 64 periods at the three corners. ``fast_top`` (whole
+       oscillator): ``vref`` at the crossings of the last 64 periods within
+       0.0116, 0.0057 and 0.0678 % of its mean against 0.1 %. A first run at tt (commit
+       2e26647) gave 0.138 %, because the stack that ``en`` connects sat
+       0.2 % above the refreshed ``vref`` until the first refresh after 32
+       periods; the first refresh now comes in the second period.
    * - T2
      - The fast-range budget left out the divider's refresh and took the OTA
        at 0.6 uA, so it reached 3.3 to 3.9 uA against its 3 uA limit.
      - serious
      - Refresh every 32 periods, OTA budgeted at 1 uA, 0.5 pF timing
        capacitor.
-     - Not built yet (fast range).
+     - ``fast_top``, fast_current: 3.27 uA at tt against 3 uA,
+       not met and listed in ``signoff/pending``. The core alone draws
+       3.06 uA in the oscillator; charging ``vc`` takes about 0.8 uA and the
+       comparator's 0.8 uA tail, enabled about 420 ns before the crossing,
+       the next largest share (note on the fast range's current).
    * - T3
      - One 20 nA branch pulls the tail's gate down only 9 to 22 us after en
        rises, against the 10 us fast start-up row.
      - serious
      - A bias branch of its own for the fast tail units and a boost of the
        OTA and S1 branches after en rises.
-     - Not built yet (fast range).
+     - ``fast_top``, fast_startup: 1.93, 2.30 and 2.34 us against 10 us. The fast
+       units take a 200 nA branch of their own, and every branch has an extra
+       sink of about 300 nA for 1.5 us after ``en`` rises.
    * - T4
      - The two materials follow different corners, so a tc pair that is equal
        at tt parts by about 4 % at ss_cold and ff_hot, and a tc sweep moves
@@ -360,7 +377,12 @@ bear on the fast range, which is not built yet, so no run covers them.
        so every fast edge reads as bad.
      - moderate
      - Each enable is judged against its own final period and range.
-     - Not built yet (fast range).
+     - ``tests/test_range_figures.py``: known-answer runs of both orders of
+       range change (fast, slow, fast and slow, fast, slow), each with a low
+       phase and a high phase judged by its own range, and the same run under
+       one final period, which counts every fast edge as bad. ``ranges``
+       (fast, slow and fast enables, the range changed while ``en`` is low):
+       no bad edge and ready on the eighth edge after each of the three enables, at every corner.
    * - T7
      - Transmission gates do not rescue the upper switches at ss, 1.6 V,
        0 C, where a 1 % rule on a small segment needs a very wide device.

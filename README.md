@@ -22,56 +22,77 @@ make test
 
 ## Results
 
-The table gives the figures of one `.ci/run` on a clean clone of commit a3a6cec on 2026-12-25, in which `signoff run signoff/rcosc.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS. `signoff/pending` lists only the 1.024 MHz range, which is not built yet. Per-corner values come from the same run's logs. In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck. signoff marks such rows "met on the schematic", because not every block has a layout; the source column says which netlist each figure comes from. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 34 and the nominal tc code 10, and every transistor bench runs the bank's variant for the combined models, `rc_bank`.
+The table gives every row of `signoff run signoff/rcosc.toml` in one `.ci/run` on a clean clone of commit 2b72b13 on 2026-12-25, the first with the fast range built, taken from the run's `values.csv`. The core's configuration ended SIGNOFF PASS. The oscillator's ended SIGNOFF FAIL, for four reasons:
 
-| row | limit | tt | ss_cold | ff_hot | bench | source |
-|---|---|---|---|---|---|---|
-| frequency error at the best code | within 0.5 % at tt | -0.21 % (code 34) | | | trim | extracted core |
-| supply, frequency over 1.6 to 2.0 V | within 2 % | 0.209 % | 0.219 % | 0.378 % | supply | extracted core |
-| temperature, f times tau over 0 to 70 C | within 1 % | 0.087 % | 0.023 % | 0.156 % | temperature | extracted core |
-| VDD current | at most 0.8 uA at tt | 0.529 uA | 0.378 uA | 0.831 uA | top | extracted core |
-| start-up to within 1 % of the final period | at most 300 us | 0.36 us | 0.57 us | 0.26 us | top | extracted core |
-| power-down current | at most 50 nA | 2.19 nA | 1.92 nA | 3.21 nA | powerdown | extracted core |
-| ck and vc while disabled | at most 10 mV | 0.067 mV | 0.132 mV | 0.088 mV | powerdown | extracted core |
-| bad ck edges, first two enables (2 us disable) | 0 | 0 | 0 | 0 | top | extracted core |
-| bad ck edges, second and third enables (50 ns disable) | 0 | 0 | 0 | 0 | top | extracted core |
-| ck edges to ready, each enable | 8 | 8 | 8 | 8 | top | extracted core |
-| ready high while disabled | 0 | 0 | 0 | 0 | top | extracted core |
-| falls of ready while enabled | 0 | 0 | 0 | 0 | top | extracted core |
-| untrimmed spread, sigma/mean of 30 samples (stretch) | at most 0.667 % | 0.420 % | | | mismatch | extracted core |
-| cycle-to-cycle jitter, estimate from .noise (stretch) | below 25 ns | 5.0 ns | 6.8 ns | 3.8 ns | jitter | extracted core |
-| OTA offset, sigma of 30 samples | at most 3.4 mV | 2.20 mV | | | ota_offset | extracted core |
-| core delay, vc through vref to ck falling | at most 800 ns | 688 ns | 724 ns | 633 ns | core (signoff/core.toml) | extracted core alone |
-| frequency at the nominal code | | 32.70 kHz | 26.76 kHz | 40.78 kHz | top | extracted core |
-| frequency at code 63 | 39.3 to 39.9 kHz at tt | 39.79 kHz | 32.56 kHz | 49.59 kHz | window | extracted core |
-| comparator window at code 63 | at least 2.3 us | 6.40 us | 6.22 us | 4.92 us | window | extracted core |
-| largest trim step of the RC bank | at most 0.8 % | 0.740 % | 0.758 % | 0.743 % | bank_codes | schematic of the bank |
-| largest trim step, every one of 30 mismatch samples | at most 0.8 % | 0.756 % (worst sample) | | | bank_codes | schematic of the bank |
-| closed bank switch, share of its segment, worse variant | at most 1 % at ss_cold | | 0.577 % (rc_bank; 0.571 % rc_bank_other) | 0.479 % | bank_switches | schematic of both variants |
-| open bank switch, leakage share of its segment's current, worse variant | at most 0.1 % at ff_hot | | 0.000006 % | 0.0098 % (rc_bank; 0.0098 % rc_bank_other) | bank_switches | schematic of both variants |
-| ck low pulse | 200 to 500 ns | 292 ns | 455 ns | 222 ns | top | extracted core |
-| OTA on, share of the period | | 28.8 % | 23.6 % | 27.9 % | top | extracted core |
-| core current, OTA gated | at most 150 nA | 46.5 nA | 43.9 nA | 117.6 nA | ota_gated | extracted core |
-| vc leakage, charge switch off | at most 0.3 nA | 0.0005 nA | 0.0007 nA | -0.0001 nA | vc_leak | extracted core |
-| model against transistors, 1.6 to 2.0 V | at most 0.3 % | 0.038 % | 0.041 % | 0.063 % | model | model and extracted core |
-| trim reach above 32.768 kHz (code 63) | at least 20 % at tt | 21.44 % (39.79 kHz) | -0.60 % | 51.29 % | model | model |
-| trim reach below 32.768 kHz (code 0) | at least 20 % at tt | 20.39 % (26.09 kHz) | 34.84 % | 0.68 % | model | model |
-| largest trim step | at most 0.8 % | 0.742 % | 0.754 % | 0.750 % | model | model |
-| drift over 0 to 70 C at the best tc code, combined models | within 0.5 % | 0.182 % (code 10) | 0.194 % (code 11) | 0.214 % (code 9) | model | model |
-| codes between the best tc code and the nearer end, combined models | at least 2 | 5 | 4 | 6 | model | model |
-| drift over 0 to 70 C at the best tc code, other model set with rc_bank_other | within 0.5 % | 0.206 % (code 7) | 0.212 % (code 8) | 0.197 % (code 7) | model | model on bank runs of the other set |
-| codes between the best tc code and the nearer end, other model set | at least 2 | 7 | 7 | 7 | model | model on bank runs of the other set |
-| largest tc step, combined models | at most 60 ppm/K | 54.4 ppm/K | 58.5 ppm/K | 50.6 ppm/K | model | model on bank runs |
-| largest tc step, other model set (information) | | 27.3 ppm/K | 27.3 ppm/K | 27.3 ppm/K | model | schematic of the bank, other set |
-| bank coefficient spread over codes 0, 34 and 63 | at most 100 ppm/K | 16.4 ppm/K | 18.0 ppm/K | 15.0 ppm/K | model | model on bank runs |
-| bank resistance change over the 16 tc codes | at most 0.3 % at tt | 0.028 % | 1.02 % | 0.80 % | model | schematic of the bank |
-| sag term change over 1.6 to 2.0 V | at most 0.2 % | 0.007 % | 0.007 % | 0.012 % | model | model |
-| sag term change over 0 to 70 C | at most 0.2 % | 0.025 % | 0.030 % | 0.032 % | model | model |
-| counter bench mismatches and unknowns | 0 | 0 and 0 | | | logic | RTL and gate netlist |
-| counter routing DRC and antenna violations | 0 | 0 and 0 | | | flow | routed counter |
-| counter worst setup and hold slack | at least 0 | 173.17 ns and 0.291 ns (slow and fast Liberty) | | | flow | routed counter |
+- The top bench gave no value at any corner. Its runs passed signoff's 30-minute time-out, because the whole run kept about 20 ngspice runs on eight cores and each iteration of the joined netlist costs about 2.3 times what it did (`doc/notes/ci_time_fast_range.rst`). In a run of its own at tt (commit c6853c4, folder `build/core4/top_tt`) the top bench met every row: 0.541 uA, a 304 ns charge pulse, 0 bad edges and ready on the eighth edge.
+- trim_step gave 396.7 % at ff_hot. The model's bank deck stepped the trim pins at the start of its runs and put the idle fast string on a false solution at one code, as the bank's own benches did before (`doc/notes/rc_bank_idle_string_false_solution.rst`). The deck now ramps its pins, and a `signoff sim` of the model bench at ff_hot after the change (folder `build/dev/model_ff`, extracted core) gave 0.749 %; the CI has not run it since.
+- fast_supply was not run, because its row lacked the reason that its bench sets VDD itself; the row now has one. A `signoff sim` of the bench at the three corners after the fix (folder `build/dev/fast_supply3`, extracted core) gave 0.268, 1.218 and 0.369 % at tt, ss_cold and ff_hot, within 2 %.
+- fast_model_supply gave 1.81 % at ff_hot against 0.5 %, and fast_current 3.27 uA at tt against 3 uA (listed in `signoff/pending`). The fast model's agreement at ff_hot has had no attempt yet.
 
-The open-switch leakage at ff_hot comes from a `signoff sim` run of the bank_switches bench after the fast string's fine bits were moved to vss (run folder `build/bank2/sw_ff`, schematic of both variants), where the fast string's switches set it. In the same change the closed-switch row at ss_cold gave 0.577 % (`build/bank2/sw_ss`, 0.540 % for the fast string), and the window bench at tt gave 39.53 kHz at code 63 (`build/bank2/window_tt`), as it did before the change. The CI run above predates the fast string. The model rows come from the `model` bench, which fits the period model to block runs at each corner and supply and runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and 2.0 V; the trim reach rows are judged at tt, as specified, and the other corners are given for information. The current row is judged at tt, as specified; at ff_hot the oscillator draws 0.831 uA, because the gated core alone draws 117.6 nA there. The trim range does not reach 32.768 kHz at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span: code 63 gives 32.56 kHz at ss_cold, and the frequency row is judged at tt, as specified. The trim bench was not run at ss_cold and ff_hot on the extracted core.
+In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck, and the model rows come from the period model on those runs. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 35 in the slow range and the nominal fast code 35 in the fast range, and the nominal tc code 10; the fast trim search found code 34 best at tt in this run. Rows whose names begin with fast, and range_edges and range_ready, are the fast range's own. The fast_jitter figure at ff_hot, 0.0002 %, is far below the other corners' and was not looked into.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| frequency | -0.5 to 0.5 % at tt | -0.0086 % |  |  | trim |
+| supply | at most 2 % | 0.0742 % | 0.0505 % | 0.2571 % | supply |
+| temperature | at most 1 % | 0.0841 % | 0.0481 % | 0.14 % | temperature |
+| powerdown | at most 50 nA | 3.699 nA | 3.224 nA | 5.454 nA | powerdown |
+| mismatch | at most 0.006667 at tt | 0.0045 (sigma/mean of 30 samples) | | | mismatch |
+| jitter | at most 25 ns | 5.001 ns | 6.770 ns | 3.773 ns | jitter |
+| held | at most 10 mV | 0.0655 mV | 0.1263 mV | 0.0893 mV | powerdown |
+| model_supply | at most 0.3 % | 0.1009 % | 0.1004 % | 0.0654 % | model |
+| trim_up | at least 20 % at tt | 20.98 % |  |  | model |
+| trim_down | at least 20 % at tt | 20.67 % |  |  | model |
+| trim_step | at most 0.8 % | 0.7414 % | 0.7536 % | 396.7 % | model |
+| logic_bench | at most 0 at tt | 0 |  |  | logic |
+| logic_reset | at most 0 at tt | 0 |  |  | logic |
+| flow_drc | at most 0 at tt | 0 |  |  | flow |
+| flow_antenna | at most 0 at tt | 0 |  |  | flow |
+| flow_setup | at least 0 ns at tt | 7.607 ns |  |  | flow |
+| flow_hold | at least 0 ns at tt | 0.283 ns |  |  | flow |
+| core_gated_current | at most 150 nA | 46.82 nA | 44.38 nA | 118.0 nA | ota_gated |
+| analog_disabled_current | at most 20 nA | 0.3614 nA | 0.3252 nA | 0.4908 nA | ota_gated |
+| ota_settling | at most 1.2 us | 0.0898 us | 0.1981 us | 0.0533 us | ota_settle |
+| ota_no_false_cross | at most 0 | 0 | 0 | 0 | ota_settle |
+| bank_step | at most 0.8 % | 0.7398 % | 0.7575 % | 0.7423 % | bank_codes |
+| vc_leakage | at most 0.3 nA | -0.0015 nA | -0.0012 nA | -0.0037 nA | vc_leak |
+| comparator_window | at least 2.3 us | 6.505 us | 6.289 us | 4.897 us | window |
+| tc_drift_combined | at most 0.5 % | 0.2243 % | 0.2117 % | 0.2217 % | model |
+| tc_drift_other_set | at most 0.5 % | 0.1898 % | 0.2026 % | 0.1969 % | model |
+| tc_lsb | at most 60 ppm/K | 54.41 ppm/K | 58.46 ppm/K | 50.57 ppm/K | model |
+| tc_code_spread | at most 100 ppm/K | 16.91 ppm/K | 18.26 ppm/K | 16.13 ppm/K | model |
+| tc_margin_combined | at least 2 | 5 | 4 | 7 | model |
+| tc_margin_other_set | at least 2 | 7 | 7 | 7 | model |
+| sag_supply | at most 0.2 % | 0.0521 % | 0.0918 % | 0.0208 % | model |
+| sag_temperature | at most 0.2 % | 0.0212 % | 0.0098 % | 0.027 % | model |
+| fast_frequency | -0.5 to 0.5 % at tt | 0.129 % |  |  | fast_trim |
+| fast_temperature | at most 1 % | 0.6943 % | 0.3368 % | 0.641 % | fast_temperature |
+| fast_current | at most 3 uA at tt | 3.274 uA |  |  | fast_top |
+| fast_startup | at most 10 us | 1.925 us | 2.302 us | 2.344 us | fast_top |
+| fast_vref | at most 0.1 % | 0.0116 % | 0.0057 % | 0.0678 % | fast_top |
+| fast_edges | at most 0 | 0 | 0 | 0 | fast_top |
+| fast_ready | 8 | 8 | 8 | 8 | fast_top |
+| fast_charge_pulse | 20 to 100 ns | 26.62 ns | 34.99 ns | 22.16 ns | fast_top |
+| fast_powerdown | at most 50 nA | 3.619 nA | 3.113 nA | 5.420 nA | fast_powerdown |
+| fast_held | at most 10 mV | 4.7e-05 mV | 4.4e-05 mV | 7.4e-05 mV | fast_powerdown |
+| range_edges | at most 0 | 0 | 0 | 0 | ranges |
+| range_ready | 8 | 8 | 8 | 8 | ranges |
+| fast_trim_up | at least 20 % at tt | 22.33 % |  |  | fast_model |
+| fast_trim_down | at least 20 % at tt | 20.23 % |  |  | fast_model |
+| fast_trim_step | at most 0.8 % | 0.7367 % | 0.701 % | 0.7645 % | fast_model |
+| fast_model_supply | at most 0.5 % | 0.0221 % | 0.0242 % | 1.809 % | fast_model |
+| fast_jitter | at most 1 % | 0.0555 % | 0.0741 % | 0.0002 % | fast_jitter |
+| ota_offset_sigma | at most 3.4 mV at tt | 2.280 mV (sigma of 30 samples) | | | ota_offset |
+| bank_step_mismatch | at most 0.8 % at tt | 0.7586 % (largest of 30 samples) | | | bank_codes |
+| fastest_code | 39.3 to 39.9 kHz at tt | 39.61 kHz |  |  | window |
+| bank_switch_closed | at most 1 % at ss_cold |  | 0.5925 % |  | bank_switches |
+| bank_switch_leakage | at most 0.1 % at ff_hot |  |  | 0.0097 % | bank_switches |
+| tc_resistance_change | at most 0.3 % at tt | 0.0284 % |  |  | model |
+| current | at most 0.8 uA at tt | no value (time-out) | | | top |
+| startup, edges, ready, ready_cleared, restart_edges, restart_ready, charge_pulse, ready_held | see `signoff/rcosc.limits.toml` and `benches/rcosc_long_rows.toml` | no value (time-out) | no value | no value | top |
+| fast_supply | at most 2 % | not run (configuration error) | | | fast_supply |
+
+The model rows come from the `model` bench, which fits the period model to block runs at each corner and supply and runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and 2.0 V, and the fast range's from the `fast_model` bench, which does the same in the fast range at 1.6 and 2.0 V. The trim reach rows and the current rows are judged at tt, as specified, and the other corners are given for information. The trim range does not reach the nominal frequency at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span, and the frequency rows are judged at tt, as specified. The trim benches were not run at ss_cold and ff_hot.
 
 Under the kit's combined models, which signoff's header loads, the res_xhigh_po body has no temperature coefficient in ngspice, so the temperature row (f times tau) measures the drift of the rest of the oscillator and the simulated coefficient of res_high_po. The frequency drift at the best tc code is rebuilt on the model: the bench runs the bank alone at 0, 27 and 70 C at every tc code, adds the dropped coefficient to its res_xhigh_po bodies, and takes the model's period with core runs at each temperature. The kit's other ngspice model set keeps the coefficient (tc1 = -1.47e-3) but gives res_xhigh_po 29 % less resistance, so it is judged on its own netlist: in one ngspice run a corner, with that set's own `.lib` line at the corner's process and supply, the model bench runs `rc_bank_other` at 0, 27 and 70 C at every tc code, and the model takes that resistance over temperature in place of the combined bank's. Each set's best tc code lies at least two codes from either end at every corner. The mistake that this replaced, the other set's coefficient put on the combined set's share, is recorded in `doc/notes/tc_range_other_set_share.rst`. Before the tc trim the frequency moved by -6.4 % at 0 C and +11.1 % at 70 C at tt. The bank's resistance row over the tc codes is judged at tt, because the two materials follow different corners; ss_cold and ff_hot are given for information, and the tc code is set before the frequency code. The crossings of the specification's ranges are recorded in `doc/crossings.rst`, run again with the tc trim but not since the base pair and the refit of the bank, which move its frequency by under 0.1 %, and the datasheet, `doc/datasheet.rst`, gives every figure with its minimum and maximum over the corners.
 
@@ -79,35 +100,19 @@ Under the kit's combined models, which signoff's header loads, the res_xhigh_po 
 
 ![Layout of the comparator core](doc/layout/core.png)
 
-`layout/core.py` draws the core's 159 devices from the kit's layers with klayout.db, in rows of equal units: the OTA input pair in common centroid inside a guard ring, dummies on their own diffusion tied to their rail, the long resistors folded. Its area is 13,205 um2 (DRC-clean in KLayout and Magic, LVS matched, 952.5 fF of extracted wiring), from the same CI run. `layout/png.py` writes the picture above (`make layout-png`); the GDS is built in `build/` and never committed.
+`layout/core.py` draws the core's 258 devices, the fast range's trigger, comparator, bias branch and range select among them, from the kit's layers with klayout.db, in rows of equal units: the OTA input pair in common centroid inside a guard ring, dummies on their own diffusion tied to their rail, the long resistors folded. Its area is 19,321 um2 (DRC-clean in KLayout and Magic and LVS matched), from the same CI run. `layout/png.py` writes the picture above (`make layout-png`); the GDS is built in `build/` and never committed.
 
 ### The counter's flow
 
 `flow/run.sh` (`make flow`, and the `flow` bench) runs the stock OpenROAD-flow-scripts under `$FLOW_HOME` on ready_counter for sky130hd, from synthesis of `rtl/ready_counter.sv` to the routed and filled design, on two cores and with all its work in `build/flow/`. The flow repairs timing at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C) of the kit's Liberty with a hold margin of 0.1 ns, and once more after the clock tree is built, against the propagated clock. `flow/counter.sdc` gives ck its period of 30.52 us with the shortest low pulse of 200 ns, 25 ns of setup uncertainty for jitter, a buf_1 driver on ck and en, 25 fF on ready and a 5 % derate, early and late, on cells and nets. en's release is timed against the next ck rise 200 ns later, because en rises only while ck is low and the first charge after it lasts at least one charge pulse. Half the period is left to the logic that takes ready. The refresh flag's flop takes the ck fall, so its recovery check is moved one period on, to the first ck fall after the first rise, and `slot` must settle within the low pulse, before the ck rise that opens the divider's window. `fast` is set while en is low and is not timed.
 
-After the flow the script times the routed design in OpenSTA, one session a corner, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. The figures below come from the `flow` bench of the CI run above, which took 112 s of wall time beside the other runs.
+After the flow the script times the routed design in OpenSTA, one session a corner and range, on the final database with the parasitics that OpenRCX extracted in the flow's last step. DRC violations are counted in the detailed router's report and antenna violations by check_antennas on the final database. Before the fast range, the routed counter held four flip-flops, six logic gates, three clock buffers and four buffers from repair (264 um2), with a worst setup slack of 173.17 ns and a worst hold slack of 0.291 ns in the CI run of commit a3a6cec.
 
-| figure | limit | slow | fast | worst path |
-|---|---|---|---|---|
-| routing DRC violations | 0 | 0 | | |
-| antenna violations | 0 | 0 | | |
-| worst setup slack | at least 0 | 173.17 ns | 174.30 ns | recovery of en at a counter flip-flop |
-| worst hold slack | at least 0 | 0.941 ns | 0.291 ns | count[0] to itself |
-
-The routed counter holds four flip-flops, six logic gates, three clock buffers and four buffers from repair (264 um2, 18 % of a 40 um square core). Two of the repair buffers are delay cells on en, which the removal check asked for because it takes the release at the ck rise itself.
-
-The counter with the fast range's refresh count has not yet been through CI. Its `make flow` run (folder `build/flow`) gave the figures below. The routed design holds seven flip-flops and 470 um2 (31 % of the core). `doc/notes/refresh_flag_recovery.rst` records the recovery check that failed in the first run.
-
-| figure | limit | slow | fast | worst path |
-|---|---|---|---|---|
-| routing DRC violations | 0 | 0 | | |
-| antenna violations | 0 | 0 | | |
-| worst setup slack | at least 0 | 172.495 ns | 174.205 ns | refresh flag to slot |
-| worst hold slack | at least 0 | 0.985 ns | 0.301 ns | count[4] to itself |
+The counter with the fast range's refresh count holds seven flip-flops (470 um2, 31 % of the core). `flow/run.sh` times it in four OpenSTA sessions, at each Liberty corner in each range: the slow range's clock as above, and the fast range's 977 ns with the shortest low pulse of 20 ns and 10 ns of setup uncertainty (1 % of the period, the fast range's jitter limit), chosen by `COUNTER_RANGE` in `flow/counter.sdc`. The flow bench prints the worst slack over the four. `make flow` on commit 35c2d71 gave 0 DRC and 0 antenna violations, a worst setup slack of 7.607 ns (recovery of en at the refresh flag's flop, fast range, slow Liberty) and a worst hold slack of 0.283 ns (folder `build/flow`); the CI run's figures are in the results table. `doc/notes/refresh_flag_recovery.rst` records the recovery check that failed in the first run.
 
 ### The divider and counter in the fast range
 
-In the fast range the divider is refreshed once every 32 periods. The counter raises `slot` at the ck fall that follows the first ck rise after en rises, and every 32nd rise after that one, and lowers it at the next ck fall; while `fast` is low `slot` is held high. The first refresh thus replaces the stack that en connects within the start-up, which at tt sits 0.2 % above the refreshed `vref`. The divider then grounds its plates from the ck rise until `near` rises, the early part of the discharge, so that `vref` is settled again before the comparator window opens. `slot` moves only at a ck fall, where `near` is still high, so its edges cannot start a partial refresh. In the slow range both blocks behave as before. Until the core drives `near`, `spice/rcosc.spice` ties the divider's `near` pin to vdd, which keeps the slow range's refresh on every ck low pulse.
+In the fast range the divider is refreshed once every 32 periods. The counter raises `slot` at the ck fall that follows the first ck rise after en rises, and every 32nd rise after that one, and lowers it at the next ck fall; while `fast` is low `slot` is held high. The first refresh thus replaces the stack that en connects within the start-up, which at tt sits 0.2 % above the refreshed `vref`. The divider then grounds its plates from the ck rise until `near` rises, the early part of the discharge, so that `vref` is settled again before the comparator window opens. `slot` moves only at a ck fall, where `near` is still high, so its edges cannot start a partial refresh. In the slow range both blocks behave as before, and the divider's `near` pin, driven by the core, does not matter there.
 
 The `divider_fast_refresh` bench runs the divider alone with ideal `ck`, `near` and `slot` and a load of 48 um2 of lvt PMOS gate (the OTA input pair) and 10 fF on `vref`. At tt the period is 977 ns, the ck low pulse 40 ns and the window 600 ns. All three are scaled by 0.75 at ff_hot and by 1.28 at ss_cold. The settled value is `vref` after a 2 us grounding with en low. Each refresh is judged at the crossing that ends its period, and the spread is the largest deviation of `vref` from its mean over the 64 crossings, which include two refreshes. Both are limited to 0.1 %. The figures below come from `signoff sim signoff/rcosc.toml divider_fast_refresh` (runs in `build/logic/divider_fast_CORNER`, schematic of the divider).
 
@@ -120,18 +125,6 @@ The `divider_fast_refresh` bench runs the divider alone with ideal `ck`, `near` 
 | refresh pulses | 2 | 2 | 2 |
 
 A copy of the tt run with a 15 ns window gave refresh errors of -0.59 % and -0.93 %, so the bench does detect a refresh that is too short.
-
-The slow range was run again with both blocks changed, on the extracted core. The figures are in the table below. The counter's extra flip-flops account for the higher counter and power-down currents. The model bench, which also runs the divider, was not run again.
-
-| bench, corner (run folder) | figure | before | with the refresh count |
-|---|---|---|---|
-| currents, tt (`build/logic/currents_tt`) | divider current | 47.14 nA (datasheet's run) | 47.22 nA |
-| currents, tt | counter current | 4.86 nA (datasheet's run) | 6.42 nA |
-| currents, tt | core current | 480.1 nA (datasheet's run) | 480.1 nA |
-| currents, tt | frequency | | 32.701 kHz |
-| typical, tt (`build/logic/typical_tt`) | frequency and VDD current | | 32.701 kHz, 0.534 uA |
-| powerdown, ff_hot (`build/logic/powerdown_ff_hot`) | power-down current, limit 50 nA | 3.21 nA (CI run of a3a6cec) | 4.84 nA |
-| powerdown, ff_hot | ck and vc while disabled, limit 10 mV | 0.088 mV (CI run of a3a6cec) | 0.088 mV |
 
 ## Verification
 
