@@ -18,7 +18,7 @@ make
 make test
 ```
 
-`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (16.5 minutes and 112.0 CPU-minutes on eight cores in the `.ci/run` of commit a3a6cec on 2026-12-25).
+`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (69.9 minutes and 460.2 CPU-minutes on eight cores for the whole `.ci/run` of commit 2b72b13 on 2026-12-25, over the 30 minutes and 200 CPU-minutes that the project must keep; see `signoff/pending` and `doc/notes/ci_time_fast_range.rst`).
 
 ## Results
 
@@ -130,43 +130,44 @@ A copy of the tt run with a 15 ns window gave refresh errors of -0.59 % and -0.9
 
 `signoff/rcosc.toml` includes the locked limits in `signoff/rcosc.limits.toml` and the shared bench list `benches/rcosc_benches.toml`, which lists the RC bank, the divider and the drawn core as cells (the core with its layout, so every bench simulates its extraction), the benches in `benches/`, and the blocks' own rows from the design targets and the design review. `signoff/core.toml` includes `signoff/core.limits.toml` and signs off the drawn core alone: DRC, LVS, capacitance extraction and the core_delay row of the `core` bench, and a planted layout fault. The top-level decks share `benches/harness.spice`, which drives `ibias` with 200 nA through 100 MOhm and 1 pF, drives `en`, the trim pins and the tc pins through 1 kOhm with 2 ns edges, and loads `ck` and `ready` with a kit inverter and 20 fF each. Its operating point goes straight to source stepping, because Newton's method from a zero guess can settle the RC bank on a false solution of its res_xhigh_po bodies at kilovolts (`doc/notes/rc_bank_false_operating_point.rst`); benches of the bank alone start without an operating point and ramp vc to the supply. The bank's switch bench, `benches/bank_switches.sp`, is typed out by `scripts/bank_switches.py` (`make bank-switches`) from the switches of the bank's netlist: it measures each switch's segment and leakage in the first run that holds it open, then closes the switches of one gate at a time. `rcosc/periods.py` turns the top-level waveforms into periods, start-up time and bad edges, and `tests/` checks it on signals with known answers.
 
-Five planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were all caught in the CI run above:
+Seven planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were all caught in the CI run above (the layout fault in the core's configuration, the others in the oscillator's):
 
 | fault | slip | caught by |
 |---|---|---|
-| layout_pair_gate | one unit of the OTA input pair drawn with its gate on vref | LVS of the core |
-| charge_switch_single | the stacked hvt charge switch as one ordinary minimum-length pfet | vc_leakage at ff_hot (17.9 nA in the CI run above) |
-| bank_range_length | the first high_po part of the RC bank's range segment 89.050 um long in place of 489.050 um | the model's trim_down at tt (16.07 % in the CI run above) |
-| tc_pair_length | the high_po half of the largest tc pair at half its length, 365.128 um in place of 730.256 um, which the nominal tc code keeps in the string | fastest_code at tt on the window bench (42.92 kHz in the CI run above) |
-| ready_one_edge_early | ready decoded from the incremented count, so that it rises on the seventh ck edge | the counter's Icarus bench |
-| refresh_count_slip | the refresh flag decoded from count 31, so that slot comes one period early | the counter's Icarus bench (332 failures on the RTL and on the gates, `make counter-logic` on a patched copy) |
+| layout_pair_gate | one unit of the OTA input pair drawn with its gate on vref | LVS of the core (the layout's vref net holds one gate more than the schematic's) |
+| charge_switch_single | the stacked hvt charge switch as one ordinary minimum-length pfet | vc_leakage at ff_hot (17.86039 nA (at most 0.3) at ff_hot; 3 values from -0.00078154 to 17.86, 1 outside) |
+| bank_range_length | the first high_po part of the RC bank's range segment 76.074 um long in place of 476.074 um | the model's trim_down at tt (16.2425 % (at least 20) at tt) |
+| tc_pair_length | the high_po half of the largest tc pair at half its length, 355.446 um in place of 710.891 um, which the nominal tc code keeps in the string | fastest_code at tt on the window bench (42.71785 kHz (at least 39.3, at most 39.9) at tt) |
+| ready_one_edge_early | ready decoded from the incremented count, so that it rises on the seventh ck edge | the counter's Icarus bench (496 (at most 0) at tt) |
+| refresh_count_slip | the refresh flag decoded from count 0 in place of count 1, so that the first fast refresh is missed and each later one comes a period early | the counter's Icarus bench (636 (at most 0) at tt) |
+| fast_comparator_inputs | the fast comparator's inputs swapped, so that it trips as soon as the fast trigger enables it | fast_frequency at tt on the fast range's trim search (78.60278 % (at least -0.5, at most 0.5) at tt) |
 
-| bench | what it runs | CPU time a run, CI run of a3a6cec | CPU time a run, CI run of 74ce536 | span a run, CI run of 53ba217 |
-|---|---|---|---|---|
-| typical | start-up and three periods at tt, for `make` | 42 s span (earlier run) | | |
-| top | VDD ramp with en low; three enables, a 2 us and then a 50 ns disable, each in a discharge | 560 to 623 s (span 11.5 to 12.6 min) | 707 to 772 s (span 15.3 to 16.4 min) | 13.7 to 17.2 min, two enables |
-| restart | folded into top's third enable | | | 17.2 to 19.3 min |
-| powerdown | one period, then en low | 41 to 51 s | 64 to 85 s | 48 to 59 s |
-| supply | nominal code at 1.6 to 2.0 V, one settled period each (two before a3a6cec) | 92 to 108 s | 178 to 230 s | 2.2 to 3.1 min |
-| temperature | oscillator and RC bank alone at 0, 27 and 70 C, one settled period each (two before) | 80 to 118 s | 190 to 290 s | 2.1 to 3.1 min |
-| trim | successive approximation at tt, one settled period a code (two before) | 114 s | 253 s | 3.4 min |
-| mismatch | untrimmed, one settled period (two before), one sample a run, 30 runs | 17 to 21 s | 30 to 51 s | 26 to 111 s |
-| model | block runs, the period model, and the oscillator at five supplies (one settled period, two before); the bank alone at 0, 27 and 70 C at every tc code, the other set's variant on that set's own netlist, and the core at both ends of the temperature range; at most four ngspice runs at once a corner (seven before) | 436 to 454 s a corner (span 4.0 to 4.3 min) | 671 to 693 s a corner (span 5.8 to 6.0 min) | 4.1 to 4.7 min |
-| jitter | .noise of the comparator, S2 and the RC node at the crossing | 7 to 10 s | 7 to 14 s | 13 to 20 s |
-| window | code 63, comparator window and the frequency over one period (two before) | 53 to 61 s | 103 to 120 s | 210 to 251 s |
-| bank_codes | RC bank alone at all 64 codes | 24 to 30 s (3 corners, 30 mismatch samples) | 22 to 30 s | 27 to 77 s |
-| bank_switches | both variants of the RC bank alone, each switch closed and open with vc at VDD | 4 s (ss_cold and ff_hot, where its rows are judged) | 3 to 5 s | 4 s |
-| ota_gated, ota_settle, vc_leak | design review runs of the comparator on the extracted core | 6 to 10 s | 6 to 17 s | 13 to 30 s |
-| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 6 to 11 s | 6 to 11 s | 9 to 36 s |
-| core | core delay on the extracted core alone, three corners | 118 s for the three (span 40 s) | 136 s for the three | 36 to 39 s |
-| logic | Icarus benches of the counter, RTL and gates | 1 s span | 1 s span | 1 s |
-| flow | stock OpenROAD flow of the counter on two cores, then timing at two corners | 112 s span | 204 s span | 145 s |
-| bank_fit | RC bank alone at all 64 codes at tt, for `make rc-bank-fit` only | 27 s span (outside CI) | | |
-| currents | supply current of each block, for `make datasheet` only | about 1 min a corner (span) | | |
+| bench | what it runs | CPU time a run | CPU time, all its runs |
+|---|---|---|---|
+| bank_codes | RC bank alone at all 64 codes (3 corners and 30 mismatch samples) | 60 to 75 s | 2071 s |
+| bank_switches | both variants of the RC bank alone, each switch closed and open | 20 to 25 s | 45 s |
+| fast_jitter | fast range: .noise of the fast comparator and the fast RC node | 50 to 105 s | 211 s |
+| fast_model | fast range: block runs, the period model and the oscillator at 1.6 and 2.0 V | 235 to 353 s | 866 s |
+| fast_powerdown | fast range: eight periods, then en low | 165 to 223 s | 600 s |
+| fast_temperature | fast range: oscillator and fast string alone at 0, 27 and 70 C | 448 to 614 s | 1572 s |
+| fast_top | fast range: one enable, start-up and at least 64 periods | 802 to 947 s | 2674 s |
+| fast_trim | fast range: successive approximation at tt, the fourth period a code | 502 s | 502 s |
+| jitter | .noise of the comparator, S2 and the RC node at the crossing | 20 to 25 s | 68 s |
+| mismatch | untrimmed, one settled period, one sample a run, 30 runs | 55 to 94 s | 2110 s |
+| model | block runs, the period model, the oscillator at five supplies, the tc runs on both model sets | 1319 to 1374 s | 4037 s |
+| ota_gated | design review run of the comparator on the extracted core | 25 to 32 s | 83 s |
+| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 12 to 17 s | 419 s |
+| ota_settle | design review run of the comparator on the extracted core | 24 to 29 s | 81 s |
+| powerdown | one period, then en low | 150 to 153 s | 456 s |
+| ranges | enables in the fast, slow and fast range at code 63 | 714 to 850 s | 2409 s |
+| supply | nominal code at 1.6 to 2.0 V, one settled period each | 310 to 378 s | 998 s |
+| temperature | oscillator and RC bank alone at 0, 27 and 70 C, one settled period each | 295 to 373 s | 987 s |
+| top | VDD ramp with en low; three enables, a 2 us and then a 50 ns disable, each in a discharge | 1304 to 1389 s | 4080 s |
+| trim | successive approximation at tt, one settled period a code | 393 s | 393 s |
+| vc_leak | design review run of the comparator on the extracted core | 14 to 15 s | 44 s |
+| window | code 63, comparator window and the frequency over one period | 128 to 198 s | 482 s |
 
-Two `.ci/run`s on clean clones with an empty HOME and a copy of the shared documents beside them, on eight cores, give the first two columns: the CI run of commit a3a6cec, which measures the frequency over one settled period and takes the KLU solver in the oscillator's benches (with the bank's code sweep, which gained nothing from it and no longer takes it), and the run of commit 74ce536 before those changes. CPU time (user and system) is that of each run's ngspice processes, sampled from `/proc` every two seconds by `scripts/cpu_sample.py` during the run; spans are those of each run's folder (deck written to last output). The last column, before the restart was folded into the top bench, gives the spans of a run of commit 53ba217, in which other simulations of this work ran beside it on the same eight cores. At tt the second and third periods of the oscillator agree to 2e-6 of a period and only the first is shortened by the start-up, so one settled period gives the figure that two gave: in the two CI runs every row's figure agrees to 1e-4 of its value except those of the supply, temperature, frequency and model_supply rows, which moved by at most 0.0011 % of frequency (model_supply at ff_hot, 0.0615 % to 0.0626 %), the mismatch row (0.41969 % to 0.41973 %), and the powerdown and held rows, which measure no period and moved by at most 0.09 % and 0.19 % of their values with the solver. `doc/notes/ci_time_run_order_and_load.rst` records why the run of 74ce536 missed the CI time that the project aims at.
-
-`.ci/run` builds the counter, draws the core, runs pytest and then `signoff run` on both configurations. In the CI run of commit a3a6cec its `make test` took 990 s (16.5 minutes) and the whole `.ci/run` 112.0 CPU-minutes (6,655 s user and 65 s system, from `/usr/bin/time`), of which the oscillator's spec group took 840 s and its faults check 98 s. The CI run of commit f5cb909, in which the bank's code sweep is back on the default solver and only documents and the datasheet's reader changed besides, gave every row the same figure and took 909 s and 104.7 CPU-minutes (6,219 s user and 62 s system). Before, the run of commit 74ce536 took 1,312 s and 162.0 CPU-minutes, and that of commit 276bae4 1,579 s and 186.6 CPU-minutes. The project aims at 20 minutes and 130 CPU-minutes on eight cores, within the 30 minutes and 200 CPU-minutes that it must keep, and within two hours on two cores. signoff starts the runs of the locked limits' rows first, in their order: the trim bench at tt, the supply and temperature benches and the top bench at tt, so the top bench at ss_cold and ff_hot, the longest runs, start when the first of those ends (83 and 95 s after them in the run of a3a6cec) and end the spec group.
+CPU time (user and system) is that of each run's ngspice processes in the `.ci/run` of commit 2b72b13 on a clean clone with an empty HOME on eight cores, sampled from `/proc` every two seconds by `scripts/cpu_sample.py`. The top bench's three runs passed signoff's time-out and were stopped, and the table gives their CPU time up to then. The spec group's ngspice runs held 419.8 CPU-minutes in all. The same benches took 101.3 CPU-minutes over the whole `.ci/run` of commit cbce9d8, before the fast range, when `make test` took 879 s. The runs are longer now mainly because each Newton iteration of a top-level run costs about 2.3 times what it did (`doc/notes/ci_time_fast_range.rst`), and because the fast range adds its own benches at three corners. In that run the whole `.ci/run` took 4,196 s (69.9 minutes) of wall time and 460.2 CPU-minutes (27,486 s user and 127 s system, from `/usr/bin/time`), nearly all of it in `make test`. That is over the 30 minutes and 200 CPU-minutes that the project must keep, and it is listed in `signoff/pending`.
 
 ## Ports
 
