@@ -537,41 +537,32 @@ def plot_data(inputs):
             "fast_startup": fast_startup_waves(inputs.folder("main", "fast_top", "tt"))}
 
 
-def startup_waves(folder):
-    """en, ck, vc and ready of the top bench from 5 us before the first enable to a period after ready rises."""
-    waves = periods.read_wrdata(folder / "top.dat", top_figures.NAMES)
+def first_enable_waves(path, names, signals, before, periods_after):
+    """The given signals from before ahead of the first rise of en to periods_after final periods after ready rises."""
+    waves = periods.read_wrdata(path, names)
     vdd = float(waves["en"].max())
     windows = periods.enable_windows(waves.time, waves["en"], vdd)
     if not windows:
-        raise DatasheetError(f"{folder}/top.dat: en never rises")
+        raise DatasheetError(f"{path}: en never rises")
     start = windows[0].start
     ready = periods.crossings(waves.time, waves["ready"], vdd / 2, True)
     rises = periods.crossings(waves.time, waves["ck"], vdd / 2, True)
     ready = ready[ready > start]
     if not len(ready) or len(rises) < 2:
-        raise DatasheetError(f"{folder}/top.dat: ready never rises after the first enable")
-    stop = ready[0] + float(periods.periods(rises)[-1])
-    inside = (waves.time >= start - 5e-6) & (waves.time <= stop)
-    return {"time": waves.time[inside], "vdd": vdd,
-            **{name: waves[name][inside] for name in ("en", "ck", "vc", "ready")}}
+        raise DatasheetError(f"{path}: ready never rises after the first enable")
+    stop = ready[0] + periods_after * float(periods.periods(rises)[-1])
+    inside = (waves.time >= start - before) & (waves.time <= stop)
+    return {"time": waves.time[inside], "vdd": vdd, **{name: waves[name][inside] for name in signals}}
+
+
+def startup_waves(folder):
+    """en, ck, vc and ready of the top bench from 5 us before the first enable to a period after ready rises."""
+    return first_enable_waves(folder / "top.dat", top_figures.NAMES, ("en", "ck", "vc", "ready"), 5e-6, 1)
 
 
 def fast_startup_waves(folder):
-    """en, ck, vref and ready of the fast range's long bench from 1 us before en rises to two periods after ready."""
-    waves = periods.read_wrdata(folder / "fast_top.dat", fast_figures.NAMES)
-    vdd = float(waves["en"].max())
-    windows = periods.enable_windows(waves.time, waves["en"], vdd)
-    if len(windows) != 1:
-        raise DatasheetError(f"{folder}/fast_top.dat: {len(windows)} enables, expected one")
-    start = windows[0].start
-    ready = periods.crossings(waves.time, waves["ready"], vdd / 2, True)
-    rises = periods.crossings(waves.time, waves["ck"], vdd / 2, True)
-    ready = ready[ready > start]
-    if not len(ready) or len(rises) < 2:
-        raise DatasheetError(f"{folder}/fast_top.dat: ready never rises after en")
-    stop = ready[0] + 2 * float(periods.periods(rises)[-1])
-    inside = (waves.time >= start - 1e-6) & (waves.time <= stop)
-    return {"time": waves.time[inside], "vdd": vdd, **{name: waves[name][inside] for name in ("en", "ck", "ready")}}
+    """en, ck and ready of the fast range's long bench from 1 us before en rises to two periods after ready."""
+    return first_enable_waves(folder / "fast_top.dat", fast_figures.NAMES, ("en", "ck", "ready"), 1e-6, 2)
 
 
 def main(argv=None):

@@ -73,17 +73,21 @@ def temperature(data, path):
     return save(figure, path)
 
 
-def startup(data, path):
-    figure, panels = plt.subplots(4, 1, figsize=SIZE, sharex=True)
+def waveforms(data, path, names, label):
+    figure, panels = plt.subplots(len(names), 1, figsize=SIZE, sharex=True)
     time = (data["time"] - data["time"][0]) * 1e6
-    for axes, name in zip(panels, ("en", "ck", "vc", "ready")):
+    for axes, name in zip(panels, names):
         axes.plot(time, data[name], color="tab:blue", linewidth=0.8)
         axes.set_ylabel(f"{name} (V)", fontsize=8)
         axes.set_ylim(-0.1 * data["vdd"], 1.15 * data["vdd"])
         axes.tick_params(labelsize=8)
         axes.grid(alpha=0.3)
-    panels[-1].set_xlabel("time from 5 us before en rises (us)")
+    panels[-1].set_xlabel(label)
     return save(figure, path)
+
+
+def startup(data, path):
+    return waveforms(data, path, ("en", "ck", "vc", "ready"), "time from 5 us before en rises (us)")
 
 
 def currents(data, path):
@@ -150,16 +154,7 @@ def fast_supply(data, path):
 
 
 def fast_startup(data, path):
-    figure, panels = plt.subplots(3, 1, figsize=SIZE, sharex=True)
-    time = (data["time"] - data["time"][0]) * 1e6
-    for axes, name in zip(panels, ("en", "ck", "ready")):
-        axes.plot(time, data[name], color="tab:blue", linewidth=0.8)
-        axes.set_ylabel(f"{name} (V)", fontsize=8)
-        axes.set_ylim(-0.1 * data["vdd"], 1.15 * data["vdd"])
-        axes.tick_params(labelsize=8)
-        axes.grid(alpha=0.3)
-    panels[-1].set_xlabel("time from 1 us before en rises (us)")
-    return save(figure, path)
+    return waveforms(data, path, ("en", "ck", "ready"), "time from 1 us before en rises (us)")
 
 
 def draw_all(data, folder):
