@@ -124,7 +124,7 @@ The `divider_fast_refresh` bench runs the divider alone with ideal `ck`, `near` 
 | largest deviation from the mean over 64 periods | 0.0014 % | 0.0015 % | 0.0029 % |
 | refresh pulses | 2 | 2 | 2 |
 
-A copy of the tt run with a 15 ns window gave refresh errors of -0.59 % and -0.93 %, so the bench does detect a refresh that is too short.
+A copy of the tt run with a 15 ns window gave refresh errors of -0.59 % and -0.93 %, so the bench does detect a refresh that is too short. In the oscillator the window is shorter than the bench's, about 350 to 520 ns, because the fast trigger enables the comparator earlier than first planned; the fast_vref row of the CI run above judges `vref` there.
 
 ## Verification
 
