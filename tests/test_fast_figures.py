@@ -1,12 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rcosc import fast_figures, periods
+
+import signals
 
 VDD = 1.8
 EDGE = 0.5e-9
@@ -15,14 +13,7 @@ LOW = 40e-9
 
 
 def pulses(points, rises, falls):
-    level = np.zeros_like(points)
-    for time, rising in sorted([(time, True) for time in rises] + [(time, False) for time in falls]):
-        ramp = np.clip((points - time) / EDGE, 0, 1)
-        if rising:
-            level = np.where(points >= time, np.maximum(level, ramp * VDD), level)
-        else:
-            level = np.where(points >= time, np.minimum(level, (1 - ramp) * VDD), level)
-    return level
+    return signals.pulses(points, rises, falls, VDD, EDGE)
 
 
 def fast_run(count=80, first=1.5e-6, lows=None, vref_step=0.0, ready_edge=8):
@@ -81,11 +72,7 @@ def test_too_few_periods_fail():
 
 @pytest.mark.parametrize("text", [None, "0 1 2\n"])
 def test_post_fails_on_a_missing_or_garbled_waveform(tmp_path, text):
-    if text is not None:
-        (tmp_path / "fast_top.dat").write_text(text)
-    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}
-    done = subprocess.run([sys.executable, "-m", "rcosc.fast_figures"], env=environment, capture_output=True,
-                          text=True, cwd=Path(__file__).resolve().parents[1])
+    done = signals.run_post(tmp_path, "rcosc.fast_figures", "fast_top.dat", text)
     assert done.returncode == 1
     assert "error:" in done.stderr
     assert "fast_bad_edges" not in done.stdout

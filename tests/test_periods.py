@@ -1,29 +1,18 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rcosc import periods, top_figures
 
+import signals
+
 VDD = 1.8
 EDGE = 1e-9
 
 
 def pulses(points, rises, falls, start_high=False):
-    """A rail-to-rail signal on the time points, with 1 ns ramps at the given edges."""
-    level = np.full_like(points, VDD if start_high else 0.0)
-    events = sorted([(time, True) for time in rises] + [(time, False) for time in falls])
-    for time, rising in events:
-        ramp = np.clip((points - time) / EDGE, 0, 1)
-        if rising:
-            level = np.where(points >= time, np.maximum(level, ramp * VDD), level)
-        else:
-            level = np.where(points >= time, np.minimum(level, (1 - ramp) * VDD), level)
-    return level
+    return signals.pulses(points, rises, falls, VDD, EDGE, start_high)
 
 
 def grid(stop, step=5e-9, extra=()):
@@ -309,11 +298,7 @@ def test_between_keeps_the_points_inside():
 
 @pytest.mark.parametrize("text", [None, "0 1 2\n", "0 0 0 1 0 1 0 1 0 1 0 x\n1 0 1 1 1 1 1 1 1 1 1 1\n"])
 def test_top_post_fails_on_a_missing_or_garbled_waveform(tmp_path, text):
-    if text is not None:
-        (tmp_path / "top.dat").write_text(text)
-    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}
-    done = subprocess.run([sys.executable, "-m", "rcosc.top_figures"], env=environment, capture_output=True, text=True,
-                          cwd=Path(__file__).resolve().parents[1])
+    done = signals.run_post(tmp_path, "rcosc.top_figures", "top.dat", text)
     assert done.returncode == 1
     assert "error:" in done.stderr
     assert "bad_edges" not in done.stdout

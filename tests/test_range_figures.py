@@ -1,12 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rcosc import periods, range_figures
+
+import signals
 
 VDD = 1.8
 EDGE = 1e-9
@@ -16,14 +14,7 @@ TIMING = {"fast": (0.977e-6, 40e-9, 12), "slow": (30e-6, 300e-9, 10)}
 
 
 def pulses(points, rises, falls):
-    level = np.zeros_like(points)
-    for time, rising in sorted([(time, True) for time in rises] + [(time, False) for time in falls]):
-        ramp = np.clip((points - time) / EDGE, 0, 1)
-        if rising:
-            level = np.where(points >= time, np.maximum(level, ramp * VDD), level)
-        else:
-            level = np.where(points >= time, np.minimum(level, (1 - ramp) * VDD), level)
-    return level
+    return signals.pulses(points, rises, falls, VDD, EDGE)
 
 
 def alternating_run(order, changes=None):
@@ -145,11 +136,7 @@ def test_per_enable_values_must_match_the_enables():
 
 @pytest.mark.parametrize("text", [None, "0 1 2\n"])
 def test_post_fails_on_a_missing_or_garbled_waveform(tmp_path, text):
-    if text is not None:
-        (tmp_path / "ranges.dat").write_text(text)
-    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}
-    done = subprocess.run([sys.executable, "-m", "rcosc.range_figures"], env=environment, capture_output=True,
-                          text=True, cwd=Path(__file__).resolve().parents[1])
+    done = signals.run_post(tmp_path, "rcosc.range_figures", "ranges.dat", text)
     assert done.returncode == 1
     assert "error:" in done.stderr
     assert "range_bad_edges" not in done.stdout
