@@ -200,6 +200,11 @@ flow. Limits are the specification's binding and stretch rows and the
 project's own rows. A limit marked "at tt" is judged at tt only, and the other
 corners are given for information.
 
+The start-up row predates the fast range. On the present design the first
+period is more than 1 % short at tt and ff_hot (see "Enable, start-up and
+power-down" below), so start-up lasts until the second rise, about one period
+after ``en``, until a run of the top bench regenerates the row.
+
 .. include:: datasheet/electrical.rst
 
 Curves
@@ -408,18 +413,19 @@ so ``ck`` and ``ready`` are low and only leakage flows.
 
 When ``en`` rises, the divider connects as a series stack across VDD, the
 charge switch charges ``vc`` from ground, S1 ends the charge and the first
-``ck`` rise starts the first full discharge. The first period is therefore
-already a full one, and the period is within 1 % of its final value from the
-first rise on. From the first rise on, each ``ck`` low pulse refreshes the
+``ck`` rise starts the first full discharge. The stack that ``en`` connects
+sits above the refreshed ``vref``, so the first period is short by more than
+1 % at tt and ff_hot, and the period is within 1 % of its final value from the
+second rise on. From the first rise on, each ``ck`` low pulse refreshes the
 divider. ``ready`` rises on the eighth rising ``ck`` edge, about eight periods
 after ``en``.
 
 When ``en`` falls, ``ck`` goes low at once, ``vc`` is discharged within a few
-hundred nanoseconds and ``ready`` clears within a nanosecond. A disable of any
-length, even one taken in the middle of a discharge, is followed by a full
-first charge, so ``ck`` gives no short or runt pulse across it (the top bench
-takes a 2 us disable and later a 50 ns one). ``en`` must stay low
-while VDD ramps, because it is the only clear of the counter.
+hundred nanoseconds and ``ready`` clears within a few nanoseconds. A disable
+of any length, even one taken in the middle of a discharge, is followed by a
+full first charge, so ``ck`` gives no short or runt pulse across it (the top
+bench takes a 2 us disable and later a 50 ns one). ``en`` must stay low while
+VDD ramps, because it is the only clear of the counter.
 
 The drawn core
 --------------

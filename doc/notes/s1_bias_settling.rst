@@ -20,5 +20,8 @@ Fix
 ---
 
 The ``pbias_s1`` diode and every copy of it in S1 are 1 um by 2 um units, about
-0.2 pF in all, and the node settles within 10 us of en. The first period now
-lies within 1 % of the final one, and start-up reads 0.26 to 0.56 us.
+0.2 pF in all, and the node settles within 10 us of en. On the design of that
+time the first period lay within 1 % of the final one, and start-up read
+0.26 to 0.56 us. On the present design the first period is more than 1 %
+short at tt and ff_hot, for another cause (see the datasheet, "Enable,
+start-up and power-down").
