@@ -203,7 +203,9 @@ corners are given for information.
 The start-up row predates the fast range. On the present design the first
 period is more than 1 % short at tt and ff_hot (see "Enable, start-up and
 power-down" below), so start-up lasts until the second rise, about one period
-after ``en``, until a run of the top bench regenerates the row.
+after ``en``: in the CI run of commit ebdefd0 the top bench (extracted core)
+gave 30.54 us at tt, 0.535 us at ss_cold and 24.53 us at ff_hot. The row
+keeps its earlier figures until ``make datasheet`` regenerates it.
 
 .. include:: datasheet/electrical.rst
 
@@ -272,12 +274,12 @@ discharge, and the first time in the second period after ``en`` rises.
 
 The electrical table and the curves above were generated from the CI run of
 commit a3a6cec, before the fast range was built, and describe the slow range
-of that design. They were not generated again, because the first CI run with
-the fast range (commit 2b72b13) gave no figures from the top bench, whose runs
-passed their time-out. ``make datasheet`` writes the fast range's table and
-its curves (frequency against code, against supply, and the start-up) once a
-run gives every bench. Until then the fast range's figures are those of the
-README's results table, from the run of 2b72b13.
+of that design. The first CI run with the fast range (commit 2b72b13) gave no
+figures from the top bench, whose runs passed their time-out. The CI run of
+commit ebdefd0 gave every bench, and ``make datasheet``, which writes the fast
+range's table and its curves (frequency against code, against supply, and the
+start-up), has not been run on it. Until then the fast range's figures are
+those of the README's results table, from the run of ebdefd0.
 
 Period model
 ------------

@@ -18,16 +18,13 @@ make
 make test
 ```
 
-`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (69.9 minutes and 460.2 CPU-minutes on eight cores for the whole `.ci/run` of commit 2b72b13 on 2026-12-25, over the 30 minutes and 200 CPU-minutes that the project must keep; see `signoff/pending` and `doc/notes/ci_time_fast_range.rst`).
+`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (136.0 minutes and 947.5 CPU-minutes on eight cores for the whole `.ci/run` of commit ebdefd0 on 2026-12-26, over the 30 minutes and 200 CPU-minutes that the project must keep; see `signoff/pending` and `doc/notes/ci_time_fast_range.rst`).
 
 ## Results
 
-The table gives every row of `signoff run signoff/rcosc.toml` in one `.ci/run` on a clean clone of commit 2b72b13 on 2026-12-25, the first with the fast range built, taken from the run's `values.csv`. The core's configuration ended SIGNOFF PASS. The oscillator's ended SIGNOFF FAIL, for four reasons:
+The table gives every row of `signoff run signoff/rcosc.toml` in one `.ci/run` on a clean clone of commit ebdefd0 on 2026-12-26, taken from the run's `values.csv`. The core's configuration ended SIGNOFF PASS. The oscillator's ended SIGNOFF OPEN: every row passed except the two listed in `signoff/pending`, fast_current (3.274 uA at tt against 3 uA) and fast_model_supply (1.809 % at ff_hot against 0.5 %, with no attempt yet), and all seven planted faults were caught.
 
-- The top bench gave no value at any corner. Its runs passed signoff's 30-minute time-out, because the whole run kept about 20 ngspice runs on eight cores and each iteration of the joined netlist costs about 2.3 times what it did (`doc/notes/ci_time_fast_range.rst`). In a run of its own at tt (commit c6853c4, folder `build/core4/top_tt`) the top bench met every row: 0.541 uA, a 304 ns charge pulse, 0 bad edges and ready on the eighth edge.
-- trim_step gave 396.7 % at ff_hot. The model's bank deck stepped the trim pins at the start of its runs and put the idle fast string on a false solution at one code, as the bank's own benches did before (`doc/notes/rc_bank_idle_string_false_solution.rst`). The deck now ramps its pins, and a `signoff sim` of the model bench at ff_hot after the change (folder `build/dev/model_ff`, extracted core) gave 0.749 %; the CI has not run it since.
-- fast_supply was not run, because its row lacked the reason that its bench sets VDD itself; the row now has one. A `signoff sim` of the bench at the three corners after the fix (folder `build/dev/fast_supply3`, extracted core) gave 0.268, 1.218 and 0.369 % at tt, ss_cold and ff_hot, within 2 %.
-- fast_model_supply gave 1.81 % at ff_hot against 0.5 %, and fast_current 3.27 uA at tt against 3 uA (listed in `signoff/pending`). The fast model's agreement at ff_hot has had no attempt yet.
+The cores of the machine that made this run took two to three times the CPU time that the machine of the run of commit 2b72b13 took for the same benches (the RC bank alone at 64 codes, for one, 124 to 190 s a run against 60 to 75 s). In a clean-clone run of commit 65189a2 on it, which differs from ebdefd0 only in the time-out, every run of the top and fast_top benches and two of the three of the ranges bench passed signoff's 30-minute time-out, and their rows gave no value. These three benches now allow 90 minutes a run (`minutes` in their entries in `benches/`); their longest run here took 67 minutes. No row, limit or deck changed with it. The two other failures of the run of 2b72b13, trim_step at ff_hot (a false solution of the idle fast string in the model's bank deck) and fast_supply (a row without its reason), were fixed in commit 53a86c1 and pass here.
 
 In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck, and the model rows come from the period model on those runs. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 35 in the slow range and the nominal fast code 35 in the fast range, and the nominal tc code 10; the fast trim search found code 34 best at tt in this run. Rows whose names begin with fast, and range_edges and range_ready, are the fast range's own. The fast_jitter figure at ff_hot, 0.0002 %, is far below the other corners' and was not looked into.
 
@@ -40,10 +37,10 @@ In every simulated figure the comparator core is the drawn layout, extracted wit
 | mismatch | at most 0.006667 at tt | 0.0045 (sigma/mean of 30 samples) | | | mismatch |
 | jitter | at most 25 ns | 5.001 ns | 6.770 ns | 3.773 ns | jitter |
 | held | at most 10 mV | 0.0655 mV | 0.1263 mV | 0.0893 mV | powerdown |
-| model_supply | at most 0.3 % | 0.1009 % | 0.1004 % | 0.0654 % | model |
+| model_supply | at most 0.3 % | 0.1009 % | 0.1006 % | 0.0654 % | model |
 | trim_up | at least 20 % at tt | 20.98 % |  |  | model |
-| trim_down | at least 20 % at tt | 20.67 % |  |  | model |
-| trim_step | at most 0.8 % | 0.7414 % | 0.7536 % | 396.7 % | model |
+| trim_down | at least 20 % at tt | 20.66 % |  |  | model |
+| trim_step | at most 0.8 % | 0.7414 % | 0.7543 % | 0.7491 % | model |
 | logic_bench | at most 0 at tt | 0 |  |  | logic |
 | logic_reset | at most 0 at tt | 0 |  |  | logic |
 | flow_drc | at most 0 at tt | 0 |  |  | flow |
@@ -57,15 +54,16 @@ In every simulated figure the comparator core is the drawn layout, extracted wit
 | bank_step | at most 0.8 % | 0.7398 % | 0.7575 % | 0.7423 % | bank_codes |
 | vc_leakage | at most 0.3 nA | -0.0015 nA | -0.0012 nA | -0.0037 nA | vc_leak |
 | comparator_window | at least 2.3 us | 6.505 us | 6.289 us | 4.897 us | window |
-| tc_drift_combined | at most 0.5 % | 0.2243 % | 0.2117 % | 0.2217 % | model |
-| tc_drift_other_set | at most 0.5 % | 0.1898 % | 0.2026 % | 0.1969 % | model |
+| tc_drift_combined | at most 0.5 % | 0.2243 % | 0.2116 % | 0.2217 % | model |
+| tc_drift_other_set | at most 0.5 % | 0.1898 % | 0.2025 % | 0.1969 % | model |
 | tc_lsb | at most 60 ppm/K | 54.41 ppm/K | 58.46 ppm/K | 50.57 ppm/K | model |
 | tc_code_spread | at most 100 ppm/K | 16.91 ppm/K | 18.26 ppm/K | 16.13 ppm/K | model |
 | tc_margin_combined | at least 2 | 5 | 4 | 7 | model |
 | tc_margin_other_set | at least 2 | 7 | 7 | 7 | model |
-| sag_supply | at most 0.2 % | 0.0521 % | 0.0918 % | 0.0208 % | model |
-| sag_temperature | at most 0.2 % | 0.0212 % | 0.0098 % | 0.027 % | model |
+| sag_supply | at most 0.2 % | 0.0521 % | 0.0937 % | 0.0208 % | model |
+| sag_temperature | at most 0.2 % | 0.0212 % | 0.0092 % | 0.027 % | model |
 | fast_frequency | -0.5 to 0.5 % at tt | 0.129 % |  |  | fast_trim |
+| fast_supply | at most 2 % | 0.2676 % | 1.218 % | 0.3691 % | fast_supply |
 | fast_temperature | at most 1 % | 0.6943 % | 0.3368 % | 0.641 % | fast_temperature |
 | fast_current | at most 3 uA at tt | 3.274 uA |  |  | fast_top |
 | fast_startup | at most 10 us | 1.925 us | 2.302 us | 2.344 us | fast_top |
@@ -88,9 +86,15 @@ In every simulated figure the comparator core is the drawn layout, extracted wit
 | bank_switch_closed | at most 1 % at ss_cold |  | 0.5925 % |  | bank_switches |
 | bank_switch_leakage | at most 0.1 % at ff_hot |  |  | 0.0097 % | bank_switches |
 | tc_resistance_change | at most 0.3 % at tt | 0.0284 % |  |  | model |
-| current | at most 0.8 uA at tt | no value (time-out) | | | top |
-| startup, edges, ready, ready_cleared, restart_edges, restart_ready, charge_pulse, ready_held | see `signoff/rcosc.limits.toml` and `benches/rcosc_long_rows.toml` | no value (time-out) | no value | no value | top |
-| fast_supply | at most 2 % | not run (configuration error) | | | fast_supply |
+| current | at most 0.8 uA at tt | 0.5406 uA |  |  | top |
+| startup | at most 300 us | 30.54 us | 0.5351 us | 24.53 us | top |
+| edges | at most 0 | 0 | 0 | 0 | top |
+| ready | 8 | 8 | 8 | 8 | top |
+| ready_cleared | at most 0 | 0 | 0 | 0 | top |
+| restart_edges | at most 0 | 0 | 0 | 0 | top |
+| restart_ready | 8 | 8 | 8 | 8 | top |
+| charge_pulse | 200 to 500 ns | 304.3 ns | 434.5 ns | 236.3 ns | top |
+| ready_held | at most 0 | 0 | 0 | 0 | top |
 
 The model rows come from the `model` bench, which fits the period model to block runs at each corner and supply and runs the whole oscillator at 1.6, 1.7, 1.8, 1.9 and 2.0 V, and the fast range's from the `fast_model` bench, which does the same in the fast range at 1.6 and 2.0 V. The trim reach rows and the current rows are judged at tt, as specified, and the other corners are given for information. The trim range does not reach the nominal frequency at ss_cold and ff_hot, where the kit's passive corners move RC by more than the trim span, and the frequency rows are judged at tt, as specified. The trim benches were not run at ss_cold and ff_hot.
 
@@ -144,30 +148,31 @@ Seven planted faults, each a patch in `tests/faults/` that signoff applies to a 
 
 | bench | what it runs | CPU time a run | CPU time, all its runs |
 |---|---|---|---|
-| bank_codes | RC bank alone at all 64 codes (3 corners and 30 mismatch samples) | 60 to 75 s | 2071 s |
-| bank_switches | both variants of the RC bank alone, each switch closed and open | 20 to 25 s | 45 s |
-| fast_jitter | fast range: .noise of the fast comparator and the fast RC node | 50 to 105 s | 211 s |
-| fast_model | fast range: block runs, the period model and the oscillator at 1.6 and 2.0 V | 235 to 353 s | 866 s |
-| fast_powerdown | fast range: eight periods, then en low | 165 to 223 s | 600 s |
-| fast_temperature | fast range: oscillator and fast string alone at 0, 27 and 70 C | 448 to 614 s | 1572 s |
-| fast_top | fast range: one enable, start-up and at least 64 periods | 802 to 947 s | 2674 s |
-| fast_trim | fast range: successive approximation at tt, the fourth period a code | 502 s | 502 s |
-| jitter | .noise of the comparator, S2 and the RC node at the crossing | 20 to 25 s | 68 s |
-| mismatch | untrimmed, one settled period, one sample a run, 30 runs | 55 to 94 s | 2110 s |
-| model | block runs, the period model, the oscillator at five supplies, the tc runs on both model sets | 1319 to 1374 s | 4037 s |
-| ota_gated | design review run of the comparator on the extracted core | 25 to 32 s | 83 s |
-| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 12 to 17 s | 419 s |
-| ota_settle | design review run of the comparator on the extracted core | 24 to 29 s | 81 s |
-| powerdown | one period, then en low | 150 to 153 s | 456 s |
-| ranges | enables in the fast, slow and fast range at code 63 | 714 to 850 s | 2409 s |
-| supply | nominal code at 1.6 to 2.0 V, one settled period each | 310 to 378 s | 998 s |
-| temperature | oscillator and RC bank alone at 0, 27 and 70 C, one settled period each | 295 to 373 s | 987 s |
-| top | VDD ramp with en low; three enables, a 2 us and then a 50 ns disable, each in a discharge | 1304 to 1389 s | 4080 s |
-| trim | successive approximation at tt, one settled period a code | 393 s | 393 s |
-| vc_leak | design review run of the comparator on the extracted core | 14 to 15 s | 44 s |
-| window | code 63, comparator window and the frequency over one period | 128 to 198 s | 482 s |
+| bank_codes | RC bank alone at all 64 codes (3 corners and 30 mismatch samples) | 124 to 190 s | 4763 s |
+| bank_switches | both variants of the RC bank alone, each switch closed and open | 53 to 61 s | 114 s |
+| fast_jitter | fast range: .noise of the fast comparator and the fast RC node | 156 to 316 s | 652 s |
+| fast_model | fast range: block runs, the period model and the oscillator at 1.6 and 2.0 V | 618 to 704 s | 1959 s |
+| fast_powerdown | fast range: eight periods, then en low | 325 to 367 s | 1023 s |
+| fast_supply | fast range: nominal fast code at 1.6, 1.8 and 2.0 V, one settled period each | 454 to 552 s | 1473 s |
+| fast_temperature | fast range: oscillator and fast string alone at 0, 27 and 70 C | 732 to 930 s | 2406 s |
+| fast_top | fast range: one enable, start-up and at least 64 periods | 1720 to 1773 s | 5240 s |
+| fast_trim | fast range: successive approximation at tt, the fourth period a code | 977 s | 977 s |
+| jitter | .noise of the comparator, S2 and the RC node at the crossing | 54 to 70 s | 183 s |
+| mismatch | untrimmed, one settled period, one sample a run, 30 runs | 110 to 168 s | 3691 s |
+| model | block runs, the period model, the oscillator at five supplies, the tc runs on both model sets | 2144 to 2205 s | 6535 s |
+| ota_gated | design review run of the comparator on the extracted core | 48 to 54 s | 151 s |
+| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 35 to 64 s | 1396 s |
+| ota_settle | design review run of the comparator on the extracted core | 50 to 51 s | 151 s |
+| powerdown | one period, then en low | 264 to 324 s | 866 s |
+| ranges | enables in the fast, slow and fast range at code 63 | 1555 to 1914 s | 5229 s |
+| supply | nominal code at 1.6 to 2.0 V, one settled period each | 571 to 708 s | 1920 s |
+| temperature | oscillator and RC bank alone at 0, 27 and 70 C, one settled period each | 524 to 687 s | 1808 s |
+| top | VDD ramp with en low; three enables, a 2 us and then a 50 ns disable, each in a discharge | 3171 to 3405 s | 9840 s |
+| trim | successive approximation at tt, one settled period a code | 759 s | 759 s |
+| vc_leak | design review run of the comparator on the extracted core | 26 to 27 s | 81 s |
+| window | code 63, comparator window and the frequency over one period | 226 to 408 s | 904 s |
 
-CPU time (user and system) is that of each run's ngspice processes in the `.ci/run` of commit 2b72b13 on a clean clone with an empty HOME on eight cores, sampled from `/proc` every two seconds by `scripts/cpu_sample.py`. The top bench's three runs passed signoff's time-out and were stopped, and the table gives their CPU time up to then. The spec group's ngspice runs held 419.8 CPU-minutes in all. The same benches took 101.3 CPU-minutes over the whole `.ci/run` of commit cbce9d8, before the fast range, when `make test` took 879 s. The runs are longer now mainly because each Newton iteration of a top-level run costs about 2.3 times what it did (`doc/notes/ci_time_fast_range.rst`), and because the fast range adds its own benches at three corners. In that run the whole `.ci/run` took 4,196 s (69.9 minutes) of wall time and 460.2 CPU-minutes (27,486 s user and 127 s system, from `/usr/bin/time`), nearly all of it in `make test`. That is over the 30 minutes and 200 CPU-minutes that the project must keep, and it is listed in `signoff/pending`.
+CPU time (user and system) is that of each run's ngspice processes in the `.ci/run` of commit ebdefd0 on a clean clone with an empty HOME on eight cores, sampled from `/proc` every two seconds by `scripts/cpu_sample.py`. The spec group's ngspice runs held 868.7 CPU-minutes in all. On the machine of the run of commit 2b72b13, whose cores took a half to a third of the CPU time for the same runs, the group held 419.8 CPU-minutes with the top bench stopped at its time-out, and over the whole `.ci/run` of commit cbce9d8, before the fast range, the same benches took 101.3 CPU-minutes and `make test` 879 s. The runs are longer now mainly because each Newton iteration of a top-level run costs about 2.3 times what it did (`doc/notes/ci_time_fast_range.rst`), and because the fast range adds its own benches at three corners. In the run of ebdefd0 the whole `.ci/run` took 136.0 minutes of wall time and 947.5 CPU-minutes (56,672 s user and 180 s system, from `/usr/bin/time`), nearly all of it in `make test` (8,152 s). That is over the 30 minutes and 200 CPU-minutes that the project must keep, and over the two hours in which a CI run must end, and it is listed in `signoff/pending`.
 
 ## Ports
 
