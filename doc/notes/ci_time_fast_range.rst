@@ -41,3 +41,14 @@ Not found yet. The fast range's benches were shortened where no row needs the ti
 period in the short benches, code 63 and a settled supply in the alternating run, three supplies in
 the fast supply bench), which does not reach the limit. The CI time is listed in
 ``signoff/pending``.
+
+Time-outs on slower cores
+-------------------------
+
+A clean-clone `.ci/run` of commit 65189a2 on eight cores whose runs took two to three times the CPU
+time of the earlier machine's ended SIGNOFF FAIL: every run of the top and fast_top benches and two
+of the three of the ranges bench passed signoff's 30-minute time-out at about 93 % of a core, and
+their 17 rows gave no value. These three benches now allow 90 minutes a run (``minutes`` in their
+bench entries), which changes no row. In the run of ebdefd0 on the same machine their runs took 28
+to 67 minutes, every row of theirs had a value, and the run ended SIGNOFF OPEN, but the whole
+`.ci/run` took 136 minutes. The cause, the cost of each top-level iteration, is not fixed.
