@@ -52,13 +52,26 @@ doc/layout/core.png: $(CORE_GDS) layout/png.py
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the core's configuration runs beside the oscillator's, whose output is printed as it comes; the
+# core's log follows it
+OSCILLATOR_CONFIG := signoff/rcosc.toml
+OTHER_CONFIGS := $(filter-out $(OSCILLATOR_CONFIG),$(CONFIGS))
+
 signoff: counter layout
 	@echo "== signoff/pending: what is not met yet"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
-		echo "== $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(OTHER_CONFIGS); do \
+		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== $(OSCILLATOR_CONFIG)"; \
+	status=0; $(SIGNOFF) run $(OSCILLATOR_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do \
+		echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # every block's shortest bench at the crossings of the specification's ranges, outside ci
 # the ota tail bench has no row, so it is run apart and only printed

@@ -50,7 +50,9 @@ while code < 64
   let level = supply*rest
   alter vt5 dc = $&level
 
-  tran 100n 65u uic
+  * steps of up to 300 ns move no code's frequency by more than 0.007 % against 100 ns, and the
+  * slowest crossing, code 0 at ss_cold, comes at about 46 us
+  tran 100n 52u 0 300n uic
 
   * crossing of vdd/3 after the release, interpolated between the two samples around it
   let below = (v(vc) lt threshold)*(time gt release)

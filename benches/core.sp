@@ -45,8 +45,14 @@ cck ck 0 20f
 .save v(vc) v(vref) v(ck)
 
 .control
-tran 2n 45u
 let half = supply/2
+* stop once ck has fallen after the crossing, the last edge that is measured
+stop when v(ck) > $&half
+tran 2n 45u
+delete all
+stop when v(ck) < $&half
+resume
+delete all
 meas tran crossing when v(vc)=v(vref) fall=1
 meas tran ck_fall when v(ck)=$&half fall=1 td=$&crossing
 let delay_ns = (ck_fall - crossing)*1e9

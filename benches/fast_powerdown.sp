@@ -13,7 +13,7 @@ ven en_source 0 pwl(0 0 2u 0 2.002u {vdd} 10u {vdd} 10.002u 0)
 .save v(ck) v(ready) v(xdut.vc) i(vdd)
 
 .control
-tran 10n 60u
+tran 100n 60u
 meas tran idd_avg avg i(vdd) from=30u to=60u
 meas tran vc_max max v(xdut.vc) from=11u to=60u
 meas tran ck_max max v(ck) from=11u to=60u

@@ -22,8 +22,21 @@ while index < 3
   set level_value = $&level
   alterparam supply = $level_value
   reset
-  tran 10n 8u
   let half = level/2
+  * stop once ck has risen for the last edge that is measured
+  stop when v(ck) > $&half
+  tran 10n 8u
+  let rises = 1
+  while rises < 5
+    delete all
+    stop when v(ck) < $&half
+    resume
+    delete all
+    stop when v(ck) > $&half
+    resume
+    let rises = rises + 1
+  end
+  delete all
   * the fourth period, after the boost of the bias branches and the first refresh
   meas tran edge_a when v(ck)=$&half rise=4
   meas tran edge_b when v(ck)=$&half rise=5

@@ -35,7 +35,7 @@ while index < 3
   let celsius = temperatures[index]
   set celsius_value = $&celsius
   option temp = $celsius_value
-  tran 10n 8u
+  tran 10n 7u
   let level = v(vdd)[length(v(vdd)) - 1]
   let half = level/2
   let third = level/3

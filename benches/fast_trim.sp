@@ -11,8 +11,11 @@ ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 .include harness.spice
 .param fast_range = 1
 .save v(vdd) v(ck)
+.csparam supply = {vdd}
 
 .control
+* each trial sets the trim pins' sources with alter, which spares the deck a reset and a new
+* expansion of the netlist
 let target = 1024000
 let code = 0
 let bit = 32
@@ -21,18 +24,45 @@ let best_freq = 0
 let tried = vector(64)*0
 let freqs = vector(64)*0
 * half, above and candidate live in the constant plot, so the runs after the loop still see them
-let half = 0
+let half = supply/2
 let above = 0
 let candidate = 0
 
 * frequency rises with the code: keep each bit that leaves f at or below the target
 while bit ge 1
   let trial = code + bit
-  set trial_value = $&trial
-  alterparam trim_code = $trial_value
-  reset
+  let rest = trial
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt0 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt1 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt2 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt3 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt4 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*rest
+  alter vt5 dc = $&level
+  * stop once ck has risen for the last edge that is measured
+  stop when v(ck) > $&half
   tran 10n 8u
-  let half = v(vdd)[length(v(vdd)) - 1]/2
+  let rises = 1
+  while rises < 5
+    delete all
+    stop when v(ck) < $&half
+    resume
+    delete all
+    stop when v(ck) > $&half
+    resume
+    let rises = rises + 1
+  end
+  delete all
   * the fourth period, after the boost of the bias branches and the first refresh
   meas tran edge_a when v(ck)=$&half rise=4
   meas tran edge_b when v(ck)=$&half rise=5
@@ -51,10 +81,38 @@ let candidate = code
 while candidate le above
   if candidate le 63
     if tried[candidate] eq 0
-      set candidate_value = $&candidate
-      alterparam trim_code = $candidate_value
-      reset
+      let rest = candidate
+      let level = supply*(rest - 2*floor(rest/2))
+      alter vt0 dc = $&level
+      let rest = floor(rest/2)
+      let level = supply*(rest - 2*floor(rest/2))
+      alter vt1 dc = $&level
+      let rest = floor(rest/2)
+      let level = supply*(rest - 2*floor(rest/2))
+      alter vt2 dc = $&level
+      let rest = floor(rest/2)
+      let level = supply*(rest - 2*floor(rest/2))
+      alter vt3 dc = $&level
+      let rest = floor(rest/2)
+      let level = supply*(rest - 2*floor(rest/2))
+      alter vt4 dc = $&level
+      let rest = floor(rest/2)
+      let level = supply*rest
+      alter vt5 dc = $&level
+      * stop once ck has risen for the last edge that is measured
+      stop when v(ck) > $&half
       tran 10n 8u
+      let rises = 1
+      while rises < 5
+        delete all
+        stop when v(ck) < $&half
+        resume
+        delete all
+        stop when v(ck) > $&half
+        resume
+        let rises = rises + 1
+      end
+      delete all
       meas tran edge_a when v(ck)=$&half rise=4
       meas tran edge_b when v(ck)=$&half rise=5
       let freqs[candidate] = 1/(edge_b - edge_a)

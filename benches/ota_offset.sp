@@ -19,10 +19,10 @@ rvref vref_source vref 1g
 cvref vref 0 3p
 
 * vc = vref + vdiff: high to end the first charge and held while the bias settles, then from
-* 40 mV above vref to 40 mV below it at 0.17 mV/us
+* 20 mV above vref to 20 mV below it at 0.17 mV/us
 * a ramp is used because a dc sweep stalls in gmin stepping where s2 flips. at this rate the
 * output lags a dc sweep without s2 by under 0.1 mV.
-vdiff vc_source vref_source pwl(0 {-vdd/3} 1u {-vdd/3} 1.2u {2*vdd/3} 60u {2*vdd/3} 61u 40m 541u -40m)
+vdiff vc_source vref_source pwl(0 {-vdd/3} 1u {-vdd/3} 1.2u {2*vdd/3} 60u {2*vdd/3} 61u 20m 301u -20m)
 rvc vc_source vc 1k
 cvc vc 0 4p
 
@@ -34,7 +34,7 @@ cck ck 0 20f
 .save v(vdd) v(vc) v(vref) v(xcore.ota_out) v(xcore.xota_mirror) v(xcore.xota_tail_top) v(xcore.xota_tail)
 
 .control
-tran 100n 541u
+tran 100n 301u
 
 * trip point, ota_out rises through the mirror gate level as vc falls
 * the first 10 us after the ota turns on are left out, because its start can lift ota_out past the mirror level

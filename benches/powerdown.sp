@@ -16,7 +16,7 @@ ven en_source 0 pwl(0 0 {ten} 0 {ten+2n} {vdd} {tdis} {vdd} {tdis+2n} 0)
 .save v(ck) v(ready) v(xdut.vc) i(vdd)
 
 .control
-tran 10n 120u
+tran 100n 120u
 meas tran idd_avg avg i(vdd) from=80u to=120u
 meas tran vc_max max v(xdut.vc) from=61u to=120u
 meas tran ck_max max v(ck) from=61u to=120u

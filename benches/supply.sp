@@ -21,8 +21,21 @@ while index < 5
   set level_value = $&level
   alterparam supply = $level_value
   reset
-  tran 100n 90u
   let half = level/2
+  * stop once ck has risen for the last edge that is measured
+  stop when v(ck) > $&half
+  tran 100n 90u
+  let rises = 1
+  while rises < 3
+    delete all
+    stop when v(ck) < $&half
+    resume
+    delete all
+    stop when v(ck) > $&half
+    resume
+    let rises = rises + 1
+  end
+  delete all
   * the second period, from the second ck rise to the third: the first is shortened by the start-up,
   * and the second and third agree to 2e-6 of a period at tt
   meas tran edge_a when v(ck)=$&half rise=2

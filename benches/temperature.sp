@@ -21,6 +21,7 @@ sprecharge precharge vc_alone release_drive 0 bench_switch
 .ic v(vc_alone)=0
 
 .save v(vdd) v(ck) v(vc_alone)
+.csparam supply = {vdd}
 
 .control
 let temperatures = vector(3)
@@ -33,7 +34,21 @@ while index < 3
   let celsius = temperatures[index]
   set celsius_value = $&celsius
   option temp = $celsius_value
+  let half = supply/2
+  * stop once ck has risen for the last edge that is measured
+  stop when v(ck) > $&half
   tran 100n 90u
+  let rises = 1
+  while rises < 3
+    delete all
+    stop when v(ck) < $&half
+    resume
+    delete all
+    stop when v(ck) > $&half
+    resume
+    let rises = rises + 1
+  end
+  delete all
   let level = v(vdd)[length(v(vdd)) - 1]
   let half = level/2
   let third = level/3

@@ -20,11 +20,25 @@ ven en_source 0 pwl(0 0 {ten1} 0 {ten1+2n} {vdd} {tdis} {vdd} {tdis+2n} 0 {tdis+
 .options reltol=1e-5
 
 .save v(vdd) v(en) v(ck) v(ready) v(xdut.vc) i(vdd) v(xdut.xcore.ota_en)
+.csparam supply = {vdd}
 
 .control
 * phase finder: the period and the delay from en to the third ck rise
+let half = supply/2
+* stop once ck has risen for the last edge that is measured
+stop when v(ck) > $&half
 tran 50n 120u
-let half = v(vdd)[length(v(vdd)) - 1]/2
+let rises = 1
+while rises < 3
+  delete all
+  stop when v(ck) < $&half
+  resume
+  delete all
+  stop when v(ck) > $&half
+  resume
+  let rises = rises + 1
+end
+delete all
 meas tran en_rise when v(en)=$&half rise=1
 meas tran rise_a when v(ck)=$&half rise=2
 meas tran rise_b when v(ck)=$&half rise=3

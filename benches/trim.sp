@@ -10,8 +10,11 @@ ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 
 .include harness.spice
 .save v(vdd) v(ck)
+.csparam supply = {vdd}
 
 .control
+* each trial sets the trim pins' sources with alter, which spares the deck a reset and a new
+* expansion of the netlist
 let target = 32768
 let code = 0
 let bit = 32
@@ -20,18 +23,45 @@ let best_freq = 0
 let tried = vector(64)*0
 let freqs = vector(64)*0
 * half, above and candidate live in the constant plot, so the runs after the loop still see them
-let half = 0
+let half = supply/2
 let above = 0
 let candidate = 0
 
 * frequency rises with the code: keep each bit that leaves f at or below the target
 while bit ge 1
   let trial = code + bit
-  set trial_value = $&trial
-  alterparam trim_code = $trial_value
-  reset
+  let rest = trial
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt0 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt1 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt2 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt3 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vt4 dc = $&level
+  let rest = floor(rest/2)
+  let level = supply*rest
+  alter vt5 dc = $&level
+  * stop once ck has risen for the last edge that is measured
+  stop when v(ck) > $&half
   tran 100n 90u
-  let half = v(vdd)[length(v(vdd)) - 1]/2
+  let rises = 1
+  while rises < 3
+    delete all
+    stop when v(ck) < $&half
+    resume
+    delete all
+    stop when v(ck) > $&half
+    resume
+    let rises = rises + 1
+  end
+  delete all
   * the second period, from the second ck rise to the third: the first is shortened by the start-up,
   * and the second and third agree to 2e-6 of a period at tt
   meas tran edge_a when v(ck)=$&half rise=2
@@ -51,10 +81,38 @@ let candidate = code
 while candidate le above
   if candidate le 63
     if tried[candidate] eq 0
-      set candidate_value = $&candidate
-      alterparam trim_code = $candidate_value
-      reset
+      let rest = candidate
+      let level = supply*(rest - 2*floor(rest/2))
+      alter vt0 dc = $&level
+      let rest = floor(rest/2)
+      let level = supply*(rest - 2*floor(rest/2))
+      alter vt1 dc = $&level
+      let rest = floor(rest/2)
+      let level = supply*(rest - 2*floor(rest/2))
+      alter vt2 dc = $&level
+      let rest = floor(rest/2)
+      let level = supply*(rest - 2*floor(rest/2))
+      alter vt3 dc = $&level
+      let rest = floor(rest/2)
+      let level = supply*(rest - 2*floor(rest/2))
+      alter vt4 dc = $&level
+      let rest = floor(rest/2)
+      let level = supply*rest
+      alter vt5 dc = $&level
+      * stop once ck has risen for the last edge that is measured
+      stop when v(ck) > $&half
       tran 100n 90u
+      let rises = 1
+      while rises < 3
+        delete all
+        stop when v(ck) < $&half
+        resume
+        delete all
+        stop when v(ck) > $&half
+        resume
+        let rises = rises + 1
+      end
+      delete all
       meas tran edge_a when v(ck)=$&half rise=2
       meas tran edge_b when v(ck)=$&half rise=3
       let freqs[candidate] = 1/(edge_b - edge_a)

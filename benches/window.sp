@@ -10,10 +10,24 @@ ven en_source 0 pwl(0 0 1u 0 1.002u {vdd})
 
 .include harness.spice
 .save v(vdd) v(ck) v(xdut.xcore.ota_en) v(xdut.xcore.cross) v(xdut.xcore.ota_out) v(xdut.vc) v(xdut.vref)
+.csparam supply = {vdd}
 
 .control
+let half = supply/2
+* stop once ck has risen for the last edge that is measured
+stop when v(ck) > $&half
 tran 20n 105u
-let half = v(vdd)[length(v(vdd)) - 1]/2
+let rises = 1
+while rises < 4
+  delete all
+  stop when v(ck) < $&half
+  resume
+  delete all
+  stop when v(ck) > $&half
+  resume
+  let rises = rises + 1
+end
+delete all
 * third discharge; ota_en also rises once when en does
 meas tran window_start when v(xdut.xcore.ota_en)=$&half rise=4
 meas tran crossing when v(xdut.vc)=v(xdut.vref) fall=1 td=$&window_start
