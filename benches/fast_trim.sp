@@ -27,6 +27,7 @@ let freqs = vector(64)*0
 let half = supply/2
 let above = 0
 let candidate = 0
+let beyond = 0
 
 * frequency rises with the code: keep each bit that leaves f at or below the target
 while bit ge 1
@@ -72,11 +73,24 @@ while bit ge 1
   if freq le target
     let code = trial
   end
+  * a first trial half again off the target lies outside the trim range, so the end code on that side
+  * is the result and the search stops
+  if bit eq 32
+    if freq gt 1.5*target
+      let beyond = 1
+      let bit = 0
+    end
+    if freq lt target/1.5
+      let beyond = 1
+      let code = 63
+      let bit = 0
+    end
+  end
   let bit = bit/2
 end
 
 * the result and the code above it, each run unless it was tried already or is past the end
-let above = code + 1
+let above = code + 1 - beyond
 let candidate = code
 while candidate le above
   if candidate le 63

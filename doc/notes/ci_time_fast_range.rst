@@ -40,7 +40,8 @@ Fix
 Not found yet. The fast range's benches were shortened where no row needs the time (the fourth
 period in the short benches, code 63 and a settled supply in the alternating run, three supplies in
 the fast supply bench), which does not reach the limit. The CI time is listed in
-``signoff/pending``.
+``signoff/pending``. The cost of each iteration stays. Later cuts to the number of time points are
+in the note on CI over two hours on slower cores (``ci_time_tolerances.rst``).
 
 Time-outs on slower cores
 -------------------------

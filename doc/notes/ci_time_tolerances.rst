@@ -72,3 +72,24 @@ Fix
   The offset of the first mismatch sample moved by 0.00002 mV.
 - `make test` runs the core's configuration beside the oscillator's, instead of ahead of it,
   which took about four minutes of the CI run of ebdefd0 on three cores.
+
+Result
+------
+
+The clean-clone `.ci/run` of commit b77976e on the same machine took 116.4 minutes and 863.5
+CPU-minutes, within the two hours. It ended SIGNOFF PASS for the core and SIGNOFF OPEN for the
+oscillator, with the two listed rows as before and every fault caught. The spec group's ngspice
+runs held 796.4 CPU-minutes against 868.7. The group ended after 105 minutes, its last five on
+four cores or fewer, because the alternating range bench had started only after 69 minutes. The
+faults check took 11 minutes. The swapped comparator inputs ran the fast range's trim search
+through all seven of its trials, ending 2.5 minutes after the model bench of the range segment's
+fault.
+
+Two changes followed, neither of which has been through a whole `.ci/run`. The fast_top and ranges
+benches each have one row in the file of the longest benches' rows, so that they start with the
+top bench. The fast trim search stops after its first trial at code 32 when that lies half again
+off the target, with the end code on that side as its result. A part so far off has no code within
+the trim range, and the full search ends on the same code. In ``signoff sim`` runs at tt the
+search found code 34 and 0.1293 % as in the CI run, and on a copy with the swapped comparator
+inputs it ran two trials and gave 78.604 % at code 0, against 78.603 % at code 0 after seven trials
+in the CI run of ebdefd0.

@@ -18,25 +18,25 @@ make
 make test
 ```
 
-`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (136.0 minutes and 947.5 CPU-minutes on eight cores for the whole `.ci/run` of commit ebdefd0 on 2026-12-26, over the 30 minutes and 200 CPU-minutes that the project must keep; see `signoff/pending` and `doc/notes/ci_time_fast_range.rst`).
+`make` builds the counter netlist, draws the core and runs the oscillator at the typical corner for a few periods. `make test` runs the Python tests and then `signoff run` on both configurations, as CI does (116.4 minutes and 863.5 CPU-minutes on eight cores for the whole `.ci/run` of commit b77976e on 2026-12-26, within the two hours in which a CI run must end but over the 30 minutes and 200 CPU-minutes that the project must keep; see `signoff/pending`, `doc/notes/ci_time_fast_range.rst` and `doc/notes/ci_time_tolerances.rst`).
 
 ## Results
 
-The table gives every row of `signoff run signoff/rcosc.toml` in one `.ci/run` on a clean clone of commit ebdefd0 on 2026-12-26, taken from the run's `values.csv`. The core's configuration ended SIGNOFF PASS. The oscillator's ended SIGNOFF OPEN: every row passed except the two listed in `signoff/pending`, fast_current (3.274 uA at tt against 3 uA) and fast_model_supply (1.809 % at ff_hot against 0.5 %, with no attempt yet), and all seven planted faults were caught.
+The table gives every row of `signoff run signoff/rcosc.toml` in one `.ci/run` on a clean clone of commit b77976e on 2026-12-26, taken from the run's `values.csv`. The core's configuration ended SIGNOFF PASS. The oscillator's ended SIGNOFF OPEN: every row passed except the two listed in `signoff/pending`, fast_current (3.274 uA at tt against 3 uA) and fast_model_supply (1.809 % at ff_hot against 0.5 %, with no attempt yet), and all seven planted faults were caught.
 
-The cores of the machine that made this run took two to three times the CPU time that the machine of the run of commit 2b72b13 took for the same benches (the RC bank alone at 64 codes, for one, 124 to 190 s a run against 60 to 75 s). In a clean-clone run of commit 65189a2 on it, which differs from ebdefd0 only in the time-out, every run of the top and fast_top benches and two of the three of the ranges bench passed signoff's 30-minute time-out, and their rows gave no value. These three benches now allow 90 minutes a run (`minutes` in their entries in `benches/`); their longest run here took 67 minutes. No row, limit or deck changed with it. The two other failures of the run of 2b72b13, trim_step at ff_hot (a false solution of the idle fast string in the model's bank deck) and fast_supply (a row without its reason), were fixed in commit 53a86c1 and pass here.
+The cores of the machine that made this run took two to three times the CPU time that the machine of the run of commit 2b72b13 took for the same benches. On it the top, fast_top and ranges benches take up to 67 minutes a run, and they allow 90 (`minutes` in their entries in `benches/`). The clean-clone run of commit ebdefd0 on it took 136 minutes, over the two hours in which a CI run must end. Commit b77976e shortened the benches' runs where their figures allow, with no change to a row, a limit or a circuit (`doc/notes/ci_time_tolerances.rst`), and its run took 116.4 minutes. Between the two runs the frequency and bank-step rows moved by 0.001 percentage points or less and the power-down currents by under 0.01 nA. The held row of the slow range, the largest level of vc or ck after en falls, went from 0.066 to 0.059 mV at tt and from 0.089 to 0.080 mV at ff_hot, now that it is sampled at steps of up to 100 ns. The commit after b77976e starts the fast_top and ranges benches together with the top bench, and ends the fast trim search after its first trial where that lies half again off the target. Neither changes a row's figure, and that commit has not been through a whole `.ci/run`.
 
 In every simulated figure the comparator core is the drawn layout, extracted with capacitance only; the RC bank, the divider and the counter (at transistor level from kit cells) are simulated from their netlists, with estimated wire loads on vc, vref and ck, and the model rows come from the period model on those runs. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, passives high) and ff_hot (ff, 2.0 V, 70 C, passives low). Untrimmed benches use the nominal code 35 in the slow range and the nominal fast code 35 in the fast range, and the nominal tc code 10; the fast trim search found code 34 best at tt in this run. Rows whose names begin with fast, and range_edges and range_ready, are the fast range's own. The fast_jitter figure at ff_hot, 0.0002 %, is far below the other corners' and was not looked into.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | frequency | -0.5 to 0.5 % at tt | -0.0086 % |  |  | trim |
-| supply | at most 2 % | 0.0742 % | 0.0505 % | 0.2571 % | supply |
-| temperature | at most 1 % | 0.0841 % | 0.0481 % | 0.14 % | temperature |
-| powerdown | at most 50 nA | 3.699 nA | 3.224 nA | 5.454 nA | powerdown |
+| supply | at most 2 % | 0.0736 % | 0.0502 % | 0.2572 % | supply |
+| temperature | at most 1 % | 0.084 % | 0.0481 % | 0.1401 % | temperature |
+| powerdown | at most 50 nA | 3.699 nA | 3.229 nA | 5.453 nA | powerdown |
 | mismatch | at most 0.006667 at tt | 0.0045 (sigma/mean of 30 samples) | | | mismatch |
 | jitter | at most 25 ns | 5.001 ns | 6.770 ns | 3.773 ns | jitter |
-| held | at most 10 mV | 0.0655 mV | 0.1263 mV | 0.0893 mV | powerdown |
+| held | at most 10 mV | 0.059 mV | 0.1233 mV | 0.0797 mV | powerdown |
 | model_supply | at most 0.3 % | 0.1009 % | 0.1006 % | 0.0654 % | model |
 | trim_up | at least 20 % at tt | 20.98 % |  |  | model |
 | trim_down | at least 20 % at tt | 20.66 % |  |  | model |
@@ -51,7 +51,7 @@ In every simulated figure the comparator core is the drawn layout, extracted wit
 | analog_disabled_current | at most 20 nA | 0.3614 nA | 0.3252 nA | 0.4908 nA | ota_gated |
 | ota_settling | at most 1.2 us | 0.0898 us | 0.1981 us | 0.0533 us | ota_settle |
 | ota_no_false_cross | at most 0 | 0 | 0 | 0 | ota_settle |
-| bank_step | at most 0.8 % | 0.7398 % | 0.7575 % | 0.7423 % | bank_codes |
+| bank_step | at most 0.8 % | 0.7401 % | 0.7568 % | 0.7432 % | bank_codes |
 | vc_leakage | at most 0.3 nA | -0.0015 nA | -0.0012 nA | -0.0037 nA | vc_leak |
 | comparator_window | at least 2.3 us | 6.505 us | 6.289 us | 4.897 us | window |
 | tc_drift_combined | at most 0.5 % | 0.2243 % | 0.2116 % | 0.2217 % | model |
@@ -62,8 +62,8 @@ In every simulated figure the comparator core is the drawn layout, extracted wit
 | tc_margin_other_set | at least 2 | 7 | 7 | 7 | model |
 | sag_supply | at most 0.2 % | 0.0521 % | 0.0937 % | 0.0208 % | model |
 | sag_temperature | at most 0.2 % | 0.0212 % | 0.0092 % | 0.027 % | model |
-| fast_frequency | -0.5 to 0.5 % at tt | 0.129 % |  |  | fast_trim |
-| fast_supply | at most 2 % | 0.2676 % | 1.218 % | 0.3691 % | fast_supply |
+| fast_frequency | -0.5 to 0.5 % at tt | 0.1293 % |  |  | fast_trim |
+| fast_supply | at most 2 % | 0.2679 % | 1.219 % | 0.3694 % | fast_supply |
 | fast_temperature | at most 1 % | 0.6943 % | 0.3368 % | 0.641 % | fast_temperature |
 | fast_current | at most 3 uA at tt | 3.274 uA |  |  | fast_top |
 | fast_startup | at most 10 us | 1.925 us | 2.302 us | 2.344 us | fast_top |
@@ -71,8 +71,8 @@ In every simulated figure the comparator core is the drawn layout, extracted wit
 | fast_edges | at most 0 | 0 | 0 | 0 | fast_top |
 | fast_ready | 8 | 8 | 8 | 8 | fast_top |
 | fast_charge_pulse | 20 to 100 ns | 26.62 ns | 34.99 ns | 22.16 ns | fast_top |
-| fast_powerdown | at most 50 nA | 3.619 nA | 3.113 nA | 5.420 nA | fast_powerdown |
-| fast_held | at most 10 mV | 4.7e-05 mV | 4.4e-05 mV | 7.4e-05 mV | fast_powerdown |
+| fast_powerdown | at most 50 nA | 3.618 nA | 3.114 nA | 5.420 nA | fast_powerdown |
+| fast_held | at most 10 mV | 4.7e-05 mV | 4.5e-05 mV | 7.4e-05 mV | fast_powerdown |
 | range_edges | at most 0 | 0 | 0 | 0 | ranges |
 | range_ready | 8 | 8 | 8 | 8 | ranges |
 | fast_trim_up | at least 20 % at tt | 22.33 % |  |  | fast_model |
@@ -81,7 +81,7 @@ In every simulated figure the comparator core is the drawn layout, extracted wit
 | fast_model_supply | at most 0.5 % | 0.0221 % | 0.0242 % | 1.809 % | fast_model |
 | fast_jitter | at most 1 % | 0.0555 % | 0.0741 % | 0.0002 % | fast_jitter |
 | ota_offset_sigma | at most 3.4 mV at tt | 2.280 mV (sigma of 30 samples) | | | ota_offset |
-| bank_step_mismatch | at most 0.8 % at tt | 0.7586 % (largest of 30 samples) | | | bank_codes |
+| bank_step_mismatch | at most 0.8 % at tt | 0.7582 % (largest of 30 samples) | | | bank_codes |
 | fastest_code | 39.3 to 39.9 kHz at tt | 39.61 kHz |  |  | window |
 | bank_switch_closed | at most 1 % at ss_cold |  | 0.5925 % |  | bank_switches |
 | bank_switch_leakage | at most 0.1 % at ff_hot |  |  | 0.0097 % | bank_switches |
@@ -148,31 +148,31 @@ Seven planted faults, each a patch in `tests/faults/` that signoff applies to a 
 
 | bench | what it runs | CPU time a run | CPU time, all its runs |
 |---|---|---|---|
-| bank_codes | RC bank alone at all 64 codes (3 corners and 30 mismatch samples) | 124 to 190 s | 4763 s |
-| bank_switches | both variants of the RC bank alone, each switch closed and open | 53 to 61 s | 114 s |
-| fast_jitter | fast range: .noise of the fast comparator and the fast RC node | 156 to 316 s | 652 s |
-| fast_model | fast range: block runs, the period model and the oscillator at 1.6 and 2.0 V | 618 to 704 s | 1959 s |
-| fast_powerdown | fast range: eight periods, then en low | 325 to 367 s | 1023 s |
-| fast_supply | fast range: nominal fast code at 1.6, 1.8 and 2.0 V, one settled period each | 454 to 552 s | 1473 s |
-| fast_temperature | fast range: oscillator and fast string alone at 0, 27 and 70 C | 732 to 930 s | 2406 s |
-| fast_top | fast range: one enable, start-up and at least 64 periods | 1720 to 1773 s | 5240 s |
-| fast_trim | fast range: successive approximation at tt, the fourth period a code | 977 s | 977 s |
-| jitter | .noise of the comparator, S2 and the RC node at the crossing | 54 to 70 s | 183 s |
-| mismatch | untrimmed, one settled period, one sample a run, 30 runs | 110 to 168 s | 3691 s |
-| model | block runs, the period model, the oscillator at five supplies, the tc runs on both model sets | 2144 to 2205 s | 6535 s |
-| ota_gated | design review run of the comparator on the extracted core | 48 to 54 s | 151 s |
-| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 35 to 64 s | 1396 s |
-| ota_settle | design review run of the comparator on the extracted core | 50 to 51 s | 151 s |
-| powerdown | one period, then en low | 264 to 324 s | 866 s |
-| ranges | enables in the fast, slow and fast range at code 63 | 1555 to 1914 s | 5229 s |
-| supply | nominal code at 1.6 to 2.0 V, one settled period each | 571 to 708 s | 1920 s |
-| temperature | oscillator and RC bank alone at 0, 27 and 70 C, one settled period each | 524 to 687 s | 1808 s |
-| top | VDD ramp with en low; three enables, a 2 us and then a 50 ns disable, each in a discharge | 3171 to 3405 s | 9840 s |
-| trim | successive approximation at tt, one settled period a code | 759 s | 759 s |
-| vc_leak | design review run of the comparator on the extracted core | 26 to 27 s | 81 s |
-| window | code 63, comparator window and the frequency over one period | 226 to 408 s | 904 s |
+| bank_codes | RC bank alone at all 64 codes (3 corners and 30 mismatch samples) | 57 to 106 s | 2350 s |
+| bank_switches | both variants of the RC bank alone, each switch closed and open | 52 to 59 s | 110 s |
+| fast_jitter | fast range: .noise of the fast comparator and the fast RC node | 160 to 344 s | 722 s |
+| fast_model | fast range: block runs, the period model and the oscillator at 1.6 and 2.0 V | 650 to 769 s | 2141 s |
+| fast_powerdown | fast range: eight periods, then en low | 251 to 318 s | 834 s |
+| fast_supply | fast range: nominal fast code at 1.6, 1.8 and 2.0 V, one settled period each | 312 to 321 s | 946 s |
+| fast_temperature | fast range: oscillator and fast string alone at 0, 27 and 70 C | 544 to 758 s | 1933 s |
+| fast_top | fast range: one enable, start-up and at least 64 periods | 1796 to 1908 s | 5566 s |
+| fast_trim | fast range: successive approximation at tt, the fourth period a code | 770 s | 770 s |
+| jitter | .noise of the comparator, S2 and the RC node at the crossing | 58 to 71 s | 195 s |
+| mismatch | untrimmed, one settled period, one sample a run, 30 runs | 111 to 142 s | 3734 s |
+| model | block runs, the period model, the oscillator at five supplies, the tc runs on both model sets | 2364 to 2419 s | 7182 s |
+| ota_gated | design review run of the comparator on the extracted core | 54 to 62 s | 170 s |
+| ota_offset | OTA offset on the extracted core, 30 mismatch samples | 23 to 48 s | 978 s |
+| ota_settle | design review run of the comparator on the extracted core | 54 to 56 s | 166 s |
+| powerdown | one period, then en low | 111 to 146 s | 373 s |
+| ranges | enables in the fast, slow and fast range at code 63 | 1598 to 1930 s | 5364 s |
+| supply | nominal code at 1.6 to 2.0 V, one settled period each | 441 to 493 s | 1409 s |
+| temperature | oscillator and RC bank alone at 0, 27 and 70 C, one settled period each | 434 to 476 s | 1385 s |
+| top | VDD ramp with en low; three enables, a 2 us and then a 50 ns disable, each in a discharge | 3139 to 3497 s | 10010 s |
+| trim | successive approximation at tt, one settled period a code | 731 s | 731 s |
+| vc_leak | design review run of the comparator on the extracted core | 32 to 34 s | 100 s |
+| window | code 63, comparator window and the frequency over one period | 188 to 219 s | 615 s |
 
-CPU time (user and system) is that of each run's ngspice processes in the `.ci/run` of commit ebdefd0 on a clean clone with an empty HOME on eight cores, sampled from `/proc` every two seconds by `scripts/cpu_sample.py`. The spec group's ngspice runs held 868.7 CPU-minutes in all. On the machine of the run of commit 2b72b13, whose cores took a half to a third of the CPU time for the same runs, the group held 419.8 CPU-minutes with the top bench stopped at its time-out, and over the whole `.ci/run` of commit cbce9d8, before the fast range, the same benches took 101.3 CPU-minutes and `make test` 879 s. The runs are longer now mainly because each Newton iteration of a top-level run costs about 2.3 times what it did (`doc/notes/ci_time_fast_range.rst`), and because the fast range adds its own benches at three corners. In the run of ebdefd0 the whole `.ci/run` took 136.0 minutes of wall time and 947.5 CPU-minutes (56,672 s user and 180 s system, from `/usr/bin/time`), nearly all of it in `make test` (8,152 s). That is over the 30 minutes and 200 CPU-minutes that the project must keep, and over the two hours in which a CI run must end, and it is listed in `signoff/pending`.
+CPU time (user and system) is that of each run's ngspice processes in the `.ci/run` of commit b77976e on a clean clone with an empty HOME on eight cores, sampled from `/proc` every two seconds by `scripts/cpu_sample.py`. The spec group's ngspice runs held 796.4 CPU-minutes in all, against 868.7 in the run of commit ebdefd0 on the same machine. On the machine of the run of commit 2b72b13, whose cores took a half to a third of the CPU time for the same runs, the group held 419.8 CPU-minutes with the top bench stopped at its time-out, and over the whole `.ci/run` of commit cbce9d8, before the fast range, the same benches took 101.3 CPU-minutes and `make test` 879 s. The runs are longer now mainly because each Newton iteration of a top-level run costs about 2.3 times what it did (`doc/notes/ci_time_fast_range.rst`), because the counter's flip-flops hold the top-level decks to steps of 10 ns and the top bench to `reltol=1e-5` (`doc/notes/ci_time_tolerances.rst`), and because the fast range adds its own benches at three corners. In the run of b77976e the whole `.ci/run` took 116.4 minutes of wall time and 863.5 CPU-minutes (51,636 s user and 172 s system, from `/usr/bin/time`), nearly all of it in `make test` (6,981 s). That is within the two hours in which a CI run must end, but over the 30 minutes and 200 CPU-minutes that the project must keep, and it is listed in `signoff/pending`.
 
 ## Ports
 
@@ -258,7 +258,7 @@ The nominal codes in `spice/rcosc.spice` are the best codes of the trim and fast
 
 ## Use
 
-`make` builds the counter netlist, draws the core and simulates the oscillator at the typical corner for a few periods with the extracted core (the `typical` bench, about a minute), printing its frequency, current and start-up time. `make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`: `signoff/core.toml` for the drawn core (DRC, LVS, extraction and the core_delay row) and `signoff/rcosc.toml` for the oscillator. `make flow` places and routes the counter and prints its four flow figures. `make layout` writes `build/layout/core.gds`, `make layout-png` redraws `doc/layout/core.png` from it, and `make crossings` runs the blocks' shortest benches and the window and supply benches at the crossings of the specification's ranges, once and outside CI. `make datasheet` runs the `currents` bench at the three corners and then writes the datasheet's plots and electrical table into `doc/datasheet/` from the last runs of `signoff run` on both configurations and from the model's records; the Python that it runs must have matplotlib, which CI does not install.
+`make` builds the counter netlist, draws the core and simulates the oscillator at the typical corner for a few periods with the extracted core (the `typical` bench, about a minute), printing its frequency, current and start-up time. `make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`: `signoff/core.toml` for the drawn core (DRC, LVS, extraction and the core_delay row) and `signoff/rcosc.toml` for the oscillator. The two run side by side; the oscillator's output is printed as it comes and the core's after it. `make flow` places and routes the counter and prints its four flow figures. `make layout` writes `build/layout/core.gds`, `make layout-png` redraws `doc/layout/core.png` from it, and `make crossings` runs the blocks' shortest benches and the window and supply benches at the crossings of the specification's ranges, once and outside CI. `make datasheet` runs the `currents` bench at the three corners and then writes the datasheet's plots and electrical table into `doc/datasheet/` from the last runs of `signoff run` on both configurations and from the model's records; the Python that it runs must have matplotlib, which CI does not install.
 
 The project needs `signoff`, the sign-off command of this design flow, with ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, Netgen, KLayout's Python module (`$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, which `make test` prints before the sign-off runs.
 
