@@ -12,8 +12,9 @@ most of it the fast range's trim search of the swapped comparator inputs.
 Cause
 -----
 
-A copy of one mismatch run (tt, the whole oscillator for 75 us) was run alone with ngspice's
-``rusage``. It took 17,631 Newton iterations at about 3.5 ms each, three quarters of that in
+Every run below simulates the extracted core, with the bank, the divider and the counter from
+their netlists. A copy of one mismatch run (tt, the whole oscillator for 75 us) was run alone with
+ngspice's ``rusage``. It took 17,631 Newton iterations at about 3.5 ms each, three quarters of that in
 loading the devices. About 5,200 time points were taken, of which a quarter were rejected, and
 nine tenths of them fell in the 1 us around each charge pulse and each turn-on of the OTA, where
 steps of 10 to 100 ps follow the edges. The counter's kit cells take about 30 % of each
@@ -21,7 +22,9 @@ iteration and the behavioural bodies of the bank's poly resistors about 15 %.
 
 Several decks ran longer, or with finer steps, than their figures need. The top bench's 10 ns
 step cap and its ``reltol=1e-5`` cannot be eased, because of the counter. Copies of the top
-bench's decks from that CI run, run with ngspice outside signoff, showed it:
+bench's decks from that CI run, run with ngspice outside signoff, showed it. All but the one at
+ss_cold with the 10 ns cap ran without the hsa compatibility mode that signoff's start-up file
+sets. Those at tt and ff_hot with the 10 ns cap still matched the CI run's figures to four digits.
 
 ==========================================================  =======================================
 top bench, outside CI                                       counter
